@@ -1,0 +1,67 @@
+# estuary-sizer
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIG := signoff/estuary.toml
+STAGE := tools/stage
+
+CELLS := $(shell $(PYTHON) -m estuary cells)
+GDS := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(CELLS:%=build/cells/%.spice)
+LEFS := $(CELLS:%=build/lef/%.lef) build/lef/estuary_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BENCHES := $(shell echo $(CELLS) | tr A-Z a-z)
+LAYOUT_SOURCES := $(wildcard layout/*.rb) template/double_row.json
+
+.PHONY: all views extract report test build signoff pytest pending clean
+.DELETE_ON_ERROR:
+
+# main job: every cell with a size vector, its committed views, area and figures
+all: views extract report
+
+build: $(GDS) $(SCHEMATICS) $(LEFS)
+
+build/gds/%.gds: cells/sizes/%.json $(LAYOUT_SOURCES)
+	$(PYTHON) -m estuary layout $*
+
+build/cells/%.spice: cells/sizes/%.json cells/topologies.py template/double_row.json
+	$(PYTHON) -m estuary schematic $* --to build/cells
+
+build/lef/%.lef: build/gds/%.gds build/cells/%.spice
+	$(PYTHON) -m estuary.lef $* --gds $< --schematic build/cells/$*.spice --to build/lef
+
+build/lef/estuary_site.lef: template/double_row.json
+	$(PYTHON) -m estuary.lef --site --to build/lef
+
+# copy the views that are committed
+views: build
+	cp $(SCHEMATICS) cells/
+	cp $(LEFS) lef/
+
+extract: build
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) -j $(JOBS)
+
+report: extract
+	$(PYTHON) -m estuary report $(CELLS)
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/signoff/report
+
+# what CI runs: rebuild into build/, sign off against the committed views, then the own tests
+test:
+	@$(STAGE) layout $(MAKE) --no-print-directory build extract
+	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	@$(STAGE) tests $(MAKE) --no-print-directory pytest
+	@$(MAKE) --no-print-directory pending
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,201 @@
+Design review
+=============
+
+Each row below takes one finding of *Design review of the first plan* and
+follows it from the case that would fail to the fix in the architecture and the
+check that shows the fix holds. You can use it to see which fixes CI already
+proves and which still wait on a test, a cell or the block. Until its check
+runs, such a fix keeps its item in the locked pending list.
+
+Findings
+--------
+
+A status of "in CI" means the check runs in ``make test`` on every change. The
+signoff checks in CI today are drc, lvs, pex, lef, original and abutment on
+LSUP_X1 and LSDN_X1, and the spec rows of both cells at every corner and at
+-40 C and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 29 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+     - Status
+   * - 1
+     - Area moves in whole sites and input NMOS steps tie on area. A delay
+       tie-break picks the widest, and its smaller neighbour passes too.
+     - serious
+     - Ties go to the smaller total gate area, then to the size vector in
+       ascending order, input NMOS first, and only then to delay (the
+       architecture, section The sizing loop).
+     - Picker tests on unequal candidates in both orders and on an equal-area
+       pair. The smaller-neighbour fault.
+     - to come
+   * - 2
+     - The oxide deck carries 3.3 V from Y through the output NMOS to VSS and
+       flags every clean cell. The planted faults would then prove nothing.
+     - serious
+     - Each net takes the highest level it can reach. VSS and VDD are fixed,
+       and no level passes through a supply net (the architecture, section
+       Oxide deck).
+     - Deck tests on a clean LSUP_X1 and a clean kit cell (no marker) and on
+       both planted faults (a marker).
+     - to come
+   * - 3
+     - ORFS draws the grid before placement, and no VDDH pin gets its Via2.
+       Port buffering can put thin oxide on a 3.3 V port.
+     - serious
+     - The 3.3 V cells are placed FIXED under the Metal3 stripe in a
+       post-floorplan hook. DONT_BUFFER_PORTS is 1 and 3.3 V nets are
+       dont_touch (the architecture, section The block).
+     - signoff ``routed``, with LVS joining every VDDH pin. The oxide deck on
+       the routed GDS.
+     - to come
+   * - 4
+     - With ISO high and A at mid-supply, an ungated input stage draws
+       microamps, far above iso_leak_nw.
+     - serious
+     - A drives only gates in series with a device that ISO turns off.
+       LSDN_ISO0_X1 clamps for the 3.3 V side powering down (the architecture,
+       section Circuits).
+     - clamp and iso_leak rows of every isolation cell at every corner and
+       both temperatures.
+     - to come
+   * - 5
+     - A simulator error on the smaller neighbour counted as its failure, and
+       a cell that never switched printed no figure.
+     - serious
+     - Three verdicts (pass, measured fail, error). Every bench prints
+       ``switched`` first, and only a measured fail counts against the
+       neighbour.
+     - Sweep tests on a deck that errors and on one that does not switch. The
+       neighbour row of the sizing results.
+     - to come
+   * - 6
+     - CI took 58 of its 60 minutes on 8 cores and 89 minutes or more on 2.
+     - serious
+     - CI is budgeted on 2 cores. The sweep stays out of CI, and
+       characterisation packs many table points into each transient (the
+       architecture, section Sign-off and CI).
+     - The stage times that the CI run prints. A two-core run
+       (``taskset -c 0,1``) with each change that adds CI work.
+     - stage times in CI, two-core runs to come
+   * - 7
+     - Delay ceilings taken from a 10 fF probe could never be met at the
+       5 x cin_ff load.
+     - serious
+     - Ceilings reset from probes at the 5 x cin_ff load, with room for
+       parasitics.
+     - The spec rows of every cell.
+     - LSUP_X1 and LSDN_X1 in CI, other cells to come
+   * - 8
+     - X2 and X4 at five times their own cin_ff see the X1 load, and the
+       least-area pick is the X1 sizing.
+     - serious
+     - An Xn cell is loaded with n times 5 x cin_ff.
+     - The spec rows of LSUP_X2, LSUP_X4 and LSDN_X2.
+     - to come
+   * - 9
+     - LSDN's second-stage hv PMOS is slower cold. A cell that meets its
+       ceilings at the four corners misses them at -40 C.
+     - moderate
+     - Every-corner rows run at -40 C and 125 C. The Liberty keeps the slow
+       corner at 125 C, and the datasheet gives the cold figure.
+     - Every-corner spec rows at both temperatures. The datasheets.
+     - rows in CI for LSUP_X1 and LSDN_X1, datasheets to come
+   * - 10
+     - A full grid of seven entries has 16,384 points and spends hours on
+       KLayout start-up alone.
+     - moderate
+     - At most three searched entries, a schematic bisection for the
+       boundary, one KLayout session for all areas, and a cap of 40
+       post-layout points per cell.
+     - Sweep run times in the sizing results.
+     - to come
+   * - 11
+     - Without VDD, an LSUP latch settles wherever the VDDH ramp leaves it.
+     - moderate
+     - None in the central cells. The datasheets state the power sequence, and
+       a stretch row measures LSUP_ISO0_X1 after the ramp.
+     - The stretch row lsup_iso0_x1_powerup. The datasheets.
+     - to come
+   * - 12
+     - Parallel sweep points shared one signoff output folder and could read
+       each other's report.
+     - moderate
+     - Every signoff call in the sweep gets its own ``--out`` and ``--to``
+       per point.
+     - A sweep test that runs two points at once.
+     - to come
+   * - 13
+     - The 45 um2 stretch row lies below the narrowest cell the well rules
+       allow.
+     - moderate
+     - The stretch row is 50 um2.
+     - The stretch row lsup_x1_area_stretch.
+     - in CI, printed only
+   * - 14
+     - A listed miss of a project test needs a new pending row, which a locked
+       list would refuse.
+     - moderate
+     - None needed. The locked pending list already holds ``tests:*`` and
+       ``scope:*`` rows, which the project copy may narrow.
+     - ``signoff lock``.
+     - in CI
+
+A leakage probe after the review found that the every-corner leakage ceilings
+first written could not be met at the fast corner at 125 C, where the kit's own
+cells already leak more. Those ceilings were raised and scaled with drive. The
+leak rows of LSUP_X1 and LSDN_X1 run in CI.
+
+Second review of the architecture
+---------------------------------
+
+Four more cases were raised against the architecture. Each was checked with a
+schematic simulation at tt, 25 C, with the kit models and no parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 48 20
+
+   * - No.
+     - Failing case
+     - Schematic simulation at tt, 25 C
+     - Disposition
+   * - 1
+     - LSDN_ISO0_X1 with VDDH up, ISO high and A at 1.65 V. The first-stage
+       hv inverter on VDDH conducts, far above the 60 nW of iso_leak_nw.
+     - An hv inverter (N 0.5 um, P 1.0 um, L 0.45 um) on 3.3 V with its input
+       at 1.65 V draws 43 uA (143 uW). A NAND2 of A and ISO-bar on VDD with
+       hv devices, followed by an inverter on VDD, holds Y at 0 V and draws
+       0.10 nW in total with A at 0, 1.65 and 3.3 V. With ISO low, Y follows
+       A (0 V and 1.2 V).
+     - not built yet: listed in pending
+   * - 2
+     - LSUP_X1 can pass every row and still lose to the kit's
+       sg13g2_LevelUp.
+     - The kit's shifter has an input capacitance of 20.2 fF. At a load of
+       101 fF (5 x cin) its delay is 0.88 ns (rise 0.79 ns, fall 0.88 ns),
+       its energy over a rise and a fall is 1,656 fJ, and it leaks 0.21 nW in
+       the worse state.
+     - still open: listed in pending
+   * - 3
+     - With VDD at 0 V, A at 0 V and VDDH ramped to 3.3 V in 10 us, the LSUP
+       latch takes whatever state the ramp gives it.
+     - As drawn, Y ends at 0% of VDDH, and 1 fF added on either latch node
+       leaves it there. With 2 to 5 fF added on X, Y ends at 60 to 94% with X
+       at 1.1 to 1.5 V, and VDDH draws 41 to 85 uA through the output
+       inverter.
+     - fixed in the user guide
+   * - 4
+     - A correct clamp-high cell (ISO_OR_X1) fails clamp_pct, because the
+       figure is the magnitude of Y with ISO high.
+     - A NOR2 of A and ISO and an inverter, all thin oxide on 1.2 V, give
+       Y = 1.200 V with ISO high and A at 0, 0.6 and 1.2 V. That is 100% as
+       defined now and under 0.001% when measured from the clamp level
+       (0 V for ISO0 and AND cells, the supply for ISO1 and OR cells).
+     - not built yet: listed in pending

@@ -1,0 +1,97 @@
+"""estuary command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from estuary import layout, report as area_report, schematic, sizes, template
+from estuary.errors import EstuaryError
+from estuary.topology import data, topology_for
+from estuary.units import shown_path, text
+
+
+def report(line):
+    print(f"estuary: {line}", flush=True)
+
+
+def load(arguments):
+    report(f"reading {shown_path(arguments.template)}")
+    cell_template = template.read(arguments.template)
+
+    path = sizes.path_for(arguments.cell, arguments.sizes)
+    report(f"reading {shown_path(path)}")
+    vector = sizes.read(arguments.cell, cell_template, path)
+    return vector
+
+
+def run_sizes(arguments):
+    vector = load(arguments)
+    report(f"{vector.cell} ({vector.topology}) size vector is within limits")
+    print(f"made_by: {vector.made_by}")
+    width = max(len(entry) for entry in vector.sizes)
+    for entry, value in vector.sizes.items():
+        print(f"{entry:<{width}}  {text(value)}")
+
+
+def run_schematic(arguments):
+    vector = load(arguments)
+    topology = topology_for(arguments.cell)
+    path = schematic.write(arguments.cell, topology, vector.sizes, arguments.to)
+    report(f"wrote {shown_path(path)} ({len(topology.devices)} devices)")
+
+
+def run_layout(arguments):
+    load(arguments)
+    path = layout.draw(arguments.cell, sizes.path_for(arguments.cell, arguments.sizes), arguments.to)
+    report(f"wrote {shown_path(path)}")
+
+
+def run_cells(arguments):
+    for cell in data().CELLS:
+        if sizes.path_for(cell, arguments.sizes).exists():
+            print(cell)
+
+
+def run_report(arguments):
+    for line in area_report.table(arguments.cells):
+        print(line)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m estuary")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    checked = commands.add_parser("sizes", help="check a cell's size vector and print it")
+    written = commands.add_parser("schematic", help="write a cell's SPICE schematic from its topology and size vector")
+    written.add_argument("--to", default=schematic.DEFAULT_DIR, help="output folder (default: cells)")
+    drawn = commands.add_parser("layout", help="draw a cell's GDS with its KLayout generator")
+    drawn.add_argument("--to", type=Path, default=layout.GDS_DIR, help="output folder (default: build/gds)")
+    listed = commands.add_parser("cells", help="list the cells that have a size vector")
+    listed.add_argument("--sizes", type=Path, default=sizes.DEFAULT_DIR, help="size vector folder (default: cells/sizes)")
+    reported = commands.add_parser("report", help="print the area of drawn cells")
+    reported.add_argument("cells", nargs="+")
+    for command in (checked, written, drawn):
+        command.add_argument("cell")
+        command.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
+        command.add_argument("--sizes", default=sizes.DEFAULT_DIR, help="size vector folder (default: cells/sizes)")
+
+    checked.set_defaults(run=run_sizes)
+    written.set_defaults(run=run_schematic)
+    drawn.set_defaults(run=run_layout)
+    listed.set_defaults(run=run_cells)
+    reported.set_defaults(run=run_report)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except EstuaryError as failure:
+        print(f"estuary: error: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

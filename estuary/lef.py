@@ -1,0 +1,384 @@
+"""LEF abstracts from cell layouts"""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+TEMPLATE = Path("template/double_row.json")
+SITE_FILE = "estuary_site.lef"
+
+BOUNDARY = (189, 4)
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0)}
+VIA1 = (19, 0)
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25)}
+
+DIRECTIONS = {
+    "A": "INPUT",
+    "ISO": "INPUT",
+    "Y": "OUTPUT",
+    "VDD": "INOUT",
+    "VDDH": "INOUT",
+    "VSS": "INOUT",
+}
+USES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
+ABUTTING = {"VDD", "VDDH", "VSS"}
+
+SCALES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+
+
+class LefError(Exception):
+    """A layout or schematic the writer refuses, with the file named in the message."""
+
+
+def say(line):
+    print(f"lef: {line}", flush=True)
+
+
+def decimal(value, places=3):
+    shown = f"{value:.{places}f}".rstrip("0").rstrip(".")
+    return "0" if shown in ("-0", "") else shown
+
+
+def header(command):
+    return [
+        f"# made by: python3 -m estuary.lef {command}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+    ]
+
+
+# Template
+
+def read_site(template):
+    try:
+        data = json.loads(Path(template).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise LefError(f"{template}: file is missing") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as failure:
+        raise LefError(f"{template}: cannot be read ({failure})") from None
+
+    site = data.get("site") if isinstance(data, dict) else None
+    if not isinstance(site, dict):
+        raise LefError(f"{template}: has no site table")
+    for key in ("name", "width", "height", "class", "symmetry"):
+        if key not in site:
+            raise LefError(f"{template}: site has no {key}")
+    return site
+
+
+def site_lef(site):
+    name = site["name"]
+    lines = header("--site") + [
+        f"SITE {name}",
+        f"  CLASS {site['class']} ;",
+        f"  SYMMETRY {site['symmetry']} ;",
+        f"  SIZE {decimal(site['width'])} BY {decimal(site['height'])} ;",
+        f"END {name}",
+        "",
+        "END LIBRARY",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Schematic
+
+def spice_value(text, where):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise LefError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def read_schematic(path, cell):
+    try:
+        source = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise LefError(f"{path}: schematic is missing") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise LefError(f"{path}: cannot be read ({failure})") from None
+
+    # join continuation lines
+    statements = []
+    for number, raw in enumerate(source.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:])
+        else:
+            statements.append((number, line))
+
+    # find the subcircuit
+    ports = None
+    body = []
+    for number, line in statements:
+        words = line.split()
+        keyword = words[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if keyword == ".ends":
+            break
+        body.append((number, words))
+    if ports is None:
+        raise LefError(f"{path}: has no .subckt {cell} line")
+    if not ports:
+        raise LefError(f"{path}: .subckt {cell} lists no ports")
+
+    # collect gate areas per net
+    gates = {}
+    for number, words in body:
+        if words[0][0].lower() not in "xm":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 5 or "mos" not in nodes[4].lower():
+            continue
+        where = f"{path}:{number}"
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if "w" not in parameters or "l" not in parameters:
+            raise LefError(f"{where}: {words[0]} has no w or l")
+        width = spice_value(parameters["w"], where) * 1e6
+        length = spice_value(parameters["l"], where) * 1e6
+        count = spice_value(parameters.get("m", "1"), where)
+        # w is the total width over all fingers, so ng does not scale the area
+        gate = nodes[1].upper()
+        gates[gate] = gates.get(gate, 0.0) + width * length * count
+    return ports, gates
+
+
+# Layout
+
+def read_layout(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: GDS is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise LefError(f"{path}: cannot be read as GDS ({str(failure).splitlines()[0]})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise LefError(f"{path}: has no cell {cell}")
+
+    # flatten the copy in memory so every net lives in one circuit
+    top.flatten(True)
+    return layout, top
+
+
+def layer_region(layout, top, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def boundary_box(layout, top, path, site):
+    region = layer_region(layout, top, BOUNDARY).merged()
+    if region.is_empty():
+        raise LefError(f"{path}: cell {top.name} has no prBoundary shape on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    if region.count() != 1 or not region.is_box():
+        raise LefError(f"{path}: prBoundary of {top.name} is not a single box")
+    box = region.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{path}: prBoundary of {top.name} starts at "
+                       f"({decimal(box.left * layout.dbu)}, {decimal(box.bottom * layout.dbu)}), not at the origin")
+
+    # check the size against the site
+    width = box.width() * layout.dbu
+    height = box.height() * layout.dbu
+    sites = width / site["width"]
+    if abs(height - site["height"]) > 1e-6 or abs(sites - round(sites)) > 1e-6 or round(sites) < 1:
+        raise LefError(f"{path}: {top.name} is {decimal(width)} by {decimal(height)} um, "
+                       f"not a whole number of {site['name']} sites")
+    return box
+
+
+def trace_nets(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name, pair in list(METALS.items()) + [("Via1", VIA1)]:
+        index = layout.find_layer(*pair)
+        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+    l2n.connect(layers["Metal1"])
+    l2n.connect(layers["Metal2"])
+    l2n.connect(layers["Via1"])
+    l2n.connect(layers["Metal1"], layers["Via1"])
+    l2n.connect(layers["Via1"], layers["Metal2"])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def read_labels(layout, top, path, l2n, layers, ports):
+    nets = {}
+    owners = {}
+    for metal, pair in TEXTS.items():
+        index = layout.find_layer(*pair)
+        if index is None:
+            continue
+        for text in db.Texts(top.begin_shapes_rec(index)).each():
+            name = text.string
+            place = f"({decimal(text.x * layout.dbu)}, {decimal(text.y * layout.dbu)})"
+            if name not in ports:
+                raise LefError(f"{path}: label {name} at {place} on {metal} names no port of {top.name}")
+            net = l2n.probe_net(layers[metal], db.Point(text.x, text.y))
+            if net is None:
+                raise LefError(f"{path}: label {name} at {place} sits on no {metal} shape")
+
+            # refuse two ports on one net
+            key = net.cluster_id
+            if owners.setdefault(key, name) != name:
+                raise LefError(f"{path}: labels {owners[key]} and {name} sit on one net")
+            nets.setdefault(name, {})[key] = net
+
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise LefError(f"{path}: port {', '.join(missing)} of {top.name} has no label on metal")
+    return nets
+
+
+def rectangles(region, dbu, path, what):
+    boxes = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if piece.area() != box.area():
+                raise LefError(f"{path}: {what} holds a shape that is not Manhattan near "
+                               f"({decimal(box.left * dbu)}, {decimal(box.bottom * dbu)})")
+            boxes.append((box.left, box.bottom, box.right, box.top))
+    return sorted(boxes)
+
+
+def geometry_lines(shapes, dbu, indent):
+    lines = []
+    for metal in METALS:
+        boxes = shapes.get(metal, [])
+        if not boxes:
+            continue
+        lines.append(f"{indent}LAYER {metal} ;")
+        for box in boxes:
+            lines.append(f"{indent}  RECT " + " ".join(decimal(value * dbu) for value in box) + " ;")
+    return lines
+
+
+def cell_lef(cell, gds, schematic, site):
+    ports, gates = read_schematic(schematic, cell)
+    say(f"{schematic}: ports {' '.join(ports)}")
+    unknown = [port for port in ports if port not in DIRECTIONS]
+    if unknown:
+        raise LefError(f"{schematic}: no direction is known for port {', '.join(unknown)}")
+
+    layout, top = read_layout(gds, cell)
+    dbu = layout.dbu
+    box = boundary_box(layout, top, gds, site)
+    say(f"{gds}: {cell} is {decimal(box.width() * dbu)} by {decimal(box.height() * dbu)} um")
+
+    l2n, layers = trace_nets(layout, top)
+    nets = read_labels(layout, top, gds, l2n, layers, ports)
+
+    # gather pin shapes per layer
+    pins = {}
+    covered = {metal: db.Region() for metal in METALS}
+    for port in ports:
+        shapes = {}
+        for metal in METALS:
+            region = db.Region()
+            for key in sorted(nets[port]):
+                region += l2n.shapes_of_net(nets[port][key], layers[metal], True)
+            covered[metal] += region
+            shapes[metal] = rectangles(region, dbu, gds, f"pin {port} on {metal}")
+        pins[port] = shapes
+        count = sum(len(boxes) for boxes in shapes.values())
+        say(f"pin {port}: {len(nets[port])} net piece(s), {count} rectangle(s)")
+
+    # collect the rest as obstruction
+    obstruction = {}
+    for metal, pair in METALS.items():
+        rest = layer_region(layout, top, pair) - covered[metal]
+        obstruction[metal] = rectangles(rest, dbu, gds, f"obstruction on {metal}")
+    say(f"obstruction: {sum(len(boxes) for boxes in obstruction.values())} rectangle(s)")
+
+    # write the macro
+    lines = header(cell) + [
+        f"MACRO {cell}",
+        f"  CLASS {site['class']} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {decimal(box.width() * dbu)} BY {decimal(box.height() * dbu)} ;",
+        f"  SYMMETRY {site['symmetry']} ;",
+        f"  SITE {site['name']} ;",
+    ]
+    for port in ports:
+        direction = DIRECTIONS[port]
+        lines += [
+            f"  PIN {port}",
+            f"    DIRECTION {direction} ;",
+            f"    USE {USES.get(port, 'SIGNAL')} ;",
+        ]
+        if port in ABUTTING:
+            lines.append("    SHAPE ABUTMENT ;")
+        area = gates.get(port.upper(), 0.0)
+        if direction == "INPUT" and area > 0:
+            lines += [
+                "    ANTENNAMODEL OXIDE1 ;",
+                f"      ANTENNAGATEAREA {decimal(area, 6)} LAYER Metal1 ;",
+            ]
+        lines += ["    PORT"] + geometry_lines(pins[port], dbu, "      ") + ["    END", f"  END {port}"]
+
+    obstruction_lines = geometry_lines(obstruction, dbu, "    ")
+    if obstruction_lines:
+        lines += ["  OBS"] + obstruction_lines + ["  END"]
+    lines += [f"END {cell}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text, encoding="utf-8")
+    say(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m estuary.lef",
+                                     description="Write a cell's LEF macro from its GDS, or the site LEF.")
+    parser.add_argument("cell", nargs="?", help="cell name, the top cell of the GDS")
+    parser.add_argument("--site", action="store_true", help="write the site LEF instead of a macro")
+    parser.add_argument("--gds", help="layout (default build/gds/CELL.gds)")
+    parser.add_argument("--schematic", help="schematic with the .subckt line (default cells/CELL.spice)")
+    parser.add_argument("--template", default=str(TEMPLATE), help="row template JSON")
+    parser.add_argument("--to", help="output folder (default build/lef, or lef for --site)")
+    arguments = parser.parse_args(argv)
+    if arguments.site == bool(arguments.cell):
+        parser.error("give either CELL or --site")
+
+    try:
+        site = read_site(arguments.template)
+        if arguments.site:
+            target = Path(arguments.to or "lef") / SITE_FILE
+            write(target, site_lef(site))
+            return 0
+
+        cell = arguments.cell
+        gds = Path(arguments.gds or f"build/gds/{cell}.gds")
+        schematic = Path(arguments.schematic or f"cells/{cell}.spice")
+        text = cell_lef(cell, gds, schematic, site)
+        write(Path(arguments.to or "build/lef") / f"{cell}.lef", text)
+        return 0
+    except LefError as failure:
+        print(f"lef: error: {failure}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+"""Topology lookup"""
+
+import importlib.util
+import sys
+
+from estuary.errors import EstuaryError
+from estuary.units import ROOT, shown_path
+
+PATH = ROOT / "cells" / "topologies.py"
+MODULE = "cells.topologies"
+
+
+def data():
+    if MODULE in sys.modules:
+        return sys.modules[MODULE]
+
+    # Load by path because cells/ is a data folder, not a package on sys.path
+    spec = importlib.util.spec_from_file_location(MODULE, PATH)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[MODULE] = module
+    try:
+        spec.loader.exec_module(module)
+    except FileNotFoundError:
+        del sys.modules[MODULE]
+        raise EstuaryError(f"{shown_path(PATH)}: file is missing") from None
+    return module
+
+
+def topology_name(cell):
+    cells = data().CELLS
+    if cell not in cells:
+        known = ", ".join(sorted(cells))
+        raise EstuaryError(f"{shown_path(PATH)}: no topology for cell {cell} (cells: {known})")
+    return cells[cell]
+
+
+def topology_for(cell):
+    return data().TOPOLOGIES[topology_name(cell)]

@@ -1,0 +1,12 @@
+# made by: python3 -m estuary.lef --site
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE CoreSiteDouble
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 7.56 ;
+END CoreSiteDouble
+
+END LIBRARY
