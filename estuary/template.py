@@ -37,7 +37,7 @@ KEYS = {
     "rows": {"n_y0": NUMBER, "n_y1": NUMBER, "p_y0": NUMBER, "p_y1": NUMBER},
     "levels": {"low": NUMBER, "n_top": NUMBER, "p_low": NUMBER, "jogs": Numbers(3)},
     "input_inverter": {"x0": NUMBER, "p_y1": NUMBER},
-    "slots": {"inv_n": SLOT, "inv_p": SLOT, "n_row": SLOT, "p_row": SLOT, "band_p": SLOT},
+    "slots": {"inv_n": SLOT, "inv_p": SLOT, "n_row": SLOT, "p_row": SLOT, "p_load": SLOT, "band_p": SLOT},
 }
 
 # Limits of the template, checked in order
@@ -121,6 +121,7 @@ LIMITS = (
     ("slots.*.max_w", ">=", 0.30, "narrowest finger"),
     ("slots.n_row.max_w", "<=", "rows.n_y1 - rows.n_y0", None),
     ("slots.p_row.max_w", "<=", "rows.p_y1 - rows.p_y0", None),
+    ("slots.p_load.max_w", "<=", "rows.p_y1 - rows.p_y0 - well_tie.height - 0.43", "pSD.i1 and pSD.d1, the well tie above"),
     ("slots.inv_n.max_w", "<=", "nwell_1v2.y0 - 0.31 - rows.n_y0", "NW.d"),
     ("slots.inv_p.max_w", "<=", "input_inverter.p_y1 - nwell_1v2.y0 - 0.31", "NW.c"),
     ("slots.band_p.max_w", "<=", "levels.p_low - 0.08 - 0.14 - nwell_1v2.y0 - 0.62", "NW.c1 and Cnt.e"),

@@ -26,6 +26,7 @@ module Estuary
   M1_END = 0.05          # M1.c1
   M1_SPACE = 0.18        # M1.b
   M1_WIDE_SPACE = 0.22   # M1.e, next to a rail
+  M1_AREA = 0.09         # M1.d
   VIA = 0.19             # V1.a
   VIA_IN_M1 = 0.01       # V1.c
   VIA_END = 0.05         # V1.c1, M2.c1
@@ -181,11 +182,14 @@ module Estuary
       @gates.find { |one| one[:net] == net } or raise "#{@drawing.name}: no gate #{net}"
     end
 
-    # Metal1 strap over a diffusion's contacts, stretched to y0..y1
-    def strap(net, y0 = nil, y1 = nil)
+    # Metal1 strap over a diffusion's contacts, stretched to y0..y1 and grown to the
+    # least Metal1 area upward, or downward where the wire above is close
+    def strap(net, y0 = nil, y1 = nil, grow: :up)
       diffusion = diffusion(net)
       low = [diffusion[:cont_y0] - M1_END, y0 || Float::INFINITY].min
       high = [diffusion[:cont_y1] + M1_END, y1 || -Float::INFINITY].max
+      least = Estuary.snap(M1_AREA / STRAP + 0.005)
+      grow == :up ? high = [high, low + least].max : low = [low, high - least].min
       @drawing.box('Metal1', diffusion[:x] - STRAP / 2, low, diffusion[:x] + STRAP / 2, high)
     end
   end

@@ -22,9 +22,12 @@ module Estuary
     load_top = rows['p_y0'] + sizes['load_p_w']
     tie_y0 = snap(load_top + PSD_OVER_HV_GATE + 0.03)
     tie_y1 = tie_y0 + t['well_tie']['height']
-    p_top = snap([rows['p_y0'] + sizes['out_p_w'], load_top].max + POLYCONT_TO_ACTIV + CONT / 2)
+    # the X wire runs above the tallest PMOS and clears the tie's Metal1 and via
+    tie_metal_top = tie_y1 - CONT_IN_ACTIV + M1_END
+    p_top = snap([[rows['p_y0'] + sizes['out_p_w'], load_top].max + POLYCONT_TO_ACTIV + CONT / 2,
+                  tie_metal_top + M1_SPACE + WIRE / 2].max)
     raise "#{cell}: out_p_w is taller than the upper row" if rows['p_y0'] + sizes['out_p_w'] > rows['p_y1'] + 1e-6
-    raise "#{cell}: load_p_w leaves no room for the well tie" if tie_y1 + M1_SPACE + M1_END > p_top - WIRE / 2 + 1e-6
+    raise "#{cell}: load_p_w leaves no room for the well tie" if tie_y1 > rows['p_y1'] + 1e-6
     below_p_top = p_top - WIRE / 2 - M1_SPACE - M1_END
 
     # input inverter, thin oxide, sources on the left
@@ -39,7 +42,7 @@ module Estuary
     inv_n.strap('VSS', rail_top - 0.01)
     inv_p.strap('VDD', nil, vdd_bottom + 0.01)
     an_strap = inv_n.strap('AN', nil, n_top + WIRE / 2)
-    inv_p.strap('AN')
+    inv_p.strap('AN', grow: :down)
     a_head = gate_contact(d, inv_n, 'A', -1, level: low - CONT / 2,
                           centre_x: inv_n.diffusion('VSS')[:x] + STRAP / 2 + M1_SPACE + M1_END + CONT / 2)
     # pSD runs past the edge as the kit's does, so it merges with a neighbour's

@@ -25,8 +25,9 @@ MACRO LSDN_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.295 0.81 7.805 1.07 ;
-        RECT 7.805 0.81 8.015 3.355 ;
+        RECT 5.295 0.81 5.505 1.245 ;
+        RECT 5.505 0.985 7.805 1.245 ;
+        RECT 7.805 0.985 8.015 3.355 ;
     END
   END Y
   PIN VDD
@@ -46,7 +47,7 @@ MACRO LSDN_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.955 4.66 4.165 4.995 ;
+        RECT 3.955 4.66 4.165 5.095 ;
         RECT 4.165 4.72 4.7 4.98 ;
       LAYER Metal2 ;
         RECT 0 6.1 10.08 6.5 ;

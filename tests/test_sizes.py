@@ -18,7 +18,7 @@ LIMITS = [
     ("LSUP_X1", "in_n_w", 0.30, 0.295),
     ("LSUP_X1", "in_n_w", 2.20, 2.205),
     ("LSUP_X1", "load_p_w", 0.30, 0.295),
-    ("LSUP_X1", "load_p_w", 1.91, 1.915),
+    ("LSUP_X1", "load_p_w", 1.06, 1.065),
     ("LSUP_X1", "load_p_l", 0.45, 0.445),
     ("LSUP_X1", "load_p_l", 2.0, 2.005),
     ("LSUP_X1", "out_n_w", 0.30, 0.295),

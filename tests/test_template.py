@@ -25,6 +25,7 @@ NARROW_VDD_TIE = {
     "slots.inv_n.max_w": 0.445,
     "rows.p_y1": 6.315,
     "slots.p_row.max_w": 1.675,
+    "slots.p_load.max_w": 0.825,
     "input_inverter.p_y1": 3.065,
     "slots.inv_p.max_w": 1.005,
 }
@@ -45,6 +46,7 @@ TALLER_TIES = {
     "ties.height": 0.305,
     "rows.p_y1": 6.545,
     "slots.p_row.max_w": 1.905,
+    "slots.p_load.max_w": 1.055,
     "input_inverter.p_y1": 3.295,
     "slots.inv_p.max_w": 1.235,
 }
@@ -113,6 +115,8 @@ LIMITS = [
     limit("slots.n_row.max_w", 0.30, 0.295),
     limit("slots.p_row.max_w", 0.30, 0.295),
     limit("slots.band_p.max_w", 0.30, 0.295),
+    limit("slots.p_load.max_w", 0.30, 0.295),
+    limit("slots.p_load.max_w", 1.06, 1.065),
     limit("slots.n_row.max_w", 2.20, 2.205),
     limit("slots.p_row.max_w", 1.91, 1.915),
     limit("slots.inv_n.max_w", 0.65, 0.655),
