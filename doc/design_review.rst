@@ -156,7 +156,8 @@ Second review of the architecture
 ---------------------------------
 
 Four more cases were raised against the architecture. Each was checked with a
-schematic simulation at tt, 25 C, with the kit models and no parasitics.
+schematic simulation at tt, 25 C, with the kit models and no parasitics, except
+where a row names the extracted LSUP_X1 or another corner.
 
 .. list-table::
    :header-rows: 1
@@ -178,10 +179,13 @@ schematic simulation at tt, 25 C, with the kit models and no parasitics.
    * - 2
      - LSUP_X1 can pass every row and still lose to the kit's
        sg13g2_LevelUp.
-     - The kit's shifter has an input capacitance of 20.2 fF. At a load of
-       101 fF (5 x cin) its delay is 0.88 ns (rise 0.79 ns, fall 0.88 ns),
-       its energy over a rise and a fall is 1,656 fJ, and it leaks 0.21 nW in
-       the worse state.
+     - The kit's shifter (schematic, no parasitics) has an input capacitance
+       of 20.2 fF, against 7.2 fF for the extracted LSUP_X1. At LSUP_X1's own
+       load of 36.2 fF, the kit's cell takes 0.731 ns and 1,011 fJ at tt,
+       25 C, against 0.682 ns and 701 fJ. At the kit's own load of 101 fF,
+       LSUP_X1 is slower at tt (0.948 ns against 0.880 ns) but faster at sf
+       at -40 C and 125 C, and uses less energy at both loads. The kit's cell
+       is not a row cell, and its bounding box is 95.2 um2 against 76.2 um2.
      - still open: listed in pending
    * - 3
      - With VDD at 0 V, A at 0 V and VDDH ramped to 3.3 V in 10 us, the LSUP

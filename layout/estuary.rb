@@ -73,6 +73,19 @@ module Estuary
     puts "wrote #{out}"
   end
 
+  # Heights shared by every generator: rail edges, gate wire levels and the contact
+  # limits next to those wires
+  Guides = Struct.new(:vdd_y, :rail_top, :vdd_bottom, :low, :n_top, :p_low, :above_low, :below_n_top)
+
+  def self.guides
+    t = template
+    rail = t['rails']['width']
+    vdd_y = t['rails']['vdd_y']
+    low, n_top, p_low = t['levels'].values_at('low', 'n_top', 'p_low')
+    Guides.new(vdd_y, t['rails']['vss_y'][0] + rail / 2, vdd_y - rail / 2, low, n_top, p_low,
+               low + WIRE / 2 + M1_SPACE + M1_END, n_top - WIRE / 2 - M1_SPACE - M1_END)
+  end
+
   # Snap to the 5 nm grid, in dbu
   def self.dbu(value)
     (value * 1000.0 / 5.0).round * 5

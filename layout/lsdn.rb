@@ -9,14 +9,11 @@ module Estuary
   def self.lsdn(cell, sizes)
     t = template
     d = Drawing.new(cell)
-    rows, levels = t['rows'], t['levels']
-    rail = t['rails']['width']
-    vdd_y = t['rails']['vdd_y']
+    rows = t['rows']
     band, well = t['nwell_1v2'], t['nwell_3v3']
-    rail_top = t['rails']['vss_y'][0] + rail / 2
-    vdd_bottom = vdd_y - rail / 2
-    low, n_top, p_low = levels['low'], levels['n_top'], levels['p_low']
-    below_n_top = n_top - WIRE / 2 - M1_SPACE - M1_END
+    g = guides
+    vdd_y, rail_top, vdd_bottom = g.vdd_y, g.rail_top, g.vdd_bottom
+    low, n_top, p_low, above_low, below_n_top = g.low, g.n_top, g.p_low, g.above_low, g.below_n_top
     band_left = snap(band['tie_width'] + band['overhang'])
 
     # first inverter's PMOS, drain on the left, the well tie beside its source
@@ -36,7 +33,6 @@ module Estuary
     well_x1 = snap(tie.x1 + NW_OVER_HV_PACTIV)
 
     # lower row: first inverter's NMOS under its PMOS, then the second inverter's NMOS
-    above_low = low + WIRE / 2 + M1_SPACE + M1_END
     first_n_y0 = lifted(rows['n_y0'], above_low - CONT_IN_ACTIV, rows['n_y1'], sizes['first_n_w'])
     first_n = Chain.new(d, p_x, first_n_y0, sizes['first_n_w'], 0.45, %w[AN A VSS],
                         contacts: { 0 => [above_low, below_n_top], 1 => [nil, below_n_top] })

@@ -9,16 +9,12 @@ module Estuary
     t = template
     d = Drawing.new(cell)
     rows, levels = t['rows'], t['levels']
-    rail = t['rails']['width']
-    vdd_y = t['rails']['vdd_y']
     band, well = t['nwell_1v2'], t['nwell_3v3']
-    rail_top = t['rails']['vss_y'][0] + rail / 2
-    vdd_bottom = vdd_y - rail / 2
+    g = guides
+    vdd_y, rail_top, vdd_bottom = g.vdd_y, g.rail_top, g.vdd_bottom
+    low, n_top, p_low, above_low, below_n_top = g.low, g.n_top, g.p_low, g.above_low, g.below_n_top
 
-    # levels of the gate wires
-    low, n_top, p_low = levels['low'], levels['n_top'], levels['p_low']
-    above_low = low + WIRE / 2 + M1_SPACE + M1_END
-    below_n_top = n_top - WIRE / 2 - M1_SPACE - M1_END
+    # the well tie sits above the loads
     load_top = rows['p_y0'] + sizes['load_p_w']
     tie_y0 = snap(load_top + PSD_OVER_HV_GATE + 0.03)
     tie_y1 = tie_y0 + t['well_tie']['height']

@@ -56,7 +56,7 @@ Figures after extraction, from `make test` (`signoff run signoff/estuary.toml`, 
 | Cell | tpd_ns typ | tpd_ns worst | energy_fj typ | energy_fj worst | leak_nw typ | leak_nw worst |
 |---|---|---|---|---|---|---|
 | LSUP_X1 | 0.682 | 1.449 (sf, 125 C) | 701 | 1161 (sf, -40 C) | 0.043 | 19.1 (fast, 125 C) |
-| LSDN_X1 | 0.533 | 0.956 (slow, -40 C) | 86.9 | 109 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
+| LSDN_X1 | 0.534 | 0.957 (slow, -40 C) | 87.0 | 109 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
 
 ## Set-up
 
