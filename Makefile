@@ -51,7 +51,6 @@ test:
 	@$(STAGE) layout $(MAKE) --no-print-directory build extract
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@$(STAGE) tests $(MAKE) --no-print-directory pytest
-	@$(MAKE) --no-print-directory pending
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

@@ -65,7 +65,7 @@ You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and 
 | Command | What it does |
 |---|---|
 | `make` | The main job. Draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, and prints its area and the figures of its bench at every corner. |
-| `make test` | What CI runs. Rebuilds every view into `build/`, runs `signoff run signoff/estuary.toml` and fails when it fails, runs the project's own tests with pytest, and prints `signoff/pending`. |
+| `make test` | What CI runs. Rebuilds every view into `build/`, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. `make pending` prints `signoff/pending`, which `.ci/run` does last. |
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which holds every cell, specification row and check that is not built or not met yet. No release is cut while that list holds a row.
 
