@@ -12,9 +12,10 @@ SCHEMATICS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/estuary_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BENCHES := $(shell echo $(CELLS) | tr A-Z a-z)
-LAYOUT_SOURCES := $(wildcard layout/*.rb) template/double_row.json
+LAYOUT_SOURCES := $(wildcard layout/*.rb) template/double_row.json cells/topologies.py
+VARIANTS := tests/cases/sizes/variants.json
 
-.PHONY: all views extract report test build signoff pytest pending clean
+.PHONY: all views extract report test build variants signoff pytest pending probes clean
 .DELETE_ON_ERROR:
 
 # main job: every cell with a size vector, its committed views, area and figures
@@ -49,8 +50,14 @@ report: extract
 # what CI runs: rebuild into build/, sign off against the committed views, then the own tests
 test:
 	@$(STAGE) layout $(MAKE) --no-print-directory build extract
+	@$(STAGE) variants $(MAKE) --no-print-directory variants
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@$(STAGE) tests $(MAKE) --no-print-directory pytest
+
+# the generators over their whole range: draw every variant and judge its drc and lvs
+variants:
+	$(PYTHON) -m estuary variants $(VARIANTS) --to build/variants
+	$(SIGNOFF) run signoff/variants.toml --only drc,lvs --out build/signoff/variants -j $(JOBS)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
@@ -61,6 +68,10 @@ pytest:
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# schematic probes behind the figures in the documents
+probes:
+	benches/probes/run
 
 clean:
 	rm -rf build

@@ -4,10 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from estuary import layout, report as area_report, schematic, sizes, template
+from estuary import layout, report as area_report, schematic, sizes, template, variants
 from estuary.errors import EstuaryError
 from estuary.topology import data, topology_for
-from estuary.units import shown_path, text
+from estuary.units import ROOT, shown_path, text
 
 
 def report(line):
@@ -41,8 +41,8 @@ def run_schematic(arguments):
 
 
 def run_layout(arguments):
-    load(arguments)
-    path = layout.draw(arguments.cell, sizes.path_for(arguments.cell, arguments.sizes), arguments.to)
+    vector = load(arguments)
+    path = layout.draw(arguments.cell, topology_for(arguments.cell), vector.sizes, arguments.template, arguments.to)
     report(f"wrote {shown_path(path)}")
 
 
@@ -50,6 +50,18 @@ def run_cells(arguments):
     for cell in data().CELLS:
         if sizes.path_for(cell, arguments.sizes).exists():
             print(cell)
+
+
+def run_variants(arguments):
+    report(f"reading {shown_path(arguments.template)}")
+    cell_template = template.read(arguments.template)
+    report(f"reading {shown_path(arguments.file)}")
+    listed = variants.read(arguments.file, cell_template)
+    made_by = f"python -m estuary variants {shown_path(arguments.file)}"
+    planned = variants.build(listed, cell_template, arguments.to, made_by, report)
+    print(f"{'variant':<10} {'sites':>5} {'area um2':>9}  about")
+    for variant, cell in zip(listed, planned):
+        print(f"{variant.name:<10} {cell['sites']:>5} {cell['width'] * cell['height']:>9.2f}  {variant.about}")
 
 
 def run_report(arguments):
@@ -70,6 +82,10 @@ def parser():
     listed.add_argument("--sizes", type=Path, default=sizes.DEFAULT_DIR, help="size vector folder (default: cells/sizes)")
     reported = commands.add_parser("report", help="print the area of drawn cells")
     reported.add_argument("cells", nargs="+")
+    varied = commands.add_parser("variants", help="draw the size vectors that exercise the generators")
+    varied.add_argument("file", type=Path, help="list of variants (tests/cases/sizes/variants.json)")
+    varied.add_argument("--to", type=Path, default=ROOT / "build" / "variants", help="output folder (default: build/variants)")
+    varied.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
     for command in (checked, written, drawn):
         command.add_argument("cell")
         command.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
@@ -80,6 +96,7 @@ def parser():
     drawn.set_defaults(run=run_layout)
     listed.set_defaults(run=run_cells)
     reported.set_defaults(run=run_report)
+    varied.set_defaults(run=run_variants)
     return top
 
 

@@ -1,20 +1,25 @@
 """LEF abstracts from cell layouts"""
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-TEMPLATE = Path("template/double_row.json")
+from estuary import layers, template
+from estuary.errors import EstuaryError
+
 SITE_FILE = "estuary_site.lef"
 
-BOUNDARY = (189, 4)
-METALS = {"Metal1": (8, 0), "Metal2": (10, 0)}
-VIA1 = (19, 0)
-TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25)}
+BOUNDARY = "prBoundary.boundary"
+METALS = ("Metal1", "Metal2", "Metal3")
+CUTS = ("Via1", "Via2")
+CONNECTIONS = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"))
+
+# Pin layers in LEF order. The Via2 cuts are written into the pins so that the VDDH
+# piece, its cuts and its Metal3 landing read as one pin.
+PIN_LAYERS = ("Metal1", "Metal2", "Via2", "Metal3")
 
 DIRECTIONS = {
     "A": "INPUT",
@@ -25,7 +30,9 @@ DIRECTIONS = {
     "VSS": "INOUT",
 }
 USES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
-ABUTTING = {"VDD", "VDDH", "VSS"}
+
+# The VDDH piece stops short of the cell sides, so only the rails abut.
+ABUTTING = {"VDD", "VSS"}
 
 SCALES = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -34,7 +41,7 @@ SCALES = {
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
-class LefError(Exception):
+class LefError(EstuaryError):
     """A layout or schematic the writer refuses, with the file named in the message."""
 
 
@@ -57,24 +64,7 @@ def header(command):
     ]
 
 
-# Template
-
-def read_site(template):
-    try:
-        data = json.loads(Path(template).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise LefError(f"{template}: file is missing") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as failure:
-        raise LefError(f"{template}: cannot be read ({failure})") from None
-
-    site = data.get("site") if isinstance(data, dict) else None
-    if not isinstance(site, dict):
-        raise LefError(f"{template}: has no site table")
-    for key in ("name", "width", "height", "class", "symmetry"):
-        if key not in site:
-            raise LefError(f"{template}: site has no {key}")
-    return site
-
+# Site
 
 def site_lef(site):
     name = site["name"]
@@ -177,8 +167,12 @@ def read_layout(path, cell):
     return layout, top
 
 
-def layer_region(layout, top, pair):
-    index = layout.find_layer(*pair)
+def layer_index(layout, name):
+    return layout.find_layer(*layers.layer(name))
+
+
+def layer_region(layout, top, name):
+    index = layer_index(layout, name)
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index))
@@ -187,7 +181,8 @@ def layer_region(layout, top, pair):
 def boundary_box(layout, top, path, site):
     region = layer_region(layout, top, BOUNDARY).merged()
     if region.is_empty():
-        raise LefError(f"{path}: cell {top.name} has no prBoundary shape on {BOUNDARY[0]}/{BOUNDARY[1]}")
+        number, datatype = layers.layer(BOUNDARY)
+        raise LefError(f"{path}: cell {top.name} has no prBoundary shape on {number}/{datatype}")
     if region.count() != 1 or not region.is_box():
         raise LefError(f"{path}: prBoundary of {top.name} is not a single box")
     box = region.bbox()
@@ -207,24 +202,22 @@ def boundary_box(layout, top, path, site):
 
 def trace_nets(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for name, pair in list(METALS.items()) + [("Via1", VIA1)]:
-        index = layout.find_layer(*pair)
-        layers[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-    l2n.connect(layers["Metal1"])
-    l2n.connect(layers["Metal2"])
-    l2n.connect(layers["Via1"])
-    l2n.connect(layers["Metal1"], layers["Via1"])
-    l2n.connect(layers["Via1"], layers["Metal2"])
+    traced = {}
+    for name in METALS + CUTS:
+        index = layer_index(layout, f"{name}.drawing")
+        traced[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+        l2n.connect(traced[name])
+    for lower, upper in CONNECTIONS:
+        l2n.connect(traced[lower], traced[upper])
     l2n.extract_netlist()
-    return l2n, layers
+    return l2n, traced
 
 
-def read_labels(layout, top, path, l2n, layers, ports):
+def read_labels(layout, top, path, l2n, traced, ports):
     nets = {}
     owners = {}
-    for metal, pair in TEXTS.items():
-        index = layout.find_layer(*pair)
+    for metal in METALS:
+        index = layer_index(layout, f"{metal}.text")
         if index is None:
             continue
         for text in db.Texts(top.begin_shapes_rec(index)).each():
@@ -232,7 +225,7 @@ def read_labels(layout, top, path, l2n, layers, ports):
             place = f"({decimal(text.x * layout.dbu)}, {decimal(text.y * layout.dbu)})"
             if name not in ports:
                 raise LefError(f"{path}: label {name} at {place} on {metal} names no port of {top.name}")
-            net = l2n.probe_net(layers[metal], db.Point(text.x, text.y))
+            net = l2n.probe_net(traced[metal], db.Point(text.x, text.y))
             if net is None:
                 raise LefError(f"{path}: label {name} at {place} sits on no {metal} shape")
 
@@ -262,17 +255,82 @@ def rectangles(region, dbu, path, what):
 
 def geometry_lines(shapes, dbu, indent):
     lines = []
-    for metal in METALS:
-        boxes = shapes.get(metal, [])
+    for layer in PIN_LAYERS:
+        boxes = shapes.get(layer, [])
         if not boxes:
             continue
-        lines.append(f"{indent}LAYER {metal} ;")
+        lines.append(f"{indent}LAYER {layer} ;")
         for box in boxes:
             lines.append(f"{indent}  RECT " + " ".join(decimal(value * dbu) for value in box) + " ;")
     return lines
 
 
-def cell_lef(cell, gds, schematic, site):
+# Routing grid
+
+class RoutingGrid:
+    """The block's routing grid in database units, counted from the cell origin."""
+
+    def __init__(self, cell_template, dbu):
+        def units(value):
+            return round(value / dbu)
+
+        self.dbu = dbu
+        self.x_pitch = units(cell_template.value("routing_grid.x_pitch"))
+        self.y_pitch = units(cell_template.value("routing_grid.y_pitch"))
+        self.side = units(cell_template.value("routing_grid.landing"))
+        self.rail_layer = cell_template.value("rails.layer")
+        self.rails = tuple(units(y) for y in (*cell_template.value("rails.vss_y"), cell_template.value("rails.vdd_y")))
+
+    def landings(self, box, metal):
+        """Yield every landing square centred on a crossing whose square fits the box."""
+        low = self.side // 2
+        high = self.side - low
+        columns = range(-(-(box.left + low) // self.x_pitch), (box.right - high) // self.x_pitch + 1)
+        rows = range(-(-(box.bottom + low) // self.y_pitch), (box.top - high) // self.y_pitch + 1)
+        for row in rows:
+            y = row * self.y_pitch
+
+            # skip the rail tracks: a wire or Via1 landing on a rail centre line, or on the
+            # track next to a rail, breaks the Metal1 spacing to that rail
+            if metal == self.rail_layer and any(abs(y - rail) <= self.y_pitch for rail in self.rails):
+                continue
+            for column in columns:
+                x = column * self.x_pitch
+                yield db.Box(x - low, y - low, x + high, y + high)
+
+    def holds_landing(self, polygon, metal):
+        shape = db.Region(polygon)
+        return any((db.Region(square) - shape).is_empty() for square in self.landings(polygon.bbox(), metal))
+
+    def describe(self, metal):
+        grid = (f"{decimal(self.side * self.dbu)} um landing on the "
+                f"{decimal(self.x_pitch * self.dbu)} by {decimal(self.y_pitch * self.dbu)} um routing grid")
+        if metal == self.rail_layer:
+            grid += f" ({metal} crossings within {decimal(self.y_pitch * self.dbu)} um of a rail do not count)"
+        return grid
+
+
+def check_landings(pins, grid, path):
+    failures = []
+    for port, regions in pins.items():
+        if port in USES:
+            continue
+        for metal in METALS:
+            for polygon in regions[metal].merged().each():
+                if grid.holds_landing(polygon, metal):
+                    continue
+                box = polygon.bbox()
+                corners = (f"({decimal(box.left * grid.dbu)}, {decimal(box.bottom * grid.dbu)}) to "
+                           f"({decimal(box.right * grid.dbu)}, {decimal(box.top * grid.dbu)}) um")
+                failures.append(f"{path}: pin {port} on {metal} at {corners} holds no {grid.describe(metal)}")
+    if failures:
+        raise LefError("\n".join(failures))
+
+
+# Macro
+
+def cell_lef(cell, gds, schematic, cell_template):
+    site = cell_template["site"]
     ports, gates = read_schematic(schematic, cell)
     say(f"{schematic}: ports {' '.join(ports)}")
     unknown = [port for port in ports if port not in DIRECTIONS]
@@ -284,28 +342,38 @@ def cell_lef(cell, gds, schematic, site):
     box = boundary_box(layout, top, gds, site)
     say(f"{gds}: {cell} is {decimal(box.width() * dbu)} by {decimal(box.height() * dbu)} um")
 
-    l2n, layers = trace_nets(layout, top)
-    nets = read_labels(layout, top, gds, l2n, layers, ports)
+    l2n, traced = trace_nets(layout, top)
+    nets = read_labels(layout, top, gds, l2n, traced, ports)
 
     # gather pin shapes per layer
     pins = {}
     covered = {metal: db.Region() for metal in METALS}
     for port in ports:
-        shapes = {}
-        for metal in METALS:
-            region = db.Region()
+        regions = {}
+        for layer in PIN_LAYERS:
+            regions[layer] = db.Region()
             for key in sorted(nets[port]):
-                region += l2n.shapes_of_net(nets[port][key], layers[metal], True)
-            covered[metal] += region
-            shapes[metal] = rectangles(region, dbu, gds, f"pin {port} on {metal}")
-        pins[port] = shapes
-        count = sum(len(boxes) for boxes in shapes.values())
+                regions[layer] += l2n.shapes_of_net(nets[port][key], traced[layer], True)
+        for metal in METALS:
+            covered[metal] += regions[metal]
+        pins[port] = regions
+
+    # check signal pins against the routing grid
+    grid = RoutingGrid(cell_template, dbu)
+    check_landings(pins, grid, gds)
+    say("signal pins: every shape holds a landing on the routing grid")
+
+    # cut pins into rectangles
+    pin_boxes = {}
+    for port, regions in pins.items():
+        pin_boxes[port] = {layer: rectangles(regions[layer], dbu, gds, f"pin {port} on {layer}") for layer in PIN_LAYERS}
+        count = sum(len(boxes) for boxes in pin_boxes[port].values())
         say(f"pin {port}: {len(nets[port])} net piece(s), {count} rectangle(s)")
 
     # collect the rest as obstruction
     obstruction = {}
-    for metal, pair in METALS.items():
-        rest = layer_region(layout, top, pair) - covered[metal]
+    for metal in METALS:
+        rest = layer_region(layout, top, f"{metal}.drawing") - covered[metal]
         obstruction[metal] = rectangles(rest, dbu, gds, f"obstruction on {metal}")
     say(f"obstruction: {sum(len(boxes) for boxes in obstruction.values())} rectangle(s)")
 
@@ -334,7 +402,7 @@ def cell_lef(cell, gds, schematic, site):
                 "    ANTENNAMODEL OXIDE1 ;",
                 f"      ANTENNAGATEAREA {decimal(area, 6)} LAYER Metal1 ;",
             ]
-        lines += ["    PORT"] + geometry_lines(pins[port], dbu, "      ") + ["    END", f"  END {port}"]
+        lines += ["    PORT"] + geometry_lines(pin_boxes[port], dbu, "      ") + ["    END", f"  END {port}"]
 
     obstruction_lines = geometry_lines(obstruction, dbu, "    ")
     if obstruction_lines:
@@ -356,27 +424,29 @@ def main(argv=None):
     parser.add_argument("--site", action="store_true", help="write the site LEF instead of a macro")
     parser.add_argument("--gds", help="layout (default build/gds/CELL.gds)")
     parser.add_argument("--schematic", help="schematic with the .subckt line (default cells/CELL.spice)")
-    parser.add_argument("--template", default=str(TEMPLATE), help="row template JSON")
+    parser.add_argument("--template", default=template.DEFAULT_PATH,
+                        help="row template JSON (default template/double_row.json)")
     parser.add_argument("--to", help="output folder (default build/lef, or lef for --site)")
     arguments = parser.parse_args(argv)
     if arguments.site == bool(arguments.cell):
         parser.error("give either CELL or --site")
 
     try:
-        site = read_site(arguments.template)
+        cell_template = template.read(arguments.template)
         if arguments.site:
             target = Path(arguments.to or "lef") / SITE_FILE
-            write(target, site_lef(site))
+            write(target, site_lef(cell_template["site"]))
             return 0
 
         cell = arguments.cell
         gds = Path(arguments.gds or f"build/gds/{cell}.gds")
         schematic = Path(arguments.schematic or f"cells/{cell}.spice")
-        text = cell_lef(cell, gds, schematic, site)
+        text = cell_lef(cell, gds, schematic, cell_template)
         write(Path(arguments.to or "build/lef") / f"{cell}.lef", text)
         return 0
-    except LefError as failure:
-        print(f"lef: error: {failure}", file=sys.stderr)
+    except EstuaryError as failure:
+        for line in str(failure).splitlines():
+            print(f"lef: error: {line}", file=sys.stderr)
         return 1
 
 

@@ -8,12 +8,12 @@ from estuary.units import ROOT, text
 DEFAULT_DIR = ROOT / "cells"
 
 
-def made_by(cell):
-    return f"* made by: python -m estuary schematic {cell}"
+def command(cell):
+    return f"python -m estuary schematic {cell}"
 
 
-def netlist(cell, topology, sizes):
-    lines = [made_by(cell), f".subckt {cell} {' '.join(topology.ports)}"]
+def netlist(cell, topology, sizes, made_by=None):
+    lines = [f"* made by: {made_by or command(cell)}", f".subckt {cell} {' '.join(topology.ports)}"]
     for sized in sized_devices(topology, sizes):
         device = sized.device
         lines.append(
@@ -24,8 +24,8 @@ def netlist(cell, topology, sizes):
     return "\n".join(lines) + "\n"
 
 
-def write(cell, topology, sizes, directory=DEFAULT_DIR):
+def write(cell, topology, sizes, directory=DEFAULT_DIR, made_by=None):
     path = Path(directory) / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist(cell, topology, sizes), encoding="utf-8")
+    path.write_text(netlist(cell, topology, sizes, made_by), encoding="utf-8")
     return path

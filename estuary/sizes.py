@@ -4,9 +4,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from types import MappingProxyType
 
+from estuary import layout
 from estuary.errors import EstuaryError
 from estuary.topology import PATH as TOPOLOGY_PATH
-from estuary.topology import topology_for, topology_name
+from estuary.topology import sized_devices, topology_for, topology_name
 from estuary.units import GRID, ROOT, EPSILON, is_number, on_grid, read_json, shown_path, text
 
 DEFAULT_DIR = ROOT / "cells" / "sizes"
@@ -41,26 +42,8 @@ class SizeVector:
     sizes: MappingProxyType
 
 
-@dataclass(frozen=True)
-class SizedDevice:
-    device: object
-    w: float
-    l: float
-    fingers: int
-
-
 def path_for(cell, directory=DEFAULT_DIR):
     return Path(directory) / f"{cell}.json"
-
-
-def resolve(device, sizes):
-    w = sizes[device.w] if isinstance(device.w, str) else device.w
-    l = sizes[device.l] if isinstance(device.l, str) else device.l
-    return SizedDevice(device, w, l, device.fingers)
-
-
-def sized_devices(topology, sizes):
-    return [resolve(device, sizes) for device in topology.devices]
 
 
 def check_top(name, data, cell):
@@ -86,6 +69,10 @@ def check_top(name, data, cell):
         raise SizesError(f"{name}: topology = {text(data['topology'])} does not match {expected}, the topology of {cell}")
 
 
+def finger_entries(topology):
+    return {device.fingers for device in topology.devices if isinstance(device.fingers, str)}
+
+
 def check_entries(name, sizes, topology):
     if not isinstance(sizes, dict):
         raise SizesError(f"{name}: sizes must be a JSON object")
@@ -97,14 +84,20 @@ def check_entries(name, sizes, topology):
         if entry not in topology.entries:
             raise SizesError(f"{name}: unknown entry sizes.{entry} ({topology.name} takes {', '.join(topology.entries)})")
 
+    # Finger counts are whole numbers, every other entry a length on the grid
+    counts = finger_entries(topology)
     for entry, value in sizes.items():
+        if entry in counts:
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise SizesError(f"{name}: sizes.{entry} = {text(value)} is not a finger count of 1 or more")
+            continue
         if not is_number(value):
             raise SizesError(f"{name}: sizes.{entry} = {text(value)} is not a number")
         if not on_grid(value):
             raise SizesError(f"{name}: sizes.{entry} = {text(value)} is off the {text(GRID)} um grid")
 
 
-def check_device(name, sized, template, topology):
+def check_device(name, sized, limits, topology):
     device = sized.device
 
     # Name the value and the file that set it
@@ -118,8 +111,11 @@ def check_device(name, sized, template, topology):
     if device.model not in MODELS:
         raise SizesError(f"{shown_path(TOPOLOGY_PATH)}: {topology.name} {device.name} has unknown model {device.model}")
     oxide = MODELS[device.model]
-    if not isinstance(device.fingers, int) or device.fingers < 1:
-        raise SizesError(f"{shown_path(TOPOLOGY_PATH)}: {topology.name} {device.name} fingers = {text(device.fingers)} is not a whole count")
+
+    # A fixed finger count other than one has no drawing in the generators
+    if not isinstance(device.fingers, str) and device.fingers != 1:
+        raise SizesError(f"{shown_path(TOPOLOGY_PATH)}: {topology.name} {device.name} fingers = {text(device.fingers)}: "
+                         "a fixed count must be 1, and more fingers need a size entry")
 
     # Check the finger width against the narrowest finger and the slot
     where, subject, suffix = source("w")
@@ -130,7 +126,10 @@ def check_device(name, sized, template, topology):
         raise SizesError(f"{where}: {subject} is off the {text(GRID)} um grid{suffix}")
     if finger < FINGER_MIN - EPSILON:
         raise SizesError(f"{where}: {subject} is below {text(FINGER_MIN)}, the narrowest finger{suffix}")
-    max_w = template.slot_max_w(device.slot, f"slot of {topology.name} device {device.name}")
+    if device.slot not in limits:
+        raise SizesError(f"{shown_path(TOPOLOGY_PATH)}: {topology.name} {device.name} has slot {device.slot}, "
+                         f"which the generators do not draw (slots: {', '.join(sorted(limits))})")
+    max_w = limits[device.slot]
     if finger > max_w + EPSILON:
         raise SizesError(f"{where}: {subject} is above {text(max_w)}, the max_w of slot {device.slot}{suffix}")
 
@@ -144,6 +143,14 @@ def check_device(name, sized, template, topology):
         raise SizesError(f"{where}: {subject} is above {text(LENGTH_MAX)}, the library's longest channel{suffix}")
 
 
+def check(name, sizes, topology, template):
+    """Refuse sizes that the topology does not take or the generator cannot draw."""
+    check_entries(name, sizes, topology)
+    limits = layout.slot_limits(template.path)
+    for sized in sized_devices(topology, sizes):
+        check_device(name, sized, limits, topology)
+
+
 def read(cell, template, path=None, topology=None):
     """Read and check a cell's size vector. A topology given here replaces the cell's own."""
     topology = topology or topology_for(cell)
@@ -152,8 +159,6 @@ def read(cell, template, path=None, topology=None):
     data = read_json(path, SizesError)
 
     check_top(name, data, cell)
-    check_entries(name, data["sizes"], topology)
-    for sized in sized_devices(topology, data["sizes"]):
-        check_device(name, sized, template, topology)
+    check(name, data["sizes"], topology, template)
 
     return SizeVector(path, data["made_by"], data["cell"], data["topology"], MappingProxyType(dict(data["sizes"])))

@@ -2,6 +2,7 @@
 
 import importlib.util
 import sys
+from dataclasses import dataclass
 
 from estuary.errors import EstuaryError
 from estuary.units import ROOT, shown_path
@@ -36,3 +37,23 @@ def topology_name(cell):
 
 def topology_for(cell):
     return data().TOPOLOGIES[topology_name(cell)]
+
+
+@dataclass(frozen=True)
+class SizedDevice:
+    device: object
+    w: float
+    l: float
+    fingers: int
+
+
+def setting(value, sizes):
+    return sizes[value] if isinstance(value, str) else value
+
+
+def sized_devices(topology, sizes):
+    """Each device of the topology with its width, length and finger count from the sizes."""
+    return [
+        SizedDevice(device, setting(device.w, sizes), setting(device.l, sizes), setting(device.fingers, sizes))
+        for device in topology.devices
+    ]

@@ -6,68 +6,116 @@ require 'json'
 module Estuary
   ROOT = File.expand_path('..', __dir__)
 
-  # GDS numbers of the kit's layers
-  LAYERS = {
-    'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0], 'pSD' => [14, 0],
-    'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
-    'Via1' => [19, 0], 'Metal2' => [10, 0], 'Metal2.pin' => [10, 2], 'Metal2.text' => [10, 25],
-    'NWell' => [31, 0], 'ThickGateOx' => [44, 0], 'prBoundary' => [189, 4]
-  }.freeze
-
-  # Rules of the SG13G2 Layout Rules that the drawing relies on, in um
-  CONT = 0.16            # Cnt.a
-  CONT_SPACE = 0.18      # Cnt.b
-  CONT_IN_ACTIV = 0.07   # Cnt.c
-  CONT_IN_POLY = 0.07    # Cnt.d
-  POLYCONT_TO_ACTIV = 0.14 # Cnt.e
-  CONT_TO_GATE = 0.11    # Cnt.f
-  ENDCAP = 0.18          # Gat.c
-  POLY_TO_ACTIV = 0.07   # Gat.d
-  M1_END = 0.05          # M1.c1
-  M1_SPACE = 0.18        # M1.b
-  M1_WIDE_SPACE = 0.22   # M1.e, next to a rail
-  M1_AREA = 0.09         # M1.d
-  VIA = 0.19             # V1.a
-  VIA_IN_M1 = 0.01       # V1.c
-  VIA_END = 0.05         # V1.c1, M2.c1
-  M2_WIDTH = 0.20        # M2.a
-  M2_SPACE = 0.21        # M2.b
-  ACTIV_SPACE = 0.21     # Act.b
-  PSD_OVER_PACTIV = 0.18 # pSD.c
-  PSD_OVER_GATE = 0.30   # pSD.i
-  PSD_OVER_HV_GATE = 0.40 # pSD.i1
-  PSD_TO_NACTIV = 0.18   # pSD.d
-  NW_OVER_PACTIV = 0.31  # NW.c
-  NW_TO_NACTIV = 0.31    # NW.d
-  NW_OVER_HV_PACTIV = 0.62 # NW.c1
-  NW_TO_HV_NACTIV = 0.62 # NW.d1
-  TGO_OVER_ACTIV = 0.27  # TGO.a
-  TGO_TO_ACTIV = 0.27    # TGO.b
-  TGO_OVER_GATE = 0.34   # TGO.c
+  # Rules of the SG13G2 Layout Rules, in um
+  ACT_B = 0.21   # Activ space
+  CNT_A = 0.16   # contact size
+  CNT_B = 0.18   # contact space
+  CNT_C = 0.07   # Activ enclosure of a contact
+  CNT_D = 0.07   # GatPoly enclosure of a contact
+  CNT_E = 0.14   # gate contact to Activ
+  CNT_F = 0.11   # diffusion contact to gate
+  GAT_C = 0.18   # gate end cap
+  GAT_D = 0.07   # field poly to Activ
+  M1_B = 0.18    # Metal1 space
+  M1_C1 = 0.05   # Metal1 end enclosure of a contact
+  M1_D = 0.09    # Metal1 area
+  M2_A = 0.20    # Metal2 width
+  M2_C1 = 0.05   # Metal2 end enclosure of a via
+  M3_B = 0.21    # Metal3 space
+  V1_A = 0.19    # Via1 size
+  V1_C = 0.01    # Metal1 enclosure of Via1
+  V1_C1 = 0.05   # Metal1 end enclosure of Via1
+  V2_A = 0.19    # Via2 size
+  V2_B = 0.22    # Via2 space
+  NW_B1 = 1.80   # 3.3 V NWell to another NWell
+  NW_C = 0.31    # NWell over P+ Activ
+  NW_C1 = 0.62   # NWell over thick-oxide P+ Activ
+  NW_D = 0.31    # NWell to N+ Activ
+  NW_D1 = 0.62   # NWell to thick-oxide N+ Activ
+  PSD_C = 0.18   # pSD over P+ Activ
+  PSD_D1 = 0.03  # pSD to an N+ tie in the same well
+  PSD_I = 0.30   # pSD over a gate
+  PSD_I1 = 0.40  # pSD over a thick-oxide gate
+  TGO_A = 0.27   # ThickGateOx over Activ
+  TGO_B = 0.27   # ThickGateOx to Activ
 
   # Widths that follow from the rules
-  STRAP = CONT + 2 * 0.025                        # Metal1 over a contact column, wide enough for Via1
-  END_DIFF = CONT_IN_ACTIV + CONT + CONT_TO_GATE  # contacted end of a chain
-  MID_DIFF = 2 * CONT_TO_GATE + CONT              # contacted diffusion between two gates
-  HEAD = CONT + 2 * CONT_IN_POLY                  # poly pad under a gate contact
-  LINK = 0.20                                     # poly between two stacked gates
-  WIRE = CONT + 2 * M1_END                        # Metal1 wire through a contact
+  STRAP = CNT_A + 2 * 0.025                   # Metal1 over a contact column, wide enough for Via1
+  END_DIFF = CNT_C + CNT_A + CNT_F            # contacted end of a chain
+  MID_DIFF = 2 * CNT_F + CNT_A                # contacted diffusion between two gates
+  HEAD = CNT_A + 2 * CNT_D                    # poly pad under a gate contact
+  LINK = 0.20                                 # poly between two stacked gates
+  WIRE = CNT_A + 2 * M1_C1                    # Metal1 wire through a contact
+
+  # The kit's names of the layers drawn
+  LAYER_NAMES = {
+    'Activ' => 'Activ.drawing', 'GatPoly' => 'GatPoly.drawing', 'Cont' => 'Cont.drawing',
+    'pSD' => 'pSD.drawing', 'NWell' => 'NWell.drawing', 'ThickGateOx' => 'ThickGateOx.drawing',
+    'Metal1' => 'Metal1.drawing', 'Via1' => 'Via1.drawing', 'Metal2' => 'Metal2.drawing',
+    'Via2' => 'Via2.drawing', 'Metal3' => 'Metal3.drawing', 'prBoundary' => 'prBoundary.boundary',
+    'Metal1.text' => 'Metal1.text', 'Metal2.text' => 'Metal2.text'
+  }.freeze
+
+  # GDS numbers of the kit's layers, from its own layer properties file
+  def self.layers
+    @layers ||= begin
+      kit = ENV['PDK_ROOT'] or raise 'PDK_ROOT is not set'
+      path = File.join(kit, 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'sg13g2.lyp')
+      raise "#{path}: layer properties are missing" unless File.exist?(path)
+      view = RBA::LayoutView.new
+      view.load_layer_props(path)
+      numbers = {}
+      node = view.begin_layers
+      until node.at_end?
+        numbers[node.current.name] = [$1.to_i, $2.to_i] if node.current.source =~ %r{\A(\d+)/(\d+)}
+        node.next
+      end
+      LAYER_NAMES.to_h do |short, name|
+        [short, numbers.fetch(name) { raise "#{path}: no layer #{name}" }]
+      end
+    end
+  end
 
   def self.template
-    @template ||= JSON.parse(File.read(File.join(ROOT, 'template', 'double_row.json')))
+    @template ||= JSON.parse(File.read($template || File.join(ROOT, 'template', 'double_row.json')))
   end
 
-  def self.sizes(cell, path = nil)
-    path ||= File.join(ROOT, 'cells', 'sizes', "#{cell}.json")
-    raise "#{path}: no size vector" unless File.exist?(path)
-    JSON.parse(File.read(path))['sizes']
+  # Sized device: total width, length and finger count
+  Device = Struct.new(:name, :w, :l, :nf, :slot) do
+    def finger = Estuary.snap(w / nf)
   end
 
-  # Draw $cell with a generator and write its GDS; $sizes and $out may name other files
+  def self.devices(table)
+    table.to_h { |name, size| [name, Device.new(name, *size.values_at('w', 'l', 'nf', 'slot'))] }
+  end
+
+  # Greatest finger width of each slot of the generators
+  def self.slot_limits
+    t = template
+    rows, band = t['rows'], t['nwell_1v2']
+    p_row = rows['p_y1'] - rows['p_y0']
+    {
+      'inv_n' => band['y0'] - NW_D - rows['n_y0'],
+      'inv_p' => t['input_inverter']['p_y1'] - band['y0'] - NW_C,
+      'n_row' => rows['n_y1'] - rows['n_y0'],
+      'p_row' => p_row,
+      'p_load' => p_row - t['well_tie']['height'] - PSD_I1 - PSD_D1,
+      'band_p' => t['levels']['p_low'] - CNT_A / 2 - CNT_E - band['y0'] - NW_C1
+    }.transform_values { |value| snap(value) }
+  end
+
+  # Refuse a device whose finger is wider than its slot
+  def self.fit(cell, device, slot)
+    limit = slot_limits.fetch(slot)
+    return if device.finger <= limit + 1e-6
+    raise "#{cell}: #{device.name} finger of #{device.finger.round(3)} um is wider than slot #{slot} (#{limit})"
+  end
+
+  # Draw $cell with a generator from the sized devices in $devices and write its GDS
   def self.main(generator)
     return unless $cell
     out = $out || File.join(ROOT, 'build', 'gds', "#{$cell}.gds")
-    drawing = send(generator, $cell, sizes($cell, $sizes))
+    drawing = send(generator, $cell, devices(JSON.parse($devices)))
     FileUtils.mkdir_p(File.dirname(out))
     drawing.write(out)
     puts "wrote #{out}"
@@ -83,12 +131,16 @@ module Estuary
     vdd_y = t['rails']['vdd_y']
     low, n_top, p_low = t['levels'].values_at('low', 'n_top', 'p_low')
     Guides.new(vdd_y, t['rails']['vss_y'][0] + rail / 2, vdd_y - rail / 2, low, n_top, p_low,
-               low + WIRE / 2 + M1_SPACE + M1_END, n_top - WIRE / 2 - M1_SPACE - M1_END)
+               low + WIRE / 2 + M1_B + M1_C1, n_top - WIRE / 2 - M1_B - M1_C1)
   end
 
   # Snap to the 5 nm grid, in dbu
   def self.dbu(value)
     (value * 1000.0 / 5.0).round * 5
+  end
+
+  def self.snap(value)
+    dbu(value) / 1000.0
   end
 
   # A rectangle in um
@@ -120,112 +172,146 @@ module Estuary
     end
 
     def label(layer, text, x, y)
-      number, datatype = LAYERS[layer]
-      @cell.shapes(@layout.layer(number, datatype)).insert(RBA::Text.new(text, RBA::Trans.new(Estuary.dbu(x), Estuary.dbu(y))))
+      @cell.shapes(@layout.layer(*Estuary.layers.fetch(layer))).insert(RBA::Text.new(text, RBA::Trans.new(Estuary.dbu(x), Estuary.dbu(y))))
     end
 
-    def region(layer)
-      @regions[layer]
+    # Width and height of the boundary in um
+    def size
+      box = @regions['prBoundary'].bbox
+      raise "#{@name}: no boundary drawn" if box.empty?
+      [box.width / 1000.0, box.height / 1000.0]
     end
 
     def write(path)
       @regions.each do |layer, region|
-        number, datatype = LAYERS.fetch(layer)
-        @cell.shapes(@layout.layer(number, datatype)).insert(region.merged)
+        @cell.shapes(@layout.layer(*Estuary.layers.fetch(layer))).insert(region.merged)
       end
       @layout.write(path)
     end
   end
 
-  # Contacts down a diffusion or poly column, centred on x, filling y0..y1
+  # Contacts down a diffusion or poly column, centred on x, filling y0..y1. The column
+  # is laid out in whole database units from one start, so every gap stays at the rule.
   def self.contact_column(drawing, x, y0, y1)
-    count = ((y1 - y0 + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-6).floor
+    size, space = dbu(CNT_A), dbu(CNT_B)
+    low = (y0 * 1000.0 / 5.0 - 1e-6).ceil * 5
+    high = (y1 * 1000.0 / 5.0 + 1e-6).floor * 5
+    count = (high - low + space) / (size + space)
     raise "#{drawing.name}: no room for a contact at x = #{x} between #{y0} and #{y1}" if count < 1
-    span = count * CONT + (count - 1) * CONT_SPACE
-    start = y0 + (y1 - y0 - span) / 2.0
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) / 10 * 5
     count.times.map do |index|
-      bottom = snap(start + index * (CONT + CONT_SPACE))
-      drawing.box('Cont', x - CONT / 2, bottom, x + CONT / 2, bottom + CONT)
+      bottom = (start + index * (size + space)) / 1000.0
+      drawing.box('Cont', x - CNT_A / 2, bottom, x + CNT_A / 2, bottom + CNT_A)
     end
   end
 
-  def self.snap(value)
-    Estuary.dbu(value) / 1000.0
+  # Diffusion and gate nets of a device folded into fingers, outer diffusion first:
+  # fold('VDDH', 'X', 'Y', 2) gives VDDH X Y X VDDH
+  def self.fold(outer, gate, inner, fingers)
+    nodes = [outer]
+    fingers.times { |index| nodes += [gate, index.even? ? inner : outer] }
+    nodes
   end
 
   # A row of transistors that share their diffusions, with vertical gates.
   # Nodes alternate diffusion net names and gate net names: ['X', 'A', 'VSS', 'AN', 'XB'].
+  # Lengths is one gate length for every gate, or a list with one for each.
   class Chain
-    attr_reader :x0, :x1, :y0, :y1, :diffusions, :gates, :length
+    attr_reader :x0, :x1, :y0, :y1, :diffusions, :gates
 
-    def initialize(drawing, x0, y0, width, length, nodes, contacts: {})
+    def initialize(drawing, x0, y0, width, lengths, nodes, contacts: {})
       @drawing = drawing
-      @x0, @y0, @y1, @length = x0, y0, y0 + width, length
+      @x0, @y0, @y1 = x0, y0, y0 + width
       @diffusions, @gates = [], []
+      lengths = Array.new(nodes.size / 2, lengths) unless lengths.is_a?(Array)
+      raise "#{drawing.name}: #{lengths.size} gate lengths for #{nodes.size / 2} gates" unless lengths.size == nodes.size / 2
       x = x0
       nodes.each_with_index do |net, index|
         if index.even?
           size = index.zero? || index == nodes.size - 1 ? END_DIFF : MID_DIFF
-          centre = index.zero? ? x + CONT_IN_ACTIV + CONT / 2 : x + CONT_TO_GATE + CONT / 2
+          centre = index.zero? ? x + CNT_C + CNT_A / 2 : x + CNT_F + CNT_A / 2
           @diffusions << { net: net, x: Estuary.snap(centre) }
           x += size
         else
+          length = lengths[index / 2]
           @gates << { net: net, x0: Estuary.snap(x), x1: Estuary.snap(x + length) }
           x += length
         end
       end
       @x1 = Estuary.snap(x)
       drawing.box('Activ', @x0, @y0, @x1, @y1)
-      @gates.each { |gate| drawing.box('GatPoly', gate[:x0], @y0 - ENDCAP, gate[:x1], @y1 + ENDCAP) }
+      @gates.each { |gate| drawing.box('GatPoly', gate[:x0], @y0 - GAT_C, gate[:x1], @y1 + GAT_C) }
       @diffusions.each_with_index do |diffusion, index|
-        low, high = contacts.fetch(index, [nil, nil])
-        low = [low || -Float::INFINITY, @y0 + CONT_IN_ACTIV].max
-        high = [high || Float::INFINITY, @y1 - CONT_IN_ACTIV].min
+        low, high = contacts.fetch(diffusion[:net], contacts.fetch(index, [nil, nil]))
+        low = [low || -Float::INFINITY, @y0 + CNT_C].max
+        high = [high || Float::INFINITY, @y1 - CNT_C].min
         cuts = Estuary.contact_column(drawing, diffusion[:x], low, high)
         diffusion[:cont_y0] = cuts.first.y0
         diffusion[:cont_y1] = cuts.last.y1
       end
     end
 
-    def diffusion(net)
-      @diffusions.find { |one| one[:net] == net } or raise "#{@drawing.name}: no diffusion #{net}"
-    end
-
-    def gate(net)
-      @gates.find { |one| one[:net] == net } or raise "#{@drawing.name}: no gate #{net}"
-    end
+    def diffusion(net) = only(diffusions_of(net), 'diffusions', net)
+    def gate(net) = only(gates_of(net), 'gates', net)
+    def diffusions_of(net) = named(@diffusions, 'diffusion', net)
+    def gates_of(net) = named(@gates, 'gate', net)
 
     # Metal1 strap over a diffusion's contacts, stretched to y0..y1 and grown to the
     # least Metal1 area upward, or downward where the wire above is close
-    def strap(net, y0 = nil, y1 = nil, grow: :up)
-      diffusion = diffusion(net)
-      low = [diffusion[:cont_y0] - M1_END, y0 || Float::INFINITY].min
-      high = [diffusion[:cont_y1] + M1_END, y1 || -Float::INFINITY].max
-      least = Estuary.snap(M1_AREA / STRAP + 0.005)
+    def strap(net, y0 = nil, y1 = nil, grow: :up, diffusion: nil)
+      diffusion ||= diffusion(net)
+      low = [diffusion[:cont_y0] - M1_C1, y0 || Float::INFINITY].min
+      high = [diffusion[:cont_y1] + M1_C1, y1 || -Float::INFINITY].max
+      least = Estuary.snap(M1_D / STRAP + 0.005)
       grow == :up ? high = [high, low + least].max : low = [low, high - least].min
       @drawing.box('Metal1', diffusion[:x] - STRAP / 2, low, diffusion[:x] + STRAP / 2, high)
+    end
+
+    def straps(net, y0 = nil, y1 = nil, grow: :up)
+      diffusions_of(net).map { |one| strap(net, y0, y1, grow: grow, diffusion: one) }
+    end
+
+    private
+
+    def named(items, kind, net)
+      found = items.select { |one| one[:net] == net }
+      raise "#{@drawing.name}: no #{kind} #{net}" if found.empty?
+      found
+    end
+
+    def only(found, kind, net)
+      raise "#{@drawing.name}: #{found.size} #{kind} #{net}" unless found.size == 1
+      found.first
     end
   end
 
   # Poly pad, contact and Metal1 on a gate, above (side = 1) or below (side = -1) the chain.
   # The contact sits at centre_x; the pad joins it to the gate. Returns the Metal1 pad.
-  def self.gate_contact(drawing, chain, net, side, level: nil, centre_x: nil)
-    gate = chain.gate(net)
-    centre_x ||= (gate[:x0] + gate[:x1]) / 2.0
+  def self.gate_contact(drawing, chain, net, side, level: nil, centre_x: nil, gate: nil)
+    gate ||= chain.gate(net)
+    centre_x = snap(centre_x || (gate[:x0] + gate[:x1]) / 2.0)
     if side > 0
-      bottom = level || chain.y1 + POLYCONT_TO_ACTIV
-      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom < chain.y1 + POLYCONT_TO_ACTIV - 1e-6
+      bottom = level || chain.y1 + CNT_E
+      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom < chain.y1 + CNT_E - 1e-6
     else
-      bottom = (level || chain.y0 - POLYCONT_TO_ACTIV - CONT)
-      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom + CONT > chain.y0 - POLYCONT_TO_ACTIV + 1e-6
+      bottom = (level || chain.y0 - CNT_E - CNT_A)
+      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom + CNT_A > chain.y0 - CNT_E + 1e-6
     end
     pad_x0 = [gate[:x0], centre_x - HEAD / 2].min
     pad_x1 = [gate[:x1], centre_x + HEAD / 2].max
-    drawing.box('GatPoly', pad_x0, bottom - CONT_IN_POLY, pad_x1, bottom + CONT + CONT_IN_POLY)
-    stem = side > 0 ? [chain.y1, bottom] : [bottom + CONT, chain.y0]
+    drawing.box('GatPoly', pad_x0, bottom - CNT_D, pad_x1, bottom + CNT_A + CNT_D)
+    stem = side > 0 ? [chain.y1, bottom] : [bottom + CNT_A, chain.y0]
     drawing.box('GatPoly', gate[:x0], stem[0], gate[:x1], stem[1])
-    drawing.box('Cont', centre_x - CONT / 2, bottom, centre_x + CONT / 2, bottom + CONT)
-    drawing.box('Metal1', centre_x - CONT / 2 - M1_END, bottom - M1_END, centre_x + CONT / 2 + M1_END, bottom + CONT + M1_END)
+    drawing.box('Cont', centre_x - CNT_A / 2, bottom, centre_x + CNT_A / 2, bottom + CNT_A)
+    drawing.box('Metal1', centre_x - CNT_A / 2 - M1_C1, bottom - M1_C1, centre_x + CNT_A / 2 + M1_C1, bottom + CNT_A + M1_C1)
+  end
+
+  # Contacts on every gate of net, joined by a Metal1 wire at level. Returns the wire.
+  def self.gate_contacts(drawing, chain, net, side, level, from: nil)
+    pads = chain.gates_of(net).map { |gate| gate_contact(drawing, chain, net, side, level: level, gate: gate) }
+    x0 = [from, pads.first.x0].compact.min
+    wire(drawing, x0, pads.last.x1, level + CNT_A / 2)
   end
 
   # Lowest y0 from start up to floor at which a device of width w still ends by top.
@@ -234,26 +320,28 @@ module Estuary
     snap([start, [floor, top - width].min].max)
   end
 
-  # Narrow poly joining one gate of a lower chain to the same gate of an upper chain.
+  # Narrow poly joining each gate of a lower chain to the same gate of an upper chain.
   # It stays narrow over the field to keep the input capacitance down.
   def self.poly_link(drawing, lower, upper, net)
-    gate = lower.gate(net)
-    centre = (gate[:x0] + gate[:x1]) / 2.0
-    width = [LINK, gate[:x1] - gate[:x0]].min
-    drawing.box('GatPoly', centre - width / 2, lower.y1, centre + width / 2, upper.y0)
+    lower.gates_of(net).zip(upper.gates_of(net)).each do |gate, above|
+      raise "#{drawing.name}: gates #{net} of the two rows do not line up" unless above && above[:x0] == gate[:x0] && above[:x1] == gate[:x1]
+      centre = (gate[:x0] + gate[:x1]) / 2.0
+      width = [LINK, gate[:x1] - gate[:x0]].min
+      drawing.box('GatPoly', centre - width / 2, lower.y1, centre + width / 2, upper.y0)
+    end
   end
 
   # Via1 centred at x, y with Metal1 and Metal2 pads
   def self.via(drawing, x, y, metal1: true)
-    half = VIA / 2
+    half = V1_A / 2
     drawing.box('Via1', x - half, y - half, x + half, y + half)
-    drawing.box('Metal1', x - half - VIA_IN_M1, y - half - VIA_END, x + half + VIA_IN_M1, y + half + VIA_END) if metal1
-    drawing.box('Metal2', x - M2_WIDTH / 2, y - half - VIA_END, x + M2_WIDTH / 2, y + half + VIA_END)
+    drawing.box('Metal1', x - half - V1_C, y - half - V1_C1, x + half + V1_C, y + half + V1_C1) if metal1
+    drawing.box('Metal2', x - M2_A / 2, y - half - M2_C1, x + M2_A / 2, y + half + M2_C1)
   end
 
   # Metal2 path through points, 0.2 um wide, Manhattan
   def self.metal2_path(drawing, points)
-    half = M2_WIDTH / 2
+    half = M2_A / 2
     points.each_cons(2) do |(xa, ya), (xb, yb)|
       raise "#{drawing.name}: Metal2 path is not Manhattan" unless xa == xb || ya == yb
       drawing.box('Metal2', [xa, xb].min - half, [ya, yb].min - half, [xa, xb].max + half, [ya, yb].max + half)
@@ -265,8 +353,82 @@ module Estuary
     drawing.box('Metal1', [x0, x1].min, y - WIRE / 2, [x0, x1].max, y + WIRE / 2)
   end
 
-  # Rails, ties, 1.2 V band, boundary and labels common to every cell.
-  # Returns the cell width in um.
+  # Routing tracks: Metal2 every x_pitch in x, Metal1 and Metal3 every y_pitch in y, from
+  # the cell origin. A pin holds a via cut (the landing) centred on a crossing.
+  def self.grid
+    template['routing_grid']
+  end
+
+  # First Metal2 track at or right of x
+  def self.track_x(x)
+    pitch = grid['x_pitch']
+    snap((x / pitch - 1e-6).ceil * pitch)
+  end
+
+  # First Metal1 track at or above y, skipping the rails and the tracks next to them
+  def self.track_y(y)
+    pitch = grid['y_pitch']
+    t = template
+    rails = t['rails']['vss_y'] + [t['rails']['vdd_y']]
+    index = (y / pitch - 1e-6).ceil
+    index += 1 while rails.any? { |rail| (index * pitch - rail).abs < pitch + 1e-6 }
+    snap(index * pitch)
+  end
+
+  # Metal1 strap over a diffusion that holds a landing on the first usable track above its
+  # contacts. Where the diffusion is off the Metal2 tracks, a bar carries the landing to the
+  # nearest track that keeps clear of the neighbouring diffusions. Returns the strap and the
+  # landing's centre.
+  def self.pin_strap(drawing, chain, diffusion, y0 = nil)
+    pad = V1_A / 2 + V1_C1
+    y = track_y(diffusion[:cont_y0] - M1_C1 + pad)
+    strap = chain.strap(diffusion[:net], y0, y + pad, diffusion: diffusion)
+    x = diffusion[:x]
+    index = chain.diffusions.index(diffusion)
+    reach = STRAP + M1_B
+    left = index.positive? ? chain.diffusions[index - 1][:x] + reach : -Float::INFINITY
+    right = index < chain.diffusions.size - 1 ? chain.diffusions[index + 1][:x] - reach : Float::INFINITY
+    pitch = grid['x_pitch']
+    tracks = [(x / pitch).floor, (x / pitch).ceil].map { |step| snap(step * pitch) }.select { |one| one >= left - 1e-6 && one <= right + 1e-6 }
+    raise "#{drawing.name}: no Metal2 track near diffusion #{diffusion[:net]} at x = #{x}" if tracks.empty?
+    track = tracks.min_by { |one| (one - x).abs }
+    # the bar is as tall as the via pad, so it leaves no notch beside the strap
+    unless (track - x).abs < 1e-6
+      drawing.box('Metal1', [track, x].min - STRAP / 2, y - pad, [track, x].max + STRAP / 2, y + pad)
+    end
+    [strap, track, y]
+  end
+
+  # Metal1 stub from a wire up to a landing on the first usable track, at the first Metal2
+  # track right of x. Returns the stub.
+  def self.pin_stub(drawing, wire, x)
+    half = grid['landing'] / 2
+    centre = track_x(x)
+    raise "#{drawing.name}: pin stub at x = #{centre} leaves its wire" if centre < wire.x0 + STRAP / 2 - 1e-6 || centre > wire.x1 - STRAP / 2 + 1e-6
+    top = track_y(wire.y1 - half) + half + V1_C
+    drawing.box('Metal1', centre - STRAP / 2, wire.y0, centre + STRAP / 2, top)
+  end
+
+  # VDDH: a Metal2 piece at the template's height over the tops of the cell's VDDH
+  # verticals, with two Via2 and a Metal3 landing that the block's stripe overlaps.
+  # Returns the piece.
+  def self.vddh_piece(drawing, xs, width)
+    vddh = template['vddh']
+    y, half = vddh['y'], vddh['width'] / 2
+    pitch = V2_A + V2_B
+    centre = snap((xs.min + xs.max) / 2.0)
+    landing = vddh['landing_width'] / 2
+    centre = snap([[centre, landing + M3_B / 2].max, width - landing - M3_B / 2].min)
+    vias = [centre - pitch / 2, centre + pitch / 2].map { |x| snap(x) }
+    x0 = [xs.min - M2_A / 2, vias.first - V2_A / 2 - M2_C1].min
+    x1 = [xs.max + M2_A / 2, vias.last + V2_A / 2 + M2_C1].max
+    piece = drawing.box('Metal2', x0, y - half, x1, y + half)
+    vias.each { |x| drawing.box('Via2', x - V2_A / 2, y - V2_A / 2, x + V2_A / 2, y + V2_A / 2) }
+    drawing.box('Metal3', centre - landing, y - vddh['landing_height'] / 2, centre + landing, y + vddh['landing_height'] / 2)
+    piece
+  end
+
+  # Rails, ties, 1.2 V band and boundary common to every cell
   class Frame
     attr_reader :width, :band_left, :band_right
 
@@ -312,21 +474,14 @@ module Estuary
       pitch, offset = ties['contact_pitch'], ties['contact_offset']
       placed = 0
       x = offset
-      while x + CONT <= @width + 1e-6
-        if x >= x0 + CONT_IN_ACTIV - 1e-6 && x + CONT <= x1 - CONT_IN_ACTIV + 1e-6
-          @drawing.box('Cont', x, y - CONT / 2, x + CONT, y + CONT / 2)
+      while x + CNT_A <= @width + 1e-6
+        if x >= x0 + CNT_C - 1e-6 && x + CNT_A <= x1 - CNT_C + 1e-6
+          @drawing.box('Cont', x, y - CNT_A / 2, x + CNT_A, y + CNT_A / 2)
           placed += 1
         end
         x += pitch
       end
       raise "#{@drawing.name}: no tie contact fits between #{x0} and #{x1}" if placed.zero?
-    end
-
-    def labels(ports)
-      t = Estuary.template
-      ports.each do |name, (layer, x, y)|
-        @drawing.label("#{layer}.text", name, x, y)
-      end
     end
   end
 end

@@ -17,7 +17,8 @@ MACRO LSDN_X1
       ANTENNAGATEAREA 0.27 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.395 0.44 3.775 0.7 ;
+        RECT 3.71 0.44 3.97 0.7 ;
+        RECT 3.735 0.7 3.945 0.945 ;
     END
   END A
   PIN Y
@@ -25,9 +26,11 @@ MACRO LSDN_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.295 0.81 5.505 1.245 ;
-        RECT 5.505 0.985 7.805 1.245 ;
-        RECT 7.805 0.985 8.015 3.355 ;
+        RECT 5.49 0.81 5.7 1.39 ;
+        RECT 5.49 1.39 5.865 1.405 ;
+        RECT 5.7 1.115 5.865 1.39 ;
+        RECT 5.865 1.13 8 1.39 ;
+        RECT 8 1.13 8.21 3.355 ;
     END
   END Y
   PIN VDD
@@ -36,22 +39,26 @@ MACRO LSDN_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 8.635 4 ;
-        RECT 8.635 2.44 8.845 4.06 ;
-        RECT 8.845 3.56 10.08 4 ;
+        RECT 0 3.56 8.83 4 ;
+        RECT 8.83 2.405 9.04 4.025 ;
+        RECT 9.04 3.56 10.08 4 ;
     END
   END VDD
   PIN VDDH
     DIRECTION INOUT ;
     USE POWER ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.955 4.66 4.165 5.095 ;
-        RECT 4.165 4.72 4.7 4.98 ;
+        RECT 4.15 4.66 4.36 5.095 ;
+        RECT 4.36 4.72 4.895 4.98 ;
       LAYER Metal2 ;
-        RECT 0 6.1 10.08 6.5 ;
-        RECT 3.96 4.705 4.16 6.1 ;
+        RECT 3.905 6.1 4.605 6.5 ;
+        RECT 4.155 4.705 4.355 6.1 ;
+      LAYER Via2 ;
+        RECT 3.955 6.205 4.145 6.395 ;
+        RECT 4.365 6.205 4.555 6.395 ;
+      LAYER Metal3 ;
+        RECT 3.755 6.1 4.755 6.5 ;
     END
   END VDDH
   PIN VSS
@@ -62,18 +69,18 @@ MACRO LSDN_X1
       LAYER Metal1 ;
         RECT 0 -0.22 10.08 0.22 ;
         RECT 0 7.34 10.08 7.78 ;
-        RECT 3.955 0.22 4.165 1.14 ;
-        RECT 4.465 0.22 4.675 1.07 ;
+        RECT 4.15 0.22 4.36 1.14 ;
+        RECT 4.66 0.22 4.87 1.07 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.125 0.88 3.335 3.34 ;
-      RECT 3.125 4.22 3.335 4.985 ;
-      RECT 3.335 3.08 5.115 3.34 ;
-      RECT 3.335 4.22 8.455 4.48 ;
+      RECT 3.32 0.88 3.53 3.34 ;
+      RECT 3.32 4.22 3.53 4.985 ;
+      RECT 3.53 3.08 5.31 3.34 ;
+      RECT 3.53 4.22 8.65 4.48 ;
     LAYER Metal2 ;
-      RECT 3.13 2.465 3.33 4.985 ;
+      RECT 3.325 2.465 3.525 4.985 ;
   END
 END LSDN_X1
 

@@ -18,6 +18,7 @@ MACRO LSUP_X1
     PORT
       LAYER Metal1 ;
         RECT 0.565 0.44 2.565 0.7 ;
+        RECT 1.335 0.7 1.545 0.945 ;
     END
   END A
   PIN Y
@@ -25,10 +26,12 @@ MACRO LSUP_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 6.615 1.115 6.745 1.405 ;
+        RECT 6.615 4.895 6.745 5.185 ;
         RECT 6.745 0.89 6.955 1.49 ;
-        RECT 6.745 4.695 6.955 6.08 ;
+        RECT 6.745 4.765 6.955 6.045 ;
       LAYER Metal2 ;
-        RECT 6.75 1.2 6.95 4.985 ;
+        RECT 6.62 1.115 6.82 5.185 ;
     END
   END Y
   PIN VDD
@@ -44,18 +47,22 @@ MACRO LSUP_X1
   PIN VDDH
     DIRECTION INOUT ;
     USE POWER ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
         RECT 4.545 4.66 4.755 5.45 ;
         RECT 4.545 5.45 5.38 5.71 ;
         RECT 4.545 5.71 4.755 5.725 ;
         RECT 5.38 5.39 5.64 5.77 ;
-        RECT 5.915 4.765 6.125 6.045 ;
+        RECT 5.915 4.765 6.125 6.15 ;
       LAYER Metal2 ;
-        RECT 0 6.1 10.08 6.5 ;
         RECT 4.55 5.435 4.75 6.1 ;
-        RECT 5.92 4.795 6.12 6.1 ;
+        RECT 4.55 6.1 5.92 6.5 ;
+        RECT 5.92 5.86 6.12 6.5 ;
+      LAYER Via2 ;
+        RECT 5.035 6.205 5.225 6.395 ;
+        RECT 5.445 6.205 5.635 6.395 ;
+      LAYER Metal3 ;
+        RECT 4.835 6.1 5.835 6.5 ;
     END
   END VDDH
   PIN VSS

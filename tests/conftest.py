@@ -1,6 +1,7 @@
 """Shared test setup"""
 
 import copy
+import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -49,3 +50,11 @@ def case_template():
     from estuary import template
 
     return template.read(CASES / "template" / "double_row.json")
+
+
+def sample_drawing():
+    """The script that draws the LEF writer's sample cell, loaded as a module."""
+    spec = importlib.util.spec_from_file_location("draw_cell", CASES / "lef" / "draw_cell.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

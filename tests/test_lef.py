@@ -1,6 +1,5 @@
 """LEF writer tests"""
 
-import importlib.util
 import os
 import random
 import subprocess
@@ -9,20 +8,54 @@ from pathlib import Path
 
 import pytest
 
+from conftest import sample_drawing
+from estuary import layers, template
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lef"
 SCHEMATIC = CASES / "SAMPLE_X1.spice"
-TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+TECH_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 
-# load the drawing script
-spec = importlib.util.spec_from_file_location("draw_cell", CASES / "draw_cell.py")
-drawing = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(drawing)
+drawing = sample_drawing()
 CELL = drawing.CELL
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit():
+    """Fail every test here, never skip, when the kit cannot be found."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set; the LEF tests need the IHP SG13G2 kit (PDK_ROOT=/opt/pdk)", pytrace=False)
+    tech_lef = Path(root) / TECH_LEF
+    if not tech_lef.is_file():
+        pytest.fail(f"{tech_lef} is missing; PDK_ROOT={root} holds no IHP SG13G2 kit", pytrace=False)
+    return {"root": Path(root), "tech_lef": tech_lef}
+
+
+@pytest.fixture(scope="module")
+def grid():
+    """Routing grid and rails of the template, in nm."""
+    values = template.read()
+
+    def nm(key):
+        return round(values.value(key) * 1000)
+
+    return {
+        "x_pitch": nm("routing_grid.x_pitch"),
+        "y_pitch": nm("routing_grid.y_pitch"),
+        "landing": nm("routing_grid.landing"),
+        "vss_y": [round(y * 1000) for y in values.value("rails.vss_y")],
+        "vdd_y": nm("rails.vdd_y"),
+    }
 
 
 def microns(box):
     return tuple(round(value / 1000, 3) for value in box)
+
+
+def shown_box(box):
+    left, bottom, right, top = microns(box)
+    return f"({left:g}, {bottom:g}) to ({right:g}, {top:g}) um"
 
 
 def run_lef(*arguments):
@@ -32,9 +65,28 @@ def run_lef(*arguments):
     return result
 
 
-def write_cell(folder, gds, schematic=SCHEMATIC):
-    result = run_lef(CELL, "--gds", gds, "--schematic", schematic, "--to", folder)
+def write_cell(folder, gds, schematic=SCHEMATIC, *options):
+    result = run_lef(CELL, "--gds", gds, "--schematic", schematic, "--to", folder, *options)
     return result, folder / f"{CELL}.lef"
+
+
+def replaced(shapes, old, new):
+    assert old in shapes
+    return [new if shape == old else shape for shape in shapes]
+
+
+def with_pin_a(layer, box):
+    """Sample shapes and labels with pin A moved to one box on layer."""
+    shapes = replaced(drawing.SHAPES, ("Metal1.drawing", drawing.A_PIN), (f"{layer}.drawing", box))
+    labels = [label for label in drawing.LABELS if label[1] != "A"]
+    labels.append((layer, "A", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+    return shapes, labels
+
+
+def landing(grid, column, y):
+    half = grid["landing"] // 2
+    x = column * grid["x_pitch"]
+    return (x - half, y - half, x + half, y + half)
 
 
 def parse_macro(text):
@@ -98,19 +150,24 @@ def test_use_direction_and_shape(sample):
         "A": ("INPUT", "SIGNAL", None),
         "Y": ("OUTPUT", "SIGNAL", None),
         "VDD": ("INOUT", "POWER", "ABUTMENT"),
-        "VDDH": ("INOUT", "POWER", "ABUTMENT"),
+        "VDDH": ("INOUT", "POWER", None),
         "VSS": ("INOUT", "GROUND", "ABUTMENT"),
     }
     for name, (direction, use, shape) in expected.items():
         assert (pins[name]["DIRECTION"], pins[name]["USE"], pins[name].get("SHAPE")) == (direction, use, shape), name
 
 
-def test_vddh_on_metal2(sample):
-    layers = sample["macro"]["pins"]["VDDH"]["layers"]
-    assert layers == {"Metal2": [microns(drawing.VDDH_TRACK)]}
+def test_vddh_holds_piece_cuts_and_landing(sample):
+    assert sample["macro"]["pins"]["VDDH"]["layers"] == {
+        "Metal2": [microns(drawing.VDDH_PIECE)],
+        "Via2": sorted(microns(via) for via in drawing.VDDH_VIAS),
+        "Metal3": [microns(drawing.VDDH_LANDING)],
+    }
+    assert "SHAPE" not in sample["macro"]["pins"]["VDDH"]
 
 
 def test_rails_on_metal1(sample):
+    # every crossing on a rail is a skipped track, so the sample passes only because power pins are exempt
     pins = sample["macro"]["pins"]
     assert pins["VDD"]["layers"] == {"Metal1": [microns(drawing.VDD_RAIL)]}
     assert pins["VSS"]["layers"] == {"Metal1": sorted(microns(rail) for rail in drawing.VSS_RAILS)}
@@ -121,11 +178,14 @@ def test_y_holds_metal1_and_metal2(sample):
     assert layers["Metal2"] == [microns(drawing.Y_METAL2)]
 
     # the L-shaped piece is merged and cut into slabs
-    assert layers["Metal1"] == [(1.0, 0.8, 1.66, 1.06), (1.4, 1.06, 1.66, 2.6), (1.4, 4.8, 1.66, 5.4)]
+    assert layers["Metal1"] == [(1.0, 0.8, 1.56, 1.06), (1.3, 1.06, 1.56, 2.6), (1.3, 4.8, 1.56, 5.4)]
 
 
-def test_loose_wire_in_obstruction(sample):
-    assert sample["macro"]["obstruction"] == {"Metal1": [microns(drawing.LOOSE_WIRE)]}
+def test_loose_metal_in_obstruction(sample):
+    assert sample["macro"]["obstruction"] == {
+        "Metal1": [microns(drawing.LOOSE_WIRE)],
+        "Metal3": [microns(drawing.LOOSE_METAL3)],
+    }
 
 
 def test_size_equals_boundary(sample):
@@ -166,16 +226,20 @@ def test_site_lef(tmp_path):
     assert "SITE CoreSiteDouble CLASS CORE ; SYMMETRY Y ; SIZE 0.48 BY 7.56 ; END CoreSiteDouble" in words
 
 
-def test_openroad_reads_lef(sample, tmp_path):
+def test_openroad_reads_lef(sample, kit, tmp_path):
     result = run_lef("--site", "--to", tmp_path)
     assert result.returncode == 0, result.stderr
     script = tmp_path / "read.tcl"
     script.write_text(
-        f"read_lef {TECH_LEF}\n"
+        f"read_lef {kit['tech_lef']}\n"
         f"read_lef {tmp_path / 'estuary_site.lef'}\n"
         f"read_lef {sample['lef']}\n"
         f"set master [[ord::get_db] findMaster {CELL}]\n"
         'puts "macro [$master getWidth] [$master getHeight] [llength [$master getMTerms]] [[$master getSite] getName]"\n'
+        "set vddh [$master findMTerm VDDH]\n"
+        "set names {}\n"
+        "foreach pin [$vddh getMPins] { foreach shape [$pin getGeometry] { lappend names [[$shape getTechLayer] getName] } }\n"
+        'puts "vddh [lsort -unique $names]"\n'
     )
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, timeout=60)
@@ -184,6 +248,7 @@ def test_openroad_reads_lef(sample, tmp_path):
     assert result.returncode == 0
     assert not [line for line in output.splitlines() if "[ERROR" in line or "[WARNING" in line]
     assert "macro 1920 7560 5 CoreSiteDouble" in output
+    assert "vddh Metal2 Metal3 Via2" in output
 
 
 # Refused inputs
@@ -215,7 +280,7 @@ def test_label_off_metal_fails(tmp_path):
 
 
 def test_two_ports_on_one_net_fail(tmp_path):
-    labels = drawing.LABELS + [("Metal1", "A", 1530, 5000)]
+    labels = drawing.LABELS + [("Metal1", "A", 1440, 5000)]
     gds = drawing.draw(tmp_path / "short.gds", labels=labels)
     result, _ = write_cell(tmp_path, gds)
     assert result.returncode != 0
@@ -252,3 +317,143 @@ def test_schematic_without_subckt_fails(tmp_path):
     result, _ = write_cell(tmp_path, gds, schematic)
     assert result.returncode != 0
     assert str(schematic) in result.stderr and ".subckt" in result.stderr
+
+
+def test_bad_width_in_schematic_fails(tmp_path):
+    gds = drawing.draw(tmp_path / f"{CELL}.gds")
+    schematic = CASES / "SAMPLE_X1_bad_width.spice"
+    result, lef = write_cell(tmp_path, gds, schematic)
+    assert result.returncode == 1
+    assert f"{schematic}:3" in result.stderr and "'garbage'" in result.stderr
+    assert not lef.exists()
+
+
+# Boundary
+
+def test_boundary_past_whole_sites_fails(tmp_path):
+    shapes = replaced(drawing.SHAPES, ("prBoundary.boundary", drawing.BOUNDARY), ("prBoundary.boundary", (0, 0, 485, 7560)))
+    gds = drawing.draw(tmp_path / "narrow.gds", shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert "is 0.485 by 7.56 um, not a whole number of CoreSiteDouble sites" in result.stderr
+    assert not lef.exists()
+
+
+def test_boundary_off_origin_fails(tmp_path):
+    shapes = replaced(drawing.SHAPES, ("prBoundary.boundary", drawing.BOUNDARY), ("prBoundary.boundary", (480, 0, 2400, 7560)))
+    gds = drawing.draw(tmp_path / "shifted.gds", shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert "starts at (0.48, 0), not at the origin" in result.stderr
+    assert not lef.exists()
+
+
+# Template and kit layers
+
+def test_missing_template_fails(tmp_path):
+    gds = drawing.draw(tmp_path / f"{CELL}.gds")
+    missing = tmp_path / "absent.json"
+    result, lef = write_cell(tmp_path, gds, SCHEMATIC, "--template", missing)
+    assert result.returncode == 1
+    assert "absent.json: file is missing" in result.stderr
+    assert not lef.exists()
+
+
+def test_broken_template_fails(tmp_path):
+    result = run_lef("--site", "--template", CASES / "broken_template.json", "--to", tmp_path)
+    assert result.returncode == 1
+    assert "broken_template.json: is not valid JSON" in result.stderr
+    assert not (tmp_path / "estuary_site.lef").exists()
+
+
+def test_layer_numbers_come_from_kit():
+    assert layers.layer("Metal1.drawing") == (8, 0)
+    assert layers.layer("Metal1.text") == (8, 25)
+    assert layers.layer("Via2.drawing") == (29, 0)
+    assert layers.layer("Metal3.drawing") == (30, 0)
+    assert layers.layer("prBoundary.boundary") == (189, 4)
+
+
+def test_unknown_layer_name_fails():
+    with pytest.raises(layers.LayerError, match="sg13g2.lyp: has no layer named Metal9.drawing"):
+        layers.layer("Metal9.drawing")
+
+
+def test_garbled_layer_file_fails():
+    with pytest.raises(layers.LayerError, match="truncated.lyp: cannot be read as a layer file"):
+        layers.table(str(CASES / "truncated.lyp"))
+
+
+def test_writer_without_pdk_root_fails(tmp_path):
+    gds = drawing.draw(tmp_path / f"{CELL}.gds")
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    command = [sys.executable, "-m", "estuary.lef", CELL, "--gds", str(gds), "--schematic", str(SCHEMATIC), "--to", str(tmp_path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
+    print(f"$ {' '.join(command[1:])} without PDK_ROOT -> exit {result.returncode}")
+    assert result.returncode == 1
+    assert "PDK_ROOT is not set" in result.stderr
+    assert not (tmp_path / f"{CELL}.lef").exists()
+
+
+def test_kit_without_layer_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(layers.LayerError, match="sg13g2.lyp: kit layer file is missing"):
+        layers.layer("Metal1.drawing")
+
+
+# Pin landings
+
+def test_pin_holding_landing_exactly_passes(tmp_path, grid):
+    box = landing(grid, 1, 3 * grid["y_pitch"])
+    shapes, labels = with_pin_a("Metal1", box)
+    gds = drawing.draw(tmp_path / "exact.gds", labels=labels, shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 0, result.stderr
+    assert parse_macro(lef.read_text())["pins"]["A"]["layers"] == {"Metal1": [microns(box)]}
+
+
+@pytest.mark.parametrize("side", ["x", "y"])
+def test_pin_short_of_landing_fails(tmp_path, grid, side):
+    left, bottom, right, top = landing(grid, 1, 3 * grid["y_pitch"])
+    box = (left, bottom, right - 5, top) if side == "x" else (left, bottom, right, top - 5)
+    shapes, labels = with_pin_a("Metal1", box)
+    gds = drawing.draw(tmp_path / f"short_{side}.gds", labels=labels, shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert f"pin A on Metal1 at {shown_box(box)} holds no 0.19 um landing" in result.stderr
+    assert not lef.exists()
+
+
+def rail_tracks(grid):
+    """Metal1 tracks next to a rail, where a landing does not count."""
+    return [grid["vss_y"][0] + grid["y_pitch"], grid["vdd_y"] - grid["y_pitch"],
+            grid["vdd_y"] + grid["y_pitch"], grid["vss_y"][1] - grid["y_pitch"]]
+
+
+@pytest.mark.parametrize("track", range(4))
+def test_metal1_pin_on_rail_track_fails(tmp_path, grid, track):
+    box = landing(grid, 1, rail_tracks(grid)[track])
+    shapes, labels = with_pin_a("Metal1", box)
+    gds = drawing.draw(tmp_path / "rail_track.gds", labels=labels, shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert f"pin A on Metal1 at {shown_box(box)} holds no 0.19 um landing" in result.stderr
+    assert "within 0.42 um of a rail do not count" in result.stderr
+    assert not lef.exists()
+
+
+def test_metal1_pin_one_track_further_passes(tmp_path, grid):
+    box = landing(grid, 1, grid["vss_y"][0] + 2 * grid["y_pitch"])
+    shapes, labels = with_pin_a("Metal1", box)
+    gds = drawing.draw(tmp_path / "clear.gds", labels=labels, shapes=shapes)
+    result, _ = write_cell(tmp_path, gds)
+    assert result.returncode == 0, result.stderr
+
+
+def test_metal2_pin_on_rail_track_passes(tmp_path, grid):
+    box = landing(grid, 1, rail_tracks(grid)[0])
+    shapes, labels = with_pin_a("Metal2", box)
+    gds = drawing.draw(tmp_path / "metal2.gds", labels=labels, shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 0, result.stderr
+    assert parse_macro(lef.read_text())["pins"]["A"]["layers"] == {"Metal2": [microns(box)]}

@@ -138,15 +138,10 @@ def test_garbled_file(case_template):
     )
 
 
-def test_missing_slot_fails(case_template):
-    # The reader refuses a template without band_p, so build one directly to reach the size reader's message
-    values = template.frozen(set_key(load_case("template/double_row.json"), "slots.band_p", None))
-    cell_template = dataclasses.replace(case_template, values=values)
-    with pytest.raises(TemplateError) as failure:
-        sizes.read("LSDN_X1", cell_template, CASES / "sizes" / "LSDN_X1.json")
-    message = str(failure.value)
-    print(message)
-    assert "double_row.json" in message and "slots.band_p is missing" in message and "MPY" in message
+def test_slot_the_generators_lack_fails(write_json, case_template):
+    topology = changed_topology("LSDN_X1", "MPY", slot="wide_p")
+    message = expect_failure(read_variant(write_json, "LSDN_X1", {}, case_template, topology)[1], "topologies.py", "MPY")
+    assert "slot wide_p" in message and "band_p" in message
 
 
 def changed_topology(cell, names, **changes):
@@ -181,14 +176,35 @@ def test_thin_length_entry(write_json, case_template):
     expect_failure(read, path.name, "sizes.inv_l", "lv")
 
 
-def test_finger_width(write_json, case_template):
-    # Both input NMOS take in_n_w, so both get two fingers
+@pytest.mark.parametrize("cell, count, entry, passing, failing", [
+    ("LSUP_X1", "out_nf", "out_n_w", (0.60, 4.40), (0.59, 4.41, 0.605)),
+    ("LSUP_X1", "out_nf", "out_p_w", (0.60, 3.82), (0.59, 3.83)),
+    ("LSDN_X1", "second_p_nf", "second_p_w", (0.60, 3.52), (0.59, 3.53)),
+])
+def test_finger_width(write_json, case_template, cell, count, entry, passing, failing):
+    print(f"{cell} {entry} over two fingers: {passing} must pass, {failing} must fail")
+    for value in passing:
+        read_variant(write_json, cell, {f"sizes.{count}": 2, f"sizes.{entry}": value}, case_template)[1]()
+    for value in failing:
+        path, read = read_variant(write_json, cell, {f"sizes.{count}": 2, f"sizes.{entry}": value}, case_template)
+        expect_failure(read, path.name, f"sizes.{entry}", "2 fingers")
+
+
+@pytest.mark.parametrize("value", [0, -1, 1.5, 2.0, "2", True, None])
+def test_finger_count_must_be_whole(write_json, case_template, value):
+    path, read = read_variant(write_json, "LSUP_X1", {"sizes.out_nf": value}, case_template)
+    words = ("entry sizes.out_nf of LSUP is missing",) if value is None else ("sizes.out_nf", "finger count")
+    expect_failure(read, path.name, *words)
+
+
+def test_three_fingers_read(write_json, case_template):
+    read_variant(write_json, "LSUP_X1", {"sizes.out_nf": 3, "sizes.out_n_w": 2.4, "sizes.out_p_w": 4.8}, case_template)[1]()
+
+
+def test_fixed_fingers_other_than_one_fail(write_json, case_template):
+    # The pair shares one chain, so the generator can draw it only with one finger each
     topology = changed_topology("LSUP_X1", "MN1 MN2", fingers=2)
-    for passing in (0.60, 4.40):
-        read_variant(write_json, "LSUP_X1", {"sizes.in_n_w": passing}, case_template, topology)[1]()
-    for failing in (0.59, 4.405, 0.605):
-        path, read = read_variant(write_json, "LSUP_X1", {"sizes.in_n_w": failing}, case_template, topology)
-        expect_failure(read, path.name, "sizes.in_n_w", "2 fingers")
+    expect_failure(read_variant(write_json, "LSUP_X1", {}, case_template, topology)[1], "topologies.py", "MN1", "fixed count")
 
 
 def test_unknown_model(write_json, case_template):
