@@ -12,8 +12,9 @@ Findings
 
 A status of "in CI" means the check runs in ``make test`` on every change. The
 signoff checks in CI today are drc, lvs, pex, lef, original and abutment on
-LSUP_X1 and LSDN_X1, and the spec rows of both cells at every corner and at
--40 C and 125 C.
+LSUP_X1 and LSDN_X1, the spec rows of both cells at every corner and at -40 C
+and 125 C with wire resistance in the extraction, the mismatch row of LSUP_X1,
+and drc and lvs on every generator variant.
 
 .. list-table::
    :header-rows: 1
@@ -156,50 +157,164 @@ Second review of the architecture
 ---------------------------------
 
 Four more cases were raised against the architecture. Each was checked with a
-schematic simulation at tt, 25 C, with the kit models and no parasitics, except
-where a row names the extracted LSUP_X1 or another corner.
+schematic simulation with the kit models and no parasitics. The decks are in
+``benches/probes/``, and ``make probes`` runs them all.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 28 48 20
+   :widths: 4 26 50 20
 
    * - No.
      - Failing case
-     - Schematic simulation at tt, 25 C
+     - Schematic simulation
      - Disposition
    * - 1
      - LSDN_ISO0_X1 with VDDH up, ISO high and A at 1.65 V. The first-stage
        hv inverter on VDDH conducts, far above the 60 nW of iso_leak_nw.
-     - An hv inverter (N 0.5 um, P 1.0 um, L 0.45 um) on 3.3 V with its input
-       at 1.65 V draws 43 uA (143 uW). A NAND2 of A and ISO-bar on VDD with
-       hv devices, followed by an inverter on VDD, holds Y at 0 V and draws
-       0.10 nW in total with A at 0, 1.65 and 3.3 V. With ISO low, Y follows
-       A (0 V and 1.2 V).
+     - ``lsdn_iso0_input_stage.sp`` at tt, 25 C. An hv inverter (N 0.5 um,
+       P 1.0 um, L 0.45 um) on 3.3 V with its input at 1.65 V draws 43 uA
+       (143 uW). A NAND2 of A and ISO-bar on VDD with hv devices on A,
+       followed by an inverter on VDD, holds Y at 0 V and draws at most
+       0.10 nW with A at 0, 1.65 and 3.3 V, or 0.14 nW with the ISO inverter
+       counted. With ISO low, Y follows A (0 V and 1.2 V).
      - not built yet: listed in pending
    * - 2
      - LSUP_X1 can pass every row and still lose to the kit's
        sg13g2_LevelUp.
-     - The kit's shifter (schematic, no parasitics) has an input capacitance
-       of 20.2 fF, against 7.2 fF for the extracted LSUP_X1. At LSUP_X1's own
-       load of 36.2 fF, the kit's cell takes 0.731 ns and 1,011 fJ at tt,
-       25 C, against 0.682 ns and 701 fJ. At the kit's own load of 101 fF,
-       LSUP_X1 is slower at tt (0.948 ns against 0.880 ns) but faster at sf
-       at -40 C and 125 C, and uses less energy at both loads. The kit's cell
-       is not a row cell, and its bounding box is 95.2 um2 against 76.2 um2.
-     - still open: listed in pending
+     - ``kit_levelup_typ.sp``, ``kit_levelup_sf_m40c.sp`` and
+       ``kit_levelup_sf_125c.sp``, both cells from their schematics. The kit's
+       shifter has an input capacitance of 20.2 fF against 8.0 fF for
+       LSUP_X1. At LSUP_X1's own load of 39.9 fF the kit's cell takes
+       0.741 ns and 1,045 fJ at tt, 25 C, against 0.668 ns and 719 fJ. At the
+       kit's own load of 101 fF, LSUP_X1 is slower at tt (0.916 ns against
+       0.880 ns) but faster at sf at -40 C (1.34 against 1.67 ns) and 125 C
+       (1.71 against 2.09 ns), and it uses less energy at every corner and
+       load. The kit's cell is not a row cell.
+     - still open: the gating rows lsup_x1_vs_kit_tpd and
+       lsup_x1_vs_kit_energy are listed in pending until characterisation
+       builds their bench
    * - 3
      - With VDD at 0 V, A at 0 V and VDDH ramped to 3.3 V in 10 us, the LSUP
        latch takes whatever state the ramp gives it.
-     - As drawn, Y ends at 0% of VDDH, and 1 fF added on either latch node
-       leaves it there. With 2 to 5 fF added on X, Y ends at 60 to 94% with X
-       at 1.1 to 1.5 V, and VDDH draws 41 to 85 uA through the output
-       inverter.
+     - ``lsup_powerup.sp`` at tt, 25 C. As drawn, Y ends at 0% of VDDH, and
+       1 fF added on either latch node leaves it there. With 2 to 5 fF added
+       on X, Y ends at 60 to 94% with X at 1.1 to 1.5 V, and VDDH draws 41 to
+       85 uA through the output inverter.
      - fixed in the user guide
    * - 4
      - A correct clamp-high cell (ISO_OR_X1) fails clamp_pct, because the
        figure is the magnitude of Y with ISO high.
-     - A NOR2 of A and ISO and an inverter, all thin oxide on 1.2 V, give
-       Y = 1.200 V with ISO high and A at 0, 0.6 and 1.2 V. That is 100% as
-       defined now and under 0.001% when measured from the clamp level
-       (0 V for ISO0 and AND cells, the supply for ISO1 and OR cells).
+     - ``iso_or_clamp.sp`` at tt, 25 C. A NOR2 of A and ISO and an inverter,
+       all thin oxide on 1.2 V, give Y = 1.200 V with ISO high and A at 0,
+       0.6 and 1.2 V. That is 100% as the figure was first defined and under
+       0.001% when measured from the clamp level (0 V for ISO0 and AND cells,
+       the supply for ISO1 and OR cells).
      - not built yet: listed in pending
+
+First review, after the first cells landed
+------------------------------------------
+
+The landed LSUP_X1 and LSDN_X1 were tried as a new user would, re-simulated
+with independent decks, placed and routed in a small block with kit
+flip-flops, and read file by file. Its findings continue the numbering of the
+first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 29 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 15
+     - LSDN_X1 with first_n_w 0.455, first_p_w 1.215, second_n_w 0.805 and
+       second_p_w 0.305 failed Cnt.b, because each contact was rounded on its
+       own from an off-grid start.
+     - serious
+     - A contact column is laid out in whole database units from one rounded
+       start.
+     - LSDN_V07 and the other variants in ``make variants``
+       (``signoff run signoff/variants.toml --only drc,lvs``).
+     - in CI
+   * - 16
+     - Gate lengths were typed in the Ruby, and two-finger widths passed the
+       size reader but were never drawn.
+     - serious
+     - The generators take width, length and finger count of every device
+       from the sized topology. Finger counts are size entries (``out_nf``,
+       ``second_p_nf``), and the reader refuses a fixed count other than one.
+     - Variants with two and three fingers and odd load lengths in drc and
+       lvs. Tests of the drawn gate lengths and fingers and of the reader's
+       finger checks.
+     - in CI
+   * - 17
+     - The template reader re-checked kit rules through its own evaluator, a
+       copy of signoff's drc.
+     - moderate
+     - The reader keeps structure, grid and ordering checks. Rule distances
+       are constants of the generator named after their rules, and each
+       slot's greatest width comes from the generator's plan session.
+     - Template reader tests, one of which finds no rule number in the
+       reader. Tests that the generator draws each slot at its limit and
+       refuses one step more.
+     - in CI
+   * - 18
+     - The full-width Metal2 VDDH track stopped every vertical Metal2 route
+       over the cells, and three pin shapes lay between Metal2 tracks.
+     - serious
+     - A short VDDH piece, and every signal pin shape holds a via landing on
+       a crossing of the routing grid. The LEF writer refuses a miss.
+     - LEF writer tests just past the landing in x and in y and on the
+       tracks next to a rail. The LEF of both cells and of every variant.
+       The block's router violation count.
+     - pins in CI, block to come
+   * - 19
+     - pdngen makes no via to a CORE cell's Metal2 pin, so a Metal3 stripe
+       over the piece left every VDDH pin open.
+     - serious
+     - The cell draws two Via2 and a 1.0 by 0.4 um Metal3 landing in its
+       VDDH pin, which the block's stripe joins by overlap.
+     - A LEF writer test that the VDDH pin holds Metal2, Via2 and Metal3.
+       ``check_power_grid -net VDDH`` and signoff ``routed`` in the block.
+     - LEF in CI, block to come
+   * - 20
+     - Double-site rows alternate R0 and MX, and the placer uses only the R0
+       half for a SYMMETRY Y cell.
+     - moderate
+     - The block remakes the double-site rows as R0.
+     - The block's placement.
+     - to come
+   * - 21
+     - With a worst-of-30 mismatch test, the verdict at the pick depended on
+       the draw.
+     - serious
+     - Mismatch rows as mean plus three sigma of 30 samples. LSDN_CC_X1's
+       row is at the slow corner.
+     - The locked ``*_tpd_mismatch`` rows. LSUP_X1 measures 1.738 ns at sf,
+       125 C against 1.80 (``make test`` on commit 329a150). The neighbour
+       rows of the sizing results.
+     - LSUP_X1 in CI, other cells and the sizing loop to come
+   * - 22
+     - Extraction without wire resistance read LSUP_X1 faster than with it,
+       and the extracted devices leave the gate overlap to the extractor, so
+       the extracted input capacitance sits below the schematic's (7.29 fF in
+       ``make test`` on commit 329a150 against 7.99 fF in
+       ``kit_levelup_typ.sp``).
+     - minor
+     - ``parasitics = "rc"`` in the sign-off configuration. The datasheets
+       give the schematic figure beside the extracted one.
+     - The figure table of the user guide. The datasheets.
+     - extraction in CI, datasheets to come
+   * - 23
+     - Figures in the user guide and this table named no run and had no
+       committed deck, and the stretch misses were not written down.
+     - moderate
+     - Every figure names its run, and its deck is committed under
+       ``benches/probes/``. The user guide states both stretch misses with
+       their values.
+     - ``make probes``, run by hand and not in CI. A test keeps the
+       power-up probe's copy of LSUP_X1 equal to its schematic.
+     - done

@@ -8,7 +8,6 @@ from conftest import CASES, ROOT, load_case, set_key
 from estuary import sizes, template
 from estuary.errors import EstuaryError
 from estuary.sizes import SizesError
-from estuary.template import TemplateError
 from estuary.topology import topology_for
 
 BASES = {cell: load_case(f"sizes/{cell}.json") for cell in ("LSUP_X1", "LSDN_X1")}

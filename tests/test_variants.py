@@ -6,9 +6,9 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT, set_key
-from estuary import template, variants
+from estuary import layout, template, variants
 from estuary.errors import EstuaryError
-from estuary.topology import data
+from estuary.topology import data, sized_devices
 
 LISTING = CASES / "sizes" / "variants.json"
 RAW = json.loads(LISTING.read_text())
@@ -20,7 +20,6 @@ def listed():
 
 
 def finger_widths(variant):
-    from estuary.topology import sized_devices
     return {sized.device.name: (sized.device.slot, sized.w / sized.fingers, sized.fingers)
             for sized in sized_devices(variant.topology, variant.sizes)}
 
@@ -32,7 +31,6 @@ def test_configuration_names_every_variant(listed):
 
 @pytest.mark.parametrize("name", sorted(data().TOPOLOGIES))
 def test_each_topology_is_covered(listed, name):
-    from estuary import layout
     limits = layout.slot_limits(template.read(ROOT / "template" / "double_row.json").path)
     mine = [variant for variant in listed if variant.topology.name == name]
     print(f"{name}: {len(mine)} variants")

@@ -9,14 +9,14 @@ estuary-sizer is a library of level shifters and isolation cells for the IHP SG1
 | LSUP_X1 | Y = A | A (VDD) | Y (VDDH) | 21 | 10.08 x 7.56 | 76.2 |
 | LSDN_X1 | Y = A | A (VDDH) | Y (VDD) | 21 | 10.08 x 7.56 | 76.2 |
 
-For scale, sg13g2_buf_1 is 7.26 um2, so each cell takes the room of about ten and a half kit buffers. The sizes come from `python -m estuary report LSUP_X1 LSDN_X1` on the GDS that `make` draws.
+For scale, sg13g2_buf_1 is 7.26 um2 (1.92 by 3.78 um in the kit's LEF), so each cell takes the room of about ten and a half kit buffers. The sizes come from `python -m estuary report LSUP_X1 LSDN_X1` on the GDS that `make` draws.
 
-LSUP_X1 is the cross-coupled shifter of the mixed-supply I/O buffer report (section II.A, Fig. 3). A thin-oxide inverter on VDD makes the complement of A, two hv NMOS pull the latch nodes down against two cross-coupled hv PMOS on VDDH, and an hv inverter on VDDH drives Y. LSDN_X1 is the report's two-inverter converter (section II.A, Fig. 2): an hv inverter on VDDH followed by an inverter on VDD whose devices are hv because their gates swing to 3.3 V. Every device whose gate, source or drain can reach 3.3 V is sg13_hv_nmos or sg13_hv_pmos with L of 0.45 um.
+LSUP_X1 is the cross-coupled shifter of the mixed-supply I/O buffer report (section II.A, Fig. 3). A thin-oxide inverter on VDD makes the complement of A, two hv NMOS pull the latch nodes down against two cross-coupled hv PMOS on VDDH, and an hv inverter on VDDH drives Y. LSDN_X1 is the report's two-inverter converter (section II.A, Fig. 2): an hv inverter on VDDH followed by an inverter on VDD whose devices are hv because their gates swing to 3.3 V. Every device whose gate, source or drain can reach 3.3 V is sg13_hv_nmos or sg13_hv_pmos with L of 0.45 um or more.
 
 The other cells of the library (LSUP_ISO0_X1, ISO_AND_X1, LSDN_CC_X1, LSUP_X2, LSUP_X4, LSDN_X2, LSDN_ISO0_X1, LSUP_ISO1_X1 and ISO_OR_X1) are named in the sign-off configuration from the start and stand in `signoff/pending` until they are built. Two of them carry a rule already:
 
-- LSDN_ISO0_X1 must not drive any stage on VDDH from A. With ISO high and A left at half of VDDH, a plain hv inverter on VDDH draws about 43 uA (a schematic simulation at tt, 25 C), far above the 60 nW of iso_leak_nw. Its input stage is therefore a NAND2 of A and the inverted ISO, powered from VDD with hv devices on A, followed by an inverter on VDD, so ISO cuts the only path that A controls.
-- LSUP_ISO1_X1 and ISO_OR_X1 clamp Y high. Their benches print clamp_pct as the distance of Y from its required clamp level (see the figure definitions below), so a cell that clamps correctly to its supply reads near 0%.
+- LSDN_ISO0_X1 must not drive any stage on VDDH from A. With ISO high and A left at half of VDDH, a plain hv inverter on VDDH draws 43 uA, far above the 60 nW of iso_leak_nw. Its input stage is therefore a NAND2 of A and the inverted ISO, powered from VDD with hv devices on A, followed by an inverter on VDD, so ISO cuts the only path that A controls. That NAND2 and its output inverter draw at most 0.10 nW with A at 0, 1.65 and 3.3 V (0.14 nW with the ISO inverter) and hold Y at 0 V. These figures come from `benches/probes/lsdn_iso0_input_stage.sp` (schematic, tt, 25 C).
+- LSUP_ISO1_X1 and ISO_OR_X1 clamp Y high. Their benches print clamp_pct as the distance of Y from its required clamp level (see the figure definitions below), so a cell that clamps correctly to its supply reads near 0%. A NOR2 and inverter on VDD hold Y at 1.200 V with ISO high (`benches/probes/iso_or_clamp.sp`).
 
 ## Placing the cells
 
@@ -25,18 +25,22 @@ The other cells of the library (LSUP_ISO0_X1, ISO_AND_X1, LSDN_CC_X1, LSUP_X2, L
 | A | Metal1 | input |
 | Y | Metal1, with a Metal2 piece inside the cell | output |
 | VDD | Metal1 rail at y = 3.78 um | 1.2 V supply |
-| VDDH | Metal2 track across the cell, 0.40 um wide, centred at y = 6.30 um | 3.3 V supply |
+| VDDH | Metal2 piece, 0.40 um tall and centred at y = 6.30 um, with two Via2 and a 1.0 by 0.4 um Metal3 landing over it | 3.3 V supply |
 | VSS | Metal1 rails at y = 0 and y = 7.56 um | ground |
 
-The site is `CoreSiteDouble` (0.48 by 7.56 um, `lef/estuary_site.lef`). Create the rows with `initialize_floorplan ... -site CoreSite -additional_sites CoreSiteDouble`. A cell may be mirrored about its vertical axis but never flipped upside down (`SYMMETRY Y`), which keeps the VDDH track at the same height in every placed cell. Feed VDDH from a horizontal Metal3 stripe over the track, joined by Via2. The two VSS rails of a cell meet only through the block's followpins. Each cell keeps 1.80 um between its 3.3 V NWell and any 1.2 V NWell, including a neighbour's, so any cell can stand beside any kit cell.
+The site is `CoreSiteDouble` (0.48 by 7.56 um, `lef/estuary_site.lef`). Create the rows with `initialize_floorplan ... -site CoreSite -additional_sites CoreSiteDouble`. A cell may be mirrored about its vertical axis but never flipped upside down (`SYMMETRY Y`), which keeps VDDH at the same height in every placed cell. The two VSS rails of a cell meet only through the block's followpins. Each cell keeps 1.80 um between its 3.3 V NWell and any 1.2 V NWell, including a neighbour's, so any cell can stand beside any kit cell.
+
+The signal pins are placed for the block's routing grid: Metal2 tracks every 0.48 um in x, and Metal1 and Metal3 tracks every 0.42 um in y, both counted from the cell origin. Every signal pin shape holds a 0.19 um via cut centred on a crossing of that grid. A Metal1 shape does not count a crossing on a rail or on the track next to one (y = 0.42, 3.36, 4.20 and 7.14 um), because a wire or Via1 there breaks the Metal1 spacing to the rail. The LEF writer refuses a cell whose pin misses the grid.
+
+The VDDH Metal2 piece is only as long as the cell's own VDDH wiring and its two Via2 need, so vertical Metal2 routes can cross the rest of the cell. Feed VDDH from a horizontal Metal3 stripe along the row at y = 6.30 um, which joins each cell's Metal3 landing by overlap. The landing is needed because OpenROAD's pdngen makes no via onto a CORE cell's pin.
 
 ## Power sequence
 
-Bring VDD up and assert ISO before VDDH rises, and remove VDDH before VDD falls. With VDD absent, A and its complement are both low, so an LSUP latch keeps whatever state the VDDH ramp gives it, and asserting ISO cannot help because ISO is a 1.2 V signal. A latch left part-way can also hold the output inverter in conduction. In a schematic simulation at tt, 25 C, with 2 to 5 fF of imbalance on one latch node, Y ended at 60 to 94% of VDDH after a 10 us ramp with VDD at 0 V, and VDDH drew 41 to 85 uA. Holding ISO high until both supplies are up is not a safe alternative.
+Bring VDD up and assert ISO before VDDH rises, and remove VDDH before VDD falls. With VDD absent, A and its complement are both low, so an LSUP latch keeps whatever state the VDDH ramp gives it, and asserting ISO cannot help because ISO is a 1.2 V signal. A latch left part-way can also hold the output inverter in conduction. In `benches/probes/lsup_powerup.sp` (LSUP_X1 schematic, tt, 25 C, VDD at 0 V, VDDH ramped to 3.3 V in 10 us), Y stays at 0% of VDDH as drawn and with 1 fF added on either latch node, but with 2 to 5 fF added on X it ends at 60 to 94% of VDDH while VDDH draws 41 to 85 uA. Holding ISO high until both supplies are up is not a safe alternative.
 
 ## Specification figures
 
-Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The limits are in `signoff/estuary.limits.toml`, and every row holds on the netlist that `signoff extract` writes.
+Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The limits are in `signoff/estuary.limits.toml`, and every row holds on the netlist that `signoff extract` writes, with wire resistance (`parasitics = "rc"`).
 
 | Figure | Definition |
 |---|---|
@@ -49,27 +53,46 @@ Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The li
 | iso_leak_nw | isolation cells only: static power from all supplies in the clamp states |
 | powerup_pct | LSUP_ISO0_X1 only: Y after VDDH ramps from 0 V in 10 us with VDD at 0 V, as a percentage of VDDH |
 
-The load on an X1 cell is 5 x cin_ff, measured in the same run and applied with `alterparam`. Corners are typ (tt, 1.20/3.30 V, 25 C), slow (ss, 1.08/3.00 V, 125 C), fast (ff, 1.32/3.60 V, -40 C) and sf (1.08/3.60 V, -40 C), and the every-corner rows also run each corner at -40 C and 125 C.
+The load on an X1 cell is 5 x cin_ff, measured in the same run and applied with `alterparam`. Corners are typ (tt, 1.20/3.30 V, 25 C), slow (ss, 1.08/3.00 V, 125 C), fast (ff, 1.32/3.60 V, -40 C) and sf (1.08/3.60 V, -40 C), and the every-corner rows also run each corner at -40 C and 125 C. The mismatch row of LSUP_X1 takes mean plus three sigma of tpd_ns over 30 samples at sf, at both temperatures.
 
-Figures after extraction, from `make test` (`signoff run signoff/estuary.toml`, report in `build/signoff/estuary/report.json`). The every-corner figure is the worst over the four corners at both temperatures.
+The figures below come from `make test` on commit 329a150 (`signoff run signoff/estuary.toml`, report in `build/signoff/estuary/report.json`). The every-corner figure is the worst over the four corners at both temperatures.
 
-| Cell | tpd_ns typ | tpd_ns worst | energy_fj typ | energy_fj worst | leak_nw typ | leak_nw worst |
-|---|---|---|---|---|---|---|
-| LSUP_X1 | 0.682 | 1.449 (sf, 125 C) | 701 | 1161 (sf, -40 C) | 0.043 | 19.1 (fast, 125 C) |
-| LSDN_X1 | 0.534 | 0.957 (slow, -40 C) | 87.0 | 109 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
+| Cell | cin_ff typ | tpd_ns typ | tpd_ns worst | tpd_ns mismatch | energy_fj typ | energy_fj worst | leak_nw typ | leak_nw worst |
+|---|---|---|---|---|---|---|---|---|
+| LSUP_X1 | 7.29 | 0.685 | 1.451 (sf, 125 C) | 1.738 (sf, 125 C) | 703 | 1164 (sf, -40 C) | 0.043 | 19.1 (fast, 125 C) |
+| LSDN_X1 | 2.16 | 0.541 | 0.974 (slow, -40 C) | no row | 87.4 | 110 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
+
+Both stretch rows of LSUP_X1 are missed. lsup_x1_tpd_stretch asks for 0.45 ns at typ and measures 0.685 ns. lsup_x1_area_stretch asks for 50 um2 and measures 84.48 um2, the bounding box of the drawn cell with its rails and the 1.2 V NWell overhang. The binding area row, 86 um2 on the same bounding box, is met.
+
+## Generators and size vectors
+
+A size vector (`cells/sizes/CELL.json`) gives each entry of the cell's topology (`cells/topologies.py`): device widths in um, the load length of LSUP, and the finger counts of the folded devices (`out_nf` for the LSUP output inverter, `second_p_nf` for the LSDN band PMOS). A width with fingers is the total over all fingers. The generators draw the widths, lengths and finger counts of the sized topology, and the size reader refuses what they cannot draw. It takes the greatest finger width of each slot from the generators themselves, through one plan-only KLayout session (`layout/plan.rb`):
+
+| Slot | Devices | Greatest finger width (um) |
+|---|---|---|
+| inv_n | LSUP MNI | 0.65 |
+| inv_p | LSUP MPI | 1.24 |
+| n_row | LSUP MN1, MN2, MNO; LSDN MNA, MNY | 2.20 |
+| p_row | LSUP MPO; LSDN MPA | 1.91 |
+| p_load | LSUP MP1, MP2 | 1.06 |
+| band_p | LSDN MPY | 1.76 |
+
+Every finger is at least 0.30 um wide. `make variants` draws the size vectors of `tests/cases/sizes/variants.json` in one KLayout session (the least and greatest of every slot, odd widths on the 5 nm grid, and two and three fingers) and runs `signoff run signoff/variants.toml --only drc,lvs` on them. CI runs it on every change.
 
 ## Set-up
 
-You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), and Python 3.11 with pytest. Two commands cover the work:
+You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
 | `make` | The main job. Draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, and prints its area and the figures of its bench at every corner. |
-| `make test` | What CI runs. Rebuilds every view into `build/`, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. `make pending` prints `signoff/pending`, which `.ci/run` does last. |
+| `make test` | What CI runs. Rebuilds every view into `build/`, draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
+
+`make probes` re-runs the schematic probes behind the figures quoted in this guide and in `doc/design_review.rst`, and `make pending` prints `signoff/pending`, which `.ci/run` does last.
 
 `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which holds every cell, specification row and check that is not built or not met yet. No release is cut while that list holds a row.
 
-The architecture names klayout-pex for extraction, and it needs Python 3.12. Magic's extraction, which `signoff extract` runs, stands in for it, and every figure above comes from that netlist.
+Parasitic extraction may use Magic or klayout-pex. The library uses Magic, which `signoff extract` runs, and every figure above comes from that netlist. klayout-pex needs Python 3.12 and is not used.
 
 `.ci/run` installs make and the Python packages it uses, runs `make test` with an empty home folder, and prints each stage's time.
 
@@ -78,11 +101,12 @@ The architecture names klayout-pex for extraction, and it needs Python 3.12. Mag
 | Folder | Contents |
 |---|---|
 | `template/` | `double_row.json`, every number of the double-height template |
-| `layout/` | KLayout Ruby generators: `estuary.rb` (rails, wells, ties, devices), `lsup.rb`, `lsdn.rb` |
+| `layout/` | KLayout Ruby generators: `estuary.rb` (rules, rails, wells, ties, devices, pins), `lsup.rb`, `lsdn.rb`, and `plan.rb` for plan-only sessions |
 | `cells/` | `topologies.py`, size vectors in `sizes/`, and the generated schematics |
-| `estuary/` | Python package: template and size-vector readers, schematic writer, LEF writer, layout driver |
-| `benches/` | ngspice testbenches, one per cell |
+| `estuary/` | Python package: template, size-vector and variant readers, schematic writer, LEF writer, layout driver, area report |
+| `benches/` | ngspice testbenches, one per cell, and `probes/`, the schematic probes behind the figures in the documents |
 | `lef/` | generated LEF of each cell and of the site |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | `design_review.rst`, the review findings and how each is covered |
-| `tests/` | pytest files, `cases/` (inputs written for the tests), `faults/`, `fixtures/` |
+| `tests/` | pytest files, `cases/` (inputs written for the tests) |
+| `tools/` | `stage`, which times a CI stage |
