@@ -379,10 +379,10 @@ module Estuary
   # contacts. Where the diffusion is off the Metal2 tracks, a bar carries the landing to the
   # nearest track that keeps clear of the neighbouring diffusions. Returns the strap and the
   # landing's centre.
-  def self.pin_strap(drawing, chain, diffusion, y0 = nil)
+  def self.pin_strap(drawing, chain, diffusion)
     pad = V1_A / 2 + V1_C1
     y = track_y(diffusion[:cont_y0] - M1_C1 + pad)
-    strap = chain.strap(diffusion[:net], y0, y + pad, diffusion: diffusion)
+    strap = chain.strap(diffusion[:net], nil, y + pad, diffusion: diffusion)
     x = diffusion[:x]
     index = chain.diffusions.index(diffusion)
     reach = STRAP + M1_B
