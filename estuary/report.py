@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from estuary import layers, template
+from estuary import layers, lef, template
 from estuary.errors import EstuaryError
 from estuary.layout import GDS_DIR
 from estuary.units import shown_path
@@ -16,22 +16,11 @@ KIT_BUFFER_UM2 = 7.2576
 def area(cell, folder=GDS_DIR):
     """(width, height) of the cell's prBoundary in um."""
     path = folder / f"{cell}.gds"
-    if not path.exists():
-        raise EstuaryError(f"{shown_path(path)}: GDS is missing; run make build")
-
-    # read the layout
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as failure:
-        reason = str(failure).splitlines()[0]
-        raise EstuaryError(f"{shown_path(path)}: cannot be read as GDS ({reason})") from None
-    if not layout.has_cell(cell):
-        raise EstuaryError(f"{shown_path(path)}: has no cell {cell}")
+    layout, top = lef.read_layout(path, cell)
 
     # find the one boundary box
     index = layout.find_layer(*layers.layer(BOUNDARY))
-    boxes = [] if index is None else list(db.Region(layout.cell(cell).begin_shapes_rec(index)).each())
+    boxes = [] if index is None else list(db.Region(top.begin_shapes_rec(index)).each())
     if len(boxes) != 1 or not boxes[0].is_box():
         number, datatype = layers.layer(BOUNDARY)
         raise EstuaryError(f"{shown_path(path)}: {cell} has {len(boxes)} prBoundary shape(s) on {number}/{datatype}, "

@@ -330,21 +330,16 @@ def test_bad_width_in_schematic_fails(tmp_path):
 
 # Boundary
 
-def test_boundary_past_whole_sites_fails(tmp_path):
-    shapes = replaced(drawing.SHAPES, ("prBoundary.boundary", drawing.BOUNDARY), ("prBoundary.boundary", (0, 0, 485, 7560)))
-    gds = drawing.draw(tmp_path / "narrow.gds", shapes=shapes)
+@pytest.mark.parametrize("name, boundary, words", [
+    ("narrow", (0, 0, 485, 7560), "is 0.485 by 7.56 um, not a whole number of CoreSiteDouble sites"),
+    ("shifted", (480, 0, 2400, 7560), "starts at (0.48, 0), not at the origin"),
+])
+def test_bad_boundary_fails(tmp_path, name, boundary, words):
+    shapes = replaced(drawing.SHAPES, ("prBoundary.boundary", drawing.BOUNDARY), ("prBoundary.boundary", boundary))
+    gds = drawing.draw(tmp_path / f"{name}.gds", shapes=shapes)
     result, lef = write_cell(tmp_path, gds)
     assert result.returncode == 1
-    assert "is 0.485 by 7.56 um, not a whole number of CoreSiteDouble sites" in result.stderr
-    assert not lef.exists()
-
-
-def test_boundary_off_origin_fails(tmp_path):
-    shapes = replaced(drawing.SHAPES, ("prBoundary.boundary", drawing.BOUNDARY), ("prBoundary.boundary", (480, 0, 2400, 7560)))
-    gds = drawing.draw(tmp_path / "shifted.gds", shapes=shapes)
-    result, lef = write_cell(tmp_path, gds)
-    assert result.returncode == 1
-    assert "starts at (0.48, 0), not at the origin" in result.stderr
+    assert words in result.stderr
     assert not lef.exists()
 
 
