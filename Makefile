@@ -15,7 +15,7 @@ BENCHES := $(shell echo $(CELLS) | tr A-Z a-z)
 LAYOUT_SOURCES := $(wildcard layout/*.rb) template/double_row.json cells/topologies.py
 VARIANTS := tests/cases/sizes/variants.json
 
-.PHONY: all views extract report test build variants signoff pytest pending probes clean
+.PHONY: all views extract report test build variants signoff oxide pytest pending probes clean
 .DELETE_ON_ERROR:
 
 # main job: every cell with a size vector, its committed views, area and figures
@@ -50,6 +50,7 @@ report: extract
 # what CI runs: rebuild into build/, sign off against the committed views, then the own tests
 test:
 	@$(STAGE) layout $(MAKE) --no-print-directory build extract
+	@$(STAGE) oxide $(MAKE) --no-print-directory oxide
 	@$(STAGE) variants $(MAKE) --no-print-directory variants
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@$(STAGE) tests $(MAKE) --no-print-directory pytest
@@ -61,6 +62,10 @@ variants:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# thin-oxide devices that can see 3.3 V, one report per cell in build/oxide
+oxide: $(GDS)
+	$(PYTHON) -m estuary oxide $(CELLS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

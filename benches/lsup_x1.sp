@@ -72,8 +72,19 @@ let energy_fj = 1e15 * drawn
 print energy_fj
 
 * settle A low, then high, and keep the worse static power
+* Each sweep point is checked for its own A, because ngspice can fall back on a transient operating point that takes A at its time-zero value of 0 V.
 dc va 0 $&swing_a $&swing_a
-let power = -(v(vdd) * i(vdd) + v(vddh) * i(vddh))
-let leak_nw = 1e9 * vecmax(power)
-print leak_nw
+let swing_a = v(vdd)[0]
+let settled = 0
+if length(v(a)) = 2
+  let off_a = vecmax(abs(v(a) - swing_a * vector(2)))
+  let settled = off_a lt 1e-6
+end
+if settled > 0.5
+  let power = -(v(vdd) * i(vdd) + v(vddh) * i(vddh))
+  let leak_nw = 1e9 * vecmax(power)
+  print leak_nw
+else
+  echo "error: the leakage sweep did not settle A at 0 V and at its full swing"
+end
 .endc

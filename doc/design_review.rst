@@ -12,9 +12,11 @@ Findings
 
 A status of "in CI" means the check runs in ``make test`` on every change. The
 signoff checks in CI today are drc, lvs, pex, lef, original and abutment on
-LSUP_X1 and LSDN_X1, the spec rows of both cells at every corner and at -40 C
-and 125 C with wire resistance in the extraction, the mismatch row of LSUP_X1,
-and drc and lvs on every generator variant.
+LSUP_X1, LSDN_X1, LSUP_ISO0_X1 and ISO_AND_X1, the spec rows of the four cells
+at every corner and at -40 C and 125 C with wire resistance in the extraction,
+the mismatch rows of LSUP_X1 and LSUP_ISO0_X1, drc and lvs on every generator
+variant, and the two oxide faults. ``make oxide`` runs the oxide deck on every
+drawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +45,11 @@ and drc and lvs on every generator variant.
      - Each net takes the highest level it can reach. VSS and VDD are fixed,
        and no level passes through a supply net (the architecture, section
        Oxide deck).
-     - Deck tests on a clean LSUP_X1 and a clean kit cell (no marker) and on
-       both planted faults (a marker).
-     - to come
+     - Deck tests on a clean LSUP_X1 and the kit's sg13g2_inv_1 (no marker),
+       on a level that reaches VSS through a channel (no marker) and on both
+       planted faults (a marker each), ``tests/test_oxide.py`` and the faults
+       thin_output_stage and thin_input_pair of ``signoff run``.
+     - in CI
    * - 3
      - ORFS draws the grid before placement, and no VDDH pin gets its Via2.
        Port buffering can put thin oxide on a 3.3 V port.
@@ -64,8 +68,9 @@ and drc and lvs on every generator variant.
        LSDN_ISO0_X1 clamps for the 3.3 V side powering down (the architecture,
        section Circuits).
      - clamp and iso_leak rows of every isolation cell at every corner and
-       both temperatures.
-     - to come
+       both temperatures. LSUP_ISO0_X1 and ISO_AND_X1 meet them; LSDN_ISO0_X1
+       is not built.
+     - in CI for the central cells
    * - 5
      - A simulator error on the smaller neighbour counted as its failure, and
        a cell that never switched printed no figure.
@@ -122,8 +127,9 @@ and drc and lvs on every generator variant.
      - moderate
      - None in the central cells. The datasheets state the power sequence, and
        a stretch row measures LSUP_ISO0_X1 after the ramp.
-     - The stretch row lsup_iso0_x1_powerup. The datasheets.
-     - to come
+     - The stretch row lsup_iso0_x1_powerup (run by ``signoff run``). The
+       datasheets.
+     - row in CI, datasheets to come
    * - 12
      - Parallel sweep points shared one signoff output folder and could read
        each other's report.

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from estuary import layout, report as area_report, schematic, sizes, template, variants
+from estuary import layout, oxide, report as area_report, schematic, sizes, template, variants
 from estuary.errors import EstuaryError
 from estuary.topology import data, topology_for
 from estuary.units import ROOT, shown_path, text
@@ -69,6 +69,17 @@ def run_report(arguments):
         print(line)
 
 
+def run_oxide(arguments):
+    # Refuse an unknown cell before any run
+    for cell in arguments.cells:
+        topology_for(cell)
+
+    failed = oxide.run(arguments.cells, arguments.gds, arguments.to, show=lambda line: print(line, flush=True))
+    if failed:
+        raise EstuaryError(f"oxide check: {failed} of {len(arguments.cells)} cells did not pass")
+    report(f"oxide check: {len(arguments.cells)} cells without markers")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m estuary")
     commands = top.add_subparsers(dest="command", required=True)
@@ -86,6 +97,10 @@ def parser():
     varied.add_argument("file", type=Path, help="list of variants (tests/cases/sizes/variants.json)")
     varied.add_argument("--to", type=Path, default=ROOT / "build" / "variants", help="output folder (default: build/variants)")
     varied.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
+    stressed = commands.add_parser("oxide", help="flag thin-oxide devices that can see 3.3 V in drawn cells")
+    stressed.add_argument("cells", nargs="+")
+    stressed.add_argument("--gds", type=Path, default=layout.GDS_DIR, help="GDS folder (default: build/gds)")
+    stressed.add_argument("--to", type=Path, default=oxide.REPORT_DIR, help="report folder (default: build/oxide)")
     for command in (checked, written, drawn):
         command.add_argument("cell")
         command.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
@@ -97,6 +112,7 @@ def parser():
     listed.set_defaults(run=run_cells)
     reported.set_defaults(run=run_report)
     varied.set_defaults(run=run_variants)
+    stressed.set_defaults(run=run_oxide)
     return top
 
 

@@ -20,6 +20,7 @@ module Estuary
   M1_C1 = 0.05   # Metal1 end enclosure of a contact
   M1_D = 0.09    # Metal1 area
   M2_A = 0.20    # Metal2 width
+  M2_B = 0.21    # Metal2 space
   M2_C1 = 0.05   # Metal2 end enclosure of a via
   M3_B = 0.21    # Metal3 space
   V1_A = 0.19    # Via1 size
@@ -220,7 +221,8 @@ module Estuary
   class Chain
     attr_reader :x0, :x1, :y0, :y1, :diffusions, :gates
 
-    def initialize(drawing, x0, y0, width, lengths, nodes, contacts: {})
+    # A diffusion listed in bare has no contacts, and spans widens a diffusion (by index).
+    def initialize(drawing, x0, y0, width, lengths, nodes, contacts: {}, bare: [], spans: {})
       @drawing = drawing
       @x0, @y0, @y1 = x0, y0, y0 + width
       @diffusions, @gates = [], []
@@ -230,6 +232,7 @@ module Estuary
       nodes.each_with_index do |net, index|
         if index.even?
           size = index.zero? || index == nodes.size - 1 ? END_DIFF : MID_DIFF
+          size = [size, spans[index / 2]].max if spans[index / 2]
           centre = index.zero? ? x + CNT_C + CNT_A / 2 : x + CNT_F + CNT_A / 2
           @diffusions << { net: net, x: Estuary.snap(centre) }
           x += size
@@ -243,6 +246,8 @@ module Estuary
       drawing.box('Activ', @x0, @y0, @x1, @y1)
       @gates.each { |gate| drawing.box('GatPoly', gate[:x0], @y0 - GAT_C, gate[:x1], @y1 + GAT_C) }
       @diffusions.each_with_index do |diffusion, index|
+        next if bare.include?(index)
+
         low, high = contacts.fetch(diffusion[:net], contacts.fetch(index, [nil, nil]))
         low = [low || -Float::INFINITY, @y0 + CNT_C].max
         high = [high || Float::INFINITY, @y1 - CNT_C].min

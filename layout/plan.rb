@@ -2,6 +2,8 @@
 
 require_relative 'lsup'
 require_relative 'lsdn'
+require_relative 'lsup_iso0'
+require_relative 'iso_and'
 
 module Estuary
   # Draw each point of $plan in memory, write its GDS where the point names a file, and

@@ -13,6 +13,10 @@ from estuary.topology import data, topology_for
 
 LSUP = json.loads((CASES / "sizes" / "LSUP_X1.json").read_text())["sizes"]
 LSDN = json.loads((CASES / "sizes" / "LSDN_X1.json").read_text())["sizes"]
+ISOLATED = {
+    name: json.loads((CASES / "sizes" / f"{cell}.json").read_text())["sizes"]
+    for name, cell in (("LSUP_ISO0", "LSUP_ISO0_X1"), ("ISO_AND", "ISO_AND_X1"))
+}
 
 # One device of each slot, as (topology, size entry)
 SLOTS = {
@@ -66,6 +70,21 @@ def test_generator_refuses_past_each_slot(limits):
         assert "error" not in cells[f"{slot}_AT"], cells[f"{slot}_AT"]
         assert cells[f"{slot}_AT"]["sites"] >= 21
         assert f"slot {slot}" in cells[f"{slot}_PAST"]["error"]
+
+
+@pytest.mark.parametrize("name", sorted(ISOLATED))
+def test_isolation_gate_refuses_past_each_slot(limits, name):
+    topology = data().TOPOLOGIES[name]
+    entries = {"nand_n_w": "inv_n", "nand_p_w": "inv_p", "inv_n_w": "inv_n", "inv_p_w": "inv_p"}
+    points = []
+    for entry, slot in entries.items():
+        points.append((f"{entry}_AT", topology, {**ISOLATED[name], entry: limits[slot]}))
+        points.append((f"{entry}_PAST", topology, {**ISOLATED[name], entry: round(limits[slot] + 0.005, 3)}))
+    cells = {cell["name"]: cell for cell in plan(points)}
+    for entry, slot in entries.items():
+        print(f"{name} {entry}: {limits[slot]} drawn, one step more refused")
+        assert "error" not in cells[f"{entry}_AT"], cells[f"{entry}_AT"]
+        assert f"slot {slot}" in cells[f"{entry}_PAST"]["error"]
 
 
 def test_lengths_come_from_the_topology(tmp_path):

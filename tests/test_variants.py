@@ -43,7 +43,8 @@ def test_each_topology_is_covered(listed, name):
         assert min(drawn) == pytest.approx(0.30), device.name
         assert max(drawn) == pytest.approx(limits[device.slot]), device.name
     assert any(round(value * 1000) % 10 for variant in mine for value in variant.sizes.values())
-    assert any(count == 2 for widths in fingers for _, _, count in widths.values())
+    if any(isinstance(device.fingers, str) for device in data().TOPOLOGIES[name].devices):
+        assert any(count == 2 for widths in fingers for _, _, count in widths.values())
 
 
 def test_review_case_is_listed(listed):

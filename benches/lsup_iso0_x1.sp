@@ -1,0 +1,133 @@
+LSUP_ISO0_X1 testbench
+.param ramp={0.1n/0.6} trise=1n tfall=6n tstop=11n cload=1f
+.param isolate=0 powerup=0 powered={1-powerup} tramp=10u tsettle=11u
+.csparam trise={trise}
+.csparam tfall={tfall}
+.csparam tstop={tstop}
+.csparam tsettle={tsettle}
+
+* supplies and inputs
+* VDDH is a ramp from the start, so that alterparam on powerup alone turns it from a flat supply into the power-up ramp.
+VDD vdd 0 {vdd*powered}
+VDDH vddh 0 pwl(0 {vddh*powered} {tramp} {vddh})
+VISO iso 0 {vdd*powered*isolate}
+VA a 0 pwl(0 0 {trise} 0 {trise+ramp} {vdd*powered} {tfall} {vdd*powered} {tfall+ramp} 0)
+
+* cell and load
+XDUT a iso y vdd vddh 0 LSUP_ISO0_X1
+CLOAD y 0 {cload}
+
+.control
+* measure the input capacitance
+* Every meas goes to /dev/null, because signoff would read its own "name = value" line as a figure.
+tran 1p $&tstop 0 5p
+let swing_a = v(vdd)[0]
+meas tran q_rise integ i(va) from=$&trise to=$&tfall > /dev/null
+meas tran q_fall integ i(va) from=$&tfall to=$&tstop > /dev/null
+let cin = (q_fall - q_rise) / (2 * swing_a)
+let cin_ff = 1e15 * cin
+print cin_ff
+
+* load Y with five input capacitances
+let load = 5 * cin
+alterparam cload = $&load
+reset
+tran 1p $&tstop 0 5p
+let swing_a = v(vdd)[0]
+let swing_y = v(vddh)[0]
+
+* find the crossings of 10% and 90% of Y
+let points = length(time)
+let before = v(y)[0,points-2]
+let after = v(y)[1,points-1]
+let stamp = time[1,points-1]
+let in_rise = (stamp gt trise) * (stamp le tfall)
+let in_fall = stamp gt tfall
+let low = 0.1 * swing_y
+let high = 0.9 * swing_y
+let up_low = vecmax(in_rise * (before lt low) * (after ge low))
+let up_high = vecmax(in_rise * (before lt high) * (after ge high))
+let down_high = vecmax(in_fall * (before gt high) * (after le high))
+let down_low = vecmax(in_fall * (before gt low) * (after le low))
+let switched = up_low * up_high * down_high * down_low
+print switched
+
+* measure the slower edge
+* A cell that does not switch prints no tpd_ns, so no measure fails and the other figures still count.
+if switched > 0.5
+  let half_a = 0.5 * swing_a
+  let half_y = 0.5 * swing_y
+  meas tran a_rise when v(a)=$&half_a rise=1 > /dev/null
+  meas tran a_fall when v(a)=$&half_a fall=1 > /dev/null
+  meas tran y_rise when v(y)=$&half_y rise=1 from=$&trise > /dev/null
+  meas tran y_fall when v(y)=$&half_y fall=1 from=$&tfall > /dev/null
+  let delay = y_rise - a_rise
+  if y_fall - a_fall > delay
+    let delay = y_fall - a_fall
+  end
+  let tpd_ns = 1e9 * delay
+  print tpd_ns
+end
+
+* integrate the power drawn from both supplies
+let power = -(v(vdd) * i(vdd) + v(vddh) * i(vddh))
+meas tran drawn integ power from=$&trise to=$&tstop > /dev/null
+let energy_fj = 1e15 * drawn
+print energy_fj
+
+* settle A low, then high, and keep the worse static power
+* Each sweep point is checked for its own A and ISO, because ngspice can fall back on a transient operating point that takes A at its time-zero value of 0 V.
+dc va 0 $&swing_a $&swing_a
+let swing_a = v(vdd)[0]
+let settled = 0
+if length(v(a)) = 2
+  let off_a = vecmax(abs(v(a) - swing_a * vector(2)))
+  let off_iso = vecmax(abs(v(iso)))
+  let settled = (off_a lt 1e-6) * (off_iso lt 1e-6)
+end
+if settled > 0.5
+  let power = -(v(vdd) * i(vdd) + v(vddh) * i(vddh))
+  let leak_nw = 1e9 * vecmax(power)
+  print leak_nw
+else
+  echo "error: the leakage sweep did not settle A at 0 V and at its full swing with ISO low"
+end
+
+* assert ISO and settle A at 0, half and full swing
+let half_a = 0.5 * swing_a
+alterparam isolate = 1
+reset
+dc va 0 $&swing_a $&half_a
+let swing_a = v(vdd)[0]
+let settled = 0
+if length(v(a)) = 3
+  let off_a = vecmax(abs(v(a) - 0.5 * swing_a * vector(3)))
+  let off_iso = vecmax(abs(v(iso) - swing_a))
+  let settled = (off_a lt 1e-6) * (off_iso lt 1e-6)
+end
+
+* keep the worst distance of Y from 0 V and the worst static power
+if settled > 0.5
+  let swing_y = v(vddh)[0]
+  let clamp_pct = 100 * vecmax(abs(v(y))) / swing_y
+  print clamp_pct
+  let power = -(v(vdd) * i(vdd) + v(vddh) * i(vddh))
+  let iso_leak_nw = 1e9 * vecmax(power)
+  print iso_leak_nw
+else
+  echo "error: the clamp sweep did not settle A at 0 V, half and full swing with ISO high"
+end
+
+* ramp VDDH with VDD, A and ISO at 0 V
+alterparam isolate = 0
+alterparam powerup = 1
+reset
+tran 10n $&tsettle 0 10n
+let last = length(time) - 1
+if time[last] > 0.999 * tsettle
+  let powerup_pct = 100 * v(y)[last] / v(vddh)[last]
+  print powerup_pct
+else
+  echo "error: the power-up run stopped before the end of the ramp and its settling time"
+end
+.endc
