@@ -15,11 +15,17 @@ BENCHES := $(shell echo $(CELLS) | tr A-Z a-z)
 LAYOUT_SOURCES := $(wildcard layout/*.rb) template/double_row.json cells/topologies.py
 VARIANTS := tests/cases/sizes/variants.json
 
-.PHONY: all views extract report test build variants signoff oxide pytest pending probes clean
+.PHONY: all sweep views extract report test build variants signoff oxide pytest pending probes clean
 .DELETE_ON_ERROR:
 
-# main job: every cell with a size vector, its committed views, area and figures
+# every cell with a size vector, its committed views, area and figures
 all: views extract report
+
+# main job: the sizing loop picks each central cell's size vector, then the views follow
+SWEPT := LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1
+sweep:
+	for cell in $(SWEPT); do $(PYTHON) -m estuary sweep $$cell -j $(JOBS) || exit 1; done
+	$(MAKE) --no-print-directory all
 
 build: $(GDS) $(SCHEMATICS) $(LEFS)
 

@@ -24,6 +24,7 @@ class Topology:
     entries: tuple
     devices: tuple
     supplies: tuple  # (signal pin, the supply of its domain)
+    input: str  # the entry of the input NMOS, which the sizing loop searches first
 
     def pins_on(self, supply):
         return tuple(pin for pin, own in self.supplies if own == supply)
@@ -45,6 +46,7 @@ LSUP = Topology(
         Device("MPO", "sg13_hv_pmos", ("Y", "X", "VDDH", "VDDH"), "out_p_w", 0.45, "out_nf", "p_row"),
     ),
     supplies=(("A", "VDD"), ("Y", "VDDH")),
+    input="in_n_w",
 )
 
 # LSDN, two inverters (report Fig. 2)
@@ -60,6 +62,7 @@ LSDN = Topology(
         Device("MPY", "sg13_hv_pmos", ("Y", "AN", "VDD", "VDD"), "second_p_w", 0.45, "second_p_nf", "band_p"),
     ),
     supplies=(("A", "VDDH"), ("Y", "VDD")),
+    input="first_n_w",
 )
 
 # Isolation gate on VDD: a NAND2 of A and the inverted ISO in the lower row, the ISO
@@ -95,6 +98,7 @@ LSUP_ISO0 = Topology(
         Device("MPO", "sg13_hv_pmos", ("Y", "X", "VDDH", "VDDH"), "out_p_w", 0.45, "out_nf", "p_row"),
     ),
     supplies=(("A", "VDD"), ("ISO", "VDD"), ("Y", "VDDH")),
+    input="in_n_w",
 )
 
 # Isolation AND, all thin oxide
@@ -104,6 +108,7 @@ ISO_AND = Topology(
     entries=GATE_ENTRIES,
     devices=iso_gate("Y"),
     supplies=(("A", "VDD"), ("ISO", "VDD"), ("Y", "VDD")),
+    input="nand_n_w",
 )
 
 TOPOLOGIES = {topology.name: topology for topology in (LSUP, LSDN, LSUP_ISO0, ISO_AND)}

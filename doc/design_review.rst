@@ -15,8 +15,8 @@ signoff checks in CI today are drc, lvs, pex, lef, original and abutment on
 LSUP_X1, LSDN_X1, LSUP_ISO0_X1 and ISO_AND_X1, the spec rows of the four cells
 at every corner and at -40 C and 125 C with wire resistance in the extraction,
 the mismatch rows of LSUP_X1 and LSUP_ISO0_X1, drc and lvs on every generator
-variant, and the two oxide faults. ``make oxide`` runs the oxide deck on every
-drawn cell.
+variant, the two oxide faults and the smaller-neighbour fault. ``make oxide``
+runs the oxide deck on every drawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,9 @@ drawn cell.
        ascending order, input NMOS first, and only then to delay (the
        architecture, section The sizing loop).
      - Picker tests on unequal candidates in both orders and on an equal-area
-       pair. The smaller-neighbour fault.
-     - to come
+       pair (``tests/test_sweep.py``). The fault smaller_input_nmos, which
+       ``signoff run`` plants.
+     - in CI
    * - 2
      - The oxide deck carries 3.3 V from Y through the output NMOS to VSS and
        flags every clean cell. The planted faults would then prove nothing.
@@ -78,9 +79,12 @@ drawn cell.
      - Three verdicts (pass, measured fail, error). Every bench prints
        ``switched`` first, and only a measured fail counts against the
        neighbour.
-     - Sweep tests on a deck that errors and on one that does not switch. The
-       neighbour row of the sizing results.
-     - to come
+     - Sweep tests on a deck that errors and on one that does not switch
+       (``tests/test_sweep.py``). The neighbour rows of
+       ``sizing/results/CELL.csv``: LSUP_X1, LSUP_ISO0_X1 and ISO_AND_X1
+       show the smaller input NMOS as a measured fail. LSDN_X1's input
+       NMOS is the least finger and has no smaller step.
+     - in CI; LSDN_X1 listed in pending
    * - 6
      - CI took 58 of its 60 minutes on 8 cores and 89 minutes or more on 2.
      - serious
@@ -120,8 +124,10 @@ drawn cell.
      - At most three searched entries, a schematic bisection for the
        boundary, one KLayout session for all areas, and a cap of 40
        post-layout points per cell.
-     - Sweep run times in the sizing results.
-     - to come
+     - Sweep run times in the first line of each ``sizing/results/CELL.csv``
+       and in the user guide: 38 to 179 s per cell on 8 cores, 8 to 32
+       post-layout points.
+     - done
    * - 11
      - Without VDD, an LSUP latch settles wherever the VDDH ramp leaves it.
      - moderate
@@ -136,8 +142,9 @@ drawn cell.
      - moderate
      - Every signoff call in the sweep gets its own ``--out`` and ``--to``
        per point.
-     - A sweep test that runs two points at once.
-     - to come
+     - A sweep test that runs two points at once and finds no file of one in
+       the other's folder (``tests/test_sweep.py``).
+     - in CI
    * - 13
      - The 45 um2 stretch row lies below the narrowest cell the well rules
        allow.
@@ -301,8 +308,10 @@ first table.
        row is at the slow corner.
      - The locked ``*_tpd_mismatch`` rows. LSUP_X1 measures 1.738 ns at sf,
        125 C against 1.80 (``make test`` on commit 329a150). The neighbour
-       rows of the sizing results.
-     - LSUP_X1 in CI, other cells and the sizing loop to come
+       rows of the sizing results, where LSUP_X1 at 1.9 um reads 1.940 ns and
+       LSUP_ISO0_X1 at 1.6 um reads 2.120 ns.
+     - LSUP_X1 and LSUP_ISO0_X1 in CI and in the sizing loop, LSDN_CC_X1 to
+       come
    * - 22
      - Extraction without wire resistance read LSUP_X1 faster than with it,
        and the extracted devices leave the gate overlap to the extractor, so

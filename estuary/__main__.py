@@ -1,10 +1,11 @@
 """estuary command line"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from estuary import layout, oxide, report as area_report, schematic, sizes, template, variants
+from estuary import layout, oxide, report as area_report, schematic, sizes, sweep, template, variants
 from estuary.errors import EstuaryError
 from estuary.topology import data, topology_for
 from estuary.units import ROOT, shown_path, text
@@ -69,6 +70,26 @@ def run_report(arguments):
         print(line)
 
 
+def run_sweep(arguments):
+    report(f"reading {shown_path(arguments.template)}")
+    cell_template = template.read(arguments.template)
+    command = f"python -m estuary sweep {arguments.cell}"
+    points, chosen, probes, grid, seconds = sweep.sweep(
+        arguments.cell, arguments.jobs, cell_template, arguments.grid,
+        say=lambda line: report(line), limit=arguments.limit)
+
+    # the table of every point, then the pick
+    results = sweep.RESULTS_DIR / f"{arguments.cell}.csv"
+    sweep.write_results(arguments.cell, grid, points, probes, chosen, command, seconds, results)
+    distinct = len({point.name for point in points})
+    report(f"wrote {shown_path(results)} ({distinct} post-layout points, {len(probes)} schematic probes, {seconds:.0f} s)")
+    if chosen is None:
+        raise EstuaryError(f"{arguments.cell}: no point of the grid passed every row")
+    target = sweep.SIZES_DIR / f"{arguments.cell}.json"
+    sweep.write_sizes(arguments.cell, grid.topology, chosen.vector, f"{command} (sizing/results/{arguments.cell}.csv)", target)
+    report(f"wrote {shown_path(target)}: {chosen.name}")
+
+
 def run_oxide(arguments):
     # Refuse an unknown cell before any run
     for cell in arguments.cells:
@@ -97,6 +118,13 @@ def parser():
     varied.add_argument("file", type=Path, help="list of variants (tests/cases/sizes/variants.json)")
     varied.add_argument("--to", type=Path, default=ROOT / "build" / "variants", help="output folder (default: build/variants)")
     varied.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
+    searched = commands.add_parser("sweep", help="find a cell's least-area size vector that meets every row")
+    searched.add_argument("cell")
+    searched.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="parallel points (default: all cores)")
+    searched.add_argument("--grid", type=Path, help="grid file (default: sizing/grids/TOPOLOGY.toml)")
+    searched.add_argument("--limit", type=int, default=sweep.POST_LAYOUT_MAX,
+                          help=f"post-layout points, neighbours included (default: {sweep.POST_LAYOUT_MAX})")
+    searched.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
     stressed = commands.add_parser("oxide", help="flag thin-oxide devices that can see 3.3 V in drawn cells")
     stressed.add_argument("cells", nargs="+")
     stressed.add_argument("--gds", type=Path, default=layout.GDS_DIR, help="GDS folder (default: build/gds)")
@@ -113,6 +141,7 @@ def parser():
     reported.set_defaults(run=run_report)
     varied.set_defaults(run=run_variants)
     stressed.set_defaults(run=run_oxide)
+    searched.set_defaults(run=run_sweep)
     return top
 
 

@@ -14,10 +14,10 @@ MACRO ISO_AND_X1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.13 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.117 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.31 1.45 1.57 1.8 ;
+        RECT 1.31 1.35 1.57 1.785 ;
     END
   END A
   PIN ISO
@@ -58,20 +58,20 @@ MACRO ISO_AND_X1
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
         RECT 0 7.34 2.4 7.78 ;
-        RECT 0.41 0.22 0.62 1.11 ;
+        RECT 0.41 0.22 0.62 1.07 ;
         RECT 0.92 6.39 1.13 7.34 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 1.335 0.645 1.685 ;
+      RECT 0.385 1.25 0.645 1.6 ;
       RECT 0.41 4.36 0.62 6.65 ;
-      RECT 0.92 1.01 1.43 1.27 ;
-      RECT 0.92 1.27 1.13 3.195 ;
+      RECT 0.92 0.91 1.43 1.17 ;
+      RECT 0.92 1.17 1.13 3.195 ;
       RECT 1.31 5.705 1.57 6.055 ;
-      RECT 1.43 0.835 1.64 1.27 ;
+      RECT 1.43 0.735 1.64 1.17 ;
     LAYER Metal2 ;
-      RECT 0.415 1.365 0.615 4.805 ;
+      RECT 0.415 1.28 0.615 4.805 ;
       RECT 0.925 2.905 1.125 5.325 ;
       RECT 0.925 5.325 1.54 5.525 ;
       RECT 1.34 5.525 1.54 6.025 ;

@@ -39,9 +39,8 @@ MACRO LSDN_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 8.83 4 ;
-        RECT 8.83 2.405 9.04 4.025 ;
-        RECT 9.04 3.56 10.08 4 ;
+        RECT 0 3.56 10.08 4 ;
+        RECT 8.83 2.53 9.04 3.56 ;
     END
   END VDD
   PIN VDDH

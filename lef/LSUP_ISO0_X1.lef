@@ -35,10 +35,10 @@ MACRO LSUP_ISO0_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.875 0.89 8.085 1.49 ;
-        RECT 7.875 4.765 8.085 6.045 ;
-        RECT 8.085 1.115 8.265 1.405 ;
-        RECT 8.085 4.895 8.265 5.185 ;
+        RECT 8.055 1.115 8.175 1.405 ;
+        RECT 8.055 4.895 8.175 5.185 ;
+        RECT 8.175 0.89 8.385 1.49 ;
+        RECT 8.175 4.765 8.385 6.045 ;
       LAYER Metal2 ;
         RECT 8.06 1.115 8.26 5.185 ;
     END
@@ -60,20 +60,20 @@ MACRO LSUP_ISO0_X1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 5.675 4.66 5.885 5.45 ;
-        RECT 5.675 5.45 6.51 5.71 ;
-        RECT 5.675 5.71 5.885 5.725 ;
-        RECT 6.51 5.39 6.77 5.77 ;
-        RECT 7.045 4.765 7.255 6.15 ;
+        RECT 5.825 4.66 6.035 5.45 ;
+        RECT 5.825 5.45 6.81 5.71 ;
+        RECT 5.825 5.71 6.035 5.725 ;
+        RECT 6.81 5.39 7.07 5.77 ;
+        RECT 7.345 4.765 7.555 6.15 ;
       LAYER Metal2 ;
-        RECT 5.68 5.435 5.88 6.1 ;
-        RECT 5.68 6.1 7.05 6.5 ;
-        RECT 7.05 5.86 7.25 6.5 ;
+        RECT 5.83 5.435 6.03 6.1 ;
+        RECT 5.83 6.1 7.35 6.5 ;
+        RECT 7.35 5.86 7.55 6.5 ;
       LAYER Via2 ;
-        RECT 6.165 6.205 6.355 6.395 ;
-        RECT 6.575 6.205 6.765 6.395 ;
+        RECT 6.39 6.205 6.58 6.395 ;
+        RECT 6.8 6.205 6.99 6.395 ;
       LAYER Metal3 ;
-        RECT 5.965 6.1 6.965 6.5 ;
+        RECT 6.19 6.1 7.19 6.5 ;
     END
   END VDDH
   PIN VSS
@@ -86,8 +86,8 @@ MACRO LSUP_ISO0_X1
         RECT 0 7.34 11.52 7.78 ;
         RECT 0.41 0.22 0.62 1.11 ;
         RECT 0.92 6.39 1.13 7.34 ;
-        RECT 3.875 0.22 4.085 2.84 ;
-        RECT 7.045 0.22 7.255 1.49 ;
+        RECT 3.875 0.22 4.085 2.52 ;
+        RECT 7.345 0.22 7.555 1.49 ;
     END
   END VSS
   OBS
@@ -103,12 +103,12 @@ MACRO LSUP_ISO0_X1
       RECT 2.03 3.08 4.525 3.34 ;
       RECT 2.23 0.425 2.44 0.715 ;
       RECT 2.44 0.44 3.695 0.7 ;
-      RECT 3.045 0.88 3.255 2.84 ;
-      RECT 4.705 0.88 4.915 2.84 ;
+      RECT 3.045 0.9 3.255 2.52 ;
+      RECT 4.705 0.9 4.915 2.52 ;
       RECT 4.845 4.66 5.055 6.59 ;
-      RECT 5.055 6.33 7.695 6.59 ;
-      RECT 5.235 4.22 6.505 4.48 ;
-      RECT 6.505 4.22 6.715 4.92 ;
+      RECT 5.055 6.33 7.995 6.59 ;
+      RECT 5.31 4.22 6.805 4.48 ;
+      RECT 6.805 4.22 7.015 4.92 ;
     LAYER Metal2 ;
       RECT 0.415 1.365 0.615 4.805 ;
       RECT 0.925 2.905 1.125 3.11 ;
@@ -121,12 +121,12 @@ MACRO LSUP_ISO0_X1
       RECT 1.825 3.065 2.025 3.355 ;
       RECT 2.02 4.56 2.435 4.76 ;
       RECT 2.235 0.425 2.435 4.56 ;
-      RECT 3.05 2.55 3.25 4.3 ;
+      RECT 3.05 2.23 3.25 4.3 ;
       RECT 3.25 4.1 4.85 4.3 ;
-      RECT 4.71 2.55 4.91 3.7 ;
+      RECT 4.71 2.23 4.91 3.7 ;
       RECT 4.85 4.1 5.05 4.985 ;
-      RECT 4.91 3.5 6.51 3.7 ;
-      RECT 6.51 3.5 6.71 4.695 ;
+      RECT 4.91 3.5 6.81 3.7 ;
+      RECT 6.81 3.5 7.01 4.695 ;
   END
 END LSUP_ISO0_X1
 

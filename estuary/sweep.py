@@ -1,0 +1,498 @@
+"""Sizing loop"""
+
+import csv
+import json
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from estuary import grid as grids
+from estuary import layout, schematic
+from estuary.errors import EstuaryError
+from estuary.topology import sized_devices, topology_for
+from estuary.units import ROOT, shown_path, text
+
+CONFIG = "signoff/sweep.toml"
+LIMITS = ROOT / "signoff" / "estuary.limits.toml"
+SWEEP_DIR = ROOT / "build" / "sweep"
+RESULTS_DIR = ROOT / "sizing" / "results"
+SIZES_DIR = ROOT / "cells" / "sizes"
+
+# Post-layout points of one cell, neighbours included
+POST_LAYOUT_MAX = 40
+SAMPLES = 30
+
+PASS, FAIL, ERROR = "pass", "fail", "error"
+
+RUN = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[^:]+): (?P<figures>[A-Za-z_]\w*=.*)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>met|missed|not measured)(?: on the schematic)?: (?P<text>.*)$")
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
+
+
+class SweepError(EstuaryError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    stretch: bool
+    samples: int
+    corners: tuple
+    most: float = None
+
+
+@dataclass
+class Outcome:
+    verdict: str
+    reason: str
+    figures: dict = field(default_factory=dict)  # where -> {figure: value}
+    mismatch: dict = field(default_factory=dict)  # row -> statistic text
+
+
+@dataclass
+class Point:
+    name: str
+    vector: dict
+    sites: int = 0
+    area: float = 0.0
+    gate_area: float = 0.0
+    stage: str = ""
+    outcome: Outcome = None
+
+    @property
+    def tpd(self):
+        values = [figures["tpd_ns"] for figures in self.outcome.figures.values() if "tpd_ns" in figures]
+        return max(values) if values else float("inf")
+
+
+# Specification rows of one cell
+
+def rows_for(cell, limits=LIMITS):
+    """The cell's bench rows and area rows of the locked specification."""
+    bench = cell.lower()
+    spec = tomllib.loads(Path(limits).read_text(encoding="utf-8"))
+    rows = []
+    for row in spec.get("spec", []):
+        figure = row["figure"]
+        if figure.startswith(f"{bench}.") or figure.startswith(f"{cell}."):
+            rows.append(Row(row["name"], figure, bool(row.get("stretch")), int(row.get("samples", 0)),
+                            tuple(row.get("corners", ())), row.get("max")))
+    if not any(row.figure.startswith(f"{bench}.") for row in rows):
+        raise SweepError(f"{shown_path(limits)}: no row for bench {bench}")
+    return rows
+
+
+def sf_corner(limits=LIMITS):
+    spec = tomllib.loads(Path(limits).read_text(encoding="utf-8"))
+    names = [corner["name"] for corner in spec.get("corner", []) if corner.get("process") == "sf"]
+    if len(names) != 1:
+        raise SweepError(f"{shown_path(limits)}: {len(names)} corners with process sf, one expected")
+    return names[0]
+
+
+# Reading signoff's output
+
+def parse_sim(output):
+    """Figures of each nominal run and the status of each row, from signoff sim's output."""
+    runs, statuses, mismatch = {}, {}, {}
+    for line in output.splitlines():
+        line = line.strip()
+        row = ROW.match(line)
+        if row:
+            statuses[row["row"]] = (row["status"], row["text"])
+            continue
+        run = RUN.match(line)
+        if not run:
+            continue
+        where = run["where"]
+        if where.endswith("mismatch"):
+            mismatch[where] = run["figures"]
+            continue
+        figures = {}
+        for item in run["figures"].split(", "):
+            found = FIGURE.match(item.strip())
+            if not found:
+                raise SweepError(f"cannot read the figure '{item}' of run {where}")
+            try:
+                figures[found["name"]] = float(found["value"])
+            except ValueError:
+                raise SweepError(f"figure {found['name']} of run {where} is not a number: {found['value']}") from None
+        runs[where] = figures
+    return runs, statuses, mismatch
+
+
+def judge(output, rows, wanted):
+    """Verdict of one signoff sim run over the rows named in wanted.
+
+    A figure that missed its row, or a run that did not switch, is a measured fail. A run
+    without figures, a row that was not reported, or one not measured while every run
+    switched is an error.
+    """
+    try:
+        runs, statuses, mismatch = parse_sim(output)
+    except SweepError as failure:
+        return Outcome(ERROR, str(failure))
+    if not runs:
+        return Outcome(ERROR, "signoff sim printed no run")
+
+    stuck = [where for where, figures in runs.items() if figures.get("switched") == 0]
+    unread = [where for where, figures in runs.items() if "switched" not in figures]
+    switch_failed = [where for where, figures in mismatch.items() if re.search(r"switched=0(\.\.|,|$)", figures)]
+    if unread:
+        return Outcome(ERROR, f"no switched figure at {unread[0]}", runs)
+    if stuck:
+        return Outcome(FAIL, f"switched = 0 at {stuck[0]}", runs)
+
+    missed, unmeasured = [], []
+    for row in rows:
+        if row.name not in wanted:
+            continue
+        if row.name not in statuses:
+            return Outcome(ERROR, f"row {row.name} was not reported", runs)
+        status, detail = statuses[row.name]
+        if status == "missed":
+            missed.append(f"{row.name} missed: {detail}")
+        elif status == "not measured":
+            unmeasured.append(f"{row.name} not measured: {detail}")
+    if missed:
+        return Outcome(FAIL, missed[0], runs, {name: statuses[name][1] for name in wanted if name in statuses})
+    if unmeasured:
+        if switch_failed:
+            return Outcome(FAIL, f"a mismatch sample did not switch at {switch_failed[0]}", runs)
+        return Outcome(ERROR, unmeasured[0], runs)
+    return Outcome(PASS, "", runs, {name: statuses[name][1] for name in wanted if name in statuses})
+
+
+# The picker
+
+def order_key(point, entries):
+    """Least area, then least total gate area, then the size vector in ascending order with the
+    input NMOS first. entries lists the vector's entries in that order."""
+    return (point.sites, round(point.gate_area, 6), tuple(point.vector[entry] for entry in entries))
+
+
+def pick(points, entries):
+    """The passing point with the least area, gate area, size vector and tpd_ns, in that order."""
+    passing = [point for point in points if point.outcome is not None and point.outcome.verdict == PASS]
+    if not passing:
+        return None
+    return min(passing, key=lambda point: (*order_key(point, entries), point.tpd))
+
+
+def entry_order(topology):
+    return (topology.input,) + tuple(entry for entry in topology.entries if entry != topology.input)
+
+
+def gate_area(topology, vector):
+    return sum(sized.w * sized.l for sized in sized_devices(topology, vector))
+
+
+def point_name(grid, vector):
+    return "_".join(text(vector[entry]).replace(".", "p") for entry in grid.searched)
+
+
+# Running signoff and the layout tools
+
+class Runner:
+    def __init__(self, cell, jobs, config=CONFIG, say=print):
+        self.cell = cell
+        self.bench = cell.lower()
+        self.jobs = max(1, jobs)
+        self.config = config
+        self.root = SWEEP_DIR / cell
+        self.say = say
+        self.topology = topology_for(cell)
+
+    def folder(self, point):
+        return self.root / point.name
+
+    def variables(self, point):
+        return ["-D", f"cell={self.cell}", "-D", f"point={point.name}"]
+
+    def call(self, command, log):
+        log.parent.mkdir(parents=True, exist_ok=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log.write_text(f"$ {' '.join(command)}\n{done.stdout}\n{done.stderr}", encoding="utf-8")
+        return done
+
+    def write_schematic(self, point):
+        folder = self.folder(point)
+        schematic.write(self.cell, self.topology, point.vector, folder / "cells",
+                        made_by=f"python -m estuary sweep {self.cell} (point {point.name})")
+
+    def draw(self, points, template_path):
+        """Draw the points' GDS in one KLayout session."""
+        plan = [(self.cell, self.topology, point.vector, self.folder(point) / "gds" / f"{self.cell}.gds")
+                for point in points]
+        cells = layout.plan(plan, template_path)["cells"]
+        return [cell.get("error") for cell in cells]
+
+    def schematic_switches(self, point, corner):
+        """Switched at both temperatures of corner, on the schematic: True, False, or an error text."""
+        self.write_schematic(point)
+        folder = self.folder(point)
+        command = ["signoff", "sim", self.config, self.bench, *self.variables(point), "--schematic",
+                   "--corner", corner, "--samples", "0", "--out", str(folder / "schematic"), "-j", "1"]
+        done = self.call(command, folder / "schematic.log")
+        try:
+            runs, _, _ = parse_sim(done.stdout)
+        except SweepError as failure:
+            return str(failure)
+        temps = [where for where in runs if "temp=" in where]
+        if len(temps) < 2 or any("switched" not in runs[where] for where in temps):
+            return f"the schematic run at {corner} printed no switched figure at both temperatures (exit {done.returncode})"
+        return all(runs[where]["switched"] == 1 for where in temps)
+
+    def post_layout(self, point, rows, lef_template):
+        """Check, extract and simulate a drawn point; run the mismatch rows when it passes."""
+        folder = self.folder(point)
+        gds = folder / "gds" / f"{self.cell}.gds"
+        self.write_schematic(point)
+        lef = subprocess.run([sys.executable, "-m", "estuary.lef", self.cell, "--gds", str(gds), "--schematic",
+                              str(folder / "cells" / f"{self.cell}.spice"), "--template", str(lef_template),
+                              "--to", str(folder / "lef")], cwd=ROOT, capture_output=True, text=True)
+        if lef.returncode:
+            return Outcome(ERROR, f"LEF writer: {(lef.stderr or lef.stdout).strip().splitlines()[-1]}")
+
+        # drc and lvs
+        command = ["signoff", "run", self.config, "--only", "drc,lvs", *self.variables(point),
+                   "--out", str(folder / "signoff"), "-j", "1"]
+        self.call(command, folder / "signoff.log")
+        try:
+            report = json.loads((folder / "signoff" / "report.json").read_text(encoding="utf-8"))
+            checks = report["checks"]
+            bad = [name for name in ("drc", "lvs") if checks[name]["status"] != "pass"]
+            area = report.get("figures", {}).get(f"{self.cell}.area_um2")
+        except (OSError, ValueError, KeyError) as failure:
+            return Outcome(ERROR, f"no drc and lvs report ({failure})")
+        if bad:
+            return Outcome(ERROR, f"signoff {' and '.join(bad)} failed on the drawn point")
+
+        # the area rows, on signoff's own figure of the bounding box
+        for row in rows:
+            if row.figure == f"{self.cell}.area_um2" and not row.stretch:
+                limit = row.most
+                if area is None:
+                    return Outcome(ERROR, f"signoff gave no {row.figure}")
+                if area > limit:
+                    return Outcome(FAIL, f"{row.name} missed: {text(area)} um2 (at most {text(limit)})")
+
+        # extract into the point's own folder
+        command = ["signoff", "extract", self.config, self.cell, *self.variables(point),
+                   "--out", str(folder / "extract"), "--to", str(folder / "extracted"), "-j", "1"]
+        done = self.call(command, folder / "extract.log")
+        if done.returncode or not (folder / "extracted" / f"{self.cell}.spice").exists():
+            return Outcome(ERROR, f"signoff extract failed (exit {done.returncode})")
+
+        # nominal rows at every corner
+        nominal = {row.name for row in rows if row.figure.startswith(f"{self.bench}.") and not row.stretch and not row.samples}
+        command = ["signoff", "sim", self.config, self.bench, *self.variables(point), "--samples", "0",
+                   "--out", str(folder / "sim"), "-j", "1"]
+        outcome = judge(self.call(command, folder / "sim.log").stdout, rows, nominal)
+        if outcome.verdict != PASS:
+            return outcome
+
+        # mismatch rows, at their own corner
+        for row in rows:
+            if not row.samples or row.stretch:
+                continue
+            command = ["signoff", "sim", self.config, self.bench, *self.variables(point), "--samples", str(SAMPLES),
+                       "--corner", ",".join(row.corners), "--out", str(folder / f"mismatch_{row.name}"), "-j", "1"]
+            checked = judge(self.call(command, folder / f"mismatch_{row.name}.log").stdout, rows, {row.name})
+            if checked.verdict != PASS:
+                checked.figures = outcome.figures
+                return checked
+            outcome.mismatch.update(checked.mismatch)
+        return outcome
+
+
+# The loop
+
+def boundary(runner, grid, points, corner, log):
+    """For each combination of the other searched entries, the least input NMOS that switches
+    at corner on the schematic, by bisection. An error keeps every width of that combination."""
+    by_others = {}
+    for point in points:
+        key = tuple(point.vector[entry] for entry in grid.others)
+        by_others.setdefault(key, []).append(point)
+
+    def bisect(column):
+        column = sorted(column, key=lambda point: point.vector[grid.input])
+        probes = []
+
+        def switches(point):
+            answer = runner.schematic_switches(point, corner)
+            probes.append((point, answer))
+            return answer
+
+        first = switches(column[0])
+        if first is True:
+            return column[0].vector[grid.input], probes
+        if first is not False:
+            return None, probes
+        last = switches(column[-1])
+        if last is not True:
+            return (None if last is not False else float("inf")), probes
+        low, high = 0, len(column) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            answer = switches(column[middle])
+            if answer is True:
+                high = middle
+            elif answer is False:
+                low = middle
+            else:
+                return None, probes
+        return column[high].vector[grid.input], probes
+
+    found = {}
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        for key, (least, probes) in zip(by_others, pool.map(bisect, by_others.values())):
+            found[key] = least
+            for point, answer in probes:
+                log.append((point, "schematic", answer))
+    return found
+
+
+def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOUT_MAX):
+    """Run the sizing loop on one cell. Returns (points evaluated, pick, schematic probes)."""
+    started = time.monotonic()
+    topology = topology_for(cell)
+    grid_path = grid_path or grids.path_for(topology.name)
+    grid = grids.read(grid_path, topology.name, cell_template)
+    rows = rows_for(cell)
+    corner = sf_corner()
+    runner = Runner(cell, jobs, say=say)
+    order = entry_order(topology)
+    say(f"{cell}: {grid.size()} grid points from {shown_path(grid_path)}")
+
+    # every area from one plan-only session
+    points = [Point(point_name(grid, vector), vector) for vector in grid.vectors()]
+    planned = layout.plan([(point.name, topology, point.vector) for point in points], cell_template.path)["cells"]
+    for point, planned_cell in zip(points, planned):
+        if "error" in planned_cell:
+            raise SweepError(f"{cell}: the generator refused point {point.name}: {planned_cell['error']}")
+        point.sites = planned_cell["sites"]
+        point.area = planned_cell["width"] * planned_cell["height"]
+        point.gate_area = gate_area(topology, point.vector)
+    say(f"{cell}: areas of {len(points)} points from one plan session, "
+        f"{min(point.sites for point in points)} to {max(point.sites for point in points)} sites")
+
+    # the switching boundary of the input NMOS on the schematic
+    probes = []
+    least = boundary(runner, grid, points, corner, probes)
+    for key, value in least.items():
+        shown = ", ".join(f"{entry} = {text(v)}" for entry, v in zip(grid.others, key)) or "the grid"
+        say(f"{cell}: at {shown}, least switching {grid.input} at {corner}: "
+            f"{'none' if value == float('inf') else 'unknown (error)' if value is None else text(value)}")
+
+    def above_boundary(point):
+        value = least[tuple(point.vector[entry] for entry in grid.others)]
+        return value is None or point.vector[grid.input] >= value - 1e-9
+
+    candidates = sorted((point for point in points if above_boundary(point)), key=lambda point: order_key(point, order))
+    budget = limit - len(grid.searched)
+    evaluated, chosen = [], None
+
+    # post-layout points in the picker's order, a batch of jobs at a time
+    while candidates and len(evaluated) < budget and chosen is None:
+        batch = candidates[:min(runner.jobs, budget - len(evaluated))]
+        candidates = candidates[len(batch):]
+        evaluate(runner, batch, rows, cell_template, "search", say)
+        evaluated += batch
+        chosen = pick(evaluated, order)
+    if chosen is None:
+        say(f"{cell}: no point passed within {len(evaluated)} post-layout points")
+        return evaluated, None, probes, grid, time.monotonic() - started
+
+    # the neighbours: the next smaller step of each searched entry
+    neighbours = []
+    for entry, values in grid.searched.items():
+        index = values.index(chosen.vector[entry])
+        if index == 0:
+            say(f"{cell}: {entry} = {text(chosen.vector[entry])} is the least of the grid, so it has no smaller neighbour")
+            continue
+        vector = {**chosen.vector, entry: values[index - 1]}
+        known = next((point for point in evaluated if point.vector == vector), None)
+        neighbour = Point(point_name(grid, vector), vector, stage=f"neighbour {entry}")
+        match = next(point for point in points if point.vector == vector)
+        neighbour.sites, neighbour.area, neighbour.gate_area = match.sites, match.area, match.gate_area
+        if known is not None:
+            neighbour.outcome = known.outcome
+        neighbours.append(neighbour)
+    fresh = [point for point in neighbours if point.outcome is None]
+    evaluate(runner, fresh, rows, cell_template, None, say)
+    say(f"{cell}: picked {chosen.name} after {len(evaluated) + len(fresh)} post-layout points in {time.monotonic() - started:.0f} s")
+    return evaluated + neighbours, chosen, probes, grid, time.monotonic() - started
+
+
+def evaluate(runner, batch, rows, cell_template, stage, say):
+    errors = runner.draw(batch, cell_template.path)
+    ready = []
+    for point, error in zip(batch, errors):
+        if stage:
+            point.stage = stage
+        if error:
+            point.outcome = Outcome(ERROR, f"generator: {error}")
+        else:
+            ready.append(point)
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        for point, outcome in zip(ready, pool.map(lambda one: runner.post_layout(one, rows, cell_template.path), ready)):
+            point.outcome = outcome
+    for point in batch:
+        say(f"{runner.cell}: {point.name} ({point.sites} sites, gate area {point.gate_area:.3f} um2): "
+            f"{point.outcome.verdict}{', ' + point.outcome.reason if point.outcome.reason else ''}")
+
+
+# Output
+
+def write_results(cell, grid, points, probes, chosen, command, seconds, path):
+    wheres = []
+    for point in points:
+        for where in point.outcome.figures:
+            if where not in wheres:
+                wheres.append(where)
+    figures = []
+    for point in points:
+        for values in point.outcome.figures.values():
+            for name in values:
+                if name not in figures:
+                    figures.append(name)
+    entries = list(grid.topology.entries)
+    header = (["stage", "point"] + entries + ["sites", "area_um2", "gate_area_um2"]
+              + [f"{name} {where}" for where in wheres for name in figures] + ["mismatch", "verdict", "reason"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", encoding="utf-8", newline="") as handle:
+        distinct = len({point.name for point in points})
+        handle.write(f"# made by: {command}; {distinct} post-layout points and {len(probes)} schematic probes in {seconds:.0f} s\n")
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for point, answer in [(probe, answer) for probe, _, answer in probes]:
+            verdict = PASS if answer is True else FAIL if answer is False else ERROR
+            reason = {True: "switches at sf", False: "does not switch at sf"}.get(answer, answer)
+            writer.writerow(["schematic", point.name] + [point.vector[entry] for entry in entries]
+                            + [point.sites, f"{point.area:.3f}", f"{point.gate_area:.4f}"]
+                            + [""] * (len(wheres) * len(figures)) + ["", verdict, reason])
+        for point in points:
+            cells = []
+            for where in wheres:
+                values = point.outcome.figures.get(where, {})
+                cells += [text(values[name]) if name in values else "" for name in figures]
+            mark = "picked" if point is chosen else point.stage
+            mismatch = "; ".join(f"{name}: {value}" for name, value in point.outcome.mismatch.items())
+            writer.writerow([mark, point.name] + [point.vector[entry] for entry in entries]
+                            + [point.sites, f"{point.area:.3f}", f"{point.gate_area:.4f}"] + cells
+                            + [mismatch, point.outcome.verdict, point.outcome.reason])
+
+
+def write_sizes(cell, topology, vector, command, path):
+    record = {"made_by": command, "cell": cell, "topology": topology.name,
+              "sizes": {entry: vector[entry] for entry in topology.entries}}
+    path.write_text(json.dumps(record, indent=2) + "\n", encoding="utf-8")

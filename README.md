@@ -43,7 +43,7 @@ The VDDH Metal2 piece is only as long as the cell's own VDDH wiring and its two 
 
 Bring VDD up and assert ISO before VDDH rises, and remove VDDH before VDD falls. With VDD absent, A and its complement are both low, so an LSUP latch keeps whatever state the VDDH ramp gives it, and asserting ISO cannot help because ISO is a 1.2 V signal. A latch left part-way can also hold the output inverter in conduction. In `benches/probes/lsup_powerup.sp` (LSUP_X1 schematic, tt, 25 C, VDD at 0 V, VDDH ramped to 3.3 V in 10 us), Y stays at 0% of VDDH as drawn and with 1 fF added on either latch node, but with 2 to 5 fF added on X it ends at 60 to 94% of VDDH while VDDH draws 41 to 85 uA. Holding ISO high until both supplies are up is not a safe alternative.
 
-LSUP_ISO0_X1 prints powerup_pct, its Y after the same ramp with VDD, A and ISO at 0 V. Its stretch row (at most 10%) is met at every corner's own temperature, the worst being 2.5e-6% at slow and 125 C. At 125 C on the fast and sf corners, which the row does not run, Y ends at 32.6% and 21.9% of VDDH, because both input NMOS are off and only leakage holds X (`signoff sim signoff/estuary.toml lsup_iso0_x1`, extracted, the runs at -40 C and 125 C of every corner).
+LSUP_ISO0_X1 prints powerup_pct, its Y after the same ramp with VDD, A and ISO at 0 V. Its stretch row (at most 10%) is met at every corner's own temperature, the worst being 2.5e-6% at slow and 125 C. At 125 C on the typ, fast and sf corners, which the row does not run, Y ends at 11.3%, 21.6% and 14.7% of VDDH, because both input NMOS are off and only leakage holds X (`signoff sim signoff/estuary.toml lsup_iso0_x1` in `make sweep`, extracted, the runs at -40 C and 125 C of every corner).
 
 ## Specification figures
 
@@ -62,18 +62,29 @@ Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The li
 
 The load on an X1 cell is 5 x cin_ff, measured in the same run and applied with `alterparam`. Corners are typ (tt, 1.20/3.30 V, 25 C), slow (ss, 1.08/3.00 V, 125 C), fast (ff, 1.32/3.60 V, -40 C) and sf (1.08/3.60 V, -40 C), and the every-corner rows also run each corner at -40 C and 125 C. The mismatch rows of LSUP_X1 and LSUP_ISO0_X1 take mean plus three sigma of tpd_ns over 30 samples at sf, at both temperatures.
 
-The figures below come from `make test` on the commit that added the isolation cells (`signoff run signoff/estuary.toml`, report in `build/signoff/estuary/report.json`). The every-corner figure is the worst over the four corners at both temperatures.
+The figures below come from the last step of `make sweep`, with the size vectors that the sizing loop picked (`signoff sim signoff/estuary.toml`, reports in `build/signoff/report/`). `make test` repeats them in `signoff run signoff/estuary.toml`. The every-corner figure is the worst over the four corners at both temperatures.
 
 | Cell | cin_ff typ | tpd_ns typ | tpd_ns worst | tpd_ns mismatch | energy_fj typ | energy_fj worst | leak_nw typ | leak_nw worst |
 |---|---|---|---|---|---|---|---|---|
 | LSUP_X1 | 7.29 | 0.685 | 1.451 (sf, 125 C) | 1.738 (sf, 125 C) | 703 | 1164 (sf, -40 C) | 0.043 | 19.1 (fast, 125 C) |
-| LSDN_X1 | 2.16 | 0.541 | 0.974 (slow, -40 C) | no row | 87.4 | 110 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
-| LSUP_ISO0_X1 | 2.13 | 0.646 | 1.452 (sf, 125 C) | 1.738 (sf, 125 C) | 462 | 903 (sf, -40 C) | 0.12 | 34.1 (fast, 125 C) |
-| ISO_AND_X1 | 2.11 | 0.140 | 0.208 (slow, -40 C) | no row | 24.4 | 31.6 (fast, 125 C) | 0.12 | 31.5 (fast, 125 C) |
+| LSDN_X1 | 2.16 | 0.568 | 1.037 (slow, -40 C) | no row | 85.5 | 107 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
+| LSUP_ISO0_X1 | 2.13 | 0.746 | 1.554 (sf, 125 C) | 1.807 (sf, 125 C) | 476 | 965 (sf, -40 C) | 0.12 | 33.5 (fast, 125 C) |
+| ISO_AND_X1 | 1.99 | 0.149 | 0.225 (slow, -40 C) | no row | 23.4 | 30.2 (fast, 125 C) | 0.11 | 31.4 (fast, 125 C) |
 
-With ISO high, LSUP_ISO0_X1 holds Y within 1.4e-5% of 0 V and draws at most 39.9 nW, and ISO_AND_X1 holds Y within 0.0015% and draws at most 37.2 nW, both at fast and 125 C (limits 10% and 60 nW). ISO_AND_X1 has the least margin of the four cells on its typical delay, 0.140 ns against 0.15 ns.
+With ISO high, LSUP_ISO0_X1 holds Y within 1.4e-5% of 0 V and draws at most 39.4 nW, and ISO_AND_X1 holds Y within 0.0015% and draws at most 36.5 nW, both at fast and 125 C (limits 10% and 60 nW). Each pick sits on the edge of its binding row, as a least-area pick does: ISO_AND_X1 reads 0.149 ns against 0.15 ns typical, LSDN_X1 0.568 ns against 0.60 ns typical, and both LSUP cells sit on their mismatch rows.
 
 Both stretch rows of LSUP_X1 are missed. lsup_x1_tpd_stretch asks for 0.45 ns at typ and measures 0.685 ns. lsup_x1_area_stretch asks for 50 um2 and measures 84.48 um2, the bounding box of the drawn cell with its rails and the 1.2 V NWell overhang. The binding area row, 86 um2 on the same bounding box, is met.
+
+Four figures that signoff does not re-simulate are compared at one point with a second calculation in `tests/test_crosscheck.py`, on the LSUP_X1 schematic at the typical corner. Each comparison would catch a factor of 2.
+
+| Figure | Bench | Second calculation | Ratio | Accepted |
+|---|---|---|---|---|
+| cin_ff | 7.99 fF | 7.01 fF, W x L x eps0 x 3.9 / tox of the three gates on A, tox from the kit's model files | 1.140 | 0.9 to 1.4 |
+| energy_fj | 719 fJ | 760 fJ, the load's C V^2 (435 fJ) plus an unloaded run of the cell (325 fJ) | 0.945 | 0.85 to 1.05 |
+| leak_nw | 0.0427 nW | 0.0429 nW, an operating point with A high, the worse state | 0.997 | 0.97 to 1.03 |
+| area | 76.20 um2 | 10.08 x 7.56 um, the GDS boundary | 1.000 | 0.999 to 1.001 |
+
+The bench's cin includes overlap and fringe capacitance, which the W x L product leaves out. The unloaded run wastes more current in the output stage while both of its devices conduct, so the sum is above the bench's energy.
 
 ## Generators and size vectors
 
@@ -89,6 +100,38 @@ A size vector (`cells/sizes/CELL.json`) gives each entry of the cell's topology 
 | band_p | LSDN MPY | 1.76 |
 
 Every finger is at least 0.30 um wide. `make variants` draws the size vectors of `tests/cases/sizes/variants.json` in one KLayout session (for each topology the least and greatest of every slot, odd widths on the 5 nm grid, and two and three fingers where a topology has a finger entry) and runs `signoff run signoff/variants.toml --only drc,lvs` on them. CI runs it on every change.
+
+## Sizing loop
+
+`python -m estuary sweep CELL` picks a cell's size vector: the least-area vector that meets every row of the specification after extraction. `make sweep` runs it on the four central cells and then remakes the views. The grid of each topology is `sizing/grids/TOPOLOGY.toml`. It searches the input NMOS and at most two other entries, on steps that are whole multiples of the 5 nm grid, and fixes the rest. The reader refuses a grid with any vector that the size reader would refuse.
+
+1. The areas of every grid point come from one plan-only KLayout session.
+2. For each combination of the other searched entries, the input NMOS is bisected on the schematic at the sf corner, at -40 C and 125 C, for the least width that switches. Nothing narrower is laid out.
+3. The points above that width are laid out in the picker's order, the cores' worth at a time. Each is drawn, checked with `signoff run signoff/sweep.toml --only drc,lvs`, extracted with `signoff extract`, and simulated with `signoff sim` at every corner and both temperatures. Each point has its own folder under `build/sweep/CELL/POINT`, and every signoff call has its own `--out` and `--to` and `-j 1`.
+4. A point that passes every row is then run through the mismatch rows (30 samples, mean plus three sigma).
+5. The first point in the picker's order that passes everything is the pick. The order is the least sites, then the least total gate area (the sum of W x L), then the size vector in ascending order with the input NMOS first, then the lower tpd_ns.
+6. Finally, the next smaller step of each searched entry from the pick is evaluated after extraction.
+
+Each point gets one of three verdicts, and the reasons come from signoff's own row statements.
+
+| Verdict | Meaning |
+|---|---|
+| pass | every row met, the mismatch rows included |
+| fail | the bench ran and a row missed, or switched was 0, or a mismatch sample did not switch |
+| error | a tool stopped, a row was not reported, or a row was not measured while every run switched |
+
+An error never counts as a pass or as a neighbour's failure. At most 40 points of a cell are laid out, neighbours included. The loop writes every point to `sizing/results/CELL.csv`, with its vector, area, gate area, figures per corner and temperature, verdict and reason, and the pick to `cells/sizes/CELL.json`. Both name the command that made them. CI does not repeat the sweep. The fault smaller_input_nmos moves LSUP_X1 one input-NMOS step down, and its mismatch row must fail.
+
+These results come from `make sweep` on 8 cores:
+
+| Cell | Searched | Grid | Schematic probes | Laid out | Time | Pick | Next smaller input NMOS |
+|---|---|---|---|---|---|---|---|
+| LSUP_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 100 s | in_n_w 2.0, load 0.3 x 0.45 | 1.9: mismatch 1.940 ns, limit 1.8 |
+| LSUP_ISO0_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 179 s | in_n_w 1.7, load 0.3 x 0.60 | 1.6: mismatch 2.120 ns, limit 2.0 |
+| LSDN_X1 | first_n_w, second_p_w, second_n_w | 60 | 15 | 32 | 108 s | 0.3, 1.6, 0.3 | none, 0.30 um is the least finger |
+| ISO_AND_X1 | nand_n_w, inv_n_w, inv_p_w | 24 | 6 | 8 | 38 s | 0.4, 0.5, 0.8 | 0.3: typical delay 0.164 ns, limit 0.15 |
+
+In LSDN_X1 nothing fights, and a wider input NMOS only raises cin and so the load, so its pick sits on the least finger. Its binding entry is the second-stage PMOS, whose next smaller step (1.4 um) misses the typical delay row at 0.612 ns. `signoff/pending` lists that the input NMOS has no smaller neighbour. LSUP_X1's pick is the vector it was drawn with before the loop existed.
 
 ## Oxide stress check
 
@@ -130,7 +173,7 @@ You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and 
 
 | Command | What it does |
 |---|---|
-| `make` | The main job. Draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, and prints its area and the figures of its bench at every corner. |
+| `make sweep` | The main job. Runs the sizing loop on the four central cells (about 7 minutes on 8 cores), which writes `cells/sizes/` and `sizing/results/`. Then it draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, and prints its area and the figures of its bench at every corner. `make` alone does the second half from the committed size vectors. |
 | `make test` | What CI runs. Rebuilds every view into `build/`, checks the oxide of every drawn cell, draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
 
 `make probes` re-runs the schematic probes behind the figures quoted in this guide and in `doc/design_review.rst`, and `make pending` prints `signoff/pending`, which `.ci/run` does last.
@@ -148,7 +191,8 @@ Parasitic extraction may use Magic or klayout-pex. The library uses Magic, which
 | `template/` | `double_row.json`, every number of the double-height template |
 | `layout/` | KLayout Ruby generators: `estuary.rb` (rules, rails, wells, ties, devices, pins), `shifter.rb` (the cross-coupled stage), `isolation.rb` (the isolation gate), one file per topology (`lsup.rb`, `lsdn.rb`, `lsup_iso0.rb`, `iso_and.rb`), and `plan.rb` for plan-only sessions |
 | `cells/` | `topologies.py`, size vectors in `sizes/`, and the generated schematics |
-| `estuary/` | Python package: template, size-vector and variant readers, schematic writer, LEF writer, layout driver, area report, oxide check driver |
+| `sizing/` | `grids/`, the sizing loop's grids, and `results/`, its tables |
+| `estuary/` | Python package: template, size-vector, grid and variant readers, the sizing loop and its picker, schematic writer, LEF writer, layout driver, area report, oxide check driver |
 | `benches/` | ngspice testbenches, one per cell, and `probes/`, the schematic probes behind the figures in the documents |
 | `lef/` | generated LEF of each cell and of the site |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
