@@ -14,12 +14,14 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 BENCHES := $(shell echo $(CELLS) | tr A-Z a-z)
 LAYOUT_SOURCES := $(wildcard layout/*.rb) template/double_row.json cells/topologies.py
 VARIANTS := tests/cases/sizes/variants.json
+TYPICAL_LIB := lib/estuary_typ_1p20V_3p30V_25C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all sweep views extract report test build variants signoff oxide pytest pending probes clean
+.PHONY: all sweep views extract report test build variants signoff oxide pytest pending probes clean verilog lib characterise
 .DELETE_ON_ERROR:
 
 # every cell with a size vector, its committed views, area and figures
-all: views extract report
+all: views extract report lib verilog
 
 # main job: the sizing loop picks each central cell's size vector, then the views follow
 SWEPT := LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1
@@ -46,8 +48,25 @@ views: build
 	cp $(SCHEMATICS) cells/
 	cp $(LEFS) lef/
 
+# Verilog models from the committed typical Liberty, copied into the committed view
+$(VERILOG): build/verilog/%.v: $(TYPICAL_LIB) estuary/verilog.py
+	$(PYTHON) -m estuary verilog $* --lib $(TYPICAL_LIB) --to build/verilog
+
+verilog: $(VERILOG)
+	mkdir -p verilog
+	cp $(VERILOG) verilog/
+
 extract: build
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) -j $(JOBS)
+
+# Liberty of every cell at every corner, from the extracted netlists, copied into the committed view
+characterise:
+	$(PYTHON) -m estuary characterise $(CELLS) -j $(JOBS)
+
+lib: extract
+	$(MAKE) --no-print-directory characterise
+	mkdir -p lib
+	cp build/lib/estuary_*.lib lib/
 
 report: extract
 	$(PYTHON) -m estuary report $(CELLS)
@@ -56,6 +75,7 @@ report: extract
 # what CI runs: rebuild into build/, sign off against the committed views, then the own tests
 test:
 	@$(STAGE) layout $(MAKE) --no-print-directory build extract
+	@$(STAGE) lib $(MAKE) --no-print-directory characterise
 	@$(STAGE) oxide $(MAKE) --no-print-directory oxide
 	@$(STAGE) variants $(MAKE) --no-print-directory variants
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
@@ -66,7 +86,7 @@ variants:
 	$(PYTHON) -m estuary variants $(VARIANTS) --to build/variants
 	$(SIGNOFF) run signoff/variants.toml --only drc,lvs --out build/signoff/variants -j $(JOBS)
 
-signoff: build
+signoff: build $(VERILOG)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # thin-oxide devices that can see 3.3 V, one report per cell in build/oxide

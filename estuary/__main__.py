@@ -3,9 +3,10 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
-from estuary import layout, oxide, report as area_report, schematic, sizes, sweep, template, variants
+from estuary import layout, oxide, report as area_report, schematic, sizes, sweep, template, variants, verilog
 from estuary.errors import EstuaryError
 from estuary.topology import data, topology_for
 from estuary.units import ROOT, shown_path, text
@@ -101,6 +102,30 @@ def run_oxide(arguments):
     report(f"oxide check: {len(arguments.cells)} cells without markers")
 
 
+def run_oxide_layout(arguments):
+    report_path = arguments.to / f"{arguments.cell}.lyrdb"
+    outcome = oxide.check(arguments.gds, report_path, cell=arguments.cell, high=arguments.high.split(",") if arguments.high else ())
+    if outcome.count:
+        kinds = ", ".join(f"{len(outcome.markers[kind])} {kind}" for kind in oxide.KINDS)
+        raise EstuaryError(f"{arguments.cell}: {outcome.count} markers ({kinds}) in {shown_path(report_path)}")
+    print(outcome.summary, flush=True)
+
+
+def run_verilog(arguments):
+    report(f"reading {shown_path(arguments.lib)}")
+    for path, model in verilog.write(arguments.cells, arguments.lib, arguments.to):
+        count = len(model.arcs)
+        report(f"wrote {shown_path(path)} ({count} timing path{'' if count == 1 else 's'})")
+
+
+def run_characterise(arguments):
+    from estuary import liberty
+
+    start = time.monotonic()
+    liberty.build(arguments.cells, arguments.jobs, say=report)
+    report(f"characterised {len(arguments.cells)} cells in {time.monotonic() - start:.0f} s")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m estuary")
     commands = top.add_subparsers(dest="command", required=True)
@@ -129,6 +154,21 @@ def parser():
     stressed.add_argument("cells", nargs="+")
     stressed.add_argument("--gds", type=Path, default=layout.GDS_DIR, help="GDS folder (default: build/gds)")
     stressed.add_argument("--to", type=Path, default=oxide.REPORT_DIR, help="report folder (default: build/oxide)")
+    routed = commands.add_parser("oxide-layout", help="flag thin-oxide devices that can see 3.3 V in any layout, such as a block")
+    routed.add_argument("gds", type=Path)
+    routed.add_argument("--cell", required=True, help="top cell to check")
+    routed.add_argument("--high", default="", help="nets at 3.3 V besides VDDH, with commas between them")
+    routed.add_argument("--to", type=Path, default=oxide.REPORT_DIR, help="report folder (default: build/oxide)")
+    modelled = commands.add_parser("verilog", help="write each cell's Verilog model from the typical Liberty")
+    modelled.add_argument("cells", nargs="+")
+    modelled.add_argument("--lib", type=Path, default=verilog.TYPICAL_LIB,
+                          help="Liberty file (default: lib/estuary_typ_1p20V_3p30V_25C.lib)")
+    modelled.add_argument("--to", type=Path, default=verilog.DEFAULT_DIR, help="output folder (default: build/verilog)")
+    modelled.set_defaults(run=run_verilog)
+    timed = commands.add_parser("characterise", help="simulate cells at every corner and write their Liberty")
+    timed.add_argument("cells", nargs="+")
+    timed.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice sessions (default: all cores)")
+    timed.set_defaults(run=run_characterise)
     for command in (checked, written, drawn):
         command.add_argument("cell")
         command.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")
@@ -141,6 +181,7 @@ def parser():
     reported.set_defaults(run=run_report)
     varied.set_defaults(run=run_variants)
     stressed.set_defaults(run=run_oxide)
+    routed.set_defaults(run=run_oxide_layout)
     searched.set_defaults(run=run_sweep)
     return top
 

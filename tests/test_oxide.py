@@ -242,3 +242,27 @@ def test_driver_fails_on_a_missing_gds(tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert "LSDN_X1: failed:" in printed and "GDS file is missing" in printed
+
+
+# Any layout, as the block's routed GDS is checked
+
+def test_layout_driver_passes_a_clean_layout(tmp_path, drawn, capsys):
+    gds = drawn / "SHARED_GROUND.gds"
+    assert main(["oxide-layout", str(gds), "--cell", "SHARED_GROUND", "--to", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "0 gate and 0 source/drain markers" in printed
+
+
+@pytest.mark.parametrize("high, code, words", [("P", 1, "2 markers (2 gate, 0 source_drain)"), ("", 0, "0 gate and 0")])
+def test_layout_driver_takes_the_declared_pins(tmp_path, drawn, capsys, high, code, words):
+    gds = drawn / "DECLARED_PIN.gds"
+    assert main(["oxide-layout", str(gds), "--cell", "DECLARED_PIN", "--high", high, "--to", str(tmp_path)]) == code
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert words in printed.out + printed.err
+
+
+def test_layout_driver_fails_on_a_missing_gds(tmp_path, capsys):
+    assert main(["oxide-layout", str(tmp_path / "afe_ctrl.gds"), "--cell", "afe_ctrl", "--to", str(tmp_path)]) == 1
+    assert "GDS file is missing" in capsys.readouterr().err

@@ -1,0 +1,286 @@
+"""Liberty writer tests"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import ROOT
+from estuary import characterise, liberty
+from estuary.characterise import CharacteriseError, Kit, Result
+
+CELLS = ("LSUP_X1", "LSDN_X1", "LSUP_ISO0_X1", "ISO_AND_X1")
+KIT_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
+# The kit library that each corner's index ranges and thresholds must equal
+KIT_LIBRARIES = {
+    "typ_1p20V_3p30V_25C": "sg13g2_stdcell_typ_1p20V_25C",
+    "slow_1p08V_3p00V_125C": "sg13g2_stdcell_slow_1p08V_125C",
+    "fast_1p32V_3p60V_m40C": "sg13g2_stdcell_fast_1p32V_m40C",
+    "sf_1p08V_3p60V_m40C": "sg13g2_stdcell_slow_1p08V_125C",
+}
+THRESHOLDS = [f"{name}_{edge}" for name in characterise.THRESHOLDS for edge in ("rise", "fall")]
+CORNERS = characterise.read_corners()
+
+
+def committed_libs():
+    """lib paths of each corner of the sign-off configuration."""
+    config = tomllib.loads((ROOT / "signoff" / "estuary.toml").read_text(encoding="utf-8"))
+    return {entry["name"]: [ROOT / path for path in entry["lib"]] for entry in config["corner"]}
+
+
+def sample_kit(borrowed=False):
+    return Kit(
+        name="sg13g2_stdcell_typ_1p20V_25C",
+        borrowed=borrowed,
+        thresholds={name: value for name, value in zip(THRESHOLDS, (50, 50, 50, 50, 20, 20, 80, 80))},
+        derate=1.0,
+        units={"time": "1ns", "voltage": "1V", "current": "1uA", "pulling_resistance": "1kohm",
+               "leakage_power": "1pW", "capacitive_load": "1pf"},
+        slews=characterise.spread(0.0186e-9, 2.5074e-9),
+        loads=characterise.spread(0.001e-12, 0.3e-12),
+    )
+
+
+def sample_result(cell, corner, kit, leakage=None):
+    """Tables that grow with slew and load, as a characterised cell's would."""
+    slews, loads = np.array(kit.slews), np.array(kit.loads)
+    delay = 50e-12 + 0.2 * slews[:, None] + 5e3 * loads[None, :]
+    tables = {}
+    for arc in characterise.arcs_of(cell):
+        tables[arc.name] = {
+            "cell_rise": delay.tolist(), "cell_fall": (0.8 * delay).tolist(),
+            "rise_transition": (2 * delay).tolist(), "fall_transition": (1.5 * delay).tolist(),
+            "rise_power": np.full(delay.shape, 30e-15).tolist(), "fall_power": np.full(delay.shape, 20e-15).tolist(),
+        }
+    states = characterise.states(cell)
+    if leakage is None:
+        leakage = {characterise.condition(state): (at + 1) * 10e-12 for at, state in enumerate(states)}
+    capacitance = {pin: {"rise": 2e-15, "fall": 2.2e-15} for pin in characterise.inputs_of(cell)}
+    return Result(cell, corner.name, list(slews), list(loads), tables, capacitance, leakage)
+
+
+def library_text(corner=CORNERS[0], kit=None, results=None):
+    kit = kit or sample_kit()
+    results = results or [sample_result(cell, corner, kit) for cell in CELLS]
+    return liberty.text(corner, kit, results, CORNERS, "python -m estuary characterise (test)")
+
+
+def cell_group(library, name):
+    found = [group for group in library.get_groups("cell") if group.args[0] == name]
+    assert len(found) == 1, f"{len(found)} cells {name}"
+    return found[0]
+
+
+def pin_group(cell, name):
+    found = [group for group in cell.get_groups("pin") if group.args[0] == name]
+    assert len(found) == 1, f"{len(found)} pins {name}"
+    return found[0]
+
+
+def text_of(value):
+    return str(value).strip('"')
+
+
+# Readers
+
+@pytest.fixture(scope="module")
+def readers():
+    """Fail, never skip, without OpenSTA or Yosys."""
+    missing = [tool for tool in ("sta", "yosys") if not shutil.which(tool)]
+    if missing:
+        pytest.fail(f"{' and '.join(missing)} not on PATH", pytrace=False)
+
+
+def complaints(path, folder):
+    """Warnings and errors of OpenSTA and Yosys reading one Liberty file."""
+    script = folder / "read.tcl"
+    script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\n', encoding="utf-8")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    print(f"{path.name}: sta exit {sta.returncode}, yosys exit {yosys.returncode}")
+    said = [line for line in (sta.stdout + sta.stderr).splitlines() if re.match(r"\[?(warning|error)", line, re.I)]
+    said += [line for line in (yosys.stdout + yosys.stderr).splitlines() if re.search(r"\b(warning|error)\b", line, re.I)]
+    said += [f"sta exit {sta.returncode}"] * bool(sta.returncode) + [f"yosys exit {yosys.returncode}"] * bool(yosys.returncode)
+    cells = re.search(r"CELLS (\d+)", sta.stdout)
+    return said, int(cells[1]) if cells else 0
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
+def test_written_library_reads_without_warning(readers, tmp_path, corner):
+    kit = sample_kit(borrowed=corner.process == "sf")
+    path = liberty.write(corner, kit, [sample_result(cell, corner, kit) for cell in CELLS], CORNERS,
+                         "python -m estuary characterise (test)", tmp_path)
+    said, cells = complaints(path, tmp_path)
+    assert not said, said
+    assert cells == len(CELLS)
+
+
+@pytest.mark.parametrize("corner", sorted(committed_libs()))
+def test_committed_library_reads_without_warning(readers, tmp_path, corner):
+    for path in committed_libs()[corner]:
+        assert path.is_file(), f"{path.relative_to(ROOT)} is missing; make lib writes it"
+        said, cells = complaints(path, tmp_path)
+        assert not said, said
+        assert cells == len(CELLS)
+
+
+# Contents
+
+def test_cell_attributes():
+    library = parse_liberty(library_text())
+    assert [text_of(pair[0]) for pair in library.get_attributes("voltage_map")] == ["VDD", "VDDH", "VSS"]
+    assert [float(pair[1]) for pair in library.get_attributes("voltage_map")] == [1.2, 3.3, 0.0]
+
+    up, down = cell_group(library, "LSUP_X1"), cell_group(library, "LSDN_X1")
+    both, gate = cell_group(library, "LSUP_ISO0_X1"), cell_group(library, "ISO_AND_X1")
+    assert text_of(up["level_shifter_type"]) == "LH" and text_of(down["level_shifter_type"]) == "HL"
+    assert text_of(both["level_shifter_type"]) == "LH" and text_of(both["is_isolation_cell"]) == "true"
+    assert gate.get("is_level_shifter") is None and text_of(gate["is_isolation_cell"]) == "true"
+    assert up.get("is_isolation_cell") is None
+    assert [float(value) for value in up["input_voltage_range"]] == [1.08, 1.32]
+    assert [float(value) for value in up["output_voltage_range"]] == [3.0, 3.6]
+    assert [float(value) for value in down["input_voltage_range"]] == [3.0, 3.6]
+    assert [group.args[0] for group in gate.get_groups("pg_pin")] == ["VDD", "VSS"]
+    assert [group.args[0] for group in both.get_groups("pg_pin")] == ["VDD", "VDDH", "VSS"]
+
+    # Domains of the signal pins
+    assert text_of(pin_group(up, "A")["related_power_pin"]) == "VDD"
+    assert text_of(pin_group(up, "Y")["related_power_pin"]) == "VDDH"
+    assert text_of(pin_group(down, "A")["related_power_pin"]) == "VDDH"
+    assert text_of(pin_group(down, "Y")["related_power_pin"]) == "VDD"
+    assert text_of(pin_group(down, "A")["level_shifter_data_pin"]) == "true"
+    assert text_of(pin_group(both, "ISO")["isolation_cell_enable_pin"]) == "true"
+    assert text_of(pin_group(both, "A")["isolation_cell_data_pin"]) == "true"
+    assert all(text_of(pin["related_ground_pin"]) == "VSS" for cell in (up, down, both, gate) for pin in cell.get_groups("pin"))
+
+    # Conditional arcs
+    timings = {text_of(timing["related_pin"]): timing for timing in pin_group(both, "Y").get_groups("timing")}
+    assert text_of(timings["A"]["when"]) == "!ISO" and text_of(timings["A"]["sdf_cond"]) == "ISO == 1'b0"
+    assert text_of(timings["ISO"]["when"]) == "A" and text_of(timings["ISO"]["timing_sense"]) == "negative_unate"
+    assert text_of(pin_group(both, "Y")["function"]) == "(A&!ISO)"
+
+
+def test_units_of_the_tables():
+    corner, kit = CORNERS[0], sample_kit()
+    library = parse_liberty(library_text(corner, kit))
+    up = cell_group(library, "LSUP_X1")
+    timing = pin_group(up, "Y").get_groups("timing")[0]
+    delays = timing.get_group("cell_rise").get_array("values")
+    assert delays[0][0] == pytest.approx((50e-12 + 0.2 * kit.slews[0] + 5e3 * kit.loads[0]) * 1e9, rel=1e-4)
+    power = pin_group(up, "Y").get_groups("internal_power")[0].get_group("rise_power").get_array("values")
+    assert power[0][0] == pytest.approx(0.03)
+    assert float(pin_group(up, "A")["capacitance"]) == pytest.approx(0.0021)
+    assert float(up["area"]) == pytest.approx(liberty.area("LSUP_X1"))
+
+
+@pytest.mark.parametrize("leakage", ({"!A": 5e-12, "A": 9e-12}, {"!A": 9e-12, "A": 5e-12}))
+def test_cell_leakage_is_the_worse_state(leakage):
+    corner, kit = CORNERS[0], sample_kit()
+    text = liberty.text(corner, kit, [sample_result("LSUP_X1", corner, kit, leakage)], CORNERS, "test")
+    assert float(cell_group(parse_liberty(text), "LSUP_X1")["cell_leakage_power"]) == 9
+
+
+def test_first_line_names_the_command():
+    assert library_text().splitlines()[0] == "/* made by: python -m estuary characterise (test) */"
+
+
+def test_borrowed_library_is_named():
+    corner = next(corner for corner in CORNERS if corner.process == "sf")
+    text = library_text(corner, sample_kit(borrowed=True))
+    assert "The kit has no sf library" in text.splitlines()[1]
+
+
+def test_missing_leakage_state():
+    corner, kit = CORNERS[0], sample_kit()
+    result = sample_result("ISO_AND_X1", corner, kit)
+    del result.leakage["A&ISO"]
+    with pytest.raises(CharacteriseError, match="do not cover its inputs"):
+        liberty.text(corner, kit, [result], CORNERS, "test")
+
+
+def test_missing_arc():
+    corner, kit = CORNERS[0], sample_kit()
+    result = sample_result("ISO_AND_X1", corner, kit)
+    del result.tables["ISO-Y"]
+    with pytest.raises(CharacteriseError, match="no tables for arc ISO-Y"):
+        liberty.text(corner, kit, [result], CORNERS, "test")
+
+
+def test_missing_capacitance():
+    corner, kit = CORNERS[0], sample_kit()
+    result = sample_result("LSUP_X1", corner, kit)
+    del result.capacitance["A"]["fall"]
+    with pytest.raises(CharacteriseError, match="no rise and fall capacitance of A"):
+        liberty.text(corner, kit, [result], CORNERS, "test")
+
+
+def test_cells_on_different_grids():
+    corner, kit = CORNERS[0], sample_kit()
+    results = [sample_result(cell, corner, kit) for cell in ("LSUP_X1", "LSDN_X1")]
+    results[1].loads = results[1].loads[::-1]
+    with pytest.raises(CharacteriseError, match="different grids"):
+        liberty.text(corner, kit, results, CORNERS, "test")
+
+
+@pytest.mark.parametrize("text, words", (
+    (None, "LEF is missing"),
+    ("MACRO OTHER\n  SIZE 1 BY 2 ;\nEND OTHER\n", "has no MACRO LSUP_X1"),
+    ("MACRO LSUP_X1\n  CLASS CORE ;\nEND LSUP_X1\n", "has no readable SIZE"),
+    ("MACRO LSUP_X1\n  SIZE wide BY 7.56 ;\nEND LSUP_X1\n", "has no readable SIZE"),
+))
+def test_bad_lef(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "LSUP_X1.lef").write_text(text, encoding="utf-8")
+    with pytest.raises(CharacteriseError, match=words):
+        liberty.area("LSUP_X1", tmp_path)
+
+
+# The committed libraries against the kit
+
+@pytest.fixture(scope="module")
+def kits():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set; the kit's libraries are needed (PDK_ROOT=/opt/pdk)", pytrace=False)
+    found = {}
+    for name in sorted(set(KIT_LIBRARIES.values())):
+        path = Path(root) / KIT_DIR / f"{name}.lib"
+        print(f"reading {path.name}")
+        found[name] = parse_liberty(path.read_text(encoding="utf-8"))
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
+def test_committed_thresholds_and_ranges_equal_the_kit(kits, corner):
+    kit = kits[KIT_LIBRARIES[corner.name]]
+    paths = committed_libs()[corner.name]
+    assert len(paths) == 1 and paths[0].is_file(), f"{paths} is missing; make lib writes it"
+    library = parse_liberty(paths[0].read_text(encoding="utf-8"))
+    for name in THRESHOLDS + ["slew_derate_from_library"]:
+        assert float(library[name]) == float(kit[name]), name
+    for name in ("time_unit", "voltage_unit", "leakage_power_unit"):
+        assert text_of(library[name]) == text_of(kit[name]), name
+    assert float(library["nom_voltage"]) == corner.vdd and float(library["nom_temperature"]) == corner.temp
+    assert [float(pair[1]) for pair in library.get_attributes("voltage_map")] == [corner.vdd, corner.vddh, 0.0]
+
+    # Every template spans the kit's delay index
+    ranges = [(template.get_array("index_1"), template.get_array("index_2")) for template in kit.get_groups("lu_table_template")
+              if text_of(template["variable_1"]) == "input_net_transition"]
+    least_slew, greatest_slew = min(index[0].min() for index in ranges), max(index[0].max() for index in ranges)
+    least_load, greatest_load = min(index[1].min() for index in ranges), max(index[1].max() for index in ranges)
+    templates = library.get_groups("lu_table_template") + library.get_groups("power_lut_template")
+    assert len(templates) == 2
+    for template in templates:
+        slews, loads = template.get_array("index_1")[0], template.get_array("index_2")[0]
+        assert len(slews) == len(loads) == 5
+        assert (slews[0], slews[-1]) == (least_slew, greatest_slew)
+        assert (loads[0], loads[-1]) == (least_load, greatest_load)
+    if corner.process == "sf":
+        assert "The kit has no sf library" in paths[0].read_text(encoding="utf-8").splitlines()[1]

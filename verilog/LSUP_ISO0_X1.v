@@ -1,0 +1,28 @@
+// made by: python -m estuary verilog LSUP_ISO0_X1 --lib lib/estuary_typ_1p20V_3p30V_25C.lib
+// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01732 pF).
+`timescale 1ns/10ps
+`celldefine
+module LSUP_ISO0_X1 (Y, A, ISO
+`ifdef USE_POWER_PINS
+	, VDD, VDDH, VSS
+`endif
+);
+
+	output Y;
+	input A;
+	input ISO;
+`ifdef USE_POWER_PINS
+	input VDD;
+	input VDDH;
+	input VSS;
+`endif
+
+	assign Y = A & ~ISO;
+
+	specify
+		if (!ISO) (A => Y) = (0.67865, 0.83773);
+		if (A) (ISO => Y) = (0.6985, 0.90383);
+	endspecify
+
+endmodule
+`endcelldefine

@@ -1,6 +1,6 @@
 # estuary-sizer
 
-estuary-sizer is a library of level shifters and isolation cells for the IHP SG13G2 PDK. The cells move signals between the 1.2 V core (VDD) and a 3.3 V domain (VDDH). Every cell is double height (7.56 um, two sg13g2_stdcell rows) and sits in the rows of sg13g2_stdcell beside the kit's own cells. Each cell is drawn by a KLayout Ruby generator from a size vector, and every view is written from the same sources: GDS, SPICE schematic and LEF today, Liberty and Verilog in a later release.
+estuary-sizer is a library of level shifters and isolation cells for the IHP SG13G2 PDK. The cells move signals between the 1.2 V core (VDD) and a 3.3 V domain (VDDH). Every cell is double height (7.56 um, two sg13g2_stdcell rows) and sits in the rows of sg13g2_stdcell beside the kit's own cells. Each cell is drawn by a KLayout Ruby generator from a size vector, and every view is written from the same sources: GDS, SPICE schematic, LEF, Liberty at four corners from the project's own ngspice runs, and Verilog with specify delays.
 
 ## Cells
 
@@ -45,6 +45,51 @@ Bring VDD up and assert ISO before VDDH rises, and remove VDDH before VDD falls.
 
 LSUP_ISO0_X1 prints powerup_pct, its Y after the same ramp with VDD, A and ISO at 0 V. Its stretch row (at most 10%) is met at every corner's own temperature, the worst being 2.5e-6% at slow and 125 C. At 125 C on the typ, fast and sf corners, which the row does not run, Y ends at 11.3%, 21.6% and 14.7% of VDDH, because both input NMOS are off and only leakage holds X (`signoff sim signoff/estuary.toml lsup_iso0_x1` in `make sweep`, extracted, the runs at -40 C and 125 C of every corner).
 
+## Liberty views
+
+Each corner of the specification has one Liberty library, `lib/estuary_CORNER.lib`, which holds all four cells. `make lib` extracts the cells and runs `python -m estuary characterise` on the extracted netlists (`build/extracted/CELL.spice`, the netlists that signoff simulates), which writes the libraries into `build/lib/`, and then copies them to `lib/`. CI characterises into `build/lib/` again, and signoff compares those files with the committed ones.
+
+The libraries take their units, delay and slew thresholds (50%, and 20% to 80%), slew derate and index range from the kit's sg13g2_stdcell library of the same corner. Each table has five input transitions and five loads on Y, geometric between the least and greatest of the kit's delay index (0.0186, 0.06338, 0.216, 0.7359 and 2.5074 ns, and 1, 4.162, 17.32, 72.08 and 300 fF). The kit has no sf library, so sf_1p08V_3p60V_m40C takes these from sg13g2_stdcell_slow_1p08V_125C, which has the same VDD, and its header comment says so. Each input edge is a straight ramp whose 20% to 80% time is the table's input transition. max_capacitance of Y is the greatest load.
+
+| Cell | Timing arcs to Y | Level shifter | Isolation pins |
+|---|---|---|---|
+| LSUP_X1 | A, positive unate | LH | |
+| LSDN_X1 | A, positive unate | HL | |
+| LSUP_ISO0_X1 | A when !ISO, positive unate; ISO when A, negative unate | LH | ISO enable, A data |
+| ISO_AND_X1 | A when !ISO, positive unate; ISO when A, negative unate | | ISO enable, A data |
+
+| Entry | Definition |
+|---|---|
+| cell_rise, cell_fall | from the input at 50% of its swing to Y at 50% of its swing |
+| rise_transition, fall_transition | Y from 20% to 80% of its swing |
+| rise_power, fall_power | energy drawn from VDD and VDDH over one edge of Y, less leakage, and on a rise less the load's C x V^2 at Y's supply |
+| rise_capacitance, fall_capacitance | charge over swing of the input edge at 0.06338 ns and 1 fF, with capacitance as their mean |
+| leakage_power | static power from VDD and VDDH in each input state, from an operating point |
+| cell_leakage_power | the worst input state |
+
+Every signal pin names the supply of its domain in `cells/topologies.py` as its related power pin, and `voltage_map` gives VDD, VDDH and VSS at the corner. input_voltage_range and output_voltage_range span the four corners (VDD from 1.08 to 1.32 V, VDDH from 3.0 to 3.6 V). Like leak_nw, leakage leaves out the gate current that the driver of an input delivers. At fast and -40 C this is most of what LSUP_X1 draws with A high (25 pW from its supplies, 95 pW with A's source in signoff's arcs check).
+
+Each cell and corner is one ngspice session on one thread. It holds one copy of the cell for each arc and table point, each with its own supplies, input source and load, and one copy for each static input state. All switching inputs cross 50% at the same two instants, rising and then falling 124 ns later, so every copy shares the short time steps. A point whose Y does not start and end within 10% of the rails fails the run, and the message names the cell, corner, arc and point. The sessions run side by side up to `-j`, each in `build/lib/CELL/CORNER/` with its deck (`run.sp`), log and tables (`result.json`).
+
+| Cell | Copies | Session time (s), typ / slow / fast / sf |
+|---|---|---|
+| LSUP_X1 | 27 | 9.7 / 8.6 / 11.0 / 12.3 |
+| LSDN_X1 | 27 | 4.4 / 4.3 / 4.9 / 4.1 |
+| LSUP_ISO0_X1 | 54 | 44.6 / 41.9 / 55.5 / 60.0 |
+| ISO_AND_X1 | 54 | 21.5 / 21.1 / 22.0 / 21.8 |
+
+These times come from `taskset -c 0,1 make lib JOBS=2`, which took 181 s, 178 s of it in the 16 sessions on a machine shared with other runs. At nine points of each table at typ, the delays and slews lie within 0.5% of a single-copy run with ten times finer time steps and reltol. In `signoff run signoff/estuary.toml --only liberty,arcs,logic`, every liberty, arcs and logic item of the four cells passes at all four corners, the delays within 0.42% and the slews within 0.96% (0.58 ps) of signoff's own ngspice runs.
+
+## Verilog models
+
+Each cell has a Verilog model, `verilog/CELL.v`, for simulation and for tools that need the cell's ports. `make verilog` writes the models into `build/verilog/` from the committed typical Liberty, `lib/estuary_typ_1p20V_3p30V_25C.lib`, and copies them to `verilog/`. Y is a continuous assignment of the Liberty `function` of Y, and the `specify` block holds one path for each timing arc. An arc with a `when` becomes a conditional path, so in the isolation cells A reaches Y only while ISO is low and ISO reaches Y only while A is high. An arc without a `when` beside conditional ones of the same pins becomes an `ifnone` path.
+
+The rise and fall delay of each path are the middle entries of the arc's cell_rise and cell_fall tables (the third input transition and the third load of a 5 by 5 table, the lower middle of an even index), converted to ns. The second line of each file names the library and that point. The timescale is `1ns/10ps` as in the sg13g2_stdcell models, so a simulator rounds each delay to 10 ps. Use the Liberty files for timing, because a model holds one point of each table.
+
+The supply pins (VDD, VSS and, except on ISO_AND_X1, VDDH) are in the port list only when you define `USE_POWER_PINS`. The model does not read them, so Y follows its function even with a supply off.
+
+To write the models from another Liberty file, run `python -m estuary verilog CELL [CELL ...] --lib FILE --to DIR`. The writer refuses a file that is missing or cannot be parsed, and a cell that is not in it, has no pg_pin group or output function, lacks an arc from an input that its function reads, or has a table entry that is not a number.
+
 ## Specification figures
 
 Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The limits are in `signoff/estuary.limits.toml`, and every row holds on the netlist that `signoff extract` writes, with wire resistance (`parasitics = "rc"`).
@@ -85,6 +130,23 @@ Four figures that signoff does not re-simulate are compared at one point with a 
 | area | 76.20 um2 | 10.08 x 7.56 um, the GDS boundary | 1.000 | 0.999 to 1.001 |
 
 The bench's cin includes overlap and fringe capacitance, which the W x L product leaves out. The unloaded run wastes more current in the output stage while both of its devices conduct, so the sum is above the bench's energy.
+
+## Beside the kit's own shifter
+
+The bench `lsup_x1_vs_kit` (`benches/lsup_x1_vs_kit.py`, a command bench) drives the extracted LSUP_X1 and the kit's sg13g2_LevelUp from the same input edge into the same load, 5 x LSUP_X1's cin_ff, measured first in the same run. The kit's netlist is read from its IO library under `PDK_ROOT` at run time. The rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy hold LSUP_X1 over the kit at no more than 1.0 at every corner, at -40 C and 125 C. These figures come from `signoff sim signoff/estuary.toml lsup_x1_vs_kit`:
+
+| Corner | Temperature | LSUP_X1 tpd (ns) | Kit tpd (ns) | tpd ratio | LSUP_X1 energy (fJ) | Kit energy (fJ) | Energy ratio |
+|---|---|---|---|---|---|---|---|
+| typ | -40 C | 0.591 | 0.621 | 0.952 | 693 | 990 | 0.700 |
+| typ | 125 C | 0.840 | 0.924 | 0.909 | 713 | 1046 | 0.682 |
+| slow | -40 C | 0.938 | 1.197 | 0.784 | 610 | 877 | 0.696 |
+| slow | 125 C | 1.276 | 1.480 | 0.862 | 614 | 894 | 0.686 |
+| fast | -40 C | 0.457 | 0.488 | 0.936 | 846 | 1224 | 0.691 |
+| fast | 125 C | 0.648 | 0.726 | 0.892 | 864 | 1292 | 0.669 |
+| sf | -40 C | 1.118 | 1.550 | 0.721 | 1164 | 1825 | 0.638 |
+| sf | 125 C | 1.451 | 1.926 | 0.753 | 1114 | 1746 | 0.638 |
+
+The energy counts only the two supplies, as energy_fj does. The kit cell's input takes about 20 fF against LSUP_X1's 7.3 fF, so leaving out the input source favours the kit.
 
 ## Generators and size vectors
 
@@ -169,12 +231,12 @@ The deck prints one summary line and exits with an ERROR when it finds a marker.
 
 ## Set-up
 
-You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
+You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, numpy and liberty-parser, OpenSTA and Yosys (for the Liberty tests), and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make sweep` | The main job. Runs the sizing loop on the four central cells (about 7 minutes on 8 cores), which writes `cells/sizes/` and `sizing/results/`. Then it draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, and prints its area and the figures of its bench at every corner. `make` alone does the second half from the committed size vectors. |
-| `make test` | What CI runs. Rebuilds every view into `build/`, checks the oxide of every drawn cell, draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
+| `make sweep` | The main job. Runs the sizing loop on the four central cells (about 7 minutes on 8 cores), which writes `cells/sizes/` and `sizing/results/`. Then it draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, prints its area and the figures of its bench at every corner, and characterises it into `lib/`. `make` alone does the second half from the committed size vectors. |
+| `make test` | What CI runs. Rebuilds every view into `build/`, the Liberty libraries included, checks the oxide of every drawn cell, draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
 
 `make probes` re-runs the schematic probes behind the figures quoted in this guide and in `doc/design_review.rst`, and `make pending` prints `signoff/pending`, which `.ci/run` does last.
 
@@ -192,9 +254,11 @@ Parasitic extraction may use Magic or klayout-pex. The library uses Magic, which
 | `layout/` | KLayout Ruby generators: `estuary.rb` (rules, rails, wells, ties, devices, pins), `shifter.rb` (the cross-coupled stage), `isolation.rb` (the isolation gate), one file per topology (`lsup.rb`, `lsdn.rb`, `lsup_iso0.rb`, `iso_and.rb`), and `plan.rb` for plan-only sessions |
 | `cells/` | `topologies.py`, size vectors in `sizes/`, and the generated schematics |
 | `sizing/` | `grids/`, the sizing loop's grids, and `results/`, its tables |
-| `estuary/` | Python package: template, size-vector, grid and variant readers, the sizing loop and its picker, schematic writer, LEF writer, layout driver, area report, oxide check driver |
+| `estuary/` | Python package: template, size-vector, grid and variant readers, the sizing loop and its picker, schematic writer, LEF writer, characteriser and Liberty writer, Verilog writer, layout driver, area report, oxide check driver |
 | `benches/` | ngspice testbenches, one per cell, and `probes/`, the schematic probes behind the figures in the documents |
 | `lef/` | generated LEF of each cell and of the site |
+| `lib/` | generated Liberty library of each corner |
+| `verilog/` | generated Verilog model of each cell |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | `design_review.rst`, the review findings and how each is covered |
 | `tests/` | pytest files, `cases/` (inputs written for the tests), `faults/` (planted faults, as patches) |
