@@ -17,7 +17,7 @@ VARIANTS := tests/cases/sizes/variants.json
 TYPICAL_LIB := lib/estuary_typ_1p20V_3p30V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all sweep views extract report test build variants signoff oxide pytest pending probes clean verilog lib characterise
+.PHONY: all sweep views extract report test build variants signoff oxide block pytest pending probes clean verilog lib characterise
 .DELETE_ON_ERROR:
 
 # every cell with a size vector, its committed views, area and figures
@@ -77,6 +77,7 @@ test:
 	@$(STAGE) layout $(MAKE) --no-print-directory build extract
 	@$(STAGE) lib $(MAKE) --no-print-directory characterise
 	@$(STAGE) oxide $(MAKE) --no-print-directory oxide
+	@$(STAGE) block $(MAKE) --no-print-directory block
 	@$(STAGE) variants $(MAKE) --no-print-directory variants
 	@$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	@$(STAGE) tests $(MAKE) --no-print-directory pytest
@@ -92,6 +93,21 @@ signoff: build $(VERILOG)
 # thin-oxide devices that can see 3.3 V, one report per cell in build/oxide
 oxide: $(GDS)
 	$(PYTHON) -m estuary oxide $(CELLS)
+
+# the afe_ctrl block through ORFS from the committed views and the drawn GDS, its final
+# database and GDS in build/block, its supplies and oxide checked
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/afe_ctrl/base
+HIGH_PORTS := hv_in,hv_out[0],hv_out[1]
+
+block: $(GDS)
+	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/afe_ctrl/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+	BLOCK_ODB=build/block/6_final.odb openroad -no_init -exit block/afe_ctrl/check_grid.tcl > build/block/check_grid.log 2>&1; \
+	  status=$$?; cat build/block/check_grid.log; exit $$status
+	$(PYTHON) -m estuary oxide-layout build/block/6_final.gds --cell afe_ctrl --high "$(HIGH_PORTS)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

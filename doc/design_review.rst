@@ -15,8 +15,10 @@ signoff checks in CI today are drc, lvs, pex, lef, original and abutment on
 LSUP_X1, LSDN_X1, LSUP_ISO0_X1 and ISO_AND_X1, the spec rows of the four cells
 at every corner and at -40 C and 125 C with wire resistance in the extraction,
 the mismatch rows of LSUP_X1 and LSUP_ISO0_X1, drc and lvs on every generator
-variant, the two oxide faults and the smaller-neighbour fault. ``make oxide``
-runs the oxide deck on every drawn cell.
+variant, the two oxide faults and the smaller-neighbour fault, the liberty,
+arcs and logic checks of the four cells at all four corners, and routed on the
+block afe_ctrl. ``make oxide`` runs the oxide deck on every drawn cell, and
+``make block`` on the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +61,8 @@ runs the oxide deck on every drawn cell.
        post-floorplan hook. DONT_BUFFER_PORTS is 1 and 3.3 V nets are
        dont_touch (the architecture, section The block).
      - signoff ``routed``, with LVS joining every VDDH pin. The oxide deck on
-       the routed GDS.
-     - to come
+       the routed GDS (``make block``: 0 markers, 9 nets at 3.3 V).
+     - in CI
    * - 4
      - With ISO high and A at mid-supply, an ungated input stage draws
        microamps, far above iso_leak_nw.
@@ -282,8 +284,8 @@ first table.
        a crossing of the routing grid. The LEF writer refuses a miss.
      - LEF writer tests just past the landing in x and in y and on the
        tracks next to a rail. The LEF of both cells and of every variant.
-       The block's router violation count.
-     - pins in CI, block to come
+       The block's router violation count, 0 after detailed routing.
+     - in CI
    * - 19
      - pdngen makes no via to a CORE cell's Metal2 pin, so a Metal3 stripe
        over the piece left every VDDH pin open.
@@ -291,15 +293,17 @@ first table.
      - The cell draws two Via2 and a 1.0 by 0.4 um Metal3 landing in its
        VDDH pin, which the block's stripe joins by overlap.
      - A LEF writer test that the VDDH pin holds Metal2, Via2 and Metal3.
-       ``check_power_grid -net VDDH`` and signoff ``routed`` in the block.
-     - LEF in CI, block to come
+       ``check_power_grid -net VDDH`` and signoff ``routed`` in the block
+       (``make block`` writes it to ``build/block/check_grid.log``).
+     - in CI
    * - 20
      - Double-site rows alternate R0 and MX, and the placer uses only the R0
        half for a SYMMETRY Y cell.
      - moderate
      - The block remakes the double-site rows as R0.
-     - The block's placement.
-     - to come
+     - The block's placement, which detailed placement legalises on the R0 rows,
+       and signoff ``routed``.
+     - in CI
    * - 21
      - With a worst-of-30 mismatch test, the verdict at the pick depended on
        the draw.

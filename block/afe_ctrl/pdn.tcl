@@ -1,0 +1,31 @@
+# afe_ctrl power grid
+# VDD and VSS as the platform draws them, and VDDH on Metal3 over every double row, where
+# each 3.3 V cell's Metal3 landing sits at the template's height.
+
+# global connections
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VDDH} -pin_pattern {^VDDH$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+# voltage domain
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS} -secondary_power {VDDH}
+
+# core grid
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
+add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
+  -core_offsets {4.5} -connect_to_pads
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
+  -extend_to_core_ring -nets {VDD VSS}
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {13.600} \
+  -extend_to_core_ring -nets {VDD VSS}
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
+  -extend_to_core_ring -nets {VDD VSS}
+
+# VDDH stripes reach the ring at both ends, so none is trimmed short of a landing
+add_pdn_stripe -grid {grid} -layer {Metal3} -width {0.40} -pitch {7.56} -offset {6.30} \
+  -extend_to_core_ring -nets {VDDH}
+
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+add_pdn_connect -grid {grid} -layers {Metal3 TopMetal1}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}

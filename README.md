@@ -229,6 +229,35 @@ klayout -zz -rd input=block.gds -rd report=block.lyrdb -rd high=OUT1,OUT2 -r dec
 
 The deck prints one summary line and exits with an ERROR when it finds a marker. It also fails when it cannot decide: a missing or unreadable GDS, no such cell, several top cells and none named, no extracted device, no net labelled VSS, a `high` name or VDDH that labels no net, a supply given in `high`, one net labelled with two supplies, or a VDDH label with `vddh=no`. Supplies are recognised by their labels on nets of the checked cell. A VDD label inside a placed cell whose net does not reach the top cell is taken as a signal, so a supply must be connected up to the cell you check.
 
+## The block afe_ctrl
+
+`block/afe_ctrl` is a small ORFS design on the ihp-sg13g2 platform that places and routes every drawn cell beside kit cells. `make block` runs it into `build/block/orfs` and copies `6_final.odb` and `6_final.gds` to `build/block/`, which signoff's routed check judges for DRC and LVS.
+
+| Instance | Cell | Connection |
+|---|---|---|
+| d0_reg, d1_reg | sg13g2_dfrbpq_1 | register the 1.2 V inputs d[0] and d[1] |
+| up | LSUP_X1 | d0_reg to the 3.3 V output hv_out[0] |
+| up_iso | LSUP_ISO0_X1 | d1_reg to hv_out[1], clamped low by the port iso |
+| down | LSDN_X1 | the 3.3 V input hv_in down to in_reg |
+| in_reg, out_reg | sg13g2_dfrbpq_1 | register hv_in and the output q |
+| gate | ISO_AND_X1 | in_reg to out_reg, clamped low by iso |
+
+The flow adds `lef/estuary_site.lef` and the cells' LEF (ADDITIONAL_LEFS, the site first), their GDS, the site CoreSiteDouble and the project's Liberty at the slow and fast corners. Its tracks are the library's pin grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5, with a global routing layer adjustment of 0.3. The cells are on DONT_USE_CELLS, DONT_BUFFER_PORTS is 1, and the 3.3 V nets are dont_touch. The nets carry it rather than the cells, because `global_connect` skips a dont_touch instance.
+
+The post-floorplan hook (`floorplan.tcl`) remakes every double-site row as R0. It then places the four cells FIXED in the second double row with two flip-flops, so that LSUP_X1 abuts a kit cell on each side. The power grid (`pdn.tcl`) draws the platform's VDD and VSS. It also draws a 0.40 um Metal3 VDDH stripe over every double row at y = 6.30 um, which overlaps each cell's Metal3 landing. These stripes reach a TopMetal1 and TopMetal2 ring that holds VDDH beside VDD and VSS, and the ring carries the block's VDDH pin. After the flow, `make block` runs `check_power_grid` on VDDH, VDD and VSS (`build/block/check_grid.log`) and the oxide deck on the routed GDS, with hv_in, hv_out[0] and hv_out[1] declared as 3.3 V.
+
+| Figure | Value |
+|---|---|
+| die | 150 x 150 um, core 89.28 x 89.28 um |
+| cell area | 497 um2, 6% of the core |
+| detailed router violations | 0 |
+| check_power_grid | every shape of VDDH, VDD and VSS connected |
+| oxide deck | 0 markers, 9 nets at 3.3 V |
+| signoff routed | the four cells as now drawn, LVS (1332 devices) and DRC clean |
+| `make block` on two cores | 50 s |
+
+These figures come from `taskset -c 2,3 make block JOBS=2` and `signoff run signoff/estuary.toml --only routed`.
+
 ## Set-up
 
 You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, numpy and liberty-parser, OpenSTA and Yosys (for the Liberty tests), and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
@@ -236,7 +265,7 @@ You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and 
 | Command | What it does |
 |---|---|
 | `make sweep` | The main job. Runs the sizing loop on the four central cells (about 7 minutes on 8 cores), which writes `cells/sizes/` and `sizing/results/`. Then it draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, prints its area and the figures of its bench at every corner, and characterises it into `lib/`. `make` alone does the second half from the committed size vectors. |
-| `make test` | What CI runs. Rebuilds every view into `build/`, the Liberty libraries included, checks the oxide of every drawn cell, draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
+| `make test` | What CI runs. Rebuilds every view into `build/`, the Liberty libraries included, checks the oxide of every drawn cell, builds the block afe_ctrl through ORFS (`make block`), draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
 
 `make probes` re-runs the schematic probes behind the figures quoted in this guide and in `doc/design_review.rst`, and `make pending` prints `signoff/pending`, which `.ci/run` does last.
 
@@ -263,4 +292,5 @@ Parasitic extraction may use Magic or klayout-pex. The library uses Magic, which
 | `doc/` | `design_review.rst`, the review findings and how each is covered |
 | `tests/` | pytest files, `cases/` (inputs written for the tests), `faults/` (planted faults, as patches) |
 | `decks/` | `oxide.drc`, the KLayout deck of the oxide stress check |
+| `block/` | `afe_ctrl`, the ORFS design that places and routes the cells beside kit cells |
 | `tools/` | `stage`, which times a CI stage |
