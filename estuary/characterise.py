@@ -16,7 +16,7 @@ import numpy as np
 
 from estuary.errors import EstuaryError
 from estuary.topology import topology_for
-from estuary.units import ROOT, shown_path
+from estuary.units import ROOT, read_text, shown_path
 
 LIMITS = ROOT / "signoff" / "estuary.limits.toml"
 NETLIST_DIR = ROOT / "build" / "extracted"
@@ -284,12 +284,7 @@ def read_kit(path, corner):
 def subcircuit_ports(path, cell):
     """Ports of the cell's .subckt in a SPICE netlist, checked against its topology."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise CharacteriseError(f"{shown_path(path)}: netlist is missing (make extract writes it)") from None
-    except (OSError, UnicodeDecodeError) as failure:
-        raise CharacteriseError(f"{shown_path(path)}: netlist cannot be read ({failure})") from None
+    text = read_text(path, CharacteriseError, "netlist", " (make extract writes it)")
 
     lines = re.sub(r"\n\+", " ", text).splitlines()
     start = [at for at, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]

@@ -8,7 +8,7 @@ from pathlib import Path
 from estuary import sizes
 from estuary.errors import EstuaryError
 from estuary.topology import data
-from estuary.units import EPSILON, GRID, ROOT, is_number, on_grid, shown_path, text
+from estuary.units import EPSILON, GRID, ROOT, is_number, on_grid, read_text, shown_path, text
 
 DEFAULT_DIR = ROOT / "sizing" / "grids"
 KEYS = ("topology", "searched", "fixed")
@@ -98,12 +98,7 @@ def read(path, topology_name, template):
     """Read a grid and check that every vector is one the generator draws."""
     path = Path(path)
     name = shown_path(path)
-    try:
-        source = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise GridError(f"{name}: grid file is missing") from None
-    except (OSError, UnicodeDecodeError) as failure:
-        raise GridError(f"{name}: cannot be read ({failure})") from None
+    source = read_text(path, GridError, "grid file")
     try:
         raw = tomllib.loads(source)
     except tomllib.TOMLDecodeError as failure:

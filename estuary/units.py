@@ -35,16 +35,22 @@ def shown_path(path):
         return str(path)
 
 
-def read_json(path, error):
+def read_text(path, error, what="file", hint=""):
+    """A text file's contents, or error naming the file and why it cannot be had."""
     name = shown_path(path)
     try:
-        source = Path(path).read_text(encoding="utf-8")
+        return Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise error(f"{name}: file is missing") from None
+        raise error(f"{name}: {what} is missing{hint}") from None
     except OSError as failure:
-        raise error(f"{name}: cannot be read ({failure.strerror})") from None
+        raise error(f"{name}: {what} cannot be read ({failure.strerror})") from None
     except UnicodeDecodeError:
-        raise error(f"{name}: is not UTF-8 text") from None
+        raise error(f"{name}: {what} cannot be read as UTF-8 text") from None
+
+
+def read_json(path, error):
+    name = shown_path(path)
+    source = read_text(path, error)
     try:
         return json.loads(source)
     except json.JSONDecodeError as failure:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from estuary.errors import EstuaryError
-from estuary.units import ROOT, shown_path
+from estuary.units import ROOT, read_text, shown_path
 
 TYPICAL_LIB = ROOT / "lib" / "estuary_typ_1p20V_3p30V_25C.lib"
 DEFAULT_DIR = ROOT / "build" / "verilog"
@@ -57,14 +57,7 @@ def liberty_modules():
 def read_library(path):
     parser, _, _, _ = liberty_modules()
     name = shown_path(path)
-    try:
-        source = Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise EstuaryError(f"{name}: file is missing") from None
-    except OSError as failure:
-        raise EstuaryError(f"{name}: cannot be read ({failure.strerror})") from None
-    except UnicodeDecodeError:
-        raise EstuaryError(f"{name}: is not UTF-8 text") from None
+    source = read_text(path, EstuaryError)
 
     # Catch every parser failure because liberty-parser raises assertions and lexer errors as well as its own
     try:
