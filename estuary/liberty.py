@@ -3,12 +3,16 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
+
 from estuary import characterise
 from estuary.characterise import GROUND, OUTPUT, CharacteriseError, arcs_of, domain, function_of, inputs_of, supplies_of
 from estuary.units import ROOT, shown_path
 
 LEF_DIR = ROOT / "lef"
 LIB_DIR = ROOT / "build" / "lib"
+# KLayout draws a LEF macro's SIZE on this layer
+OUTLINE = "OUTLINE (1000/0)"
 DELAY_TEMPLATE = "delay_template_5x5"
 ENERGY_TEMPLATE = "energy_template_5x5"
 EDGES = ("rise", "fall")
@@ -23,20 +27,26 @@ def path_for(corner, folder=LIB_DIR):
 
 
 def area(cell, folder=LEF_DIR):
-    """Width times height from the SIZE of the cell's LEF macro, in um2."""
+    """Width times height of the cell's LEF macro, in um2, as KLayout's LEF reader draws its outline."""
     path = Path(folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"{shown_path(path)}: LEF is missing")
+    options = db.LoadLayoutOptions()
+    options.lefdef_config.produce_cell_outlines = True
+    options.lefdef_config.cell_outline_layer = OUTLINE
+    layout = db.Layout()
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise CharacteriseError(f"{shown_path(path)}: LEF is missing") from None
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
+        layout.read(str(path), options)
+    except RuntimeError as failure:
+        raise CharacteriseError(f"{shown_path(path)}: has no readable SIZE ({str(failure).splitlines()[0]})") from None
+    macro = layout.cell(cell)
+    if macro is None:
         raise CharacteriseError(f"{shown_path(path)}: has no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    try:
-        return float(size[1]) * float(size[2])
-    except (TypeError, ValueError):
-        raise CharacteriseError(f"{shown_path(path)}: MACRO {cell} has no readable SIZE") from None
+    outline = layout.find_layer(db.LayerInfo.from_string(OUTLINE))
+    boxes = [shape.box for shape in macro.shapes(outline).each()] if outline is not None else []
+    if len(boxes) != 1 or boxes[0].area() == 0:
+        raise CharacteriseError(f"{shown_path(path)}: MACRO {cell} has no readable SIZE")
+    return boxes[0].width() * boxes[0].height() * layout.dbu ** 2
 
 
 def number(value, digits=5):
