@@ -260,7 +260,7 @@ These figures come from `taskset -c 2,3 make block JOBS=2` and `signoff run sign
 
 ## Set-up
 
-You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, numpy and liberty-parser, OpenSTA and Yosys (for the Liberty tests), and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
+You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, numpy and liberty-parser, OpenSTA and Yosys (for the Liberty tests), OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the block, and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
