@@ -1,12 +1,18 @@
 # estuary-sizer
 
-PYTHON ?= python3
+HOST_PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG := signoff/estuary.toml
 STAGE := tools/stage
 
-CELLS := $(shell $(PYTHON) -m estuary cells)
+# The packages of requirements.txt go into a virtual environment under build/, which also
+# sees the host's own packages, so nothing is installed where a pinned version is present.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
+
+CELLS := $(shell $(HOST_PYTHON) -m estuary.topology)
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/cells/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/estuary_site.lef
@@ -17,30 +23,38 @@ VARIANTS := tests/cases/sizes/variants.json
 TYPICAL_LIB := lib/estuary_typ_1p20V_3p30V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all sweep views extract report test build variants signoff oxide block pytest pending probes clean verilog lib characterise
+.PHONY: all sweep views extract report test build variants signoff oxide block pytest pending probes clean verilog lib characterise packages
 .DELETE_ON_ERROR:
 
 # every cell with a size vector, its committed views, area and figures
 all: views extract report lib verilog
 
+# pinned Python packages
+packages: $(INSTALLED)
+
+$(INSTALLED): requirements.txt
+	$(HOST_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # main job: the sizing loop picks each central cell's size vector, then the views follow
 SWEPT := LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1
-sweep:
+sweep: $(INSTALLED)
 	for cell in $(SWEPT); do $(PYTHON) -m estuary sweep $$cell -j $(JOBS) || exit 1; done
 	$(MAKE) --no-print-directory all
 
 build: $(GDS) $(SCHEMATICS) $(LEFS)
 
-build/gds/%.gds: cells/sizes/%.json $(LAYOUT_SOURCES)
+build/gds/%.gds: cells/sizes/%.json $(LAYOUT_SOURCES) | $(INSTALLED)
 	$(PYTHON) -m estuary layout $*
 
-build/cells/%.spice: cells/sizes/%.json cells/topologies.py template/double_row.json
+build/cells/%.spice: cells/sizes/%.json cells/topologies.py template/double_row.json | $(INSTALLED)
 	$(PYTHON) -m estuary schematic $* --to build/cells
 
 build/lef/%.lef: build/gds/%.gds build/cells/%.spice
 	$(PYTHON) -m estuary.lef $* --gds $< --schematic build/cells/$*.spice --to build/lef
 
-build/lef/estuary_site.lef: template/double_row.json
+build/lef/estuary_site.lef: template/double_row.json | $(INSTALLED)
 	$(PYTHON) -m estuary.lef --site --to build/lef
 
 # copy the views that are committed
@@ -49,7 +63,7 @@ views: build
 	cp $(LEFS) lef/
 
 # Verilog models from the committed typical Liberty, copied into the committed view
-$(VERILOG): build/verilog/%.v: $(TYPICAL_LIB) estuary/verilog.py
+$(VERILOG): build/verilog/%.v: $(TYPICAL_LIB) estuary/verilog.py | $(INSTALLED)
 	$(PYTHON) -m estuary verilog $* --lib $(TYPICAL_LIB) --to build/verilog
 
 verilog: $(VERILOG)
@@ -60,7 +74,7 @@ extract: build
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) -j $(JOBS)
 
 # Liberty of every cell at every corner, from the extracted netlists, copied into the committed view
-characterise:
+characterise: $(INSTALLED)
 	$(PYTHON) -m estuary characterise $(CELLS) -j $(JOBS)
 
 lib: extract
@@ -74,6 +88,7 @@ report: extract
 
 # what CI runs: rebuild into build/, sign off against the committed views, then the own tests
 test:
+	@$(STAGE) packages $(MAKE) --no-print-directory packages
 	@$(STAGE) layout $(MAKE) --no-print-directory build extract
 	@$(STAGE) lib $(MAKE) --no-print-directory characterise
 	@$(STAGE) oxide $(MAKE) --no-print-directory oxide
@@ -83,7 +98,7 @@ test:
 	@$(STAGE) tests $(MAKE) --no-print-directory pytest
 
 # the generators over their whole range: draw every variant and judge its drc and lvs
-variants:
+variants: $(INSTALLED)
 	$(PYTHON) -m estuary variants $(VARIANTS) --to build/variants
 	$(SIGNOFF) run signoff/variants.toml --only drc,lvs --out build/signoff/variants -j $(JOBS)
 
@@ -109,8 +124,8 @@ block: $(GDS)
 	  status=$$?; cat build/block/check_grid.log; exit $$status
 	$(PYTHON) -m estuary oxide-layout build/block/6_final.gds --cell afe_ctrl --high "$(HIGH_PORTS)"
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: $(INSTALLED)
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 pending:
 	@echo "open items (signoff/pending):"

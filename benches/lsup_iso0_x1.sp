@@ -1,17 +1,15 @@
 LSUP_ISO0_X1 testbench
 .param ramp={0.1n/0.6} trise=1n tfall=6n tstop=11n cload=1f
-.param isolate=0 powerup=0 powered={1-powerup} tramp=10u tsettle=11u
+.param isolate=0
 .csparam trise={trise}
 .csparam tfall={tfall}
 .csparam tstop={tstop}
-.csparam tsettle={tsettle}
 
 * supplies and inputs
-* VDDH is a ramp from the start, so that alterparam on powerup alone turns it from a flat supply into the power-up ramp.
-VDD vdd 0 {vdd*powered}
-VDDH vddh 0 pwl(0 {vddh*powered} {tramp} {vddh})
-VISO iso 0 {vdd*powered*isolate}
-VA a 0 pwl(0 0 {trise} 0 {trise+ramp} {vdd*powered} {tfall} {vdd*powered} {tfall+ramp} 0)
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+VISO iso 0 {vdd*isolate}
+VA a 0 pwl(0 0 {trise} 0 {trise+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0)
 
 * cell and load
 XDUT a iso y vdd vddh 0 LSUP_ISO0_X1
@@ -116,18 +114,5 @@ if settled > 0.5
   print iso_leak_nw
 else
   echo "error: the clamp sweep did not settle A at 0 V, half and full swing with ISO high"
-end
-
-* ramp VDDH with VDD, A and ISO at 0 V
-alterparam isolate = 0
-alterparam powerup = 1
-reset
-tran 10n $&tsettle 0 10n
-let last = length(time) - 1
-if time[last] > 0.999 * tsettle
-  let powerup_pct = 100 * v(y)[last] / v(vddh)[last]
-  print powerup_pct
-else
-  echo "error: the power-up run stopped before the end of the ramp and its settling time"
 end
 .endc

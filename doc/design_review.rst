@@ -205,9 +205,9 @@ schematic simulation with the kit models and no parasitics. The decks are in
        0.880 ns) but faster at sf at -40 C (1.34 against 1.67 ns) and 125 C
        (1.71 against 2.09 ns), and it uses less energy at every corner and
        load. The kit's cell is not a row cell.
-     - still open: the gating rows lsup_x1_vs_kit_tpd and
-       lsup_x1_vs_kit_energy are listed in pending until characterisation
-       builds their bench
+     - in CI: the rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy, from
+       ``benches/lsup_x1_vs_kit.py`` on the extracted netlist, and in the
+       sizing loop since the second review
    * - 3
      - With VDD at 0 V, A at 0 V and VDDH ramped to 3.3 V in 10 us, the LSUP
        latch takes whatever state the ramp gives it.
@@ -337,3 +337,155 @@ first table.
      - ``make probes``, run by hand and not in CI. A test keeps the
        power-up probe's copy of LSUP_X1 equal to its schematic.
      - done
+
+Second review, after the sizing loop and the block
+--------------------------------------------------
+
+The second review re-simulated every published figure with its own decks, ran
+``signoff run --seed``, and read the sizing loop, the oxide deck and the
+power-sequence figures. Its findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 9 29 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 24
+     - With a runner in which the schematic bisection prunes 1.9 um but the
+       1.9 um point passes after layout, the loop still wrote LSUP_X1's size
+       vector with 2.0 um. With every 2.0 um point ending in error, it picked
+       2.1 um and exited 0.
+     - serious
+     - The loop reads each neighbour's verdict. A passing neighbour, a
+       neighbour in error, or an error ahead of the pick in the picker's
+       order leaves the pick unproven, and the loop then writes its table
+       with the reasons, no size vector, and exits non-zero naming the
+       point. An entry at the least step of its grid is recorded as a
+       ``floor`` row.
+     - ``test_sweep.py``: a passing neighbour below the schematic boundary,
+       an error ahead of the pick at one and three workers, an error behind
+       the pick, an entry at its floor, a proven pick, and the command's
+       exit status and files.
+     - in CI
+   * - 25
+     - ``judge()`` counted a row met only on the schematic as met.
+     - moderate
+     - Such a row is an error.
+     - ``test_judge[schematic]``
+     - in CI
+   * - 26
+     - The loop judged only the figures of the cell's own bench, so
+       lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy were never judged, and
+       the mismatch sample count was a constant.
+     - serious
+     - Every row that names the cell is judged, command benches included,
+       each bench in its own ``signoff sim`` call, and each mismatch row
+       with its own ``samples``. ``signoff/sweep.toml`` names the
+       lsup_x1_vs_kit and lsup_iso0_x1_power benches.
+     - ``test_every_row_that_names_the_cell_is_judged``,
+       ``test_the_sample_count_is_the_rows_own``,
+       ``test_figures_of_two_benches_at_one_corner_are_both_kept``,
+       ``test_a_command_bench_needs_no_switched_figure``. One post-layout
+       point of LSUP_X1 at its committed vector through the loop's runner
+       passes every row in 178 s, the vs_kit ratios 0.72 to 0.95.
+     - in CI
+   * - 27
+     - The kit's sg13g2_LevelDown with its first inverter thin and PolyRes
+       over its rppd body gave no marker, although those gates reach the pad
+       through 587 ohm.
+     - serious
+     - The deck extracts rppd, rsil and rhigh as the kit's LVS deck derives
+       them and lets a level cross their bodies. Poly under PolyRes or RES
+       that is not extracted as a resistor fails the run.
+     - ``test_level_crosses_resistor_bodies``,
+       ``test_level_stops_at_a_supply_behind_a_resistor``, and the cases
+       resistor_chain, thin_level_down, resistor_to_supply and
+       unknown_resistor of ``test_oxide.py``
+     - in CI
+   * - 28
+     - LSUP_ISO0_X1 with MN2's gate half under ThickGateOx gave 13 devices
+       and no marker.
+     - serious
+     - The deck counts the gates of GatPoly over Activ and fails the run,
+       with the count and the first location, when any of them was not
+       extracted as a device.
+     - ``test_unextracted_gate_is_counted_and_placed``,
+       ``test_driver_fails_on_an_unextracted_gate``, and the cases
+       half_thick_gate, thick_oxide_on_gate_corner and
+       thick_oxide_beside_gate
+     - in CI
+   * - 29
+     - The kit's sg13g2_LevelUp (iovdd, vdd, vss) was undecided, because the
+       supply names were fixed.
+     - moderate
+     - The deck variables ``ground``, ``core`` and ``high_supply`` and the
+       options ``--ground``, ``--core`` and ``--high-supply`` of
+       ``oxide-layout`` name the supplies. The clean kit LevelUp and
+       LevelDown are cases that must stay clean.
+     - ``test_kit_cell_decides_with_its_supply_names`` and the cases
+       kit_level_up, kit_level_down, kit_default_names, empty_ground,
+       garbled_core and same_supply_twice
+     - in CI
+   * - 30
+     - powerup_pct was read 1 us after the VDDH ramp. Run on, typ and fast
+       flip to Y at VDDH at 125 C, and sf settles at 2.2% of VDDH with
+       82 uW drawn from VDDH.
+     - moderate
+     - ``benches/lsup_iso0_x1_power.sp`` runs to 100 s and prints
+       powerup_pct with the VDDH power only when Y, X and XB moved less than
+       1% of VDDH between 10 s and 100 s. The user guide's power sequence
+       section gives the settled figures.
+     - ``test_benches.py`` power tests on stubs (settling just under and
+       just over 1% on each node, a stub that cannot solve late, a
+       resistor against a hand value), and the row lsup_iso0_x1_powerup in
+       ``signoff run``
+     - in CI
+   * - 31
+     - Nothing measured Y or the VDDH power with ISO held and VDD removed,
+       which is what an isolation level shifter is bought for, and an LSUP
+       cell left with Y high when VDD falls draws 141 to 476 uW from VDDH at
+       -40 C.
+     - serious
+     - The second run of the power bench prints vdd_off_pct and
+       vdd_off_leak_nw for the locked rows. The user guide states each
+       cell's required sequence and the hazard, from
+       ``benches/probes/lsup_vdd_off_CORNER.sp``.
+     - The rows lsup_iso0_x1_vdd_off and lsup_iso0_x1_vdd_off_leak in
+       ``signoff run`` (worst 1.5e-5% and 2.14 nW at fast, 125 C, in
+       ``signoff sim signoff/estuary.toml lsup_iso0_x1_power``), and the
+       power tests of ``test_benches.py``
+     - in CI
+   * - 32
+     - The user guide and the characteriser quoted agreement within 0.5% of
+       a single-copy run with no committed deck, and this table still listed
+       the lsup_x1_vs_kit rows as pending.
+     - minor
+     - The sentence is taken out until a committed probe measures it, and
+       row 2 above names the rows.
+     - this table and the user guide
+     - done
+   * - 33
+     - On two shared cores, the tests stage took 231 s against its 3 minute
+       budget.
+     - moderate
+     - The oxide cases run in two KLayout sessions instead of one each, and
+       pytest runs the test files on as many workers as CI has cores
+       (pytest-xdist, ``--dist loadfile``).
+     - the tests stage time of ``.ci/run`` on two cores, in the closing note
+       of the change
+     - in CI
+   * - 34
+     - In a new Python environment ``make sweep`` stopped at once, because
+       only ``.ci/run`` installed the Python packages.
+     - moderate
+     - The packages are pinned in ``requirements.txt``, which ``make sweep``
+       and ``make test`` install first into ``build/venv``. The cell list
+       that the Makefile reads needs only the standard library.
+     - ``make packages`` from a Python with no packages, and ``.ci/run`` on
+       a fresh clone
+     - in CI

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from estuary import layout, oxide, report as area_report, schematic, sizes, sweep, template, variants, verilog
 from estuary.errors import EstuaryError
-from estuary.topology import data, topology_for
+from estuary.topology import topology_for
 from estuary.units import ROOT, shown_path, text
 
 
@@ -48,12 +48,6 @@ def run_layout(arguments):
     report(f"wrote {shown_path(path)}")
 
 
-def run_cells(arguments):
-    for cell in data().CELLS:
-        if sizes.path_for(cell, arguments.sizes).exists():
-            print(cell)
-
-
 def run_variants(arguments):
     report(f"reading {shown_path(arguments.template)}")
     cell_template = template.read(arguments.template)
@@ -75,20 +69,24 @@ def run_sweep(arguments):
     report(f"reading {shown_path(arguments.template)}")
     cell_template = template.read(arguments.template)
     command = f"python -m estuary sweep {arguments.cell}"
-    points, chosen, probes, grid, seconds = sweep.sweep(
-        arguments.cell, arguments.jobs, cell_template, arguments.grid,
-        say=lambda line: report(line), limit=arguments.limit)
+    result = sweep.sweep(arguments.cell, arguments.jobs, cell_template, arguments.grid,
+                         say=lambda line: report(line), limit=arguments.limit)
 
     # the table of every point, then the pick
     results = sweep.RESULTS_DIR / f"{arguments.cell}.csv"
-    sweep.write_results(arguments.cell, grid, points, probes, chosen, command, seconds, results)
-    distinct = len({point.name for point in points})
-    report(f"wrote {shown_path(results)} ({distinct} post-layout points, {len(probes)} schematic probes, {seconds:.0f} s)")
-    if chosen is None:
+    sweep.write_results(arguments.cell, result, command, results)
+    distinct = len({point.name for point in result.points})
+    report(f"wrote {shown_path(results)} ({distinct} post-layout points, {len(result.probes)} schematic probes, "
+           f"{result.seconds:.0f} s)")
+    if result.chosen is None:
         raise EstuaryError(f"{arguments.cell}: no point of the grid passed every row")
+    if result.problems:
+        raise EstuaryError(f"{arguments.cell}: {result.chosen.name} is not shown to be the least, so no size vector "
+                           f"is written: {'; '.join(result.problems)}")
     target = sweep.SIZES_DIR / f"{arguments.cell}.json"
-    sweep.write_sizes(arguments.cell, grid.topology, chosen.vector, f"{command} (sizing/results/{arguments.cell}.csv)", target)
-    report(f"wrote {shown_path(target)}: {chosen.name}")
+    sweep.write_sizes(arguments.cell, result.grid.topology, result.chosen.vector,
+                      f"{command} (sizing/results/{arguments.cell}.csv)", target)
+    report(f"wrote {shown_path(target)}: {result.chosen.name}")
 
 
 def run_oxide(arguments):
@@ -104,7 +102,9 @@ def run_oxide(arguments):
 
 def run_oxide_layout(arguments):
     report_path = arguments.to / f"{arguments.cell}.lyrdb"
-    outcome = oxide.check(arguments.gds, report_path, cell=arguments.cell, high=arguments.high.split(",") if arguments.high else ())
+    high = arguments.high.split(",") if arguments.high else ()
+    outcome = oxide.check(arguments.gds, report_path, cell=arguments.cell, high=high, ground=arguments.ground,
+                          core=arguments.core, high_supply=arguments.high_supply)
     if outcome.count:
         kinds = ", ".join(f"{len(outcome.markers[kind])} {kind}" for kind in oxide.KINDS)
         raise EstuaryError(f"{arguments.cell}: {outcome.count} markers ({kinds}) in {shown_path(report_path)}")
@@ -135,8 +135,6 @@ def parser():
     written.add_argument("--to", default=schematic.DEFAULT_DIR, help="output folder (default: cells)")
     drawn = commands.add_parser("layout", help="draw a cell's GDS with its KLayout generator")
     drawn.add_argument("--to", type=Path, default=layout.GDS_DIR, help="output folder (default: build/gds)")
-    listed = commands.add_parser("cells", help="list the cells that have a size vector")
-    listed.add_argument("--sizes", type=Path, default=sizes.DEFAULT_DIR, help="size vector folder (default: cells/sizes)")
     reported = commands.add_parser("report", help="print the area of drawn cells")
     reported.add_argument("cells", nargs="+")
     varied = commands.add_parser("variants", help="draw the size vectors that exercise the generators")
@@ -157,7 +155,10 @@ def parser():
     routed = commands.add_parser("oxide-layout", help="flag thin-oxide devices that can see 3.3 V in any layout, such as a block")
     routed.add_argument("gds", type=Path)
     routed.add_argument("--cell", required=True, help="top cell to check")
-    routed.add_argument("--high", default="", help="nets at 3.3 V besides VDDH, with commas between them")
+    routed.add_argument("--high", default="", help="nets at 3.3 V besides the 3.3 V supply, with commas between them")
+    routed.add_argument("--ground", default=oxide.GROUND, help="the 0 V supply net (default: VSS)")
+    routed.add_argument("--core", default=oxide.CORE, help="the 1.2 V supply net (default: VDD)")
+    routed.add_argument("--high-supply", default=oxide.HIGH_SUPPLY, help="the 3.3 V supply net (default: VDDH)")
     routed.add_argument("--to", type=Path, default=oxide.REPORT_DIR, help="report folder (default: build/oxide)")
     modelled = commands.add_parser("verilog", help="write each cell's Verilog model from the typical Liberty")
     modelled.add_argument("cells", nargs="+")
@@ -177,7 +178,6 @@ def parser():
     checked.set_defaults(run=run_sizes)
     written.set_defaults(run=run_schematic)
     drawn.set_defaults(run=run_layout)
-    listed.set_defaults(run=run_cells)
     reported.set_defaults(run=run_report)
     varied.set_defaults(run=run_variants)
     stressed.set_defaults(run=run_oxide)

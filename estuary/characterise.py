@@ -46,7 +46,6 @@ SWITCHED = 0.1
 LEAD = 1e-9
 SETTLE = 120e-9
 
-# At reltol 1e-4 the delays and slews lie within 0.5% of a single copy run with ten times finer steps.
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 trtol=1 klu seed=1"
 STEPS_PER_WINDOW = 400
 

@@ -1,6 +1,8 @@
 """Oxide stress check driver"""
 
+import json
 import re
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +19,7 @@ from estuary.units import ROOT, shown_path
 DECK = ROOT / "decks" / "oxide.drc"
 REPORT_DIR = ROOT / "build" / "oxide"
 KINDS = ("gate", "source_drain")
+GROUND, CORE, HIGH_SUPPLY = "VSS", "VDD", "VDDH"
 
 SUMMARY = re.compile(
     r"oxide: (?P<cell>\S+): (?P<devices>\d+) devices \((?P<thin>\d+) thin\), (?P<high>\d+) nets at 3\.3 V, "
@@ -80,72 +83,126 @@ def markers(report):
     return found
 
 
-def check(gds, report, cell=None, high=(), vddh=True):
-    """Run the deck on one GDS. Markers are returned, an undecided run raises OxideError."""
+def deck_variables(gds, report, cell=None, high=(), vddh=True, ground=GROUND, core=CORE, high_supply=HIGH_SUPPLY):
+    """The deck's variables for one run, with its old report removed."""
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     variables = {
-        "input": Path(gds).resolve(),
-        "report": report.resolve(),
+        "input": str(Path(gds).resolve()),
+        "report": str(report.resolve()),
         "high": ",".join(high),
         "vddh": "yes" if vddh else "no",
+        "ground": ground,
+        "core": core,
+        "high_supply": high_supply,
     }
     if cell:
         variables["cell"] = cell
-    name = cell or Path(gds).stem
+    return variables
 
-    # The deck raises on markers too, so a failed run counts as decided only with its report
-    try:
-        lines = layout.klayout(DECK, variables, f"checking {name}")
-    except LayoutError as failure:
-        reason = str(failure).replace(f"ERROR: In {DECK}: ", "")
-        if not report.exists() or "oxide stress markers" not in reason:
-            raise OxideError(reason) from None
+
+def judge(name, report, passed, message):
+    """The outcome of one run from its summary line, or from its error and the report it left.
+
+    The deck raises on markers too, so a run that did not pass counts as decided only with its report."""
+    report = Path(report)
+    if not passed:
+        if not report.exists() or "oxide stress markers" not in message:
+            raise OxideError(message)
         found = markers(report)
         if not any(found.values()):
-            raise OxideError(f"{reason} (the report holds no marker)")
-        return Outcome(name, found, reason, report)
+            raise OxideError(f"{message} (the report holds no marker)")
+        return Outcome(name, found, message, report)
 
-    summaries = [line for line in lines if SUMMARY.fullmatch(line.strip())]
-    if len(summaries) != 1:
-        raise OxideError(f"{shown_path(DECK)}: checking {name} printed {len(summaries)} summary lines")
+    if not SUMMARY.fullmatch(message):
+        raise OxideError(f"{shown_path(DECK)}: checking {name} passed without a summary line ({message})")
     found = markers(report)
     if any(found.values()):
         raise OxideError(f"{shown_path(DECK)}: checking {name} passed with markers in {shown_path(report)}")
-    return Outcome(name, found, summaries[0].strip(), report)
+    return Outcome(name, found, message, report)
+
+
+def check(gds, report, cell=None, **options):
+    """Run the deck on one GDS. Markers are returned, an undecided run raises OxideError.
+
+    The options are high (3.3 V pins), vddh (start from the 3.3 V supply) and ground, core and
+    high_supply, which name the 0 V, 1.2 V and 3.3 V supply nets."""
+    variables = deck_variables(gds, report, cell, **options)
+    name = cell or Path(gds).stem
+    try:
+        lines = layout.klayout(DECK, variables, f"checking {name}")
+    except LayoutError as failure:
+        return judge(name, report, False, str(failure).replace(f"ERROR: In {DECK}: ", ""))
+
+    summaries = [line.strip() for line in lines if SUMMARY.fullmatch(line.strip())]
+    if len(summaries) != 1:
+        raise OxideError(f"{shown_path(DECK)}: checking {name} printed {len(summaries)} summary lines")
+    return judge(name, report, True, summaries[0])
+
+
+def check_all(runs):
+    """Run the deck once for many layouts, each run a dict of check()'s arguments.
+
+    Every run gives an Outcome or an OxideError, in the order given."""
+    runs = list(runs)
+    names = [run.get("cell") or Path(run["gds"]).stem for run in runs]
+    with tempfile.TemporaryDirectory(prefix="estuary-oxide-") as folder:
+        batch = Path(folder) / "batch.json"
+        results_path = Path(folder) / "results.json"
+        batch.write_text(json.dumps([deck_variables(**run) for run in runs]), encoding="utf-8")
+        try:
+            layout.klayout(DECK, {"batch": batch, "results": results_path}, f"checking {len(runs)} layouts")
+            results = json.loads(results_path.read_text(encoding="utf-8"))
+        except LayoutError as failure:
+            return [OxideError(str(failure)) for _ in runs]
+        except (OSError, json.JSONDecodeError) as failure:
+            return [OxideError(f"{shown_path(DECK)}: no results were written ({failure})") for _ in runs]
+
+    if not isinstance(results, list) or len(results) != len(runs):
+        count = len(results) if isinstance(results, list) else "no list of"
+        return [OxideError(f"{shown_path(DECK)}: {count} results for {len(runs)} runs") for _ in runs]
+
+    outcomes = []
+    for name, run, result in zip(names, runs, results):
+        try:
+            if not isinstance(result, dict) or not isinstance(result.get("passed"), bool) \
+                    or not isinstance(result.get("message"), str):
+                raise OxideError(f"{shown_path(DECK)}: the result of checking {name} is garbled ({result!r})")
+            outcomes.append(judge(name, run["report"], result["passed"], result["message"]))
+        except OxideError as failure:
+            outcomes.append(failure)
+    return outcomes
+
+
+def cell_options(cell):
+    """check()'s options for a library cell, with its VDDH-domain pins as 3.3 V starts."""
+    topology = topology_for(cell)
+    return {"cell": cell, "high": topology.pins_on("VDDH"), "vddh": "VDDH" in topology.ports}
 
 
 def check_cell(cell, gds_dir=layout.GDS_DIR, report_dir=REPORT_DIR):
     """Check a library cell with its VDDH-domain pins as 3.3 V starts."""
-    topology = topology_for(cell)
-    return check(
-        Path(gds_dir) / f"{cell}.gds",
-        Path(report_dir) / f"{cell}.lyrdb",
-        cell=cell,
-        high=topology.pins_on("VDDH"),
-        vddh="VDDH" in topology.ports,
-    )
+    return check(Path(gds_dir) / f"{cell}.gds", Path(report_dir) / f"{cell}.lyrdb", **cell_options(cell))
 
 
 def run(cells, gds_dir=layout.GDS_DIR, report_dir=REPORT_DIR, show=print):
-    """Check every cell, print one line each, and return the number of cells that did not pass."""
+    """Check every cell in one KLayout run, print one line each, and return the number of cells that did not pass."""
+    start = time.monotonic()
+    runs = [{"gds": Path(gds_dir) / f"{cell}.gds", "report": Path(report_dir) / f"{cell}.lyrdb", **cell_options(cell)}
+            for cell in cells]
     failed = 0
-    for cell in cells:
-        start = time.monotonic()
-        try:
-            outcome = check_cell(cell, gds_dir, report_dir)
-        except EstuaryError as failure:
+    for cell, outcome in zip(cells, check_all(runs)):
+        if isinstance(outcome, OxideError):
             failed += 1
-            show(f"{cell}: failed: {failure}")
-            continue
-        seconds = time.monotonic() - start
-        if outcome.count:
+            show(f"{cell}: failed: {outcome}")
+        elif outcome.count:
             failed += 1
             kinds = ", ".join(f"{len(outcome.markers[kind])} {kind}" for kind in KINDS)
-            show(f"{cell}: {outcome.count} markers ({kinds}) in {shown_path(outcome.report)}, {seconds:.1f} s")
+            show(f"{cell}: {outcome.count} markers ({kinds}) in {shown_path(outcome.report)}")
         else:
             counts = SUMMARY.fullmatch(outcome.summary)
             show(f"{cell}: no markers, {counts['devices']} devices ({counts['thin']} thin), "
-                 f"{counts['high']} nets at 3.3 V, {seconds:.1f} s")
+                 f"{counts['high']} nets at 3.3 V")
+    show(f"checked {len(cells)} cells in {time.monotonic() - start:.1f} s")
     return failed

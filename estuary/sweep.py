@@ -25,12 +25,12 @@ SIZES_DIR = ROOT / "cells" / "sizes"
 
 # Post-layout points of one cell, neighbours included
 POST_LAYOUT_MAX = 40
-SAMPLES = 30
 
 PASS, FAIL, ERROR = "pass", "fail", "error"
+FLOOR = "floor"
 
 RUN = re.compile(r"^(?P<bench>[a-z0-9_]+) (?P<where>[^:]+): (?P<figures>[A-Za-z_]\w*=.*)$")
-ROW = re.compile(r"^row (?P<row>\w+), (?P<status>met|missed|not measured)(?: on the schematic)?: (?P<text>.*)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>met|missed|not measured)(?P<schematic> on the schematic)?: (?P<text>.*)$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
 
 
@@ -46,6 +46,10 @@ class Row:
     samples: int
     corners: tuple
     most: float = None
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
 
 
 @dataclass
@@ -74,19 +78,30 @@ class Point:
 
 # Specification rows of one cell
 
+def names_cell(figure, cell):
+    """A figure of the cell's own bench, of a bench named after it (lsup_x1_vs_kit), or of its area."""
+    bench = figure.split(".", 1)[0]
+    return bench in (cell, cell.lower()) or bench.startswith(f"{cell.lower()}_")
+
+
 def rows_for(cell, limits=LIMITS):
-    """The cell's bench rows and area rows of the locked specification."""
+    """Every row of the locked specification that names the cell."""
     bench = cell.lower()
     spec = tomllib.loads(Path(limits).read_text(encoding="utf-8"))
     rows = []
     for row in spec.get("spec", []):
-        figure = row["figure"]
-        if figure.startswith(f"{bench}.") or figure.startswith(f"{cell}."):
-            rows.append(Row(row["name"], figure, bool(row.get("stretch")), int(row.get("samples", 0)),
+        if names_cell(row["figure"], cell):
+            rows.append(Row(row["name"], row["figure"], bool(row.get("stretch")), int(row.get("samples", 0)),
                             tuple(row.get("corners", ())), row.get("max")))
-    if not any(row.figure.startswith(f"{bench}.") for row in rows):
+    if not any(row.bench == bench for row in rows):
         raise SweepError(f"{shown_path(limits)}: no row for bench {bench}")
     return rows
+
+
+def benches_for(cell, rows):
+    """The benches that hold a gating row, the cell's own bench first."""
+    names = [row.bench for row in rows if row.bench != cell and not row.stretch]
+    return sorted(set(names), key=lambda name: (name != cell.lower(), name))
 
 
 def sf_corner(limits=LIMITS):
@@ -106,7 +121,7 @@ def parse_sim(output):
         line = line.strip()
         row = ROW.match(line)
         if row:
-            statuses[row["row"]] = (row["status"], row["text"])
+            statuses[row["row"]] = (row["status"], row["text"], bool(row["schematic"]))
             continue
         run = RUN.match(line)
         if not run:
@@ -128,12 +143,13 @@ def parse_sim(output):
     return runs, statuses, mismatch
 
 
-def judge(output, rows, wanted):
+def judge(output, rows, wanted, switching=True):
     """Verdict of one signoff sim run over the rows named in wanted.
 
     A figure that missed its row, or a run that did not switch, is a measured fail. A run
-    without figures, a row that was not reported, or one not measured while every run
-    switched is an error.
+    without figures, a row that was not reported, one met only on the schematic, or one not
+    measured while every run switched is an error. switching says that every run must print
+    a switched figure, as the cell's own bench does.
     """
     try:
         runs, statuses, mismatch = parse_sim(output)
@@ -145,7 +161,7 @@ def judge(output, rows, wanted):
     stuck = [where for where, figures in runs.items() if figures.get("switched") == 0]
     unread = [where for where, figures in runs.items() if "switched" not in figures]
     switch_failed = [where for where, figures in mismatch.items() if re.search(r"switched=0(\.\.|,|$)", figures)]
-    if unread:
+    if switching and unread:
         return Outcome(ERROR, f"no switched figure at {unread[0]}", runs)
     if stuck:
         return Outcome(FAIL, f"switched = 0 at {stuck[0]}", runs)
@@ -156,7 +172,9 @@ def judge(output, rows, wanted):
             continue
         if row.name not in statuses:
             return Outcome(ERROR, f"row {row.name} was not reported", runs)
-        status, detail = statuses[row.name]
+        status, detail, schematic_only = statuses[row.name]
+        if schematic_only:
+            return Outcome(ERROR, f"row {row.name} was judged on the schematic, not on the extracted netlist", runs)
         if status == "missed":
             missed.append(f"{row.name} missed: {detail}")
         elif status == "not measured":
@@ -291,24 +309,35 @@ class Runner:
         if done.returncode or not (folder / "extracted" / f"{self.cell}.spice").exists():
             return Outcome(ERROR, f"signoff extract failed (exit {done.returncode})")
 
-        # nominal rows at every corner
-        nominal = {row.name for row in rows if row.figure.startswith(f"{self.bench}.") and not row.stretch and not row.samples}
-        command = ["signoff", "sim", self.config, self.bench, *self.variables(point), "--samples", "0",
-                   "--out", str(folder / "sim"), "-j", "1"]
-        outcome = judge(self.call(command, folder / "sim.log").stdout, rows, nominal)
-        if outcome.verdict != PASS:
-            return outcome
+        return self.simulate(point, rows)
 
-        # mismatch rows, at their own corner
+    def simulate(self, point, rows):
+        """Every bench that holds a row of the cell, nominally at every corner, then the mismatch rows."""
+        folder = self.folder(point)
+        outcome = Outcome(PASS, "")
+        for bench in benches_for(self.cell, rows):
+            own = bench == self.bench
+            nominal = {row.name for row in rows if row.bench == bench and not row.stretch and not row.samples}
+            if nominal:
+                command = ["signoff", "sim", self.config, bench, *self.variables(point), "--samples", "0",
+                           "--out", str(folder / f"sim_{bench}"), "-j", "1"]
+                checked = judge(self.call(command, folder / f"sim_{bench}.log").stdout, rows, nominal, switching=own)
+                for where, figures in checked.figures.items():
+                    named = figures if own else {f"{bench}.{name}": value for name, value in figures.items()}
+                    outcome.figures.setdefault(where, {}).update(named)
+                if checked.verdict != PASS:
+                    return Outcome(checked.verdict, checked.reason, outcome.figures)
+
+        # mismatch rows at their own corners, each with its own sample count
         for row in rows:
             if not row.samples or row.stretch:
                 continue
-            command = ["signoff", "sim", self.config, self.bench, *self.variables(point), "--samples", str(SAMPLES),
+            command = ["signoff", "sim", self.config, row.bench, *self.variables(point), "--samples", str(row.samples),
                        "--corner", ",".join(row.corners), "--out", str(folder / f"mismatch_{row.name}"), "-j", "1"]
-            checked = judge(self.call(command, folder / f"mismatch_{row.name}.log").stdout, rows, {row.name})
+            checked = judge(self.call(command, folder / f"mismatch_{row.name}.log").stdout, rows, {row.name},
+                            switching=row.bench == self.bench)
             if checked.verdict != PASS:
-                checked.figures = outcome.figures
-                return checked
+                return Outcome(checked.verdict, checked.reason, outcome.figures, outcome.mismatch)
             outcome.mismatch.update(checked.mismatch)
         return outcome
 
@@ -361,21 +390,32 @@ def boundary(runner, grid, points, corner, log):
     return found
 
 
-def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOUT_MAX):
-    """Run the sizing loop on one cell. Returns (points evaluated, pick, schematic probes)."""
+@dataclass
+class Sweep:
+    points: list  # post-layout points in the order evaluated, neighbours and floors last
+    chosen: Point
+    probes: list
+    grid: object
+    seconds: float
+    problems: list  # why the pick is not shown to be least
+
+
+def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOUT_MAX, runner=None, planner=None):
+    """Run the sizing loop on one cell."""
     started = time.monotonic()
     topology = topology_for(cell)
     grid_path = grid_path or grids.path_for(topology.name)
     grid = grids.read(grid_path, topology.name, cell_template)
     rows = rows_for(cell)
     corner = sf_corner()
-    runner = Runner(cell, jobs, say=say)
+    runner = runner or Runner(cell, jobs, say=say)
+    planner = planner or layout.plan
     order = entry_order(topology)
     say(f"{cell}: {grid.size()} grid points from {shown_path(grid_path)}")
 
     # every area from one plan-only session
     points = [Point(point_name(grid, vector), vector) for vector in grid.vectors()]
-    planned = layout.plan([(point.name, topology, point.vector) for point in points], cell_template.path)["cells"]
+    planned = planner([(point.name, topology, point.vector) for point in points], cell_template.path)["cells"]
     for point, planned_cell in zip(points, planned):
         if "error" in planned_cell:
             raise SweepError(f"{cell}: the generator refused point {point.name}: {planned_cell['error']}")
@@ -410,27 +450,47 @@ def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOU
         chosen = pick(evaluated, order)
     if chosen is None:
         say(f"{cell}: no point passed within {len(evaluated)} post-layout points")
-        return evaluated, None, probes, grid, time.monotonic() - started
+        return Sweep(evaluated, None, probes, grid, time.monotonic() - started, ["no point passed every row"])
+
+    # an error ahead of the pick leaves it unproven
+    problems = [f"{point.name} lies ahead of the pick {chosen.name} and ended in error ({point.outcome.reason})"
+                for point in evaluated
+                if point.outcome.verdict == ERROR and order_key(point, order) < order_key(chosen, order)]
 
     # the neighbours: the next smaller step of each searched entry
-    neighbours = []
+    neighbours, floors = [], []
     for entry, values in grid.searched.items():
         index = values.index(chosen.vector[entry])
         if index == 0:
-            say(f"{cell}: {entry} = {text(chosen.vector[entry])} is the least of the grid, so it has no smaller neighbour")
+            reason = f"{entry} = {text(chosen.vector[entry])} is the least step of the grid"
+            say(f"{cell}: {reason}, so the proof rests on the other entries")
+            floors.append(Point(chosen.name, chosen.vector, chosen.sites, chosen.area, chosen.gate_area,
+                                f"floor {entry}", Outcome(FLOOR, reason)))
             continue
         vector = {**chosen.vector, entry: values[index - 1]}
-        known = next((point for point in evaluated if point.vector == vector), None)
-        neighbour = Point(point_name(grid, vector), vector, stage=f"neighbour {entry}")
         match = next(point for point in points if point.vector == vector)
-        neighbour.sites, neighbour.area, neighbour.gate_area = match.sites, match.area, match.gate_area
+        neighbour = Point(match.name, vector, match.sites, match.area, match.gate_area, f"neighbour {entry}")
+        known = next((point for point in evaluated if point.vector == vector), None)
         if known is not None:
             neighbour.outcome = known.outcome
         neighbours.append(neighbour)
     fresh = [point for point in neighbours if point.outcome is None]
-    evaluate(runner, fresh, rows, cell_template, None, say)
-    say(f"{cell}: picked {chosen.name} after {len(evaluated) + len(fresh)} post-layout points in {time.monotonic() - started:.0f} s")
-    return evaluated + neighbours, chosen, probes, grid, time.monotonic() - started
+    if fresh:
+        evaluate(runner, fresh, rows, cell_template, None, say)
+
+    # every neighbour must be a measured fail
+    for neighbour in neighbours:
+        if neighbour.outcome.verdict == PASS:
+            problems.append(f"{neighbour.name}, the {neighbour.stage}, passes every row, so {chosen.name} is not the least")
+        elif neighbour.outcome.verdict != FAIL:
+            problems.append(f"{neighbour.name}, the {neighbour.stage}, ended in error ({neighbour.outcome.reason}), "
+                            "so it is no measured fail")
+    seconds = time.monotonic() - started
+    for problem in problems:
+        say(f"{cell}: {problem}")
+    say(f"{cell}: {'picked' if not problems else 'no pick:'} {chosen.name} after "
+        f"{len(evaluated) + len(fresh)} post-layout points in {seconds:.0f} s")
+    return Sweep(evaluated + neighbours + floors, chosen, probes, grid, seconds, problems)
 
 
 def evaluate(runner, batch, rows, cell_template, stage, say):
@@ -445,7 +505,7 @@ def evaluate(runner, batch, rows, cell_template, stage, say):
             ready.append(point)
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
         for point, outcome in zip(ready, pool.map(lambda one: runner.post_layout(one, rows, cell_template.path), ready)):
-            point.outcome = outcome
+            point.outcome = outcome if outcome is not None else Outcome(ERROR, "the point gave no outcome")
     for point in batch:
         say(f"{runner.cell}: {point.name} ({point.sites} sites, gate area {point.gate_area:.3f} um2): "
             f"{point.outcome.verdict}{', ' + point.outcome.reason if point.outcome.reason else ''}")
@@ -453,7 +513,8 @@ def evaluate(runner, batch, rows, cell_template, stage, say):
 
 # Output
 
-def write_results(cell, grid, points, probes, chosen, command, seconds, path):
+def write_results(cell, result, command, path):
+    grid, points, probes, chosen = result.grid, result.points, result.probes, result.chosen
     wheres = []
     for point in points:
         for where in point.outcome.figures:
@@ -471,7 +532,10 @@ def write_results(cell, grid, points, probes, chosen, command, seconds, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", encoding="utf-8", newline="") as handle:
         distinct = len({point.name for point in points})
-        handle.write(f"# made by: {command}; {distinct} post-layout points and {len(probes)} schematic probes in {seconds:.0f} s\n")
+        handle.write(f"# made by: {command}; {distinct} post-layout points and {len(probes)} schematic probes "
+                     f"in {result.seconds:.0f} s\n")
+        for problem in result.problems:
+            handle.write(f"# no pick: {problem}\n")
         writer = csv.writer(handle)
         writer.writerow(header)
         for point, answer in [(probe, answer) for probe, _, answer in probes]:
@@ -485,7 +549,7 @@ def write_results(cell, grid, points, probes, chosen, command, seconds, path):
             for where in wheres:
                 values = point.outcome.figures.get(where, {})
                 cells += [text(values[name]) if name in values else "" for name in figures]
-            mark = "picked" if point is chosen else point.stage
+            mark = ("picked" if not result.problems else "unproven") if point is chosen else point.stage
             mismatch = "; ".join(f"{name}: {value}" for name, value in point.outcome.mismatch.items())
             writer.writerow([mark, point.name] + [point.vector[entry] for entry in entries]
                             + [point.sites, f"{point.area:.3f}", f"{point.gate_area:.4f}"] + cells

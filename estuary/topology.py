@@ -57,3 +57,10 @@ def sized_devices(topology, sizes):
         SizedDevice(device, setting(device.w, sizes), setting(device.l, sizes), setting(device.fingers, sizes))
         for device in topology.devices
     ]
+
+
+if __name__ == "__main__":
+    # the cells with a size vector, with nothing but the standard library
+    for cell in data().CELLS:
+        if (ROOT / "cells" / "sizes" / f"{cell}.json").exists():
+            print(cell)

@@ -13,6 +13,7 @@ from conftest import CASES, ROOT
 STUBS = CASES / "benches"
 FIGURES = ["cin_ff", "switched", "tpd_ns", "energy_fj", "leak_nw"]
 ISO_FIGURES = FIGURES + ["clamp_pct", "iso_leak_nw"]
+POWER_FIGURES = ["powerup_pct", "powerup_vddh_nw", "vdd_off_pct", "vdd_off_leak_nw"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -23,20 +24,26 @@ class Bench(NamedTuple):
     supply_a: str
     supply_y: str
     figures: list
+    inner: tuple = ()
 
 
 # Bench, cell pins, the supplies of A and Y, and the figures in their printed order
 BENCHES = [
     Bench("lsup_x1", "LSUP_X1", ("a", "y", "vdd", "vddh", "vss"), "vdd", "vddh", FIGURES),
     Bench("lsdn_x1", "LSDN_X1", ("a", "y", "vdd", "vddh", "vss"), "vddh", "vdd", FIGURES),
-    Bench(
-        "lsup_iso0_x1", "LSUP_ISO0_X1", ("a", "iso", "y", "vdd", "vddh", "vss"), "vdd", "vddh",
-        ISO_FIGURES + ["powerup_pct"],
-    ),
+    Bench("lsup_iso0_x1", "LSUP_ISO0_X1", ("a", "iso", "y", "vdd", "vddh", "vss"), "vdd", "vddh", ISO_FIGURES),
     Bench("iso_and_x1", "ISO_AND_X1", ("a", "iso", "y", "vdd", "vss"), "vdd", "vdd", ISO_FIGURES),
 ]
 ISO_BENCHES = [bench for bench in BENCHES if "iso" in bench.ports]
 VOLTS = {"vdd": 1.2, "vddh": 3.3}
+
+# The power bench reads the latch nodes X and XB inside the cell, so its stubs bring them out as ports
+POWER = Bench(
+    "lsup_iso0_x1_power", "LSUP_ISO0_X1", ("a", "iso", "y", "vdd", "vddh", "vss"), "vdd", "vddh",
+    POWER_FIGURES, ("x", "xb"),
+)
+POWERUP_ERROR = "error: the power-up run stopped early, or Y, X or XB moved by 1% of VDDH or more after tquiet"
+VDD_OFF_ERROR = "error: the VDD-off run stopped early, or Y, X or XB moved by 1% of VDDH or more after tquiet"
 
 # Line delays of the two copies of A in the delay stubs
 EARLY_NS = 0.10
@@ -62,9 +69,10 @@ def write_deck(folder, bench, stub, parameters=""):
 
     # connect the stub ports by name, its supplies to the domains of A and Y
     nets = {"a": "a", "iso": "iso", "y": "y", "vin": bench.supply_a, "vout": bench.supply_y, "vss": "vss"}
+    nets.update({node: node for node in bench.inner})
     connected = []
     for port in stub_ports(stub):
-        if nets.get(port) not in bench.ports:
+        if nets.get(port) not in bench.ports + bench.inner:
             pytest.fail(f"stub {stub} port {port} has no pin on {bench.cell}")
         connected.append(nets[port])
     wrapper = (
@@ -85,7 +93,7 @@ def write_deck(folder, bench, stub, parameters=""):
     return deck
 
 
-def simulate(folder, bench, stub, parameters=""):
+def simulate(folder, bench, stub, parameters="", may_exit=False):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     deck = write_deck(folder, bench, stub, parameters)
@@ -100,7 +108,7 @@ def simulate(folder, bench, stub, parameters=""):
     except subprocess.TimeoutExpired:
         pytest.fail(f"ngspice on {bench.name} with stub {stub} ran past 120 s")
     log = result.stdout + result.stderr
-    if result.returncode != 0:
+    if result.returncode != 0 and not may_exit:
         pytest.fail(f"ngspice on {bench.name} with stub {stub} exited {result.returncode}\n{log[-4000:]}")
 
     # collect the printed figures in order
@@ -267,12 +275,126 @@ def test_unsolved_leakage_prints_no_figure(tmp_path, bench):
     assert names(figures) == [name for name in bench.figures if name != "leak_nw"]
 
 
-# Power-up
+# Power-up level
 
-# With VDD at 0 V and VDDH ramped, a Y tied to VOUT ends at 100% of VDDH and one tied to VSS
-# at 0%. unpowered_high reaches VOUT only if VDD, A and ISO all stay at 0 V during the ramp.
-@pytest.mark.parametrize("stub, powerup_pct", [("stuck_high", 100.0), ("stuck_low", 0.0), ("unpowered_high", 100.0)])
-def test_powerup_pct(tmp_path, stub, powerup_pct):
-    bench = next(bench for bench in BENCHES if bench.name == "lsup_iso0_x1")
-    figures = run_bench(tmp_path, bench, stub)
+# With VDD at 0 V and VDDH ramped, a Y that follows VOUT ends at 100% of VDDH and one tied to VSS
+# at 0%. unpowered_latch reaches VOUT only if VDD, A and ISO all stay at 0 V during the ramp, and
+# its VDD-off run holds Y at 0 V. drifting holds Y at 5% of VDDH in both runs.
+@pytest.mark.parametrize(
+    "stub, parameters, powerup_pct, vdd_off_pct",
+    [
+        ("unpowered_latch", "", 100.0, 0.0),
+        ("drifting", "level=0", 0.0, 0.0),
+        ("drifting", "level=0.05", 5.0, 5.0),
+    ],
+    ids=["unpowered", "low", "five_percent"],
+)
+def test_power_levels(tmp_path, stub, parameters, powerup_pct, vdd_off_pct):
+    figures = run_bench(tmp_path, POWER, stub, parameters)
+    assert names(figures) == POWER_FIGURES
     assert figure(figures, "powerup_pct") == pytest.approx(powerup_pct, abs=0.01)
+    assert figure(figures, "vdd_off_pct") == pytest.approx(vdd_off_pct, abs=0.01)
+
+
+# Settling check
+
+# drifting moves each node by the given share of VOUT between 10 s and 100 s, in a straight line.
+# A move of 0.99% of VDDH prints the figures, with Y at the end of the move (5% + 0.99%), and
+# 1.01% on any one node prints the error in place of them. The check keeps the largest move of
+# the three nodes, so the smaller move stands both before and after the larger one.
+@pytest.mark.parametrize(
+    "moves, settled",
+    [
+        ("y_move=0.0099", True),
+        ("x_move=0.0099 xb_move=0.0099", True),
+        ("y_move=0.0101", False),
+        ("x_move=0.0101", False),
+        ("xb_move=0.0101", False),
+        ("y_move=0.0099 x_move=0.0101", False),
+        ("y_move=0.0101 x_move=0.0099", False),
+        ("x_move=0.0099 xb_move=0.0101", False),
+        ("x_move=0.0101 xb_move=0.0099", False),
+    ],
+    ids=[
+        "y_under", "latch_under", "y_over", "x_over", "xb_over",
+        "x_over_y_under", "y_over_x_under", "xb_over_x_under", "x_over_xb_under",
+    ],
+)
+def test_power_needs_settled_state(tmp_path, moves, settled):
+    figures, log = simulate(tmp_path, POWER, "drifting", f"level=0.05 {moves}")
+    if settled:
+        assert names(figures) == POWER_FIGURES
+        level_pct = 5.0 + (0.99 if "y_move" in moves else 0.0)
+        assert figure(figures, "powerup_pct") == pytest.approx(level_pct, abs=0.01)
+        assert figure(figures, "vdd_off_pct") == pytest.approx(level_pct, abs=0.01)
+        assert "error" not in log.lower()
+    else:
+        assert names(figures) == []
+        assert POWERUP_ERROR in log
+        assert VDD_OFF_ERROR in log
+
+
+# A move in one run leaves out only that run's figures.
+@pytest.mark.parametrize(
+    "runs, message, kept",
+    [
+        ("powerup=1 vdd_off=0", POWERUP_ERROR, ["vdd_off_pct", "vdd_off_leak_nw"]),
+        ("powerup=0 vdd_off=1", VDD_OFF_ERROR, ["powerup_pct", "powerup_vddh_nw"]),
+    ],
+    ids=["powerup_moves", "vdd_off_moves"],
+)
+def test_power_settling_per_run(tmp_path, runs, message, kept):
+    figures, log = simulate(tmp_path, POWER, "drifting", f"level=0.05 y_move=0.0101 {runs}")
+    assert message in log
+    assert names(figures) == kept
+    other = VDD_OFF_ERROR if message == POWERUP_ERROR else POWERUP_ERROR
+    assert other not in log
+
+
+# Worst distance while VDD is off
+
+# vdd_off_bump lifts Y by early of VOUT at the middle of the VDD fall and by late at the middle of
+# its return, so vdd_off_pct is 100 x the larger magnitude, whichever ramp holds it, and a Y below
+# 0 V counts by its distance. The power-up run keeps VDD at 0 V, where the stub holds Y at 0 V.
+@pytest.mark.parametrize(
+    "early, late, vdd_off_pct",
+    [(0.3, 0.2, 30.0), (0.2, 0.3, 30.0), (-0.3, 0.2, 30.0)],
+    ids=["fall_worse", "return_worse", "below_zero"],
+)
+def test_vdd_off_worst_distance(tmp_path, early, late, vdd_off_pct):
+    figures = run_bench(tmp_path, POWER, "vdd_off_bump", f"early={early} late={late}")
+    assert names(figures) == POWER_FIGURES
+    assert figure(figures, "vdd_off_pct") == pytest.approx(vdd_off_pct, abs=0.01)
+    assert figure(figures, "powerup_pct") == pytest.approx(0, abs=0.01)
+
+
+# VDDH power
+
+# 100 Mohm from VDDH to VSS draws V^2 / R = 3.3^2 / 1e8 = 108.9 nW. With when_off=1 it draws only
+# while VDD is at 0 V, which holds for the whole power-up run and for the VDD-off window. With
+# when_off=0 it draws only while VDD is up, which is before and after that window, so a leak read
+# at the wrong time shows up as 108.9 nW.
+@pytest.mark.parametrize(
+    "when_off, expected_nw",
+    [(1, 108.9), (0, 0.0)],
+    ids=["drawn_while_off", "drawn_while_on"],
+)
+def test_power_matches_resistor(tmp_path, when_off, expected_nw):
+    resistance = 100e6
+    figures = run_bench(tmp_path, POWER, "vdd_off_resistor", f"r={resistance:g} when_off={when_off}")
+    assert figure(figures, "vdd_off_leak_nw") == pytest.approx(expected_nw, rel=0.01, abs=0.01)
+    assert figure(figures, "powerup_vddh_nw") == pytest.approx(expected_nw, rel=0.01, abs=0.01)
+    assert figure(figures, "vdd_off_pct") == pytest.approx(0, abs=0.01)
+
+
+# Runs that cannot be judged
+
+# stuck_high has no latch nodes, so the settling check has nothing to read, and unsolvable_late has
+# no solution after 50 s, so neither run reaches its end. Both must print the errors and no figure.
+# ngspice may also exit non-zero after an aborted run, which signoff takes as a failed run.
+@pytest.mark.parametrize("stub", ["stuck_high", "unsolvable_late"], ids=["no_latch_nodes", "unsolvable_late"])
+def test_power_without_state_prints_no_figure(tmp_path, stub):
+    figures, log = simulate(tmp_path, POWER, stub, may_exit=True)
+    assert names(figures) == []
+    assert POWERUP_ERROR in log
+    assert VDD_OFF_ERROR in log

@@ -1,5 +1,7 @@
 """Oxide stress deck tests"""
 
+import importlib.util
+import json
 import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -12,17 +14,19 @@ import pytest
 from conftest import CASES
 from estuary import layout, oxide, sizes, template
 from estuary.__main__ import main
-from estuary.errors import EstuaryError
 from estuary.oxide import OxideError
 from estuary.topology import topology_for
 
 DRAW = CASES / "oxide" / "draw.rb"
+KIT_CELLS = CASES / "oxide" / "kit_cells.py"
 KIT_GDS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 KIT_INVERTER = "sg13g2_inv_1"
-WORKERS = 4
+KIT_NAMES = {"ground": "vss", "core": "vdd", "high_supply": "iovdd"}
+DRAWN_CELLS = ("LSUP_X1", "LSUP_ISO0_X1")
+WORKERS = 2
 
 # Runs that decide, as (GDS, deck options, gate markers, source/drain markers). A GDS
-# name in capitals comes from draw.rb.
+# name in capitals comes from draw.rb or, when it names a change, from kit_cells.py.
 DECIDED = {
     "gate_on_vddh": ("GATE_ON_VDDH", {}, 1, 0),
     "drain_on_high": ("DRAIN_ON_HIGH", {}, 0, 1),
@@ -40,6 +44,12 @@ DECIDED = {
     "lsup_x1": ("LSUP_X1", {"high": ("Y",)}, 0, 0),
     "kit_inverter": ("kit", {"cell": KIT_INVERTER, "vddh": False}, 0, 0),
     "kit_inverter_input_high": ("kit", {"cell": KIT_INVERTER, "vddh": False, "high": ("A",)}, 2, 0),
+    "resistor_chain": ("RESISTOR_CHAIN", {}, 1, 0),
+    "resistor_to_supply": ("RESISTOR_TO_SUPPLY", {}, 0, 0),
+    "thin_level_down": ("THIN_LEVEL_DOWN", {**KIT_NAMES, "high": ("pad",)}, 2, 0),
+    "thick_oxide_beside_gate": ("THICK_BESIDE", {"vddh": False}, 0, 0),
+    "kit_level_up": ("sg13g2_LevelUp", KIT_NAMES, 0, 0),
+    "kit_level_down": ("sg13g2_LevelDown", {**KIT_NAMES, "high": ("pad",)}, 0, 0),
 }
 
 # Runs that cannot decide, as (GDS, deck options, words of the message)
@@ -56,7 +66,22 @@ UNDECIDED = {
     "no_such_cell": ("CORE_ONLY", {"cell": "NOPE"}, "has no cell NOPE"),
     "shorted_supplies": ("SHORTED_SUPPLIES", {}, "carries the labels VDD and VDDH"),
     "vddh_label_without_vddh": ("SHORTED_SUPPLIES", {"vddh": False}, "checked without a VDDH supply"),
+    "half_thick_gate": ("HALF_THICK_MN2", {"high": ("Y",)}, "1 of 14 gates (GatPoly over Activ) not extracted"),
+    "thick_oxide_on_gate_corner": ("THICK_CORNER", {"vddh": False}, "1 of 1 gates (GatPoly over Activ) not extracted"),
+    "unknown_resistor": ("UNKNOWN_RESISTOR", {}, "1 of 1 GatPoly pieces under PolyRes or RES not extracted"),
+    "kit_default_names": ("sg13g2_LevelUp", {}, "no net is labelled VSS"),
+    "empty_ground": ("sg13g2_LevelUp", {**KIT_NAMES, "ground": ""}, "ground is empty, it must name the 0 V supply net"),
+    "garbled_core": ("sg13g2_LevelUp", {**KIT_NAMES, "core": "vdd,vss"}, "core must name one net, not 'vdd,vss'"),
+    "same_supply_twice": ("sg13g2_LevelUp", {**KIT_NAMES, "core": "vss"}, "must name three nets"),
 }
+
+
+def kit_cells():
+    """The recipes that copy and change kit and drawn cells, loaded as a module."""
+    spec = importlib.util.spec_from_file_location("kit_cells", KIT_CELLS)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="module")
@@ -74,14 +99,23 @@ def kit_gds():
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("oxide_cases")
 
-    # Draw the cases and a clean LSUP_X1 side by side
-    print("drawing the oxide cases and LSUP_X1")
-    vector = sizes.read("LSUP_X1", template.read(template.DEFAULT_PATH), CASES / "sizes" / "LSUP_X1.json")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        cases = pool.submit(layout.klayout, DRAW, {"out": folder}, "drawing the oxide cases")
-        cell = pool.submit(layout.draw, "LSUP_X1", topology_for("LSUP_X1"), vector.sizes, template.DEFAULT_PATH, folder)
-        cases.result()
-        cell.result()
+    # Draw the cases and clean LSUP_X1 and LSUP_ISO0_X1 side by side
+    print(f"drawing the oxide cases, {' and '.join(DRAWN_CELLS)}")
+    cell_template = template.read(template.DEFAULT_PATH)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(layout.klayout, DRAW, {"out": folder}, "drawing the oxide cases")]
+        for cell in DRAWN_CELLS:
+            vector = sizes.read(cell, cell_template, CASES / "sizes" / f"{cell}.json")
+            jobs.append(pool.submit(layout.draw, cell, topology_for(cell), vector.sizes, template.DEFAULT_PATH, folder))
+        for job in jobs:
+            job.result()
+
+    # Copy the kit's level shifters and make the review's two broken cells
+    recipes = kit_cells()
+    for cell in ("sg13g2_LevelUp", "sg13g2_LevelDown"):
+        recipes.kit_cell(cell, folder / f"{cell}.gds")
+    recipes.thin_level_down(folder / "THIN_LEVEL_DOWN.gds")
+    recipes.half_thick_gate(folder / "LSUP_ISO0_X1.gds", "LSUP_ISO0_X1", 1, folder / "HALF_THICK_MN2.gds")
 
     # Spoil two files, one with bytes of no format and one cut in half
     (folder / "random_bytes.gds").write_bytes(bytes((index * 97 + 13) % 256 for index in range(2048)))
@@ -90,21 +124,22 @@ def drawn(tmp_path_factory):
     return folder
 
 
-def deck_run(folder, kit, name, gds, options):
-    path = kit if gds == "kit" else folder / f"{gds}.gds"
-    try:
-        return oxide.check(path, folder / "reports" / f"{name}.lyrdb", **options)
-    except EstuaryError as failure:
-        return failure
-
-
 @pytest.fixture(scope="module")
 def outcomes(drawn, kit_gds):
-    runs = {name: entry[:2] for name, entry in {**DECIDED, **UNDECIDED}.items()}
-    print(f"running the deck {len(runs)} times, {WORKERS} at once")
+    # Share the runs out between a few KLayout sessions
+    runs = {}
+    for name, (gds, options, *_) in {**DECIDED, **UNDECIDED}.items():
+        path = kit_gds if gds == "kit" else drawn / f"{gds}.gds"
+        runs[name] = {"gds": path, "report": drawn / "reports" / f"{name}.lyrdb", **options}
+    names = list(runs)
+    shares = [names[start::WORKERS] for start in range(WORKERS)]
+    print(f"running the deck on {len(runs)} cases in {WORKERS} KLayout sessions")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(deck_run, drawn, kit_gds, name, *run) for name, run in runs.items()}
-        return {name: future.result() for name, future in futures.items()}
+        futures = [pool.submit(oxide.check_all, [runs[name] for name in share]) for share in shares]
+        found = {}
+        for share, future in zip(shares, futures):
+            found.update(zip(share, future.result()))
+    return found
 
 
 def decided(outcomes, name):
@@ -161,6 +196,42 @@ def test_markers_follow_the_placed_cell(outcomes):
     assert boxes == [pytest.approx((14.935, 3.4, 15.065, 4.0)), pytest.approx((18.935, 3.4, 19.065, 4.0))]
 
 
+def test_level_crosses_resistor_bodies(outcomes):
+    # VDDH reaches C through an rppd, an rsil and an rhigh body in series
+    [marker] = decided(outcomes, "resistor_chain").markers["gate"]
+    print(f"resistor_chain: {marker.text}")
+    assert marker.text.endswith("gate on C")
+
+    # The pad reaches the thinned first inverter of sg13g2_LevelDown through its rppd body
+    markers = decided(outcomes, "thin_level_down").markers["gate"]
+    for marker in markers:
+        print(f"thin_level_down: {marker.text} at {marker.box}")
+    assert sorted(marker.text.split()[0] for marker in markers) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+    assert {(round(marker.box.left, 3), round(marker.box.right, 3)) for marker in markers} == {(1.795, 2.245)}
+
+
+def test_level_stops_at_a_supply_behind_a_resistor(outcomes):
+    outcome = decided(outcomes, "resistor_to_supply")
+    print(outcome.summary)
+    assert "2 devices (2 thin), 1 nets at 3.3 V" in outcome.summary
+
+
+def test_unextracted_gate_is_counted_and_placed(outcomes, drawn, tmp_path):
+    gate = kit_cells().half_thick_gate(drawn / "LSUP_ISO0_X1.gds", "LSUP_ISO0_X1", 1, tmp_path / "cut.gds")
+    message = str(outcomes["half_thick_gate"])
+    print(message)
+    assert f"1 of 14 gates (GatPoly over Activ) not extracted as MOS devices, the first at " \
+           f"({gate.center().x:.3f}, {gate.center().y:.3f}) um" in message
+
+
+def test_kit_cell_decides_with_its_supply_names(outcomes):
+    print(outcomes["kit_default_names"])
+    assert isinstance(outcomes["kit_default_names"], OxideError)
+    outcome = decided(outcomes, "kit_level_up")
+    print(outcome.summary)
+    assert "8 devices (2 thin), 4 nets at 3.3 V, 0 gate and 0 source/drain markers" in outcome.summary
+
+
 @pytest.mark.parametrize("text, words", [
     ("", "cannot be read as a report"),
     ("<report-database></report-database>\n", "has no gate or source_drain category"),
@@ -185,6 +256,48 @@ def test_report_without_a_kind_is_refused(tmp_path):
 def test_missing_report_is_refused(tmp_path):
     with pytest.raises(OxideError, match="report is missing"):
         oxide.markers(tmp_path / "none.lyrdb")
+
+
+def test_batch_run_names_an_unknown_variable(drawn, tmp_path):
+    batch = tmp_path / "batch.json"
+    good = {"input": str(drawn / "SHARED_GROUND.gds"), "report": str(tmp_path / "good.lyrdb")}
+    batch.write_text(json.dumps([good, {**good, "hihg": "P"}]))
+    layout.klayout(oxide.DECK, {"batch": batch, "results": tmp_path / "results.json"}, "checking a batch")
+    results = json.loads((tmp_path / "results.json").read_text())
+    print(results)
+    assert [result["passed"] for result in results] == [True, False]
+    assert "run 2 sets hihg, which the deck does not take" in results[1]["message"]
+
+
+def test_garbled_batch_fails(tmp_path):
+    batch = tmp_path / "batch.json"
+    batch.write_text('[{"input": ')
+    variables = {"batch": batch, "results": tmp_path / "results.json"}
+    with pytest.raises(layout.LayoutError, match="cannot be read as a batch of runs"):
+        layout.klayout(oxide.DECK, variables, "checking a batch")
+    assert not (tmp_path / "results.json").exists()
+
+
+@pytest.mark.parametrize("results, words", [
+    (None, "no results were written"),
+    ("[{\"passed\": true,", "no results were written"),
+    ("[]", "0 results for 2 runs"),
+    ("{}", "no list of results for 2 runs"),
+    ('[{"passed": "yes", "message": "x"}, {"passed": true}]', "is garbled"),
+    ('[{"passed": true, "message": "oxide: A: 1 devices"}, {"passed": true, "message": ""}]', "without a summary line"),
+])
+def test_batch_without_usable_results_fails(monkeypatch, tmp_path, results, words):
+    def klayout(script, variables, what):
+        if results is not None:
+            Path(variables["results"]).write_text(results)
+        return []
+
+    monkeypatch.setattr(layout, "klayout", klayout)
+    runs = [{"gds": tmp_path / f"{name}.gds", "report": tmp_path / f"{name}.lyrdb"} for name in ("A", "B")]
+    outcomes = oxide.check_all(runs)
+    print(outcomes)
+    assert len(outcomes) == 2
+    assert all(isinstance(outcome, OxideError) and words in str(outcome) for outcome in outcomes)
 
 
 def test_garbled_vddh_option_fails(drawn):
@@ -244,6 +357,20 @@ def test_driver_fails_on_a_missing_gds(tmp_path, capsys):
     assert "LSDN_X1: failed:" in printed and "GDS file is missing" in printed
 
 
+def test_driver_fails_on_an_unextracted_gate(tmp_path, drawn, capsys):
+    # The clean LSUP_X1 beside it shows that each cell gets its own result from the batch
+    folder = gds_folder(tmp_path, drawn / "HALF_THICK_MN2.gds", "LSUP_ISO0_X1")
+    shutil.copy(drawn / "LSUP_X1.gds", folder)
+    arguments = ["oxide", "LSUP_ISO0_X1", "LSUP_X1", "--gds", str(folder), "--to", str(tmp_path / "reports")]
+    assert main(arguments) == 1
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    assert "LSUP_ISO0_X1: failed:" in printed.out and "1 of 14 gates" in printed.out
+    assert "LSUP_X1: no markers, 8 devices (2 thin)" in printed.out
+    assert "1 of 2 cells did not pass" in printed.err
+    assert not (tmp_path / "reports" / "LSUP_ISO0_X1.lyrdb").exists()
+
+
 # Any layout, as the block's routed GDS is checked
 
 def test_layout_driver_passes_a_clean_layout(tmp_path, drawn, capsys):
@@ -266,3 +393,21 @@ def test_layout_driver_takes_the_declared_pins(tmp_path, drawn, capsys, high, co
 def test_layout_driver_fails_on_a_missing_gds(tmp_path, capsys):
     assert main(["oxide-layout", str(tmp_path / "afe_ctrl.gds"), "--cell", "afe_ctrl", "--to", str(tmp_path)]) == 1
     assert "GDS file is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("names, expected", [
+    ([], {"ground": "VSS", "core": "VDD", "high_supply": "VDDH"}),
+    (["--ground", "vss", "--core", "vdd", "--high-supply", "iovdd"], KIT_NAMES),
+    (["--ground", ""], {"ground": "", "core": "VDD", "high_supply": "VDDH"}),
+])
+def test_layout_driver_passes_the_supply_names(monkeypatch, tmp_path, names, expected):
+    asked = {}
+
+    def check(gds, report, **options):
+        asked.update(options)
+        return oxide.Outcome("afe_ctrl", {kind: [] for kind in oxide.KINDS}, "summary", report)
+
+    monkeypatch.setattr(oxide, "check", check)
+    gds = tmp_path / "afe_ctrl.gds"
+    assert main(["oxide-layout", str(gds), "--cell", "afe_ctrl", *names, "--to", str(tmp_path)]) == 0
+    assert {name: asked[name] for name in expected} == expected

@@ -175,7 +175,7 @@ MET = "row lsup_x1_tpd, met: 0.75 ns (at most 1.8) at x\nrow lsup_x1_leak, met: 
         (MET, ERROR, "printed no run"),
         (RUNS.replace("tpd_ns=0.61", "tpd_ns=fast") + MET, ERROR, "is not a number"),
         (RUNS.replace("switched=1, ", "") + MET, ERROR, "no switched figure"),
-        (RUNS + MET.replace("leak, met", "leak, met on the schematic"), PASS, ""),
+        (RUNS + MET.replace("leak, met", "leak, met on the schematic"), ERROR, "judged on the schematic"),
     ],
     ids=["met", "missed", "stuck", "unmeasured", "unreported", "no_run", "garbled", "no_switched", "schematic"],
 )
@@ -184,6 +184,71 @@ def test_judge(output, verdict, reason):
     print(f"{outcome.verdict}: {outcome.reason}")
     assert outcome.verdict == verdict
     assert reason in outcome.reason
+
+
+def test_a_command_bench_needs_no_switched_figure():
+    rows = [sweep.Row("lsup_x1_vs_kit_tpd", "lsup_x1_vs_kit.tpd_ratio", False, 0, ())]
+    output = (f"lsup_x1_vs_kit {TYP} temp=-40: lsup_tpd_ns=0.58, kit_tpd_ns=0.63, tpd_ratio=0.92\n"
+              "row lsup_x1_vs_kit_tpd, {status}: 0.92 (at most 1) at x\n")
+    assert sweep.judge(output.format(status="met"), rows, {"lsup_x1_vs_kit_tpd"}, switching=False).verdict == PASS
+    assert sweep.judge(output.format(status="missed"), rows, {"lsup_x1_vs_kit_tpd"}, switching=False).verdict == FAIL
+    assert sweep.judge(output.format(status="met"), rows, {"lsup_x1_vs_kit_tpd"}).verdict == ERROR
+
+
+def test_every_row_that_names_the_cell_is_judged():
+    rows = sweep.rows_for("LSUP_X1")
+    names = {row.name for row in rows}
+    print(sorted(names))
+    assert {"lsup_x1_vs_kit_tpd", "lsup_x1_vs_kit_energy", "lsup_x1_area", "lsup_x1_tpd_mismatch"} <= names
+    assert sweep.benches_for("LSUP_X1", rows) == ["lsup_x1", "lsup_x1_vs_kit"]
+    assert {row.samples for row in rows if row.name == "lsup_x1_tpd_mismatch"} == {30}
+
+    power = sweep.rows_for("LSUP_ISO0_X1")
+    assert "lsup_iso0_x1_vdd_off" in {row.name for row in power}
+    assert sweep.benches_for("LSUP_ISO0_X1", power) == ["lsup_iso0_x1", "lsup_iso0_x1_power"]
+    assert not any(row.bench.startswith("lsup_x1") for row in power)
+
+
+def test_the_sample_count_is_the_rows_own(tmp_path):
+    rows = [sweep.Row("lsup_x1_tpd", "lsup_x1.tpd_ns", False, 0, ()),
+            sweep.Row("lsup_x1_tpd_mismatch", "lsup_x1.tpd_ns", False, 7, ("sf",))]
+    calls = []
+
+    class Recorder(sweep.Runner):
+        def call(self, command, log):
+            calls.append(command)
+            samples = command[command.index("--samples") + 1]
+            row = "lsup_x1_tpd_mismatch" if samples != "0" else "lsup_x1_tpd"
+            output = RUNS + f"row {row}, met: 1 ns (at most 1.8) at x\n"
+            return subprocess.CompletedProcess(command, 0, output, "")
+
+    runner = Recorder("LSUP_X1", 1, say=lambda line: None)
+    runner.root = tmp_path
+    outcome = runner.simulate(Point("stub", {}), rows)
+    print(calls)
+    assert outcome.verdict == PASS
+    assert [command[command.index("--samples") + 1] for command in calls] == ["0", "7"]
+
+
+def test_figures_of_two_benches_at_one_corner_are_both_kept(tmp_path):
+    rows = [sweep.Row("lsup_x1_tpd", "lsup_x1.tpd_ns", False, 0, ()),
+            sweep.Row("lsup_x1_vs_kit_tpd", "lsup_x1_vs_kit.tpd_ratio", False, 0, ())]
+
+    class Recorder(sweep.Runner):
+        def call(self, command, log):
+            if command[3] == "lsup_x1":
+                output = RUNS + "row lsup_x1_tpd, met: 1 ns (at most 1.8) at x\n"
+            else:
+                output = (f"lsup_x1_vs_kit {TYP} temp=-40: tpd_ratio=0.92\n"
+                          "row lsup_x1_vs_kit_tpd, met: 0.92 (at most 1) at x\n")
+            return subprocess.CompletedProcess(command, 0, output, "")
+
+    runner = Recorder("LSUP_X1", 1, say=lambda line: None)
+    runner.root = tmp_path
+    figures = runner.simulate(Point("stub", {}), rows).figures[f"{TYP} temp=-40"]
+    print(figures)
+    assert figures["tpd_ns"] == 0.61
+    assert figures["lsup_x1_vs_kit.tpd_ratio"] == 0.92
 
 
 def test_a_stretch_row_does_not_gate():
@@ -260,3 +325,126 @@ def test_two_points_at_once_share_no_file(runner):
     outcome = sweep.judge(log, rows, {"lsup_x1_tpd"})
     assert outcome.verdict == FAIL
     assert "switched = 0" in outcome.reason
+
+
+# The loop with a stub runner
+
+GOOD_SWITCH = 1.9
+
+
+class StubRunner:
+    """Stands in for signoff: the schematic switches from switch_from on, and post_layout gives outcomes[in_n_w]."""
+
+    cell = "LSUP_X1"
+
+    def __init__(self, switch_from, outcome, jobs=1):
+        self.switch_from = switch_from
+        self.outcome = outcome
+        self.jobs = jobs
+        self.laid_out = []
+
+    def schematic_switches(self, point, corner):
+        return point.vector["in_n_w"] >= self.switch_from - 1e-9
+
+    def draw(self, points, template_path):
+        return [None] * len(points)
+
+    def post_layout(self, point, rows, lef_template):
+        self.laid_out.append(point.name)
+        return self.outcome(point.vector)
+
+
+def planner(plan, template_path):
+    return {"cells": [{"sites": 21, "width": 21 * 0.48, "height": 7.56} for _ in plan]}
+
+
+def passes_from(width):
+    def outcome(vector):
+        if vector["in_n_w"] >= width - 1e-9:
+            return Outcome(PASS, "", {"typ": {"tpd_ns": 1.0}})
+        return Outcome(FAIL, "lsup_x1_tpd_mismatch missed: 1.9 ns (at most 1.8)", {"typ": {"tpd_ns": 1.9}})
+    return outcome
+
+
+def run_stub(cell_template, runner, grid_path=GRID_CASE):
+    return sweep.sweep("LSUP_X1", runner.jobs, cell_template, grid_path, say=print, runner=runner, planner=planner)
+
+
+def test_a_least_pick_is_proven(cell_template):
+    result = run_stub(cell_template, StubRunner(GOOD_SWITCH, passes_from(2.0)))
+    assert result.chosen.name == "2_0p3"
+    assert result.problems == []
+    stages = {point.stage: point for point in result.points if point.stage != "search"}
+    assert stages["neighbour in_n_w"].name == "1p9_0p3"
+    assert stages["neighbour in_n_w"].outcome.verdict == FAIL
+    assert stages["floor load_p_w"].outcome.verdict == sweep.FLOOR
+
+
+def test_a_passing_neighbour_below_the_schematic_boundary_is_no_pick(cell_template):
+    # the schematic prunes 1.9 um, but 1.9 um passes after layout
+    runner = StubRunner(2.0, passes_from(1.9))
+    result = run_stub(cell_template, runner)
+    assert result.chosen.name == "2_0p3"
+    assert "1p9_0p3" in runner.laid_out
+    assert len(result.problems) == 1
+    assert "1p9_0p3" in result.problems[0] and "passes every row" in result.problems[0]
+
+
+def test_an_error_ahead_of_the_pick_is_no_pick(cell_template):
+    def outcome(vector):
+        if abs(vector["in_n_w"] - 2.0) < 1e-9:
+            return Outcome(ERROR, "ngspice stopped")
+        return passes_from(2.0)(vector)
+
+    for jobs in (1, 3):
+        result = run_stub(cell_template, StubRunner(GOOD_SWITCH, outcome, jobs))
+        print(result.problems)
+        assert result.chosen.name == "2p1_0p3"
+        assert any(problem.startswith("2_0p3 lies ahead") for problem in result.problems)
+        assert any("2_0p3, the neighbour in_n_w, ended in error" in problem for problem in result.problems)
+
+
+def test_an_error_behind_the_pick_does_not_matter(cell_template):
+    def outcome(vector):
+        if vector["in_n_w"] > 2.15:
+            return Outcome(ERROR, "ngspice stopped")
+        return passes_from(2.0)(vector)
+
+    result = run_stub(cell_template, StubRunner(GOOD_SWITCH, outcome, jobs=10))
+    assert result.chosen.name == "2_0p3"
+    assert any(point.outcome.verdict == ERROR for point in result.points)
+    assert result.problems == []
+
+
+def test_an_entry_at_its_floor_rests_on_the_others(tmp_path, cell_template):
+    path = edited(tmp_path, "from = 1.8, to = 2.2", "from = 2.0, to = 2.2")
+    result = run_stub(cell_template, StubRunner(GOOD_SWITCH, passes_from(1.0)), path)
+    assert result.chosen.name == "2_0p3"
+    assert result.problems == []
+    floors = sorted(point.stage for point in result.points if point.outcome.verdict == sweep.FLOOR)
+    assert floors == ["floor in_n_w", "floor load_p_w"]
+
+
+def test_the_command_writes_no_size_vector_for_an_unproven_pick(tmp_path, monkeypatch, capsys):
+    from estuary import __main__ as command
+
+    monkeypatch.setattr(sweep, "RESULTS_DIR", tmp_path / "results")
+    monkeypatch.setattr(sweep, "SIZES_DIR", tmp_path / "sizes")
+    (tmp_path / "sizes").mkdir()
+    monkeypatch.setattr(sweep.layout, "plan", planner)
+    monkeypatch.setattr(sweep, "Runner", lambda cell, jobs, say: StubRunner(2.0, passes_from(1.9)))
+    status = command.main(["sweep", "LSUP_X1", "--grid", str(GRID_CASE), "--template",
+                           str(CASES / "template" / "double_row.json")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "1p9_0p3" in error and "no size vector" in error
+    assert not list((tmp_path / "sizes").iterdir())
+    record = (tmp_path / "results" / "LSUP_X1.csv").read_text()
+    assert "# no pick: 1p9_0p3" in record
+    assert "\nunproven,2_0p3," in record
+
+    monkeypatch.setattr(sweep, "Runner", lambda cell, jobs, say: StubRunner(GOOD_SWITCH, passes_from(2.0)))
+    assert command.main(["sweep", "LSUP_X1", "--grid", str(GRID_CASE), "--template",
+                         str(CASES / "template" / "double_row.json")]) == 0
+    assert '"in_n_w": 2.0' in (tmp_path / "sizes" / "LSUP_X1.json").read_text()

@@ -3,8 +3,9 @@
 require 'fileutils'
 
 module OxideCases
-  # A device is [type, oxide, gate, source, drain] and a PMOS adds its well net. A net
-  # written NAME.2 carries the label NAME on a wire of its own.
+  # A device is [type, oxide, gate, source, drain] and a PMOS adds its well net. A
+  # resistor is [:r, kind, end, end]. A net written NAME.2 carries the label NAME on a
+  # wire of its own.
   CASES = {
     'GATE_ON_VDDH' => [
       [:n, :thin, 'VDDH', 'VSS', 'OUT']
@@ -55,6 +56,27 @@ module OxideCases
     'CORE_ONLY' => [
       [:n, :thin, 'A', 'VSS', 'Y'],
       [:p, :thin, 'A', 'VDD', 'Y', 'VDD']
+    ],
+    'RESISTOR_CHAIN' => [
+      [:r, :rppd, 'VDDH', 'A'],
+      [:r, :rsil, 'A', 'B'],
+      [:r, :rhigh, 'B', 'C'],
+      [:n, :thin, 'C', 'VSS', 'OUT']
+    ],
+    'RESISTOR_TO_SUPPLY' => [
+      [:r, :rppd, 'VDDH', 'VDD'],
+      [:n, :thin, 'A', 'VSS', 'Y'],
+      [:p, :thin, 'A', 'VDD', 'Y', 'VDD']
+    ],
+    'UNKNOWN_RESISTOR' => [
+      [:r, :no_extblock, 'VDDH', 'A'],
+      [:n, :thin, 'A', 'VSS', 'OUT']
+    ],
+    'THICK_CORNER' => [
+      [:n, :thick_corner, 'A', 'VSS', 'Y']
+    ],
+    'THICK_BESIDE' => [
+      [:n, :thick_beside, 'A', 'VSS', 'Y']
     ]
   }.freeze
 
@@ -76,13 +98,23 @@ module OxideCases
   STRAP = 0.26
   CUT = 0.16
   VIA = 0.19
-  LENGTH = { thin: 0.13, thick: 0.45 }.freeze
+  LENGTH = { thin: 0.13, thick: 0.45, thick_corner: 0.13, thick_beside: 0.13 }.freeze
+  CORNER = 0.01
+
+  # Marker layers over a resistor body, as the kit's LVS deck tells the kinds apart
+  BODY = {
+    rppd: %w[PolyRes EXTBlock pSD SalBlock],
+    rsil: %w[PolyRes EXTBlock RES],
+    rhigh: %w[PolyRes EXTBlock pSD nSD SalBlock],
+    no_extblock: %w[PolyRes pSD SalBlock]
+  }.freeze
 
   NAMES = {
     'Activ' => 'Activ.drawing', 'GatPoly' => 'GatPoly.drawing', 'Cont' => 'Cont.drawing',
     'pSD' => 'pSD.drawing', 'NWell' => 'NWell.drawing', 'ThickGateOx' => 'ThickGateOx.drawing',
     'Metal1' => 'Metal1.drawing', 'Via1' => 'Via1.drawing', 'Metal2' => 'Metal2.drawing',
-    'Metal2.text' => 'Metal2.text'
+    'Metal2.text' => 'Metal2.text', 'PolyRes' => 'PolyRes.drawing', 'EXTBlock' => 'EXTBlock.drawing',
+    'SalBlock' => 'SalBlock.drawing', 'RES' => 'RES.drawing', 'nSD' => 'nSD.drawing'
   }.freeze
 
   # Look up the kit's layer numbers by name
@@ -129,7 +161,13 @@ module OxideCases
         box('Metal2', -0.6, y - WIRE_WIDTH / 2, right, y + WIRE_WIDTH / 2)
         label(net.split('.').first, -0.4, y)
       end
-      list.each_with_index { |device, index| transistor(index * PITCH, nets, *device) }
+      list.each_with_index do |device, index|
+        if device.first == :r
+          resistor(index * PITCH, nets, *device[1..])
+        else
+          transistor(index * PITCH, nets, *device)
+        end
+      end
       nets
     end
 
@@ -144,7 +182,13 @@ module OxideCases
       box('Activ', x, 0.0, x + 2.0, 0.6)
       box('GatPoly', x + 1.0 - length / 2, -0.2, x + 1.0 + length / 2, 1.0)
       box('GatPoly', x + 0.8, 1.0, x + 1.2, 1.4)
-      box('ThickGateOx', x - 0.3, -0.5, x + 2.3, 1.6) if oxide == :thick
+      # Thick oxide over a 10 nm corner of a thin gate, or ending on its edge
+      left = x + 1.0 - length / 2
+      case oxide
+      when :thick then box('ThickGateOx', x - 0.3, -0.5, x + 2.3, 1.6)
+      when :thick_corner then box('ThickGateOx', x - 0.3, -0.5, left + CORNER, CORNER)
+      when :thick_beside then box('ThickGateOx', x - 0.3, -0.5, left, 0.9)
+      end
 
       # Place the well, its implant and a tie for a PMOS
       if type == :p
@@ -158,6 +202,20 @@ module OxideCases
       strap(x + 1.0, 1.2, nets.index(gate))
       strap(x + 1.7, 0.3, nets.index(drain))
       strap(x + 2.7, 0.3, nets.index(well)) if well
+    end
+
+    # Draw a poly line with a contact at each end and the body's markers between them
+    def resistor(x, nets, kind, one, other)
+      box('GatPoly', x + 0.2, 0.0, x + 2.8, 0.5)
+      BODY.fetch(kind).each do |layer|
+        if layer == 'EXTBlock'
+          box(layer, x + 0.7, -0.5, x + 2.3, 1.0)
+        else
+          box(layer, x + 0.9, -0.3, x + 2.1, 0.8)
+        end
+      end
+      strap(x + 0.5, 0.25, nets.index(one))
+      strap(x + 2.5, 0.25, nets.index(other))
     end
 
     def strap(x, y, net)

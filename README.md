@@ -41,9 +41,57 @@ The VDDH Metal2 piece is only as long as the cell's own VDDH wiring and its two 
 
 ## Power sequence
 
-Bring VDD up and assert ISO before VDDH rises, and remove VDDH before VDD falls. With VDD absent, A and its complement are both low, so an LSUP latch keeps whatever state the VDDH ramp gives it, and asserting ISO cannot help because ISO is a 1.2 V signal. A latch left part-way can also hold the output inverter in conduction. In `benches/probes/lsup_powerup.sp` (LSUP_X1 schematic, tt, 25 C, VDD at 0 V, VDDH ramped to 3.3 V in 10 us), Y stays at 0% of VDDH as drawn and with 1 fF added on either latch node, but with 2 to 5 fF added on X it ends at 60 to 94% of VDDH while VDDH draws 41 to 85 uA. Holding ISO high until both supplies are up is not a safe alternative.
+An LSUP cell holds Y in a latch on VDDH, and only the VDD side pulls its latch nodes down. Follow these rules for LSUP_X1:
 
-LSUP_ISO0_X1 prints powerup_pct, its Y after the same ramp with VDD, A and ISO at 0 V. Its stretch row (at most 10%) is met at every corner's own temperature, the worst being 2.5e-6% at slow and 125 C. At 125 C on the typ, fast and sf corners, which the row does not run, Y ends at 11.3%, 21.6% and 14.7% of VDDH, because both input NMOS are off and only leakage holds X (`signoff sim signoff/estuary.toml lsup_iso0_x1` in `make sweep`, extracted, the runs at -40 C and 125 C of every corner).
+- Bring VDD up before VDDH rises.
+- Remove VDDH before VDD falls.
+- Never remove VDD while VDDH is on.
+
+LSUP_ISO0_X1 follows the same rules with one exception. You may remove VDD while VDDH stays on if ISO is asserted before VDD falls and is held high by an always-on 1.2 V source until VDD is back. ISO then sets X high and Y at 0 V before VDD goes, and the latch keeps that state on VDDH alone. Asserting ISO does not help at power-up, because the gate that ISO drives has no supply until VDD is up.
+
+With VDD absent, both input NMOS are off, and the latch takes whatever state the VDDH ramp, leakage and the load give it. In `benches/probes/lsup_powerup.sp` (LSUP_X1 schematic, tt, 25 C, VDD at 0 V, VDDH ramped to 3.3 V in 10 us), Y is at 0% of VDDH at the end of the ramp as drawn and with 1 fF added on either latch node, but at 60 to 94% of VDDH with 2 to 5 fF added on X, while VDDH draws 41 to 85 uA.
+
+The costly case is a cell whose Y is high when VDD falls. The pull-down of X turns off, leakage lifts X from 0 V, and the output inverter conducts from VDDH to VSS. The probes `benches/probes/lsup_vdd_off_CORNER.sp` show this on both schematics at -40 C, with A tied to VDD (so Y starts high and A falls with VDD), ISO low, 10 fF on Y, and VDD ramped to 0 V in 10 us. The table gives the least power that each cell draws from VDDH between 10 s and 100 s after VDD falls, rounded down, and Y at 100 s.
+
+| Corner | LSUP_X1 power (uW) | LSUP_X1 Y (% of VDDH) | LSUP_ISO0_X1 power (uW) | LSUP_ISO0_X1 Y (% of VDDH) |
+|---|---|---|---|---|
+| typ | 307 | 19.2 | 299 | 15.5 |
+| slow | 145 | 7.9 | 141 | 7.3 |
+| fast | 475 | 13.7 | 475 | 13.7 |
+| sf | 363 | 9.3 | 386 | 11.2 |
+
+At typ and slow these states are not settled, since Y or a latch node still moves by 50 to 61% of VDDH between 10 s and 100 s, but the power never drops below the value in the table over that time.
+
+### Power-sequence bench
+
+The power-sequence figures of LSUP_ISO0_X1 come from a bench of their own, `benches/lsup_iso0_x1_power.sp`, so that the 30 mismatch samples of the delay rows do not repeat its long runs. The first run ramps VDDH from 0 V in 10 us with VDD, A and ISO at 0 V. The second run starts with both supplies up and ISO held at VDD's level by an always-on source, ramps VDD to 0 V in 10 us, keeps it off until 100 s, and ramps it back in 10 us. Both runs go on to at least 100 s, because leakage moves the latch nodes for milliseconds at 125 C and can take seconds at -40 C. Y carries 10 fF, about 5 x cin_ff as in the delay bench, because the power-up state depends on the load. At typ and 125 C, Y ends at 0% of VDDH with no load or 2 fF and at 100% with 5 fF or 20 fF (`signoff sim signoff/estuary.toml lsup_iso0_x1_power --corner typ_1p20V_3p30V_25C --at temp=125 --at cload=0,2f,5f,20f`, extracted).
+
+| Figure | Definition |
+|---|---|
+| powerup_pct | Y at 100 s in the first run, as a percentage of VDDH |
+| powerup_vddh_nw | power drawn from VDDH at 100 s in the first run |
+| vdd_off_pct | the worst distance of Y from its clamp level (0 V) in the second run, from the start of the VDD fall to the end of the run 1 ms after VDD starts to return, as a percentage of VDDH |
+| vdd_off_leak_nw | power drawn from VDDH at 100 s in the second run, just before VDD returns |
+
+A run prints its figures only if Y, X and XB each moved by less than 1% of VDDH between 10 s and 100 s. Otherwise it prints an error line in their place, so signoff gets no value for their rows.
+
+These figures come from `signoff sim signoff/estuary.toml lsup_iso0_x1_power --samples 0 -j 2` on the extracted netlist:
+
+| Corner | Temperature | powerup_pct | powerup_vddh_nw | vdd_off_pct | vdd_off_leak_nw |
+|---|---|---|---|---|---|
+| typ | -40 C | 7.3e-10 | 7.4e-5 | 1.2e-5 | 7.4e-5 |
+| typ | 25 C | 1.0e-8 | 0.0014 | 1.8e-6 | 0.0014 |
+| typ | 125 C | 100 | 0.72 | 6.7e-6 | 0.52 |
+| slow | -40 C | 1.7e-10 | 2.4e-5 | 1.2e-5 | 2.5e-5 |
+| slow | 125 C | 2.9e-6 | 0.15 | 4.0e-6 | 0.15 |
+| fast | -40 C | 3.3e-8 | 0.0032 | 1.1e-5 | 0.0032 |
+| fast | 125 C | 100 | 2.64 | 1.5e-5 | 2.14 |
+| sf | -40 C | 7.2e-9 | 6.5e-4 | 1.0e-5 | 6.5e-4 |
+| sf | 125 C | 2.17 | 82400 | 9.8e-6 | 0.68 |
+
+The rows lsup_iso0_x1_vdd_off (at most 10%) and lsup_iso0_x1_vdd_off_leak (at most 60 nW) run at -40 C and 125 C of every corner, and both are met, the worst being 1.5e-5% and 2.14 nW at fast and 125 C. The stretch row lsup_iso0_x1_powerup (at most 10%) runs at each corner's own temperature, and is met with 2.9e-6% at slow and 125 C as the worst. That row does not run typ, fast and sf at 125 C. There the typ and fast latches flip after the ramp and settle with Y at VDDH, and at sf Y settles at 2.2% of VDDH while VDDH draws 82 uW for good, because X stays part-way and the output inverter conducts. With `--schematic`, the same command gives 2.16% and 82.5 uW at sf and 125 C, Y at VDDH at typ and fast at 125 C, and at most 1.5e-5% and 2.23 nW for the VDD-off rows (fast, 125 C).
+
+Each run takes 6 to 7 s on one core. On a machine shared with other jobs, the 12 runs of that command (four corners at -40 C, 125 C and their own temperatures) took 45 to 49 s of wall time with `-j 2`, and the 8 runs at -40 C and 125 C alone (`--at temp=-40,125`) took 37 s.
 
 ## Liberty views
 
@@ -78,7 +126,7 @@ Each cell and corner is one ngspice session on one thread. It holds one copy of 
 | LSUP_ISO0_X1 | 54 | 44.6 / 41.9 / 55.5 / 60.0 |
 | ISO_AND_X1 | 54 | 21.5 / 21.1 / 22.0 / 21.8 |
 
-These times come from `taskset -c 0,1 make lib JOBS=2`, which took 181 s, 178 s of it in the 16 sessions on a machine shared with other runs. At nine points of each table at typ, the delays and slews lie within 0.5% of a single-copy run with ten times finer time steps and reltol. In `signoff run signoff/estuary.toml --only liberty,arcs,logic`, every liberty, arcs and logic item of the four cells passes at all four corners, the delays within 0.42% and the slews within 0.96% (0.58 ps) of signoff's own ngspice runs.
+These times come from `taskset -c 0,1 make lib JOBS=2`, which took 181 s, 178 s of it in the 16 sessions on a machine shared with other runs. In `signoff run signoff/estuary.toml --only liberty,arcs,logic`, every liberty, arcs and logic item of the four cells passes at all four corners, the delays within 0.42% and the slews within 0.96% (0.58 ps) of signoff's own ngspice runs.
 
 ## Verilog models
 
@@ -103,7 +151,8 @@ Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The li
 | leak_nw | static power from all supplies in the worse of the two settled input states |
 | clamp_pct | isolation cells only: with ISO high, the distance of Y from its required clamp level as a percentage of Y's supply, the worst over the clamp states. The level is 0 V for ISO0 and AND cells and Y's supply for ISO1 and OR cells |
 | iso_leak_nw | isolation cells only: static power from all supplies in the clamp states |
-| powerup_pct | LSUP_ISO0_X1 only: Y after VDDH ramps from 0 V in 10 us with VDD at 0 V, as a percentage of VDDH |
+| powerup_pct | LSUP_ISO0_X1 only: Y after VDDH ramps from 0 V in 10 us with VDD at 0 V, settled at 100 s, as a percentage of VDDH (`benches/lsup_iso0_x1_power.sp`) |
+| vdd_off_pct, vdd_off_leak_nw | LSUP_ISO0_X1 only: with ISO asserted and held by an always-on source, VDD ramped to 0 V and back while VDDH stays on, Y's worst distance from 0 V as a percentage of VDDH, and the settled power drawn from VDDH while VDD is off (same bench) |
 
 The load on an X1 cell is 5 x cin_ff, measured in the same run and applied with `alterparam`. Corners are typ (tt, 1.20/3.30 V, 25 C), slow (ss, 1.08/3.00 V, 125 C), fast (ff, 1.32/3.60 V, -40 C) and sf (1.08/3.60 V, -40 C), and the every-corner rows also run each corner at -40 C and 125 C. The mismatch rows of LSUP_X1 and LSUP_ISO0_X1 take mean plus three sigma of tpd_ns over 30 samples at sf, at both temperatures.
 
@@ -170,9 +219,9 @@ Every finger is at least 0.30 um wide. `make variants` draws the size vectors of
 1. The areas of every grid point come from one plan-only KLayout session.
 2. For each combination of the other searched entries, the input NMOS is bisected on the schematic at the sf corner, at -40 C and 125 C, for the least width that switches. Nothing narrower is laid out.
 3. The points above that width are laid out in the picker's order, the cores' worth at a time. Each is drawn, checked with `signoff run signoff/sweep.toml --only drc,lvs`, extracted with `signoff extract`, and simulated with `signoff sim` at every corner and both temperatures. Each point has its own folder under `build/sweep/CELL/POINT`, and every signoff call has its own `--out` and `--to` and `-j 1`.
-4. A point that passes every row is then run through the mismatch rows (30 samples, mean plus three sigma).
+4. Every row that names the cell is judged, the rows of its other benches included (`lsup_x1_vs_kit` for LSUP_X1, `lsup_iso0_x1_power` for LSUP_ISO0_X1). A point that passes every nominal row is then run through the mismatch rows, with each row's own sample count (30, mean plus three sigma).
 5. The first point in the picker's order that passes everything is the pick. The order is the least sites, then the least total gate area (the sum of W x L), then the size vector in ascending order with the input NMOS first, then the lower tpd_ns.
-6. Finally, the next smaller step of each searched entry from the pick is evaluated after extraction.
+6. Finally, the next smaller step of each searched entry from the pick is evaluated after extraction. Each must be a measured fail. An entry already at the least step of its grid is recorded as at its floor (a `floor` row in the table), and the proof then rests on the other entries.
 
 Each point gets one of three verdicts, and the reasons come from signoff's own row statements.
 
@@ -180,9 +229,9 @@ Each point gets one of three verdicts, and the reasons come from signoff's own r
 |---|---|
 | pass | every row met, the mismatch rows included |
 | fail | the bench ran and a row missed, or switched was 0, or a mismatch sample did not switch |
-| error | a tool stopped, a row was not reported, or a row was not measured while every run switched |
+| error | a tool stopped, a row was not reported, a row was judged only on the schematic, or a row was not measured while every run switched |
 
-An error never counts as a pass or as a neighbour's failure. At most 40 points of a cell are laid out, neighbours included. The loop writes every point to `sizing/results/CELL.csv`, with its vector, area, gate area, figures per corner and temperature, verdict and reason, and the pick to `cells/sizes/CELL.json`. Both name the command that made them. CI does not repeat the sweep. The fault smaller_input_nmos moves LSUP_X1 one input-NMOS step down, and its mismatch row must fail.
+An error never counts as a pass or as a neighbour's failure. When a neighbour passes, or ends in error, or any point ahead of the pick in the picker's order ended in error, the pick is not shown to be the least. The loop then writes its table with the reasons in `# no pick:` lines and the pick marked `unproven`, writes no size vector, and exits with an error that names the point. At most 40 points of a cell are laid out, neighbours included. The loop writes every point to `sizing/results/CELL.csv`, with its vector, area, gate area, figures per corner and temperature, verdict and reason, and the pick to `cells/sizes/CELL.json`. Both name the command that made them. CI does not repeat the sweep. The fault smaller_input_nmos moves LSUP_X1 one input-NMOS step down, and its mismatch row must fail.
 
 These results come from `make sweep` on 8 cores:
 
@@ -197,14 +246,14 @@ In LSDN_X1 nothing fights, and a wider input NMOS only raises cin and so the loa
 
 ## Oxide stress check
 
-LVS cannot catch a thin-oxide device drawn where a thick one belongs when the schematic says thin as well, so `decks/oxide.drc` checks the layout on its own. The deck extracts devices and nets as the kit's LVS deck derives them (gates from GatPoly over Activ, n or p by pSD, thick by ThickGateOx) and connects every metal and via up to TopMetal2. It then gives each net the highest voltage it can reach. VSS is held at 0 V and VDD at 1.2 V. VDDH and every pin declared as 3.3 V start at 3.3 V, and the level spreads through transistor channels, from source to drain in either direction, to every net that is not a supply. A thin-oxide device (sg13_lv_nmos or sg13_lv_pmos) is marked by its gate shape in these categories:
+LVS cannot catch a thin-oxide device drawn where a thick one belongs when the schematic says thin as well, so `decks/oxide.drc` checks the layout on its own. The deck extracts devices and nets as the kit's LVS deck derives them (gates from GatPoly over Activ, n or p by pSD, thick by ThickGateOx) and connects every metal and via up to TopMetal2. It extracts the rppd, rsil and rhigh resistors in the same way. It then gives each net the highest voltage it can reach. VSS is held at 0 V and VDD at 1.2 V. VDDH and every pin declared as 3.3 V start at 3.3 V, and the level spreads through transistor channels and resistor bodies, in either direction, to every net that is not a supply. A thin-oxide device (sg13_lv_nmos or sg13_lv_pmos) is marked by its gate shape in these categories:
 
 | Category | The device is marked when |
 |---|---|
 | gate | its gate net can reach 3.3 V |
 | source_drain | its source, drain or well net can reach 3.3 V |
 
-`make oxide` draws every cell and runs `python -m estuary oxide` on it, which prints one line per cell and writes the markers to `build/oxide/CELL.lyrdb` (open it in KLayout's marker browser). The 3.3 V pins of a cell are the pins that its topology places in the VDDH domain (`supplies` in `cells/topologies.py`), and a cell without a VDDH port gets no VDDH start. CI runs this stage after the layout stage. The pins' domains are declared with the topology rather than in the template, because the Liberty's related power pins come from the same table.
+`make oxide` draws every cell and runs `python -m estuary oxide` on all of them in one KLayout session, which prints one line per cell and writes the markers to `build/oxide/CELL.lyrdb` (open it in KLayout's marker browser). The 3.3 V pins of a cell are the pins that its topology places in the VDDH domain (`supplies` in `cells/topologies.py`), and a cell without a VDDH port gets no VDDH start. CI runs this stage after the layout stage. The pins' domains are declared with the topology rather than in the template, because the Liberty's related power pins come from the same table.
 
 Two planted faults in `tests/faults/` prove the deck, and `signoff run` applies each to a copy of the project and runs `make oxide` there. Each changes LSUP_X1's topology and generator together, so the patched cell still passes DRC and LVS.
 
@@ -225,9 +274,12 @@ klayout -zz -rd input=block.gds -rd report=block.lyrdb -rd high=OUT1,OUT2 -r dec
 | cell | cell to check, by default the layout's only top cell |
 | high | nets at 3.3 V besides VDDH, separated by commas (may be empty) |
 | vddh | `no` for a layout without a VDDH supply (default `yes`) |
+| ground, core, high_supply | names of the 0 V, 1.2 V and 3.3 V supply nets (default VSS, VDD and VDDH) |
 | report | marker database to write |
 
-The deck prints one summary line and exits with an ERROR when it finds a marker. It also fails when it cannot decide: a missing or unreadable GDS, no such cell, several top cells and none named, no extracted device, no net labelled VSS, a `high` name or VDDH that labels no net, a supply given in `high`, one net labelled with two supplies, or a VDDH label with `vddh=no`. Supplies are recognised by their labels on nets of the checked cell. A VDD label inside a placed cell whose net does not reach the top cell is taken as a signal, so a supply must be connected up to the cell you check.
+The supply names let you judge a kit cell. The kit's sg13g2_LevelUp, for example, is clean with `-rd ground=vss -rd core=vdd -rd high_supply=iovdd`. `python -m estuary oxide-layout GDS --cell NAME --high OUT1,OUT2` runs the same deck, with `--ground`, `--core` and `--high-supply` for the supply names, and exits non-zero on a marker or a failed run.
+
+The deck prints one summary line and exits with an ERROR when it finds a marker. It also fails when it cannot decide: a missing or unreadable GDS, no such cell, several top cells and none named, no extracted device, no net labelled with the ground name, a `high` name or 3.3 V supply that labels no net, a supply given in `high`, one net labelled with two supplies, a 3.3 V supply label with `vddh=no`, an empty or repeated supply name, a gate of GatPoly over Activ that was not extracted as a device (a gate half under ThickGateOx, for example), or poly under PolyRes or RES that was not extracted as a resistor. The message gives the count and the first location. Supplies are recognised by their labels on nets of the checked cell. A VDD label inside a placed cell whose net does not reach the top cell is taken as a signal, so a supply must be connected up to the cell you check.
 
 ## The block afe_ctrl
 
@@ -260,7 +312,7 @@ These figures come from `taskset -c 2,3 make block JOBS=2` and `signoff run sign
 
 ## Set-up
 
-You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and its Python module), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with pytest, numpy and liberty-parser, OpenSTA and Yosys (for the Liberty tests), OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the block, and the IHP SG13G2 PDK under `PDK_ROOT`. Two commands cover the work:
+You need the machine's `signoff` command, KLayout 0.30 (for the Ruby generators), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with its `venv` module, OpenSTA and Yosys (for the Liberty tests), OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the block, and the IHP SG13G2 PDK under `PDK_ROOT`. The Python packages are pinned in `requirements.txt` (the klayout module, numpy, liberty-parser, pytest and pytest-xdist). Both commands below first install them into a virtual environment, `build/venv`, which also sees the packages of the Python it was made from, so a package already present at its pinned version is not downloaded again. Set `HOST_PYTHON` to make the environment from another Python 3.11. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
@@ -273,7 +325,7 @@ You need the machine's `signoff` command, KLayout 0.30 (the Ruby generators and 
 
 Parasitic extraction may use Magic or klayout-pex. The library uses Magic, which `signoff extract` runs, and every figure above comes from that netlist. klayout-pex needs Python 3.12 and is not used.
 
-`.ci/run` installs make and the Python packages it uses, runs `make test` with an empty home folder, and prints each stage's time.
+`.ci/run` installs make and Python's `venv` module from Debian, runs `make test` with an empty home folder, and prints each stage's time.
 
 ## Sources
 
