@@ -486,6 +486,67 @@ power-sequence figures. Its findings continue the numbering.
      - The packages are pinned in ``requirements.txt``, which ``make sweep``
        and ``make test`` install first into ``build/venv``. The cell list
        that the Makefile reads needs only the standard library.
-     - ``make packages`` from a Python with no packages, and ``.ci/run`` on
-       a fresh clone
+     - ``make packages`` in a fresh clone with an empty home, from pyenv's
+       Python 3.12.1, which holds none of the packages (56 s), then a cell
+       drawn and two test files run there; ``.ci/run`` on a fresh clone
+     - in CI
+   * - 35
+     - A post-layout point spent 27 of its 42 s in DRC, and 25 of LSDN_X1's
+       26 points then failed in simulation. The sweep's own extraction was
+       read only for its existence, the schematic probe ran the -40 C deck
+       twice, and points were evaluated in batches that waited for their
+       slowest member.
+     - moderate
+     - LVS, then the cell's own bench, the mismatch rows and the other
+       benches, and DRC only on the first passing point in the picker's
+       order. No own extraction. The schematic probe runs at -40 C and
+       125 C alone. Every point is drawn in one session and workers take
+       the next point as they free. The mismatch call still runs the
+       nominal decks of its corner, because ``signoff sim`` runs every row of
+       a bench.
+     - ``test_drc_runs_on_the_pick_alone``,
+       ``test_a_pick_that_fails_drc_is_an_error_and_the_next_is_unproven``,
+       and ``python -m estuary sweep LSDN_X1 -j 8`` in the user guide
+     - in the sizing loop
+   * - 36
+     - The sweep record depended on ``-j``: ISO_AND_X1 recorded 2 points at
+       ``-j 2`` against 8, LSDN_X1 26 against 32.
+     - moderate
+     - The record holds what evaluation in the picker's order gives up to the
+       pick, then the neighbours and floors, and no time.
+     - ``test_the_record_is_the_same_on_any_core_count``
+     - in CI
+   * - 37
+     - One characterisation session per cell and corner held a copy of the
+       cell per table point, and every copy took the finest step of any,
+       2.5 times the floor.
+     - moderate
+     - One ngspice process per cell and corner runs each table point as its
+       own transient, with ``alter`` between points.
+     - ``benches/probes/session_floor.py`` (ratios in the user guide) and the
+       characterisation tests
+     - in CI
+   * - 38
+     - Reading the kit's Liberty took 3.6 s a corner, one after another.
+     - minor
+     - Each kit library is read once, only up to its first cell.
+     - the characterisation tests
+     - in CI
+   * - 39
+     - A slew of 6.338e-11 s alone was refused, because the stop time was
+       written with ``%.9g`` and compared unrounded.
+     - moderate
+     - The check compares with the written value.
+     - the 6.338e-11 s case of ``test_characterise.py``
+     - in CI
+   * - 40
+     - No max_transition, and max_capacitance 300 fF for every cell, where
+       LSDN_X1's rise transition is 10.8 ns at typ.
+     - serious
+     - The kit's max_transition in every library, each output's
+       max_capacitance at the load where its slowest corner's transition
+       reaches it, and the tables span up to that load.
+     - ``test_liberty.py``: at max_capacitance the slow-corner transition is
+       within max_transition, one table step further a short simulation puts
+       it over
      - in CI

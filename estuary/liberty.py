@@ -75,6 +75,18 @@ def table(lines, indent, name, template, index_1, index_2, values):
     lines.append(f"{pad}}}")
 
 
+def limit_comment(result, kit):
+    """Where the output's max_capacitance comes from."""
+    limit = result.limit
+    if not limit:
+        raise CharacteriseError(f"{result.cell} at {result.corner}: no max_capacitance was found")
+    if not limit["corner"]:
+        return "/* max_capacitance: the greatest load of the kit's delay templates */"
+    time_scale = kit.scale("time")
+    return (f"/* max_capacitance: {limit['table']} of {limit['arc']} is {number(limit['transition'] / time_scale)} "
+            f"at {limit['corner']}, max_transition {number(limit['max_transition'] / time_scale)} */")
+
+
 def cell_text(result, corner, kit, ranges, lef_dir=LEF_DIR):
     cell = result.cell
     time_scale = kit.scale("time")
@@ -120,13 +132,14 @@ def cell_text(result, corner, kit, ranges, lef_dir=LEF_DIR):
             lines.append("      level_shifter_data_pin : true;")
         if isolates:
             lines.append(f"      {'isolation_cell_enable_pin' if pin == 'ISO' else 'isolation_cell_data_pin'} : true;")
-        lines += [f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
+        lines += [f"      max_transition : {number(kit.max_transition / time_scale)};",
+                  f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};", "    }"]
 
     # Output and its arcs
     lines += [f"    pin ({OUTPUT}) {{", "      direction : output;", f'      function : "{function_of(cell)}";',
               f"      related_power_pin : {domain(cell, OUTPUT)};", f"      related_ground_pin : {GROUND};",
-              f"      max_capacitance : {number(loads[-1])};"]
+              f"      {limit_comment(result, kit)}", f"      max_capacitance : {number(loads[-1])};"]
     for arc in arcs_of(cell):
         if arc.name not in result.tables:
             raise CharacteriseError(f"{cell} at {corner.name}: no tables for arc {arc.name}")
@@ -154,8 +167,8 @@ def text(corner, kit, results, corners, made_by, lef_dir=LEF_DIR):
     if not results:
         raise CharacteriseError(f"corner {corner.name}: no cell to write")
     first = results[0]
-    if any(result.slews != first.slews or result.loads != first.loads for result in results):
-        raise CharacteriseError(f"corner {corner.name}: the cells were characterised on different grids")
+    if any(result.slews != first.slews for result in results):
+        raise CharacteriseError(f"corner {corner.name}: the cells were characterised at different input slews")
     name = library_name(corner)
     time_scale, load_scale = kit.scale("time"), kit.scale("capacitive_load")
     ranges = voltage_ranges(corners)
@@ -183,6 +196,7 @@ def text(corner, kit, results, corners, made_by, lef_dir=LEF_DIR):
             lines.append(f"  {key}_{edge} : {number(kit.thresholds[f'{key}_{edge}'])};")
     lines += [
         f"  slew_derate_from_library : {number(kit.derate)};",
+        f"  default_max_transition : {number(kit.max_transition / time_scale)};",
         "  nom_process : 1;",
         f"  nom_voltage : {number(corner.vdd)};",
         f"  nom_temperature : {number(corner.temp)};",
@@ -197,7 +211,7 @@ def text(corner, kit, results, corners, made_by, lef_dir=LEF_DIR):
         lines.append(f"  voltage_map ({supply}, {number(corner.volts(supply))});")
     lines.append(f"  voltage_map ({GROUND}, 0);")
     slews = [slew / time_scale for slew in first.slews]
-    loads = [load / load_scale for load in first.loads]
+    loads = [load / load_scale for load in kit.loads]
     for kind, template, first_variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
                                            ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
         lines += [f"  {kind} ({template}) {{", f"    variable_1 : {first_variable};",
@@ -220,6 +234,12 @@ def build(cells, jobs=1, folder=LIB_DIR, say=print):
     """Characterise the cells at every corner and write one library per corner."""
     corners = characterise.read_corners()
     results, kits = characterise.run(cells, jobs, corners, run_dir=folder, say=say)
+
+    # Every corner's library gives a cell the same max_capacitance
+    for at, cell in enumerate(cells):
+        loads = {tuple(results[corner.name][at].loads) for corner in corners}
+        if len(loads) != 1:
+            raise CharacteriseError(f"{cell}: the corners' tables end at different loads")
     made_by = f"python -m estuary characterise {' '.join(cells)}"
     paths = []
     for corner in corners:

@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,6 +46,7 @@ class Row:
     samples: int
     corners: tuple
     most: float = None
+    temps: tuple = ()
 
     @property
     def bench(self):
@@ -92,7 +93,7 @@ def rows_for(cell, limits=LIMITS):
     for row in spec.get("spec", []):
         if names_cell(row["figure"], cell):
             rows.append(Row(row["name"], row["figure"], bool(row.get("stretch")), int(row.get("samples", 0)),
-                            tuple(row.get("corners", ())), row.get("max")))
+                            tuple(row.get("corners", ())), row.get("max"), tuple(row.get("at", {}).get("temp", ()))))
     if not any(row.bench == bench for row in rows):
         raise SweepError(f"{shown_path(limits)}: no row for bench {bench}")
     return rows
@@ -252,24 +253,28 @@ class Runner:
         cells = layout.plan(plan, template_path)["cells"]
         return [cell.get("error") for cell in cells]
 
-    def schematic_switches(self, point, corner):
+    def schematic_switches(self, point, corner, temps=(-40, 125)):
         """Switched at both temperatures of corner, on the schematic: True, False, or an error text."""
         self.write_schematic(point)
         folder = self.folder(point)
+
+        # only the two temperatures, so the corner's own -40 C deck does not run twice
         command = ["signoff", "sim", self.config, self.bench, *self.variables(point), "--schematic",
-                   "--corner", corner, "--samples", "0", "--out", str(folder / "schematic"), "-j", "1"]
+                   "--corner", corner, "--at", "temp=" + ",".join(str(temp) for temp in temps),
+                   "--samples", "0", "--out", str(folder / "schematic"), "-j", "1"]
         done = self.call(command, folder / "schematic.log")
         try:
             runs, _, _ = parse_sim(done.stdout)
         except SweepError as failure:
             return str(failure)
-        temps = [where for where in runs if "temp=" in where]
-        if len(temps) < 2 or any("switched" not in runs[where] for where in temps):
+        wanted = [where for where in runs if re.search(r"temp=(-?\d+)", where)]
+        seen = {re.search(r"temp=(-?\d+)", where)[1] for where in wanted}
+        if seen != {str(temp) for temp in temps} or any("switched" not in runs[where] for where in wanted):
             return f"the schematic run at {corner} printed no switched figure at both temperatures (exit {done.returncode})"
-        return all(runs[where]["switched"] == 1 for where in temps)
+        return all(runs[where]["switched"] == 1 for where in wanted)
 
     def post_layout(self, point, rows, lef_template):
-        """Check, extract and simulate a drawn point; run the mismatch rows when it passes."""
+        """LVS and every row of a drawn point. DRC waits until the point is the pick."""
         folder = self.folder(point)
         gds = folder / "gds" / f"{self.cell}.gds"
         self.write_schematic(point)
@@ -279,67 +284,106 @@ class Runner:
         if lef.returncode:
             return Outcome(ERROR, f"LEF writer: {(lef.stderr or lef.stdout).strip().splitlines()[-1]}")
 
-        # drc and lvs
-        command = ["signoff", "run", self.config, "--only", "drc,lvs", *self.variables(point),
-                   "--out", str(folder / "signoff"), "-j", "1"]
-        self.call(command, folder / "signoff.log")
-        try:
-            report = json.loads((folder / "signoff" / "report.json").read_text(encoding="utf-8"))
-            checks = report["checks"]
-            bad = [name for name in ("drc", "lvs") if checks[name]["status"] != "pass"]
-            area = report.get("figures", {}).get(f"{self.cell}.area_um2")
-        except (OSError, ValueError, KeyError) as failure:
-            return Outcome(ERROR, f"no drc and lvs report ({failure})")
-        if bad:
-            return Outcome(ERROR, f"signoff {' and '.join(bad)} failed on the drawn point")
-
-        # the area rows, on signoff's own figure of the bounding box
+        # lvs, with signoff's own figure of the area
+        report, failure = self.signoff_check(point, "lvs")
+        if failure:
+            return Outcome(ERROR, failure)
+        area = report.get("figures", {}).get(f"{self.cell}.area_um2")
         for row in rows:
             if row.figure == f"{self.cell}.area_um2" and not row.stretch:
-                limit = row.most
                 if area is None:
                     return Outcome(ERROR, f"signoff gave no {row.figure}")
-                if area > limit:
-                    return Outcome(FAIL, f"{row.name} missed: {text(area)} um2 (at most {text(limit)})")
+                if area > row.most:
+                    return Outcome(FAIL, f"{row.name} missed: {text(area)} um2 (at most {text(row.most)})")
 
-        # extract into the point's own folder
-        command = ["signoff", "extract", self.config, self.cell, *self.variables(point),
-                   "--out", str(folder / "extract"), "--to", str(folder / "extracted"), "-j", "1"]
-        done = self.call(command, folder / "extract.log")
-        if done.returncode or not (folder / "extracted" / f"{self.cell}.spice").exists():
-            return Outcome(ERROR, f"signoff extract failed (exit {done.returncode})")
-
+        # every row on the netlist that signoff sim extracts
         return self.simulate(point, rows)
 
+    def drc(self, point):
+        """DRC of a point that passed every row: None when clean, else the reason."""
+        _, failure = self.signoff_check(point, "drc")
+        return failure
+
+    def signoff_check(self, point, check):
+        """Run one signoff check on the drawn point: (report, None) when it passes, else (None, reason)."""
+        folder = self.folder(point)
+        command = ["signoff", "run", self.config, "--only", check, *self.variables(point),
+                   "--out", str(folder / check), "-j", "1"]
+        self.call(command, folder / f"{check}.log")
+        try:
+            report = json.loads((folder / check / "report.json").read_text(encoding="utf-8"))
+            status = report["checks"][check]["status"]
+        except (OSError, ValueError, KeyError, TypeError) as failure:
+            return None, f"no {check} report ({failure})"
+        if status != "pass":
+            return None, f"signoff {check} failed on the drawn point"
+        return report, None
+
     def simulate(self, point, rows):
-        """Every bench that holds a row of the cell, nominally at every corner, then the mismatch rows."""
+        """The cell's own bench, then its mismatch rows, then its other benches in one call.
+
+        Each signoff sim call extracts the point again, and the other benches cost more than the
+        cell's own (LSUP_ISO0_X1's power bench runs 100 s transients), so they run only on a
+        point that meets everything else.
+        """
         folder = self.folder(point)
         outcome = Outcome(PASS, "")
-        for bench in benches_for(self.cell, rows):
-            own = bench == self.bench
-            nominal = {row.name for row in rows if row.bench == bench and not row.stretch and not row.samples}
-            if nominal:
-                command = ["signoff", "sim", self.config, bench, *self.variables(point), "--samples", "0",
-                           "--out", str(folder / f"sim_{bench}"), "-j", "1"]
-                checked = judge(self.call(command, folder / f"sim_{bench}.log").stdout, rows, nominal, switching=own)
+        benches = benches_for(self.cell, rows)
+        own = [bench for bench in benches if bench == self.bench]
+        others = [bench for bench in benches if bench != self.bench]
+
+        def nominal(group, tag):
+            command = ["signoff", "sim", self.config, *group, *self.variables(point), "--samples", "0",
+                       "--out", str(folder / tag), "-j", "1"]
+            output = self.call(command, folder / f"{tag}.log").stdout
+            for bench in group:
+                wanted = {row.name for row in rows if row.bench == bench and not row.stretch and not row.samples}
+                if not wanted:
+                    continue
+                checked = judge(lines_of(output, bench, rows), rows, wanted, switching=bench == self.bench)
                 for where, figures in checked.figures.items():
-                    named = figures if own else {f"{bench}.{name}": value for name, value in figures.items()}
+                    named = figures if bench == self.bench else {f"{bench}.{name}": value for name, value in figures.items()}
                     outcome.figures.setdefault(where, {}).update(named)
                 if checked.verdict != PASS:
-                    return Outcome(checked.verdict, checked.reason, outcome.figures)
+                    return Outcome(checked.verdict, checked.reason, outcome.figures, outcome.mismatch)
+            return None
 
-        # mismatch rows at their own corners, each with its own sample count
+        if own:
+            stopped = nominal(own, "sim")
+            if stopped:
+                return stopped
+
+        # mismatch rows at their own corners and temperatures, each with its own sample count
         for row in rows:
             if not row.samples or row.stretch:
                 continue
             command = ["signoff", "sim", self.config, row.bench, *self.variables(point), "--samples", str(row.samples),
-                       "--corner", ",".join(row.corners), "--out", str(folder / f"mismatch_{row.name}"), "-j", "1"]
+                       "--corner", ",".join(row.corners)]
+            if row.temps:
+                command += ["--at", "temp=" + ",".join(str(temp) for temp in row.temps)]
+            command += ["--out", str(folder / f"mismatch_{row.name}"), "-j", "1"]
             checked = judge(self.call(command, folder / f"mismatch_{row.name}.log").stdout, rows, {row.name},
                             switching=row.bench == self.bench)
             if checked.verdict != PASS:
                 return Outcome(checked.verdict, checked.reason, outcome.figures, outcome.mismatch)
             outcome.mismatch.update(checked.mismatch)
+
+        if others:
+            stopped = nominal(others, "sim_others")
+            if stopped:
+                return stopped
         return outcome
+
+
+def lines_of(output, bench, rows):
+    """The run lines of one bench and the row lines of its rows, from a call that ran several."""
+    names = {row.name for row in rows if row.bench == bench}
+    kept = []
+    for line in output.splitlines():
+        run, row = RUN.match(line.strip()), ROW.match(line.strip())
+        if (run and run["bench"] == bench) or (row and row["row"] in names):
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 # The loop
@@ -439,18 +483,16 @@ def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOU
 
     candidates = sorted((point for point in points if above_boundary(point)), key=lambda point: order_key(point, order))
     budget = limit - len(grid.searched)
-    evaluated, chosen = [], None
 
-    # post-layout points in the picker's order, a batch of jobs at a time
-    while candidates and len(evaluated) < budget and chosen is None:
-        batch = candidates[:min(runner.jobs, budget - len(evaluated))]
-        candidates = candidates[len(batch):]
-        evaluate(runner, batch, rows, cell_template, "search", say)
-        evaluated += batch
-        chosen = pick(evaluated, order)
+    # post-layout points in the picker's order, each worker taking the next as it frees
+    evaluated, chosen = search(runner, candidates[:budget], rows, cell_template, order, say)
     if chosen is None:
         say(f"{cell}: no point passed within {len(evaluated)} post-layout points")
         return Sweep(evaluated, None, probes, grid, time.monotonic() - started, ["no point passed every row"])
+
+    # keep what evaluation one point at a time would record, the same on any core count
+    beyond = [point for point in evaluated if order_key(point, order) > order_key(chosen, order)]
+    evaluated = [point for point in evaluated if point not in beyond]
 
     # an error ahead of the pick leaves it unproven
     problems = [f"{point.name} lies ahead of the pick {chosen.name} and ended in error ({point.outcome.reason})"
@@ -470,13 +512,13 @@ def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOU
         vector = {**chosen.vector, entry: values[index - 1]}
         match = next(point for point in points if point.vector == vector)
         neighbour = Point(match.name, vector, match.sites, match.area, match.gate_area, f"neighbour {entry}")
-        known = next((point for point in evaluated if point.vector == vector), None)
+        known = next((point for point in evaluated + beyond if point.vector == vector), None)
         if known is not None:
             neighbour.outcome = known.outcome
         neighbours.append(neighbour)
     fresh = [point for point in neighbours if point.outcome is None]
     if fresh:
-        evaluate(runner, fresh, rows, cell_template, None, say)
+        evaluate(runner, fresh, rows, cell_template, say)
 
     # every neighbour must be a measured fail
     for neighbour in neighbours:
@@ -493,12 +535,88 @@ def sweep(cell, jobs, cell_template, grid_path=None, say=print, limit=POST_LAYOU
     return Sweep(evaluated + neighbours + floors, chosen, probes, grid, seconds, problems)
 
 
-def evaluate(runner, batch, rows, cell_template, stage, say):
+def search(runner, todo, rows, cell_template, order, say):
+    """Evaluate points in the picker's order until the first of them that passes is known.
+
+    All are drawn in one KLayout session, because a session costs seconds and a drawing a
+    fraction of one. Workers take the next point as they free, so no worker waits for a batch.
+    DRC, most of a point's cost, runs only on the first point in that order that passes every
+    row. A point that fails it is an error, and the search goes on.
+    """
+    errors = runner.draw(todo, cell_template.path) if todo else []
+    for point, error in zip(todo, errors):
+        point.stage = "search"
+        if error:
+            point.outcome = Outcome(ERROR, f"generator: {error}")
+
+    def first_pass():
+        """The first point in order that passed, None while one ahead of it is open, or False."""
+        for point in todo:
+            if point.outcome is None:
+                return None
+            if point.outcome.verdict == PASS:
+                return point
+        return False
+
+    def settle(point, outcome):
+        point.outcome = outcome if outcome is not None else Outcome(ERROR, "the point gave no outcome")
+
+    waiting = [point for point in todo if point.outcome is None]
+    running, checked, chosen = {}, set(), None
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        while True:
+            found = first_pass()
+            if found is False:
+                break
+            if found is not None and found.name in checked:
+                chosen = found
+                break
+
+            # DRC of the first passing point, beside the points still running
+            if found is not None and not any(job == ("drc", found.name) for job, _ in running.values()):
+                running[pool.submit(runner.drc, found)] = (("drc", found.name), found)
+            while waiting and len(running) < runner.jobs and found is None:
+                point = waiting.pop(0)
+                running[pool.submit(runner.post_layout, point, rows, cell_template.path)] = (("rows", point.name), point)
+
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                (kind, _), point = running.pop(future)
+                try:
+                    answer = future.result()
+                except Exception as failure:
+                    answer = failure
+                if kind == "drc":
+                    checked.add(point.name)
+                    if answer is not None:
+                        reason = answer if isinstance(answer, str) else f"the DRC run raised {answer!r}"
+                        point.outcome = Outcome(ERROR, reason, point.outcome.figures, point.outcome.mismatch)
+                        report(runner, point, say)
+                    continue
+                settle(point, answer if not isinstance(answer, Exception)
+                       else Outcome(ERROR, f"the point's run raised {answer!r}"))
+                report(runner, point, say)
+
+        # points still running finish, and are left out of the record if they lie beyond the pick
+        for future in list(running):
+            (kind, _), point = running.pop(future)
+            answer = future.result()
+            if kind == "rows":
+                settle(point, answer)
+                report(runner, point, say)
+    evaluated = [point for point in todo if point.outcome is not None]
+    return evaluated, chosen
+
+
+def report(runner, point, say):
+    say(f"{runner.cell}: {point.name} ({point.sites} sites, gate area {point.gate_area:.3f} um2): "
+        f"{point.outcome.verdict}{', ' + point.outcome.reason if point.outcome.reason else ''}")
+
+
+def evaluate(runner, batch, rows, cell_template, say):
     errors = runner.draw(batch, cell_template.path)
     ready = []
     for point, error in zip(batch, errors):
-        if stage:
-            point.stage = stage
         if error:
             point.outcome = Outcome(ERROR, f"generator: {error}")
         else:
@@ -507,8 +625,7 @@ def evaluate(runner, batch, rows, cell_template, stage, say):
         for point, outcome in zip(ready, pool.map(lambda one: runner.post_layout(one, rows, cell_template.path), ready)):
             point.outcome = outcome if outcome is not None else Outcome(ERROR, "the point gave no outcome")
     for point in batch:
-        say(f"{runner.cell}: {point.name} ({point.sites} sites, gate area {point.gate_area:.3f} um2): "
-            f"{point.outcome.verdict}{', ' + point.outcome.reason if point.outcome.reason else ''}")
+        report(runner, point, say)
 
 
 # Output
@@ -532,8 +649,7 @@ def write_results(cell, result, command, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", encoding="utf-8", newline="") as handle:
         distinct = len({point.name for point in points})
-        handle.write(f"# made by: {command}; {distinct} post-layout points and {len(probes)} schematic probes "
-                     f"in {result.seconds:.0f} s\n")
+        handle.write(f"# made by: {command}; {distinct} post-layout points and {len(probes)} schematic probes\n")
         for problem in result.problems:
             handle.write(f"# no pick: {problem}\n")
         writer = csv.writer(handle)

@@ -17,6 +17,7 @@ library (estuary_fast_1p32V_3p60V_m40C) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 2.5074;
   nom_process : 1;
   nom_voltage : 1.32;
   nom_temperature : -40;
@@ -73,76 +74,78 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0077297;
-      rise_capacitance : 0.0077286;
-      fall_capacitance : 0.0077308;
+      max_transition : 2.5074;
+      capacitance : 0.0077257;
+      rise_capacitance : 0.0077283;
+      fall_capacitance : 0.0077232;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2186;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.14674, 0.16526, 0.21697, 0.4048, 1.194", \
-                  "0.16744, 0.18585, 0.23742, 0.42528, 1.2145", \
-                  "0.25022, 0.26845, 0.31956, 0.50711, 1.2964", \
-                  "0.54486, 0.56372, 0.6139, 0.79731, 1.5836", \
-                  "1.3414, 1.3626, 1.4173, 1.5972, 2.3769");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.14675, 0.16365, 0.20815, 0.35231, 0.9129", \
+                  "0.16744, 0.18426, 0.2286, 0.37275, 0.93333", \
+                  "0.25023, 0.26687, 0.3108, 0.45463, 1.0151", \
+                  "0.54486, 0.56213, 0.60547, 0.74557, 1.3025", \
+                  "1.3415, 1.3608, 1.4085, 1.5466, 2.097");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.03698, 0.051196, 0.10352, 0.36403, 1.4831", \
-                  "0.036587, 0.050886, 0.1033, 0.36402, 1.4832", \
-                  "0.036009, 0.050264, 0.10296, 0.36405, 1.4831", \
-                  "0.04113, 0.05456, 0.10479, 0.36407, 1.4833", \
-                  "0.050155, 0.064494, 0.11389, 0.36526, 1.4841");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.036884, 0.049897, 0.092952, 0.2898, 1.0862", \
+                  "0.036566, 0.049575, 0.092683, 0.28976, 1.0862", \
+                  "0.035987, 0.048942, 0.092274, 0.28965, 1.0859", \
+                  "0.041013, 0.053328, 0.094422, 0.28977, 1.0861", \
+                  "0.049979, 0.063201, 0.10428, 0.29118, 1.0851");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.27864, 0.29932, 0.35894, 0.53976, 1.2472", \
-                  "0.29145, 0.31207, 0.37163, 0.55241, 1.2599", \
-                  "0.32694, 0.34756, 0.40708, 0.58782, 1.2953", \
-                  "0.38935, 0.41001, 0.46966, 0.65065, 1.3581", \
-                  "0.49676, 0.51744, 0.57707, 0.75803, 1.4658");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.27861, 0.29743, 0.34888, 0.49213, 0.99451", \
+                  "0.29144, 0.31022, 0.36161, 0.50482, 1.0072", \
+                  "0.32691, 0.34568, 0.39704, 0.54021, 1.0427", \
+                  "0.38931, 0.40811, 0.45959, 0.60298, 1.1056", \
+                  "0.49672, 0.51555, 0.56702, 0.71037, 1.213");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.042486, 0.058757, 0.10906, 0.31101, 1.2308", \
-                  "0.042432, 0.05878, 0.10906, 0.31101, 1.2308", \
-                  "0.042461, 0.058745, 0.10907, 0.31101, 1.2309", \
-                  "0.042641, 0.058991, 0.10939, 0.31131, 1.2308", \
-                  "0.042696, 0.059043, 0.10946, 0.31149, 1.2312");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.042472, 0.057374, 0.10008, 0.25296, 0.9009", \
+                  "0.042442, 0.057368, 0.10009, 0.25296, 0.9009", \
+                  "0.042469, 0.057375, 0.10009, 0.25296, 0.90088", \
+                  "0.042672, 0.05762, 0.1004, 0.25329, 0.90072", \
+                  "0.042691, 0.057672, 0.10047, 0.25329, 0.90115");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17765, 0.17254, 0.16591, 0.16114, 0.15741", \
-                  "0.17671, 0.17168, 0.16515, 0.16048, 0.15682", \
-                  "0.18867, 0.18376, 0.17709, 0.1719, 0.16814", \
-                  "0.26641, 0.26061, 0.2504, 0.23766, 0.22772", \
-                  "0.45561, 0.44826, 0.43452, 0.41207, 0.39009");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.17762, 0.17289, 0.16655, 0.16153, 0.16031", \
+                  "0.17671, 0.17205, 0.16579, 0.16084, 0.15972", \
+                  "0.18868, 0.18415, 0.17784, 0.17236, 0.17091", \
+                  "0.2664, 0.2611, 0.25191, 0.23947, 0.232", \
+                  "0.45565, 0.4489, 0.43658, 0.41669, 0.39619");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.20714, 0.20116, 0.1911, 0.18272, 0.17785", \
-                  "0.20343, 0.19742, 0.18729, 0.17884, 0.17401", \
-                  "0.20413, 0.19811, 0.18795, 0.17944, 0.17463", \
-                  "0.21323, 0.20718, 0.19691, 0.18825, 0.18341", \
-                  "0.24518, 0.23912, 0.22877, 0.22007, 0.21525");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.20705, 0.20156, 0.19217, 0.18386, 0.17859", \
+                  "0.20339, 0.19787, 0.18842, 0.18003, 0.17478", \
+                  "0.2041, 0.19857, 0.18909, 0.18063, 0.17539", \
+                  "0.21319, 0.20764, 0.19804, 0.18944, 0.18415", \
+                  "0.24514, 0.23958, 0.22993, 0.22124, 0.21598");
         }
       }
     }
@@ -179,76 +182,78 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0022237;
+      max_transition : 2.5074;
+      capacitance : 0.0022229;
       rise_capacitance : 0.0022235;
-      fall_capacitance : 0.0022239;
+      fall_capacitance : 0.0022223;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04197;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.1723, 0.23186, 0.45694, 1.3579, 5.0867", \
-                  "0.18169, 0.24093, 0.46575, 1.367, 5.0961", \
-                  "0.21223, 0.27037, 0.49461, 1.3977, 5.1281", \
-                  "0.23748, 0.30015, 0.52933, 1.4353, 5.168", \
-                  "0.1358, 0.22071, 0.50826, 1.468, 5.2061");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.17231, 0.20222, 0.27294, 0.44314, 0.86421", \
+                  "0.1817, 0.21147, 0.28184, 0.45195, 0.87324", \
+                  "0.21222, 0.2414, 0.31084, 0.48075, 0.90317", \
+                  "0.23748, 0.2693, 0.34237, 0.51528, 0.93979", \
+                  "0.13583, 0.17935, 0.2763, 0.49168, 0.96218");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.055347, 0.12119, 0.39945, 1.5586, 6.383", \
-                  "0.055362, 0.12121, 0.3995, 1.5586, 6.3827", \
-                  "0.056211, 0.12147, 0.39959, 1.5586, 6.3833", \
-                  "0.063617, 0.13012, 0.40511, 1.5588, 6.3842", \
-                  "0.088321, 0.17255, 0.47867, 1.5892, 6.3847");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.055393, 0.087357, 0.17009, 0.38229, 0.92206", \
+                  "0.055397, 0.087385, 0.17015, 0.38216, 0.92193", \
+                  "0.056192, 0.087845, 0.17027, 0.38227, 0.92173", \
+                  "0.063556, 0.096287, 0.17847, 0.38787, 0.92355", \
+                  "0.088396, 0.13028, 0.23113, 0.46093, 0.98071");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.11831, 0.14238, 0.20706, 0.41096, 1.2164", \
-                  "0.12976, 0.15385, 0.21876, 0.42275, 1.2282", \
-                  "0.1812, 0.20666, 0.27299, 0.47757, 1.2832", \
-                  "0.32403, 0.35768, 0.43658, 0.6494, 1.456", \
-                  "0.70453, 0.75767, 0.87185, 1.1244, 1.9439");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.11831, 0.13136, 0.15603, 0.20363, 0.30263", \
+                  "0.12976, 0.14277, 0.16755, 0.2153, 0.31439", \
+                  "0.18116, 0.19498, 0.22079, 0.26943, 0.36901", \
+                  "0.32394, 0.34247, 0.37553, 0.43255, 0.53888", \
+                  "0.70444, 0.73399, 0.78478, 0.86643, 1.0004");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.029776, 0.052006, 0.12754, 0.43234, 1.7507", \
-                  "0.030076, 0.052251, 0.1276, 0.43234, 1.7507", \
-                  "0.033036, 0.054495, 0.12851, 0.43248, 1.7507", \
-                  "0.045045, 0.06894, 0.14195, 0.43686, 1.7507", \
-                  "0.073839, 0.10477, 0.18662, 0.46875, 1.7544");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.029842, 0.041273, 0.066528, 0.12324, 0.26287", \
+                  "0.030107, 0.041565, 0.066745, 0.12331, 0.26288", \
+                  "0.033008, 0.044153, 0.068514, 0.12428, 0.26344", \
+                  "0.044991, 0.057776, 0.083377, 0.13793, 0.27171", \
+                  "0.073714, 0.090639, 0.12239, 0.18236, 0.31276");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.01663, 0.016987, 0.017483, 0.017674, 0.017867", \
-                  "0.0172, 0.017539, 0.018019, 0.018228, 0.018431", \
-                  "0.022809, 0.023073, 0.02352, 0.023824, 0.02409", \
-                  "0.052141, 0.052336, 0.052708, 0.053086, 0.053474", \
-                  "0.16882, 0.16896, 0.16924, 0.16959, 0.17012");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.016628, 0.016833, 0.017154, 0.017491, 0.017717", \
+                  "0.017196, 0.017392, 0.017692, 0.018023, 0.018258", \
+                  "0.022801, 0.022953, 0.023196, 0.023517, 0.023811", \
+                  "0.05214, 0.052251, 0.052439, 0.052703, 0.053026", \
+                  "0.16883, 0.1689, 0.16902, 0.16922, 0.16953");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.067802, 0.068037, 0.068181, 0.068217, 0.068224", \
-                  "0.067485, 0.06768, 0.067836, 0.067889, 0.067901", \
-                  "0.073045, 0.073214, 0.073418, 0.073523, 0.073553", \
-                  "0.10247, 0.10261, 0.10284, 0.10304, 0.10313", \
-                  "0.21814, 0.21827, 0.21852, 0.21883, 0.21905");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.067731, 0.06791, 0.068077, 0.068156, 0.068161", \
+                  "0.067426, 0.067563, 0.067729, 0.067812, 0.067827", \
+                  "0.072984, 0.073098, 0.073266, 0.073389, 0.073446", \
+                  "0.10242, 0.10251, 0.10266, 0.10283, 0.10295", \
+                  "0.2181, 0.21817, 0.2183, 0.21851, 0.21869");
         }
       }
     }
@@ -295,25 +300,28 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.0021994;
-      rise_capacitance : 0.0021992;
-      fall_capacitance : 0.0021996;
+      max_transition : 2.5074;
+      capacitance : 0.0021973;
+      rise_capacitance : 0.002199;
+      fall_capacitance : 0.0021956;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0023554;
-      rise_capacitance : 0.0023555;
-      fall_capacitance : 0.0023552;
+      max_transition : 2.5074;
+      capacitance : 0.0023537;
+      rise_capacitance : 0.0023544;
+      fall_capacitance : 0.0023529;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2185;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -322,39 +330,39 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.26584, 0.28646, 0.34252, 0.53041, 1.3186", \
-                  "0.28184, 0.30246, 0.3585, 0.54639, 1.3346", \
-                  "0.33086, 0.35138, 0.40724, 0.59514, 1.3834", \
-                  "0.41859, 0.43902, 0.4947, 0.68259, 1.4709", \
-                  "0.54845, 0.56878, 0.62426, 0.81208, 1.6004");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.26584, 0.28467, 0.33312, 0.47802, 1.0371", \
+                  "0.28179, 0.30062, 0.34905, 0.49394, 1.0527", \
+                  "0.33076, 0.3495, 0.39778, 0.54264, 1.1014", \
+                  "0.41842, 0.43708, 0.48519, 0.63003, 1.1888", \
+                  "0.54832, 0.56689, 0.61482, 0.75957, 1.3186");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.042748, 0.058268, 0.1104, 0.3647, 1.4833", \
-                  "0.042731, 0.058212, 0.11036, 0.3647, 1.4833", \
-                  "0.042416, 0.057887, 0.11007, 0.36468, 1.4833", \
-                  "0.042163, 0.057549, 0.1098, 0.36466, 1.4834", \
-                  "0.041906, 0.057264, 0.10954, 0.36465, 1.4833");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.042764, 0.056929, 0.10033, 0.29079, 1.0856", \
+                  "0.042728, 0.056892, 0.10029, 0.29092, 1.0849", \
+                  "0.04243, 0.056555, 0.09999, 0.2909, 1.0854", \
+                  "0.04215, 0.056227, 0.099689, 0.29073, 1.0853", \
+                  "0.041919, 0.05595, 0.099386, 0.29066, 1.0852");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.36839, 0.39083, 0.45514, 0.64472, 1.3532", \
-                  "0.38645, 0.4089, 0.47321, 0.66278, 1.3713", \
-                  "0.44445, 0.4669, 0.5312, 0.72077, 1.4292", \
-                  "0.56588, 0.58832, 0.65261, 0.84218, 1.5507", \
-                  "0.79787, 0.82032, 0.88461, 1.0742, 1.7827");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.3684, 0.38886, 0.44433, 0.59591, 1.1003", \
+                  "0.38644, 0.40689, 0.46237, 0.61394, 1.1184", \
+                  "0.44443, 0.46489, 0.52035, 0.67192, 1.1764", \
+                  "0.56587, 0.58631, 0.64178, 0.79334, 1.2977", \
+                  "0.79784, 0.81829, 0.87375, 1.0253, 1.5298");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.049453, 0.067422, 0.12069, 0.32119, 1.232", \
-                  "0.049448, 0.067422, 0.12069, 0.32119, 1.232", \
-                  "0.049456, 0.067427, 0.12071, 0.32119, 1.232", \
-                  "0.049497, 0.067436, 0.12073, 0.3212, 1.232", \
-                  "0.049567, 0.067512, 0.12076, 0.3214, 1.2324");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.049498, 0.065953, 0.11141, 0.26448, 0.90248", \
+                  "0.0495, 0.065947, 0.1114, 0.26445, 0.90242", \
+                  "0.049501, 0.065947, 0.1114, 0.26443, 0.90242", \
+                  "0.049511, 0.06596, 0.1114, 0.26447, 0.90248", \
+                  "0.049495, 0.065993, 0.11139, 0.26448, 0.90238");
         }
       }
       internal_power () {
@@ -362,21 +370,21 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.20893, 0.20259, 0.19351, 0.18573, 0.18137", \
-                  "0.20859, 0.20224, 0.19319, 0.18542, 0.18106", \
-                  "0.20677, 0.20051, 0.19156, 0.18391, 0.17966", \
-                  "0.20751, 0.2013, 0.19245, 0.18488, 0.18075", \
-                  "0.21741, 0.21124, 0.20242, 0.19479, 0.1908");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.2089, 0.20304, 0.19443, 0.18636, 0.18301", \
+                  "0.20854, 0.20268, 0.19408, 0.18604, 0.18245", \
+                  "0.20672, 0.20093, 0.19244, 0.18452, 0.18123", \
+                  "0.20746, 0.20172, 0.19333, 0.18551, 0.18229", \
+                  "0.21737, 0.21167, 0.20333, 0.19551, 0.19225");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.22447, 0.21772, 0.20474, 0.1926, 0.18516", \
-                  "0.22429, 0.21754, 0.20456, 0.19242, 0.18498", \
-                  "0.22647, 0.21972, 0.20674, 0.1946, 0.18716", \
-                  "0.23783, 0.23107, 0.21806, 0.20594, 0.19849", \
-                  "0.26922, 0.26245, 0.24941, 0.2373, 0.22987");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.22446, 0.21827, 0.2063, 0.19439, 0.1864", \
+                  "0.22428, 0.21809, 0.20612, 0.19421, 0.18622", \
+                  "0.22647, 0.22028, 0.20831, 0.1964, 0.1884", \
+                  "0.23784, 0.23165, 0.21965, 0.20775, 0.19975", \
+                  "0.26922, 0.26302, 0.25099, 0.23907, 0.23111");
         }
       }
       timing () {
@@ -387,39 +395,39 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.28776, 0.30839, 0.36445, 0.55234, 1.3406", \
-                  "0.30264, 0.32327, 0.37932, 0.56721, 1.3554", \
-                  "0.32671, 0.34732, 0.40336, 0.59126, 1.3795", \
-                  "0.35652, 0.3771, 0.43309, 0.62099, 1.4092", \
-                  "0.36324, 0.38374, 0.43957, 0.62748, 1.4158");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.28776, 0.3066, 0.35506, 0.49995, 1.0588", \
+                  "0.30261, 0.32144, 0.36989, 0.51478, 1.074", \
+                  "0.32669, 0.34551, 0.39396, 0.53885, 1.098", \
+                  "0.35651, 0.37531, 0.4237, 0.56858, 1.1273", \
+                  "0.3632, 0.38193, 0.43018, 0.57504, 1.1341");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.042854, 0.058288, 0.11039, 0.3647, 1.4832", \
-                  "0.042799, 0.058267, 0.11039, 0.36471, 1.4833", \
-                  "0.042735, 0.058228, 0.11037, 0.3647, 1.4833", \
-                  "0.042629, 0.058116, 0.11028, 0.3647, 1.4832", \
-                  "0.042346, 0.057808, 0.11003, 0.36468, 1.4833");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.042756, 0.056926, 0.10033, 0.29093, 1.0848", \
+                  "0.04276, 0.056923, 0.10033, 0.29089, 1.0847", \
+                  "0.042733, 0.056914, 0.10031, 0.29093, 1.085", \
+                  "0.04265, 0.056804, 0.10021, 0.29087, 1.0853", \
+                  "0.042377, 0.056498, 0.099943, 0.29087, 1.0852");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.43005, 0.4525, 0.5168, 0.70637, 1.4149", \
-                  "0.44601, 0.46846, 0.53276, 0.72233, 1.4308", \
-                  "0.48656, 0.509, 0.57331, 0.76288, 1.4714", \
-                  "0.57006, 0.59251, 0.65681, 0.84639, 1.5549", \
-                  "0.77596, 0.79843, 0.86273, 1.0523, 1.7608");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.43008, 0.45052, 0.50599, 0.65756, 1.162", \
+                  "0.44598, 0.46644, 0.52191, 0.67347, 1.1779", \
+                  "0.48656, 0.507, 0.56247, 0.71404, 1.2185", \
+                  "0.57004, 0.5905, 0.64598, 0.79754, 1.302", \
+                  "0.77602, 0.79645, 0.85193, 1.0035, 1.5079");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.049478, 0.067424, 0.1207, 0.32119, 1.2321", \
-                  "0.049454, 0.06743, 0.1207, 0.32119, 1.232", \
-                  "0.049475, 0.067434, 0.1207, 0.32119, 1.232", \
-                  "0.04947, 0.06743, 0.12072, 0.32121, 1.2322", \
-                  "0.049577, 0.067517, 0.12076, 0.32141, 1.2327");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.049512, 0.065948, 0.1114, 0.26445, 0.90248", \
+                  "0.049502, 0.06595, 0.1114, 0.26445, 0.90248", \
+                  "0.049512, 0.065923, 0.1114, 0.26445, 0.90253", \
+                  "0.0495, 0.065935, 0.11138, 0.26448, 0.90243", \
+                  "0.049532, 0.065985, 0.11142, 0.26447, 0.90248");
         }
       }
       internal_power () {
@@ -427,21 +435,21 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.21676, 0.21041, 0.20132, 0.19355, 0.18921", \
-                  "0.21664, 0.21028, 0.20119, 0.19342, 0.18909", \
-                  "0.21694, 0.2106, 0.20152, 0.19376, 0.18943", \
-                  "0.21949, 0.21317, 0.20413, 0.19639, 0.1921", \
-                  "0.23068, 0.22441, 0.21548, 0.20787, 0.20366");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.21672, 0.21086, 0.20225, 0.19419, 0.19062", \
+                  "0.21659, 0.21073, 0.20212, 0.19406, 0.19065", \
+                  "0.21692, 0.21106, 0.20246, 0.19439, 0.19084", \
+                  "0.21946, 0.21362, 0.20506, 0.19703, 0.19365", \
+                  "0.23063, 0.22484, 0.21638, 0.20849, 0.20501");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.22868, 0.22192, 0.20894, 0.1968, 0.18936", \
-                  "0.22853, 0.22178, 0.2088, 0.19666, 0.18922", \
-                  "0.22901, 0.22226, 0.20927, 0.19713, 0.18969", \
-                  "0.23225, 0.2255, 0.21251, 0.20036, 0.19292", \
-                  "0.2487, 0.24194, 0.22892, 0.21676, 0.20932");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.22868, 0.22249, 0.21051, 0.19859, 0.1906", \
+                  "0.22852, 0.22234, 0.21035, 0.19844, 0.19045", \
+                  "0.22902, 0.22283, 0.21084, 0.19893, 0.19093", \
+                  "0.23225, 0.22606, 0.21407, 0.20215, 0.19416", \
+                  "0.24871, 0.24252, 0.23052, 0.21857, 0.21057");
         }
       }
     }
@@ -479,25 +487,28 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
-      capacitance : 0.0020509;
-      rise_capacitance : 0.0020508;
-      fall_capacitance : 0.0020509;
+      max_transition : 2.5074;
+      capacitance : 0.00205;
+      rise_capacitance : 0.00205;
+      fall_capacitance : 0.0020501;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0023551;
-      rise_capacitance : 0.0023551;
-      fall_capacitance : 0.0023551;
+      max_transition : 2.5074;
+      capacitance : 0.002354;
+      rise_capacitance : 0.0023548;
+      fall_capacitance : 0.0023533;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2878;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -506,39 +517,39 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.052188, 0.063396, 0.098412, 0.23293, 0.7902", \
-                  "0.068074, 0.079181, 0.11417, 0.24877, 0.80608", \
-                  "0.10515, 0.11821, 0.1547, 0.28969, 0.84698", \
-                  "0.16599, 0.18395, 0.22681, 0.3624, 0.9202", \
-                  "0.26513, 0.29043, 0.35293, 0.50252, 1.0661");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.052196, 0.06328, 0.097547, 0.22764, 0.76092", \
+                  "0.068046, 0.079036, 0.11326, 0.24345, 0.7767", \
+                  "0.1051, 0.11803, 0.1538, 0.28436, 0.81746", \
+                  "0.16593, 0.1837, 0.22584, 0.35703, 0.89078", \
+                  "0.26508, 0.29007, 0.35162, 0.49698, 1.0367");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.015381, 0.025822, 0.070166, 0.2647, 1.08", \
-                  "0.015553, 0.025956, 0.070197, 0.26471, 1.0798", \
-                  "0.021592, 0.031029, 0.072598, 0.26496, 1.0799", \
-                  "0.034499, 0.045489, 0.081232, 0.26715, 1.0811", \
-                  "0.06134, 0.076304, 0.11621, 0.28357, 1.087");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.015375, 0.025699, 0.069018, 0.25736, 1.0384", \
+                  "0.01554, 0.025842, 0.069006, 0.25721, 1.0372", \
+                  "0.021611, 0.030977, 0.071473, 0.25749, 1.0378", \
+                  "0.034558, 0.045463, 0.080372, 0.25961, 1.0392", \
+                  "0.061378, 0.076276, 0.11561, 0.27642, 1.0452");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.043969, 0.053653, 0.084738, 0.20611, 0.70957", \
-                  "0.061581, 0.071224, 0.10238, 0.22386, 0.72736", \
-                  "0.098045, 0.10988, 0.1429, 0.2647, 0.76811", \
-                  "0.15303, 0.1695, 0.20914, 0.33211, 0.83565", \
-                  "0.22762, 0.25125, 0.30899, 0.44715, 0.95718");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.043976, 0.053552, 0.08395, 0.20135, 0.68328", \
+                  "0.061563, 0.071097, 0.10156, 0.21904, 0.70097", \
+                  "0.098002, 0.10972, 0.14206, 0.25986, 0.74176", \
+                  "0.15298, 0.16926, 0.20823, 0.32724, 0.80898", \
+                  "0.22756, 0.25092, 0.30771, 0.44201, 0.93056");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.012472, 0.021625, 0.060414, 0.22889, 0.93355", \
-                  "0.01293, 0.021883, 0.060461, 0.2289, 0.93354", \
-                  "0.019176, 0.027432, 0.063102, 0.22923, 0.93352", \
-                  "0.031967, 0.041482, 0.072712, 0.23166, 0.93436", \
-                  "0.058796, 0.071697, 0.10647, 0.25036, 0.94137");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.012468, 0.021516, 0.059419, 0.22251, 0.89758", \
+                  "0.012914, 0.021783, 0.059449, 0.22245, 0.89767", \
+                  "0.019192, 0.027384, 0.062187, 0.22271, 0.89772", \
+                  "0.032023, 0.041464, 0.071974, 0.22525, 0.89832", \
+                  "0.058857, 0.071729, 0.10591, 0.24428, 0.90539");
         }
       }
       internal_power () {
@@ -546,21 +557,21 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0040038, 0.0041091, 0.004285, 0.0043531, 0.0042491", \
-                  "0.0039209, 0.0039811, 0.0041373, 0.0042396, 0.0041558", \
-                  "0.0044413, 0.0043972, 0.0044582, 0.0045695, 0.0045252", \
-                  "0.0071745, 0.0069246, 0.0067773, 0.0067825, 0.0067663", \
-                  "0.017909, 0.01719, 0.016504, 0.016154, 0.016038");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0040018, 0.0041037, 0.0042643, 0.0042727, 0.0039873", \
+                  "0.0039154, 0.0039751, 0.0041144, 0.0041571, 0.0038834", \
+                  "0.0044377, 0.0043949, 0.0044383, 0.0044885, 0.0042214", \
+                  "0.0071752, 0.0069258, 0.0067577, 0.0067285, 0.0064472", \
+                  "0.017909, 0.017201, 0.016504, 0.016084, 0.015878");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0070554, 0.0072104, 0.0073786, 0.0074384, 0.0074518", \
-                  "0.0069272, 0.0070297, 0.0072104, 0.0073171, 0.0073473", \
-                  "0.0074356, 0.0074306, 0.0075423, 0.0076868, 0.0077502", \
-                  "0.010229, 0.010002, 0.0099107, 0.0099922, 0.010082", \
-                  "0.021035, 0.020313, 0.019661, 0.019414, 0.019424");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0070454, 0.0072055, 0.0073723, 0.0074367, 0.0074438", \
+                  "0.0069251, 0.0070254, 0.0072045, 0.0073126, 0.0073422", \
+                  "0.0074333, 0.0074323, 0.0075403, 0.0076842, 0.007749", \
+                  "0.010229, 0.010007, 0.0099158, 0.0099919, 0.010082", \
+                  "0.021039, 0.020324, 0.019678, 0.01942, 0.019426");
         }
       }
       timing () {
@@ -571,39 +582,39 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.07343, 0.084641, 0.11965, 0.25411, 0.81135", \
-                  "0.08793, 0.099128, 0.13413, 0.26861, 0.82584", \
-                  "0.11314, 0.12437, 0.15937, 0.29384, 0.85108", \
-                  "0.15111, 0.16278, 0.19826, 0.33283, 0.88993", \
-                  "0.19501, 0.20852, 0.24598, 0.38122, 0.93851");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.073437, 0.084525, 0.11878, 0.24881, 0.78201", \
+                  "0.087913, 0.09899, 0.13324, 0.26328, 0.7966", \
+                  "0.11313, 0.12424, 0.15849, 0.28847, 0.82158", \
+                  "0.15109, 0.16263, 0.19737, 0.32749, 0.86047", \
+                  "0.19499, 0.20835, 0.24507, 0.3759, 0.90919");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.015387, 0.025823, 0.070165, 0.26471, 1.08", \
-                  "0.015403, 0.025839, 0.070169, 0.26471, 1.0801", \
-                  "0.015636, 0.026011, 0.070147, 0.2647, 1.08", \
-                  "0.016963, 0.027181, 0.070741, 0.26463, 1.0798", \
-                  "0.021513, 0.031653, 0.07327, 0.26526, 1.0802");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.015388, 0.025713, 0.069008, 0.25706, 1.0383", \
+                  "0.015399, 0.025724, 0.069013, 0.25706, 1.0383", \
+                  "0.01562, 0.02589, 0.068943, 0.25724, 1.038", \
+                  "0.016938, 0.027074, 0.069617, 0.25723, 1.0382", \
+                  "0.021498, 0.031538, 0.072179, 0.25787, 1.0382");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.064637, 0.074531, 0.10586, 0.22738, 0.73094", \
-                  "0.08059, 0.090472, 0.12181, 0.24335, 0.74691", \
-                  "0.11192, 0.12183, 0.1532, 0.27471, 0.77828", \
-                  "0.16971, 0.18009, 0.2119, 0.33351, 0.83694", \
-                  "0.2737, 0.28617, 0.31997, 0.44202, 0.94549");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.064638, 0.074425, 0.10507, 0.22262, 0.70428", \
+                  "0.080577, 0.090347, 0.12101, 0.23853, 0.72041", \
+                  "0.1119, 0.1217, 0.15239, 0.26985, 0.75168", \
+                  "0.16967, 0.17994, 0.21108, 0.32869, 0.81016", \
+                  "0.27368, 0.28601, 0.31914, 0.43717, 0.91886");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.013056, 0.022108, 0.060716, 0.22904, 0.93368", \
-                  "0.01306, 0.022131, 0.060717, 0.22905, 0.93365", \
-                  "0.013335, 0.02233, 0.060697, 0.22902, 0.93372", \
-                  "0.014958, 0.023617, 0.061284, 0.22899, 0.93367", \
-                  "0.020592, 0.028883, 0.064025, 0.22969, 0.93381");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.013024, 0.022018, 0.059703, 0.22266, 0.89762", \
+                  "0.013039, 0.022029, 0.059703, 0.22253, 0.89774", \
+                  "0.013315, 0.022233, 0.059671, 0.2226, 0.89707", \
+                  "0.014921, 0.023522, 0.060283, 0.22261, 0.89701", \
+                  "0.020525, 0.028804, 0.063043, 0.22297, 0.89768");
         }
       }
       internal_power () {
@@ -611,21 +622,21 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.011399, 0.011504, 0.011676, 0.011722, 0.011611", \
-                  "0.011338, 0.011437, 0.011608, 0.011659, 0.01155", \
-                  "0.012127, 0.01221, 0.012374, 0.012441, 0.01234", \
-                  "0.016103, 0.016147, 0.016289, 0.016381, 0.016301", \
-                  "0.03149, 0.031448, 0.031524, 0.031626, 0.031579");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.011391, 0.01149, 0.011648, 0.011633, 0.011337", \
+                  "0.011331, 0.011428, 0.011586, 0.011571, 0.011285", \
+                  "0.012121, 0.012205, 0.01235, 0.012354, 0.012038", \
+                  "0.016095, 0.016138, 0.016268, 0.016322, 0.015988", \
+                  "0.03148, 0.031445, 0.031498, 0.031534, 0.03135");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0085261, 0.0086642, 0.0088237, 0.0088837, 0.0088989", \
-                  "0.0084053, 0.0085376, 0.0087022, 0.0087655, 0.0087812", \
-                  "0.0091175, 0.009227, 0.0093954, 0.0094745, 0.0094941", \
-                  "0.013065, 0.013125, 0.01328, 0.013388, 0.013416", \
-                  "0.028576, 0.028539, 0.028612, 0.028734, 0.028766");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0085234, 0.0086633, 0.0088215, 0.0088827, 0.0088986", \
+                  "0.0084005, 0.0085332, 0.0086965, 0.0087608, 0.0087772", \
+                  "0.0091152, 0.009225, 0.0093909, 0.009472, 0.0094924", \
+                  "0.01306, 0.013123, 0.013274, 0.013384, 0.013412", \
+                  "0.02857, 0.028536, 0.028607, 0.02872, 0.028762");
         }
       }
     }

@@ -17,6 +17,7 @@ library (estuary_sf_1p08V_3p60V_m40C) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 2.5074;
   nom_process : 1;
   nom_voltage : 1.08;
   nom_temperature : -40;
@@ -47,10 +48,10 @@ library (estuary_sf_1p08V_3p60V_m40C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 10.135;
+    cell_leakage_power : 10.136;
     leakage_power () {
       when : "!A";
-      value : 10.135;
+      value : 10.136;
     }
     leakage_power () {
       when : "A";
@@ -73,76 +74,78 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0071964;
-      rise_capacitance : 0.0071955;
-      fall_capacitance : 0.0071974;
+      max_transition : 2.5074;
+      capacitance : 0.0071916;
+      rise_capacitance : 0.0071941;
+      fall_capacitance : 0.0071892;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2186;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.89859, 0.92518, 0.99366, 1.1918, 2.0304", \
-                  "0.91385, 0.94039, 1.0088, 1.2069, 2.0456", \
-                  "0.98, 1.0065, 1.0748, 1.273, 2.1119", \
-                  "1.3304, 1.3569, 1.4252, 1.6234, 2.4626", \
-                  "2.6586, 2.6851, 2.7534, 2.9517, 3.7912");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.898, 0.9224, 0.98202, 1.1371, 1.728", \
+                  "0.91315, 0.93755, 0.99705, 1.1521, 1.7432", \
+                  "0.97921, 1.0036, 1.063, 1.218, 1.8095", \
+                  "1.3296, 1.354, 1.4134, 1.5684, 2.1602", \
+                  "2.6588, 2.6831, 2.7427, 2.8979, 3.4897");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.062495, 0.080675, 0.1394, 0.39944, 1.6144", \
-                  "0.062457, 0.080631, 0.13941, 0.39943, 1.6144", \
-                  "0.062275, 0.080577, 0.13944, 0.39945, 1.6144", \
-                  "0.062442, 0.080689, 0.13947, 0.39958, 1.6144", \
-                  "0.062387, 0.080623, 0.13941, 0.40012, 1.6164");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.062298, 0.078996, 0.12906, 0.32221, 1.1824", \
+                  "0.062263, 0.078979, 0.12904, 0.32224, 1.1815", \
+                  "0.062281, 0.079019, 0.12904, 0.32212, 1.1821", \
+                  "0.062303, 0.07901, 0.12902, 0.32222, 1.1823", \
+                  "0.06225, 0.078987, 0.129, 0.32221, 1.1815");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.94467, 0.96835, 1.0364, 1.2513, 2.1141", \
-                  "0.94308, 0.96659, 1.0345, 1.2495, 2.1123", \
-                  "0.97798, 1.0014, 1.0691, 1.2839, 2.1467", \
-                  "1.0938, 1.1171, 1.1848, 1.3996, 2.2623", \
-                  "1.2687, 1.2921, 1.3598, 1.5745, 2.4373");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.94422, 0.96583, 1.0243, 1.1933, 1.8052", \
+                  "0.94261, 0.96398, 1.0224, 1.1913, 1.8033", \
+                  "0.97769, 0.99896, 1.0572, 1.226, 1.8379", \
+                  "1.0937, 1.1149, 1.1732, 1.3418, 1.9537", \
+                  "1.2683, 1.2896, 1.3479, 1.5165, 2.1282");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.049506, 0.067964, 0.1272, 0.37184, 1.4815", \
-                  "0.049529, 0.06799, 0.12719, 0.37183, 1.4815", \
-                  "0.049483, 0.067924, 0.12718, 0.37183, 1.4815", \
-                  "0.049407, 0.067887, 0.1272, 0.37183, 1.4818", \
-                  "0.049993, 0.068434, 0.12757, 0.37224, 1.4827");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.049431, 0.066304, 0.11647, 0.30133, 1.084", \
+                  "0.049436, 0.066288, 0.11647, 0.30135, 1.0839", \
+                  "0.049439, 0.066306, 0.11645, 0.30136, 1.0839", \
+                  "0.049424, 0.066313, 0.11647, 0.30135, 1.0839", \
+                  "0.049891, 0.066759, 0.11682, 0.30155, 1.0839");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.41434, 0.40644, 0.39141, 0.36532, 0.33252", \
-                  "0.41022, 0.40229, 0.38724, 0.36116, 0.32856", \
-                  "0.40156, 0.39362, 0.37857, 0.35252, 0.32048", \
-                  "0.41873, 0.41078, 0.39562, 0.36976, 0.33745", \
-                  "0.52451, 0.51655, 0.50139, 0.47485, 0.44253");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.41416, 0.40693, 0.39332, 0.37017, 0.34028", \
+                  "0.41001, 0.40277, 0.38912, 0.36596, 0.33631", \
+                  "0.40133, 0.39407, 0.38042, 0.35725, 0.32807", \
+                  "0.41847, 0.41123, 0.39755, 0.37443, 0.34553", \
+                  "0.52464, 0.51738, 0.50377, 0.48077, 0.45219");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.36112, 0.35511, 0.34379, 0.33237, 0.32678", \
-                  "0.35348, 0.3474, 0.33604, 0.32463, 0.31903", \
-                  "0.3445, 0.33838, 0.32695, 0.31549, 0.30986", \
-                  "0.34522, 0.33909, 0.32765, 0.31616, 0.31052", \
-                  "0.35573, 0.34954, 0.33791, 0.32609, 0.32023");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.36091, 0.35541, 0.34499, 0.33371, 0.32735", \
+                  "0.35327, 0.34768, 0.33727, 0.32597, 0.31962", \
+                  "0.34438, 0.33876, 0.32828, 0.31693, 0.31055", \
+                  "0.34522, 0.33958, 0.32911, 0.31772, 0.31129", \
+                  "0.3556, 0.34993, 0.33928, 0.32759, 0.32092");
         }
       }
     }
@@ -153,14 +156,14 @@ library (estuary_sf_1p08V_3p60V_m40C) {
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 0.13014;
+    cell_leakage_power : 0.13023;
     leakage_power () {
       when : "!A";
-      value : 0.06241;
+      value : 0.06246;
     }
     leakage_power () {
       when : "A";
-      value : 0.13014;
+      value : 0.13023;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -179,76 +182,78 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.002167;
+      max_transition : 2.5074;
+      capacitance : 0.002166;
       rise_capacitance : 0.0021668;
-      fall_capacitance : 0.0021671;
+      fall_capacitance : 0.0021653;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04197;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.27507, 0.40257, 0.89388, 2.8549, 10.963", \
-                  "0.2849, 0.41198, 0.9028, 2.8643, 10.973", \
-                  "0.31941, 0.44376, 0.93276, 2.8981, 11.009", \
-                  "0.38005, 0.50554, 0.99415, 2.9628, 11.079", \
-                  "0.41373, 0.57738, 1.1202, 3.0988, 11.221");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.27506, 0.3384, 0.49213, 0.86373, 1.7808", \
+                  "0.28491, 0.34807, 0.50128, 0.87264, 1.7901", \
+                  "0.31943, 0.38109, 0.53193, 0.9026, 1.8222", \
+                  "0.38002, 0.44243, 0.59439, 0.964, 1.8847", \
+                  "0.41373, 0.49724, 0.68406, 1.0895, 2.02");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.11, 0.25143, 0.84086, 3.2963, 13.489", \
-                  "0.11009, 0.25142, 0.84107, 3.2963, 13.489", \
-                  "0.11022, 0.25145, 0.84099, 3.296, 13.489", \
-                  "0.11606, 0.25811, 0.84224, 3.2944, 13.489", \
-                  "0.16068, 0.32345, 0.88945, 3.2994, 13.488");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.11007, 0.17913, 0.35534, 0.80372, 1.9445", \
+                  "0.11002, 0.17913, 0.35537, 0.80369, 1.9446", \
+                  "0.11007, 0.17914, 0.35534, 0.8037, 1.9444", \
+                  "0.11597, 0.18511, 0.36064, 0.80512, 1.9445", \
+                  "0.16067, 0.24358, 0.43006, 0.85512, 1.9574");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.12716, 0.15156, 0.22067, 0.44014, 1.306", \
-                  "0.13805, 0.16271, 0.2321, 0.45164, 1.3175", \
-                  "0.18715, 0.21327, 0.28396, 0.50393, 1.3699", \
-                  "0.31656, 0.35044, 0.43352, 0.66197, 1.529", \
-                  "0.64614, 0.69785, 0.81391, 1.0796, 1.9567");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.12715, 0.14015, 0.16592, 0.21699, 0.32361", \
+                  "0.13801, 0.15117, 0.17716, 0.22838, 0.33507", \
+                  "0.18713, 0.20116, 0.22818, 0.28016, 0.38724", \
+                  "0.3165, 0.33497, 0.36889, 0.4292, 0.54321", \
+                  "0.64615, 0.67465, 0.72493, 0.80822, 0.94867");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.031841, 0.056636, 0.13912, 0.46998, 1.9018", \
-                  "0.032218, 0.056845, 0.13917, 0.46999, 1.9019", \
-                  "0.034847, 0.058724, 0.13997, 0.47013, 1.9019", \
-                  "0.045962, 0.072348, 0.15336, 0.47477, 1.9018", \
-                  "0.071682, 0.10532, 0.19537, 0.50295, 1.9043");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.031808, 0.04469, 0.072635, 0.13439, 0.28606", \
+                  "0.032172, 0.044957, 0.072709, 0.13441, 0.28624", \
+                  "0.034809, 0.047206, 0.074298, 0.13534, 0.2866", \
+                  "0.045875, 0.059926, 0.088527, 0.14891, 0.29519", \
+                  "0.071543, 0.089772, 0.12448, 0.19068, 0.33346");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.013301, 0.013542, 0.013927, 0.014155, 0.014239", \
-                  "0.013529, 0.013761, 0.014136, 0.014372, 0.014461", \
-                  "0.017356, 0.017541, 0.017884, 0.018181, 0.018313", \
-                  "0.039246, 0.039385, 0.039668, 0.040019, 0.040242", \
-                  "0.12925, 0.12935, 0.12957, 0.1299, 0.13023");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.013299, 0.013433, 0.01366, 0.013917, 0.014095", \
+                  "0.013524, 0.013654, 0.013872, 0.014122, 0.014306", \
+                  "0.017348, 0.017453, 0.01763, 0.017868, 0.018087", \
+                  "0.039232, 0.03931, 0.039444, 0.039647, 0.039884", \
+                  "0.12924, 0.12929, 0.12939, 0.12957, 0.12977");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.068868, 0.068944, 0.068972, 0.068975, 0.068975", \
-                  "0.068349, 0.068414, 0.068452, 0.068462, 0.068463", \
-                  "0.072287, 0.072347, 0.072396, 0.072413, 0.072416", \
-                  "0.094711, 0.094768, 0.094855, 0.094914, 0.094934", \
-                  "0.1842, 0.18426, 0.18439, 0.18454, 0.18462");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.068809, 0.068858, 0.068934, 0.068953, 0.068908", \
+                  "0.068286, 0.068339, 0.068411, 0.068431, 0.068405", \
+                  "0.072226, 0.072275, 0.072352, 0.072373, 0.072357", \
+                  "0.094675, 0.094703, 0.094783, 0.094859, 0.094881", \
+                  "0.18417, 0.18421, 0.18426, 0.18439, 0.18448");
         }
       }
     }
@@ -267,7 +272,7 @@ library (estuary_sf_1p08V_3p60V_m40C) {
     }
     leakage_power () {
       when : "!A&ISO";
-      value : 20.849;
+      value : 20.848;
     }
     leakage_power () {
       when : "A&!ISO";
@@ -295,25 +300,28 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.002122;
-      rise_capacitance : 0.0021217;
-      fall_capacitance : 0.0021223;
+      max_transition : 2.5074;
+      capacitance : 0.0021202;
+      rise_capacitance : 0.0021214;
+      fall_capacitance : 0.002119;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0022613;
-      rise_capacitance : 0.0022611;
-      fall_capacitance : 0.0022616;
+      max_transition : 2.5074;
+      capacitance : 0.0022601;
+      rise_capacitance : 0.0022602;
+      fall_capacitance : 0.00226;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2185;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -322,39 +330,39 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.2644, 1.2952, 1.3724, 1.577, 2.4074", \
-                  "1.2837, 1.3146, 1.3918, 1.5963, 2.4268", \
-                  "1.3418, 1.3727, 1.4499, 1.6544, 2.485", \
-                  "1.5331, 1.5639, 1.6411, 1.8457, 2.6765", \
-                  "1.957, 1.9879, 2.0651, 2.2697, 3.1008");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.2632, 1.2916, 1.3591, 1.5224, 2.1059", \
+                  "1.2824, 1.3109, 1.3784, 1.5416, 2.1254", \
+                  "1.3404, 1.3689, 1.4363, 1.5996, 2.1833", \
+                  "1.5316, 1.56, 1.6275, 1.7908, 2.3745", \
+                  "1.9557, 1.984, 2.0514, 2.2147, 2.7989");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.077586, 0.098286, 0.15927, 0.40717, 1.6146", \
-                  "0.0776, 0.098233, 0.15926, 0.40717, 1.6146", \
-                  "0.077428, 0.098092, 0.15922, 0.40716, 1.6146", \
-                  "0.077287, 0.098078, 0.1592, 0.40714, 1.6146", \
-                  "0.077495, 0.098091, 0.15925, 0.40727, 1.6151");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.077411, 0.096484, 0.14839, 0.3333, 1.1818", \
+                  "0.077403, 0.096485, 0.14847, 0.33327, 1.1813", \
+                  "0.077426, 0.096465, 0.1485, 0.33311, 1.1812", \
+                  "0.077397, 0.09642, 0.14847, 0.3331, 1.1815", \
+                  "0.077388, 0.096412, 0.14847, 0.33323, 1.1809");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.2501, 1.2756, 1.3487, 1.5721, 2.4352", \
-                  "1.271, 1.2964, 1.3695, 1.593, 2.456", \
-                  "1.3423, 1.3678, 1.4409, 1.6643, 2.5274", \
-                  "1.5471, 1.5725, 1.6454, 1.8687, 2.7318", \
-                  "1.955, 1.9803, 2.0532, 2.2763, 3.1393");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.2496, 1.2728, 1.3358, 1.513, 2.1259", \
+                  "1.2702, 1.2933, 1.3563, 1.5335, 2.1465", \
+                  "1.3416, 1.3648, 1.4278, 1.605, 2.2179", \
+                  "1.5463, 1.5695, 1.6323, 1.8093, 2.4222", \
+                  "1.9537, 1.9768, 2.0395, 2.2163, 2.8291");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.055756, 0.07608, 0.13885, 0.38116, 1.4824", \
-                  "0.055786, 0.076107, 0.13883, 0.38116, 1.4824", \
-                  "0.055633, 0.075995, 0.13882, 0.38115, 1.4824", \
-                  "0.055723, 0.076019, 0.13884, 0.38114, 1.4826", \
-                  "0.05599, 0.076263, 0.13894, 0.38132, 1.4829");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.055684, 0.07428, 0.12767, 0.31209, 1.0852", \
+                  "0.055683, 0.074281, 0.12767, 0.31209, 1.0852", \
+                  "0.055667, 0.074291, 0.12767, 0.31216, 1.0852", \
+                  "0.055705, 0.074297, 0.12767, 0.31214, 1.0852", \
+                  "0.055813, 0.074454, 0.12775, 0.31219, 1.0851");
         }
       }
       internal_power () {
@@ -362,21 +370,21 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.47463, 0.46557, 0.44648, 0.41368, 0.3673", \
-                  "0.47428, 0.46522, 0.44612, 0.41333, 0.36696", \
-                  "0.46966, 0.46058, 0.44151, 0.40875, 0.36265", \
-                  "0.46221, 0.45317, 0.43408, 0.40134, 0.35573", \
-                  "0.45801, 0.44892, 0.42982, 0.39703, 0.35208");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.47431, 0.46606, 0.44867, 0.41975, 0.37759", \
+                  "0.47395, 0.46571, 0.44832, 0.41938, 0.37712", \
+                  "0.46931, 0.4611, 0.44367, 0.41476, 0.37291", \
+                  "0.46189, 0.45364, 0.43625, 0.40736, 0.36584", \
+                  "0.45769, 0.44942, 0.43203, 0.40315, 0.36195");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.38915, 0.38255, 0.36924, 0.35475, 0.34667", \
-                  "0.38908, 0.38249, 0.36918, 0.35469, 0.34661", \
-                  "0.38871, 0.38211, 0.3688, 0.35431, 0.34624", \
-                  "0.39246, 0.38584, 0.37247, 0.35796, 0.3499", \
-                  "0.40926, 0.40261, 0.38914, 0.37445, 0.36631");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.38897, 0.38293, 0.37078, 0.35668, 0.34772", \
+                  "0.38886, 0.38282, 0.37067, 0.35657, 0.34761", \
+                  "0.38855, 0.38252, 0.37037, 0.35626, 0.34729", \
+                  "0.39231, 0.38625, 0.37406, 0.35992, 0.35094", \
+                  "0.40896, 0.40288, 0.3906, 0.3763, 0.36723");
         }
       }
       timing () {
@@ -387,39 +395,39 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.3029, 1.3338, 1.4109, 1.6155, 2.4459", \
-                  "1.3229, 1.3538, 1.431, 1.6355, 2.466", \
-                  "1.3739, 1.4048, 1.4819, 1.6865, 2.5169", \
-                  "1.4552, 1.4861, 1.5633, 1.7678, 2.5983", \
-                  "1.5354, 1.5663, 1.6435, 1.848, 2.6787");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.3017, 1.3302, 1.3976, 1.5609, 2.1444", \
+                  "1.3218, 1.3503, 1.4177, 1.581, 2.1644", \
+                  "1.3724, 1.4009, 1.4684, 1.6316, 2.2154", \
+                  "1.4541, 1.4826, 1.55, 1.7133, 2.2968", \
+                  "1.5343, 1.5627, 1.6303, 1.7935, 2.3771");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.077391, 0.098085, 0.15923, 0.40716, 1.6146", \
-                  "0.077342, 0.098065, 0.15923, 0.40717, 1.6146", \
-                  "0.077329, 0.098057, 0.15923, 0.40718, 1.6146", \
-                  "0.077346, 0.09811, 0.15922, 0.40716, 1.6147", \
-                  "0.077358, 0.098075, 0.15924, 0.40718, 1.6148");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.077411, 0.096485, 0.14848, 0.3333, 1.1817", \
+                  "0.077414, 0.096485, 0.14848, 0.3333, 1.1812", \
+                  "0.077405, 0.096484, 0.14847, 0.33327, 1.1812", \
+                  "0.077423, 0.096483, 0.14848, 0.33315, 1.1814", \
+                  "0.077429, 0.096466, 0.14849, 0.33311, 1.1811");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.3579, 1.3833, 1.4564, 1.6798, 2.5429", \
-                  "1.3775, 1.403, 1.476, 1.6994, 2.5625", \
-                  "1.4482, 1.4736, 1.5467, 1.7701, 2.6332", \
-                  "1.6177, 1.6432, 1.7162, 1.9397, 2.8028", \
-                  "1.9833, 2.0087, 2.0818, 2.3052, 3.1683");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.357, 1.3801, 1.4431, 1.6202, 2.2332", \
+                  "1.3768, 1.3999, 1.4629, 1.64, 2.2529", \
+                  "1.4473, 1.4705, 1.5334, 1.7105, 2.3235", \
+                  "1.617, 1.6401, 1.703, 1.8802, 2.4931", \
+                  "1.9819, 2.005, 2.0679, 2.2449, 2.8579");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.055738, 0.076049, 0.13882, 0.38115, 1.4824", \
-                  "0.055702, 0.076051, 0.13881, 0.38115, 1.4824", \
-                  "0.055632, 0.075992, 0.13883, 0.38115, 1.4825", \
-                  "0.055705, 0.07604, 0.13884, 0.38115, 1.4825", \
-                  "0.055778, 0.076102, 0.13885, 0.38127, 1.4829");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.055712, 0.074303, 0.12768, 0.31209, 1.0852", \
+                  "0.055714, 0.0743, 0.12766, 0.31208, 1.0852", \
+                  "0.055715, 0.074293, 0.12765, 0.31209, 1.0852", \
+                  "0.055712, 0.074282, 0.12765, 0.31208, 1.0852", \
+                  "0.055701, 0.074289, 0.12766, 0.31214, 1.085");
         }
       }
       internal_power () {
@@ -427,21 +435,21 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.47968, 0.47061, 0.45155, 0.41876, 0.37239", \
-                  "0.47949, 0.47042, 0.45137, 0.41857, 0.3722", \
-                  "0.4791, 0.47003, 0.451, 0.41819, 0.37182", \
-                  "0.47771, 0.46867, 0.44958, 0.4168, 0.37052", \
-                  "0.47429, 0.46521, 0.44613, 0.41337, 0.36738");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.47937, 0.47113, 0.45373, 0.42481, 0.38265", \
+                  "0.47922, 0.47098, 0.45359, 0.42466, 0.38237", \
+                  "0.47873, 0.47049, 0.4531, 0.42416, 0.38191", \
+                  "0.47741, 0.46917, 0.45176, 0.42285, 0.38085", \
+                  "0.47396, 0.46571, 0.44836, 0.41945, 0.37716");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.39369, 0.38708, 0.37375, 0.35926, 0.35119", \
-                  "0.3935, 0.3869, 0.37356, 0.35907, 0.351", \
-                  "0.39333, 0.38672, 0.37338, 0.35889, 0.35084", \
-                  "0.39311, 0.3865, 0.37316, 0.35867, 0.35062", \
-                  "0.39368, 0.38707, 0.37372, 0.35923, 0.35118");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.39346, 0.38741, 0.37525, 0.36114, 0.35217", \
+                  "0.39331, 0.38726, 0.3751, 0.36099, 0.35202", \
+                  "0.39313, 0.38708, 0.37492, 0.36079, 0.35183", \
+                  "0.39295, 0.38691, 0.37474, 0.36063, 0.35166", \
+                  "0.39334, 0.3873, 0.37512, 0.36097, 0.35203");
         }
       }
     }
@@ -452,7 +460,7 @@ library (estuary_sf_1p08V_3p60V_m40C) {
     cell_leakage_power : 26.012;
     leakage_power () {
       when : "!A&!ISO";
-      value : 22.109;
+      value : 22.11;
     }
     leakage_power () {
       when : "!A&ISO";
@@ -479,25 +487,28 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
-      capacitance : 0.0019806;
-      rise_capacitance : 0.0019804;
-      fall_capacitance : 0.0019807;
+      max_transition : 2.5074;
+      capacitance : 0.0019776;
+      rise_capacitance : 0.0019792;
+      fall_capacitance : 0.0019761;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0022616;
-      rise_capacitance : 0.0022612;
-      fall_capacitance : 0.0022619;
+      max_transition : 2.5074;
+      capacitance : 0.0022604;
+      rise_capacitance : 0.0022604;
+      fall_capacitance : 0.0022605;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2878;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -506,39 +517,39 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.1055, 0.12438, 0.18167, 0.40174, 1.3143", \
-                  "0.1248, 0.14362, 0.20088, 0.42101, 1.3336", \
-                  "0.19494, 0.21384, 0.27114, 0.49142, 1.4041", \
-                  "0.36738, 0.39423, 0.45746, 0.67855, 1.5907", \
-                  "0.70363, 0.75005, 0.84271, 1.0679, 1.9795");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.10553, 0.12419, 0.18026, 0.39301, 1.2661", \
+                  "0.12476, 0.14338, 0.19944, 0.41228, 1.2856", \
+                  "0.19485, 0.21356, 0.26964, 0.48267, 1.3558", \
+                  "0.36722, 0.39382, 0.45593, 0.66972, 1.5425", \
+                  "0.70337, 0.7493, 0.8407, 1.0592, 1.931");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.027121, 0.043197, 0.11312, 0.42327, 1.7233", \
-                  "0.027104, 0.043219, 0.11314, 0.42327, 1.7233", \
-                  "0.02838, 0.04387, 0.11327, 0.42326, 1.7233", \
-                  "0.049109, 0.06214, 0.12133, 0.42479, 1.7234", \
-                  "0.09618, 0.11441, 0.16233, 0.43214, 1.7279");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.027091, 0.043019, 0.11127, 0.41148, 1.6565", \
+                  "0.027087, 0.043045, 0.11137, 0.41134, 1.6566", \
+                  "0.028366, 0.043728, 0.11146, 0.41147, 1.6567", \
+                  "0.049205, 0.062106, 0.11975, 0.41299, 1.657", \
+                  "0.096349, 0.11458, 0.1611, 0.42049, 1.6594");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.078967, 0.097711, 0.16199, 0.41985, 1.4908", \
-                  "0.09955, 0.11815, 0.18253, 0.44051, 1.5114", \
-                  "0.16477, 0.18424, 0.24894, 0.50722, 1.5783", \
-                  "0.2871, 0.31278, 0.38215, 0.64137, 1.7117", \
-                  "0.44152, 0.48481, 0.57534, 0.83589, 1.9061");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.078987, 0.097516, 0.16035, 0.40969, 1.4348", \
+                  "0.099504, 0.1179, 0.18083, 0.43027, 1.4554", \
+                  "0.1647, 0.18396, 0.24722, 0.49702, 1.5223", \
+                  "0.28697, 0.3124, 0.38038, 0.63097, 1.6553", \
+                  "0.44144, 0.48422, 0.57337, 0.82559, 1.8494");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.022848, 0.041655, 0.12251, 0.46729, 1.9048", \
-                  "0.022864, 0.041714, 0.12251, 0.4673, 1.905", \
-                  "0.02615, 0.043767, 0.12277, 0.46727, 1.905", \
-                  "0.043821, 0.058963, 0.13012, 0.46923, 1.906", \
-                  "0.088137, 0.10523, 0.16102, 0.4767, 1.9102");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.022839, 0.041431, 0.1204, 0.4539, 1.8301", \
+                  "0.022885, 0.041485, 0.1204, 0.4539, 1.8301", \
+                  "0.026169, 0.043563, 0.12067, 0.45396, 1.83", \
+                  "0.043876, 0.05888, 0.12814, 0.45581, 1.8299", \
+                  "0.08825, 0.10546, 0.15969, 0.4634, 1.8333");
         }
       }
       internal_power () {
@@ -546,21 +557,21 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0027417, 0.0028271, 0.0029368, 0.0029724, 0.0028218", \
-                  "0.0026383, 0.0027167, 0.0028221, 0.002866, 0.0027173", \
-                  "0.0025292, 0.0025853, 0.002685, 0.0027567, 0.0026272", \
-                  "0.0025359, 0.0025679, 0.0026438, 0.0027287, 0.0026438", \
-                  "0.0029485, 0.0029294, 0.0029739, 0.003049, 0.0030521");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0027395, 0.0028246, 0.0029275, 0.002918, 0.0027307", \
+                  "0.0026354, 0.0027141, 0.0028127, 0.0028087, 0.0026413", \
+                  "0.0025251, 0.0025836, 0.002672, 0.0027044, 0.002536", \
+                  "0.0025344, 0.0025647, 0.0026398, 0.0026758, 0.0025422", \
+                  "0.0029488, 0.0029357, 0.0029561, 0.0030061, 0.0028297");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.004705, 0.0048264, 0.0049288, 0.0049557, 0.0049605", \
-                  "0.0045974, 0.0047008, 0.0048146, 0.0048571, 0.0048651", \
-                  "0.004448, 0.004525, 0.0046492, 0.0047391, 0.0047682", \
-                  "0.0044415, 0.0044863, 0.0045891, 0.0047114, 0.0047763", \
-                  "0.0048551, 0.0048551, 0.0049101, 0.0050261, 0.0051271");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0047008, 0.0048231, 0.0049239, 0.0049512, 0.0049596", \
+                  "0.0045925, 0.0046969, 0.00481, 0.004854, 0.0048623", \
+                  "0.0044458, 0.0045229, 0.0046457, 0.0047363, 0.0047664", \
+                  "0.0044394, 0.0044855, 0.004587, 0.0047088, 0.0047749", \
+                  "0.0048546, 0.0048545, 0.0049095, 0.0050236, 0.0051247");
         }
       }
       timing () {
@@ -571,39 +582,39 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.14362, 0.1625, 0.2198, 0.43979, 1.3523", \
-                  "0.16328, 0.18214, 0.23943, 0.45942, 1.3719", \
-                  "0.21366, 0.23251, 0.2898, 0.50982, 1.4223", \
-                  "0.29715, 0.31617, 0.37358, 0.59346, 1.5059", \
-                  "0.38408, 0.40475, 0.46369, 0.68396, 1.5961");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.14364, 0.16232, 0.21842, 0.43114, 1.304", \
+                  "0.16326, 0.18192, 0.23799, 0.45072, 1.3237", \
+                  "0.21363, 0.23228, 0.28836, 0.50103, 1.3743", \
+                  "0.29714, 0.31596, 0.37218, 0.58486, 1.4578", \
+                  "0.38415, 0.40459, 0.46232, 0.67535, 1.5483");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.027112, 0.043199, 0.11314, 0.42328, 1.7234", \
-                  "0.027098, 0.043194, 0.11313, 0.42328, 1.7235", \
-                  "0.027217, 0.043261, 0.11314, 0.42328, 1.7237", \
-                  "0.027873, 0.043815, 0.11329, 0.42304, 1.7237", \
-                  "0.032191, 0.047565, 0.11505, 0.4233, 1.7235");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.027091, 0.043031, 0.11135, 0.41117, 1.6567", \
+                  "0.027077, 0.043034, 0.11126, 0.41145, 1.6566", \
+                  "0.027168, 0.04308, 0.11134, 0.41147, 1.6557", \
+                  "0.027799, 0.043627, 0.11148, 0.41087, 1.6556", \
+                  "0.032162, 0.047338, 0.11321, 0.41118, 1.656");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.12067, 0.13962, 0.20423, 0.46237, 1.5335", \
-                  "0.14334, 0.16229, 0.22691, 0.48504, 1.5562", \
-                  "0.21345, 0.23235, 0.29702, 0.5552, 1.6263", \
-                  "0.37129, 0.39036, 0.45518, 0.71335, 1.7845", \
-                  "0.70136, 0.72247, 0.78881, 1.0473, 2.1182");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.12069, 0.13943, 0.20259, 0.45221, 1.477", \
+                  "0.14332, 0.16205, 0.22523, 0.47477, 1.4996", \
+                  "0.21342, 0.23211, 0.29532, 0.54497, 1.5697", \
+                  "0.37118, 0.39004, 0.45339, 0.7029, 1.728", \
+                  "0.70125, 0.72211, 0.78702, 1.0369, 2.061");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.023478, 0.042207, 0.1229, 0.46754, 1.9047", \
-                  "0.023465, 0.04222, 0.1229, 0.46754, 1.9049", \
-                  "0.023525, 0.042271, 0.12291, 0.46754, 1.905", \
-                  "0.024524, 0.042922, 0.123, 0.46743, 1.9055", \
-                  "0.030598, 0.047675, 0.12491, 0.4677, 1.9054");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.023454, 0.041996, 0.1208, 0.4542, 1.8297", \
+                  "0.023458, 0.041996, 0.12079, 0.45419, 1.83", \
+                  "0.023506, 0.042041, 0.12078, 0.45411, 1.8303", \
+                  "0.024466, 0.042701, 0.12083, 0.45389, 1.83", \
+                  "0.03051, 0.047448, 0.12276, 0.45418, 1.8291");
         }
       }
       internal_power () {
@@ -611,21 +622,21 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0076441, 0.0077285, 0.0078413, 0.007853, 0.0076727", \
-                  "0.0074883, 0.0075724, 0.0076825, 0.0076946, 0.0075173", \
-                  "0.0073542, 0.0074347, 0.0075429, 0.0075602, 0.0073893", \
-                  "0.0073849, 0.007456, 0.0075602, 0.0075915, 0.0074383", \
-                  "0.0080196, 0.0080719, 0.0081776, 0.0082362, 0.0081135");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0076355, 0.0077228, 0.0078313, 0.0078021, 0.0076044", \
+                  "0.0074835, 0.007567, 0.0076685, 0.0076482, 0.0074394", \
+                  "0.0073486, 0.0074291, 0.0075308, 0.0075138, 0.0073197", \
+                  "0.0073809, 0.0074526, 0.0075548, 0.0075411, 0.0073417", \
+                  "0.0080161, 0.0080731, 0.0081673, 0.0081923, 0.0079715");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0056768, 0.0057887, 0.0058923, 0.0059201, 0.0059252", \
-                  "0.0055144, 0.0056256, 0.0057303, 0.0057585, 0.0057639", \
-                  "0.0053572, 0.0054609, 0.0055712, 0.0056056, 0.0056111", \
-                  "0.0053549, 0.0054409, 0.0055604, 0.0056215, 0.0056344", \
-                  "0.0059498, 0.0060142, 0.0061319, 0.0062304, 0.0062621");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0056763, 0.0057884, 0.0058919, 0.0059206, 0.0059259", \
+                  "0.0055115, 0.0056222, 0.0057265, 0.0057555, 0.0057611", \
+                  "0.0053552, 0.0054585, 0.0055687, 0.0056041, 0.0056098", \
+                  "0.0053506, 0.0054367, 0.0055544, 0.0056171, 0.0056304", \
+                  "0.0059465, 0.0060124, 0.0061278, 0.0062269, 0.0062594");
         }
       }
     }

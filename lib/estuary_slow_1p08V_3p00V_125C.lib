@@ -17,6 +17,7 @@ library (estuary_slow_1p08V_3p00V_125C) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 2.5074;
   nom_process : 1;
   nom_voltage : 1.08;
   nom_temperature : 125;
@@ -73,76 +74,78 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0069518;
-      rise_capacitance : 0.0069515;
-      fall_capacitance : 0.0069521;
+      max_transition : 2.5074;
+      capacitance : 0.0069449;
+      rise_capacitance : 0.0069503;
+      fall_capacitance : 0.0069395;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2186;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.78468, 0.8431, 0.99017, 1.4104, 3.1875", \
-                  "0.8043, 0.86261, 1.0096, 1.43, 3.2072", \
-                  "0.8739, 0.93184, 1.0784, 1.4993, 3.2774", \
-                  "1.1914, 1.249, 1.3951, 1.8164, 3.5952", \
-                  "2.4252, 2.4818, 2.6267, 3.0475, 4.8255");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.78421, 0.8377, 0.96638, 1.2935, 2.5504", \
+                  "0.8038, 0.8572, 0.98578, 1.313, 2.5702", \
+                  "0.87357, 0.9266, 1.0548, 1.3823, 2.6401", \
+                  "1.1911, 1.2438, 1.3716, 1.6993, 2.958", \
+                  "2.4253, 2.4771, 2.6037, 2.931, 4.1888");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.1479, 0.18579, 0.29723, 0.84311, 3.4159", \
-                  "0.14736, 0.18536, 0.29682, 0.84303, 3.4161", \
-                  "0.14526, 0.18328, 0.29526, 0.84293, 3.4155", \
-                  "0.14326, 0.18122, 0.29378, 0.84279, 3.4167", \
-                  "0.13812, 0.17607, 0.29001, 0.8428, 3.4191");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.1477, 0.18258, 0.27732, 0.67776, 2.4992", \
+                  "0.1472, 0.18206, 0.27691, 0.67757, 2.4989", \
+                  "0.14518, 0.18007, 0.27523, 0.67724, 2.4995", \
+                  "0.1432, 0.17798, 0.27354, 0.67667, 2.4992", \
+                  "0.13783, 0.17277, 0.26941, 0.67656, 2.4994");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.95463, 1.0002, 1.1275, 1.4855, 2.7928", \
-                  "0.96514, 1.0106, 1.138, 1.496, 2.8033", \
-                  "1.0143, 1.0596, 1.1869, 1.5448, 2.8521", \
-                  "1.148, 1.1933, 1.3205, 1.6784, 2.9856", \
-                  "1.3952, 1.4406, 1.568, 1.9264, 3.2341");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.95427, 0.99576, 1.1062, 1.394, 2.3279", \
+                  "0.96469, 1.0062, 1.1166, 1.4044, 2.3384", \
+                  "1.0139, 1.0552, 1.1655, 1.4533, 2.3873", \
+                  "1.1479, 1.1893, 1.2995, 1.5872, 2.5211", \
+                  "1.3946, 1.436, 1.5464, 1.8345, 2.7688");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.091842, 0.12681, 0.23155, 0.61663, 2.3537", \
-                  "0.091912, 0.12679, 0.23153, 0.61662, 2.3536", \
-                  "0.091741, 0.12674, 0.23155, 0.61664, 2.3537", \
-                  "0.091652, 0.12668, 0.23158, 0.61666, 2.3537", \
-                  "0.091998, 0.12709, 0.23219, 0.61773, 2.3539");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.0917, 0.12374, 0.21349, 0.50829, 1.727", \
+                  "0.091678, 0.12383, 0.21349, 0.50831, 1.727", \
+                  "0.091672, 0.12374, 0.21349, 0.50819, 1.7271", \
+                  "0.091655, 0.12375, 0.2135, 0.50816, 1.7272", \
+                  "0.09199, 0.1242, 0.21406, 0.50894, 1.7267");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.18309, 0.17744, 0.1672, 0.1537, 0.14286", \
-                  "0.18174, 0.17611, 0.16592, 0.15253, 0.14181", \
-                  "0.17762, 0.17205, 0.16206, 0.14914, 0.13886", \
-                  "0.18091, 0.1754, 0.16555, 0.15303, 0.14309", \
-                  "0.22053, 0.21521, 0.20574, 0.19267, 0.18303");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.18301, 0.17781, 0.16841, 0.15546, 0.14625", \
+                  "0.18166, 0.17648, 0.16712, 0.15426, 0.14519", \
+                  "0.17757, 0.17244, 0.16325, 0.15081, 0.14222", \
+                  "0.18088, 0.17582, 0.1668, 0.15468, 0.14643", \
+                  "0.22054, 0.21567, 0.20707, 0.19512, 0.1863");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.15642, 0.15316, 0.14782, 0.14376, 0.14153", \
-                  "0.15472, 0.15146, 0.14612, 0.14206, 0.13983", \
-                  "0.15191, 0.14864, 0.14327, 0.13918, 0.13696", \
-                  "0.15144, 0.14816, 0.14277, 0.13863, 0.13642", \
-                  "0.15647, 0.15317, 0.14771, 0.14348, 0.14125");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.15631, 0.15332, 0.14832, 0.14422, 0.1418", \
+                  "0.15462, 0.15163, 0.14663, 0.14252, 0.14012", \
+                  "0.15184, 0.14883, 0.1438, 0.13966, 0.13726", \
+                  "0.15143, 0.14841, 0.14337, 0.13918, 0.13678", \
+                  "0.1564, 0.15337, 0.14826, 0.14398, 0.14154");
         }
       }
     }
@@ -179,76 +182,78 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0021084;
-      rise_capacitance : 0.0021083;
-      fall_capacitance : 0.0021084;
+      max_transition : 2.5074;
+      capacitance : 0.0021077;
+      rise_capacitance : 0.0021084;
+      fall_capacitance : 0.0021071;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04197;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.3856, 0.54518, 1.1548, 3.6166, 13.825", \
-                  "0.39808, 0.55742, 1.1671, 3.629, 13.837", \
-                  "0.44086, 0.59792, 1.2077, 3.6721, 13.881", \
-                  "0.55027, 0.70801, 1.3175, 3.7875, 14", \
-                  "0.64066, 0.81238, 1.4414, 3.9206, 14.139");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.38562, 0.46544, 0.65598, 1.1173, 2.2663", \
+                  "0.39808, 0.47777, 0.66814, 1.1296, 2.2786", \
+                  "0.44092, 0.51921, 0.70818, 1.1702, 2.3211", \
+                  "0.55024, 0.62936, 0.81742, 1.2797, 2.4341", \
+                  "0.64069, 0.72751, 0.92888, 1.4033, 2.565");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.14985, 0.32925, 1.0818, 4.2163, 17.241", \
-                  "0.14988, 0.32927, 1.0823, 4.2168, 17.241", \
-                  "0.15002, 0.32931, 1.0825, 4.2184, 17.241", \
-                  "0.15628, 0.3332, 1.0826, 4.2197, 17.24", \
-                  "0.17982, 0.36202, 1.1031, 4.2187, 17.241");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.14993, 0.23729, 0.46191, 1.0348, 2.4926", \
+                  "0.14993, 0.23726, 0.46191, 1.0348, 2.4928", \
+                  "0.15005, 0.23738, 0.46192, 1.0349, 2.4926", \
+                  "0.15632, 0.24264, 0.464, 1.0349, 2.4937", \
+                  "0.17965, 0.26938, 0.49316, 1.0561, 2.4997");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.28674, 0.33922, 0.48004, 0.90463, 2.5355", \
-                  "0.29673, 0.34926, 0.49022, 0.91488, 2.5458", \
-                  "0.34379, 0.39679, 0.53856, 0.96345, 2.5944", \
-                  "0.5142, 0.57417, 0.72376, 1.1518, 2.7833", \
-                  "0.93137, 1.0136, 1.2005, 1.6595, 3.2974");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.28667, 0.31497, 0.36916, 0.47267, 0.68179", \
+                  "0.29663, 0.32496, 0.37924, 0.48283, 0.69198", \
+                  "0.34371, 0.37224, 0.42705, 0.53111, 0.74045", \
+                  "0.51403, 0.54668, 0.60703, 0.71598, 0.92799", \
+                  "0.93113, 0.97647, 1.0567, 1.1911, 1.4272");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.073189, 0.12241, 0.28319, 0.91095, 3.6416", \
-                  "0.073245, 0.1225, 0.28324, 0.91103, 3.6416", \
-                  "0.074293, 0.12334, 0.28342, 0.91103, 3.6415", \
-                  "0.086903, 0.13533, 0.29031, 0.91245, 3.6416", \
-                  "0.12214, 0.17737, 0.3358, 0.93417, 3.6434");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.072989, 0.098735, 0.15384, 0.27425, 0.5633", \
+                  "0.073132, 0.098728, 0.15394, 0.2743, 0.56328", \
+                  "0.074246, 0.099741, 0.15453, 0.2746, 0.56322", \
+                  "0.086743, 0.11229, 0.16528, 0.28161, 0.56621", \
+                  "0.12196, 0.15168, 0.21019, 0.32727, 0.59999");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.011297, 0.011517, 0.011777, 0.0119, 0.011949", \
-                  "0.011209, 0.011425, 0.011686, 0.011811, 0.011861", \
-                  "0.011617, 0.011802, 0.012063, 0.01222, 0.012285", \
-                  "0.015764, 0.015908, 0.016159, 0.016392, 0.016503", \
-                  "0.036959, 0.037065, 0.037269, 0.037547, 0.037735");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.011295, 0.011424, 0.011608, 0.011775, 0.011873", \
+                  "0.011204, 0.011331, 0.011512, 0.01168, 0.01178", \
+                  "0.011616, 0.011723, 0.011885, 0.012059, 0.012182", \
+                  "0.015759, 0.015841, 0.015975, 0.016153, 0.016324", \
+                  "0.036945, 0.037006, 0.03711, 0.037261, 0.037438");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.045434, 0.045542, 0.045599, 0.045611, 0.045612", \
-                  "0.044915, 0.045022, 0.045087, 0.045102, 0.045105", \
-                  "0.044859, 0.044956, 0.045042, 0.045072, 0.045079", \
-                  "0.049055, 0.049143, 0.049257, 0.049322, 0.049342", \
-                  "0.069894, 0.06997, 0.070095, 0.070212, 0.070268");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.045388, 0.045476, 0.045551, 0.04557, 0.04557", \
+                  "0.044874, 0.044955, 0.045038, 0.045072, 0.045068", \
+                  "0.04482, 0.044888, 0.044975, 0.045026, 0.045031", \
+                  "0.049013, 0.049075, 0.049167, 0.049245, 0.049275", \
+                  "0.069866, 0.069912, 0.069999, 0.0701, 0.070164");
         }
       }
     }
@@ -295,25 +300,28 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.0020625;
-      rise_capacitance : 0.0020624;
-      fall_capacitance : 0.0020626;
+      max_transition : 2.5074;
+      capacitance : 0.0020618;
+      rise_capacitance : 0.0020618;
+      fall_capacitance : 0.0020619;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0021849;
-      rise_capacitance : 0.0021847;
-      fall_capacitance : 0.002185;
+      max_transition : 2.5074;
+      capacitance : 0.0021827;
+      rise_capacitance : 0.0021836;
+      fall_capacitance : 0.0021817;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2185;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -322,39 +330,39 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.1012, 1.1685, 1.3392, 1.7769, 3.5495", \
-                  "1.1182, 1.1854, 1.3561, 1.7939, 3.5664", \
-                  "1.1733, 1.2403, 1.4107, 1.8484, 3.6214", \
-                  "1.3382, 1.4048, 1.5745, 2.0123, 3.7859", \
-                  "1.6396, 1.7059, 1.875, 2.3128, 4.0869");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.1006, 1.1622, 1.3116, 1.6601, 2.912", \
+                  "1.1175, 1.1791, 1.3284, 1.6769, 2.929", \
+                  "1.1725, 1.2338, 1.3829, 1.7313, 2.9836", \
+                  "1.3374, 1.3984, 1.5468, 1.895, 3.1477", \
+                  "1.6388, 1.6994, 1.8473, 2.1954, 3.4492");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17629, 0.22155, 0.3435, 0.85562, 3.416", \
-                  "0.17621, 0.2214, 0.3434, 0.8556, 3.4164", \
-                  "0.17514, 0.22028, 0.34233, 0.85532, 3.4169", \
-                  "0.1728, 0.2178, 0.34033, 0.85485, 3.4166", \
-                  "0.17069, 0.21587, 0.33863, 0.8547, 3.416");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.17618, 0.21778, 0.32311, 0.69859, 2.4978", \
+                  "0.17609, 0.21771, 0.32299, 0.69854, 2.4985", \
+                  "0.17489, 0.21656, 0.32194, 0.69796, 2.4978", \
+                  "0.17274, 0.21417, 0.31988, 0.69722, 2.4991", \
+                  "0.17095, 0.21228, 0.31817, 0.69674, 2.4994");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.2809, 1.3317, 1.4726, 1.8556, 3.1718", \
-                  "1.3005, 1.3513, 1.4922, 1.8752, 3.1914", \
-                  "1.37, 1.4208, 1.5617, 1.9446, 3.2609", \
-                  "1.584, 1.6347, 1.7755, 2.1585, 3.4747", \
-                  "2.0566, 2.1073, 2.248, 2.631, 3.9473");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.2805, 1.3267, 1.4489, 1.7597, 2.706", \
+                  "1.3, 1.3463, 1.4685, 1.7792, 2.7255", \
+                  "1.3694, 1.4157, 1.5379, 1.8486, 2.7949", \
+                  "1.5835, 1.6297, 1.7518, 2.0625, 3.0089", \
+                  "2.0558, 2.1021, 2.2241, 2.5348, 3.4812");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.1105, 0.14958, 0.2619, 0.64674, 2.3602", \
-                  "0.11047, 0.14962, 0.26189, 0.64675, 2.3601", \
-                  "0.11036, 0.14955, 0.26185, 0.64674, 2.3602", \
-                  "0.11035, 0.14952, 0.26192, 0.64677, 2.3603", \
-                  "0.11061, 0.14964, 0.26202, 0.64705, 2.3609");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.11038, 0.14634, 0.24287, 0.54053, 1.7362", \
+                  "0.11037, 0.14635, 0.24287, 0.5405, 1.736", \
+                  "0.11039, 0.14634, 0.24285, 0.54048, 1.7363", \
+                  "0.11039, 0.14631, 0.24287, 0.54035, 1.7361", \
+                  "0.1103, 0.14639, 0.24283, 0.54053, 1.737");
         }
       }
       internal_power () {
@@ -362,21 +370,21 @@ library (estuary_slow_1p08V_3p00V_125C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.20131, 0.19473, 0.1823, 0.16616, 0.15419", \
-                  "0.2011, 0.19452, 0.18209, 0.16597, 0.15402", \
-                  "0.19921, 0.19267, 0.18032, 0.16439, 0.15266", \
-                  "0.19583, 0.18933, 0.17717, 0.1616, 0.15031", \
-                  "0.19425, 0.18782, 0.1758, 0.16052, 0.14962");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.20123, 0.19519, 0.18375, 0.16838, 0.1563", \
+                  "0.201, 0.19498, 0.18354, 0.16818, 0.15613", \
+                  "0.19911, 0.19311, 0.18176, 0.16656, 0.15473", \
+                  "0.19573, 0.18978, 0.17859, 0.16373, 0.15231", \
+                  "0.19417, 0.18826, 0.1772, 0.1626, 0.15142");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.16872, 0.16483, 0.15749, 0.15094, 0.147", \
-                  "0.16861, 0.16472, 0.15738, 0.15084, 0.1469", \
-                  "0.16838, 0.16449, 0.15715, 0.1506, 0.14666", \
-                  "0.16866, 0.16476, 0.1574, 0.15085, 0.14692", \
-                  "0.17465, 0.17074, 0.16336, 0.15679, 0.15288");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.16864, 0.16507, 0.1583, 0.15179, 0.1476", \
+                  "0.16854, 0.16497, 0.15819, 0.15169, 0.14751", \
+                  "0.1683, 0.16473, 0.15795, 0.15145, 0.14727", \
+                  "0.16861, 0.16504, 0.15824, 0.15173, 0.14755", \
+                  "0.17458, 0.171, 0.16419, 0.15765, 0.15349");
         }
       }
       timing () {
@@ -387,39 +395,39 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.155, 1.2223, 1.393, 1.8307, 3.6033", \
-                  "1.1746, 1.2419, 1.4127, 1.8504, 3.623", \
-                  "1.2309, 1.2982, 1.4689, 1.9066, 3.6792", \
-                  "1.33, 1.3972, 1.5678, 2.0055, 3.7782", \
-                  "1.4758, 1.5427, 1.7129, 2.1507, 3.9238");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.1545, 1.2161, 1.3655, 1.7139, 2.9662", \
+                  "1.1741, 1.2357, 1.385, 1.7336, 2.9854", \
+                  "1.2302, 1.2918, 1.4411, 1.7896, 3.0415", \
+                  "1.3294, 1.3909, 1.5402, 1.8886, 3.1405", \
+                  "1.4752, 1.5365, 1.6854, 2.0338, 3.2862");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.1765, 0.22163, 0.34349, 0.85559, 3.4157", \
-                  "0.17647, 0.22157, 0.34345, 0.8556, 3.4162", \
-                  "0.1763, 0.22137, 0.34338, 0.8556, 3.4169", \
-                  "0.17557, 0.22085, 0.34297, 0.8555, 3.4163", \
-                  "0.1744, 0.21965, 0.34198, 0.85526, 3.4163");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.17617, 0.21782, 0.32308, 0.69859, 2.4994", \
+                  "0.17615, 0.21775, 0.32307, 0.69858, 2.4978", \
+                  "0.17605, 0.21766, 0.32299, 0.69855, 2.499", \
+                  "0.17563, 0.2173, 0.32259, 0.69825, 2.4984", \
+                  "0.17459, 0.21615, 0.32159, 0.69751, 2.4977");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("1.3936, 1.4443, 1.5852, 1.9682, 3.2845", \
-                  "1.4112, 1.462, 1.6029, 1.9858, 3.3021", \
-                  "1.4727, 1.5234, 1.6644, 2.0473, 3.3636", \
-                  "1.6055, 1.6562, 1.7971, 2.1801, 3.4964", \
-                  "1.8619, 1.9126, 2.0535, 2.4364, 3.7527");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("1.3931, 1.4394, 1.5615, 1.8723, 2.8186", \
+                  "1.4107, 1.457, 1.5792, 1.8899, 2.8362", \
+                  "1.4722, 1.5185, 1.6406, 1.9514, 2.8978", \
+                  "1.605, 1.6513, 1.7735, 2.0842, 3.0306", \
+                  "1.8614, 1.9076, 2.0298, 2.3406, 3.2869");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.11051, 0.14965, 0.26188, 0.64675, 2.3602", \
-                  "0.11035, 0.14965, 0.26188, 0.64675, 2.3602", \
-                  "0.11037, 0.14955, 0.26188, 0.64676, 2.3603", \
-                  "0.11032, 0.14951, 0.26188, 0.64675, 2.3605", \
-                  "0.11037, 0.14954, 0.26193, 0.64711, 2.361");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.11036, 0.1464, 0.24287, 0.5405, 1.7363", \
+                  "0.11037, 0.1464, 0.24285, 0.54053, 1.7361", \
+                  "0.11039, 0.14634, 0.24287, 0.5405, 1.7367", \
+                  "0.11039, 0.1463, 0.24286, 0.54048, 1.7366", \
+                  "0.11036, 0.14635, 0.24284, 0.54044, 1.7367");
         }
       }
       internal_power () {
@@ -427,21 +435,21 @@ library (estuary_slow_1p08V_3p00V_125C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.20626, 0.19968, 0.18722, 0.17113, 0.15914", \
-                  "0.20614, 0.19956, 0.18711, 0.17101, 0.15903", \
-                  "0.2059, 0.19931, 0.18688, 0.17079, 0.15883", \
-                  "0.20546, 0.19889, 0.18649, 0.17046, 0.1586", \
-                  "0.20526, 0.19872, 0.18641, 0.17055, 0.15893");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.20618, 0.20015, 0.18871, 0.17333, 0.16119", \
+                  "0.20606, 0.20003, 0.18859, 0.17322, 0.16115", \
+                  "0.20581, 0.19978, 0.18835, 0.17299, 0.1608", \
+                  "0.20539, 0.19937, 0.18796, 0.17263, 0.16061", \
+                  "0.20519, 0.1992, 0.18787, 0.17273, 0.16096");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17079, 0.1669, 0.15955, 0.15301, 0.14908", \
-                  "0.17066, 0.16676, 0.15942, 0.15287, 0.14894", \
-                  "0.17052, 0.16662, 0.15928, 0.15273, 0.1488", \
-                  "0.17071, 0.16681, 0.15946, 0.15292, 0.14899", \
-                  "0.1722, 0.16831, 0.16095, 0.15441, 0.15048");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.17073, 0.16716, 0.16038, 0.15387, 0.14969", \
+                  "0.17059, 0.16702, 0.16024, 0.15373, 0.14955", \
+                  "0.17046, 0.16689, 0.16011, 0.1536, 0.14942", \
+                  "0.17065, 0.16708, 0.1603, 0.1538, 0.14961", \
+                  "0.17215, 0.16858, 0.1618, 0.15529, 0.15111");
         }
       }
     }
@@ -479,25 +487,28 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
-      capacitance : 0.0019294;
-      rise_capacitance : 0.0019295;
-      fall_capacitance : 0.0019292;
+      max_transition : 2.5074;
+      capacitance : 0.0019274;
+      rise_capacitance : 0.0019283;
+      fall_capacitance : 0.0019265;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0021848;
-      rise_capacitance : 0.0021849;
-      fall_capacitance : 0.0021847;
+      max_transition : 2.5074;
+      capacitance : 0.0021825;
+      rise_capacitance : 0.002184;
+      fall_capacitance : 0.002181;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2878;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -506,39 +517,39 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.12502, 0.15137, 0.23576, 0.56614, 1.9368", \
-                  "0.14182, 0.1681, 0.25247, 0.58292, 1.9536", \
-                  "0.20311, 0.22937, 0.31372, 0.64441, 2.0152", \
-                  "0.34163, 0.37575, 0.46533, 0.79699, 2.1675", \
-                  "0.5649, 0.61916, 0.73567, 1.0692, 2.4405");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.12502, 0.15109, 0.23363, 0.55309, 1.8645", \
+                  "0.14176, 0.16776, 0.25031, 0.56979, 1.8815", \
+                  "0.20305, 0.22901, 0.3115, 0.63134, 1.9429", \
+                  "0.34149, 0.37528, 0.46311, 0.7839, 2.0953", \
+                  "0.56471, 0.61839, 0.73314, 1.0561, 2.3677");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.036647, 0.061135, 0.16827, 0.63709, 2.5979", \
-                  "0.036636, 0.061151, 0.16829, 0.63709, 2.5985", \
-                  "0.037933, 0.061839, 0.16841, 0.63711, 2.5993", \
-                  "0.059977, 0.080132, 0.17597, 0.63859, 2.6002", \
-                  "0.10798, 0.13402, 0.21123, 0.64541, 2.6028");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.036594, 0.060862, 0.16542, 0.61888, 2.4958", \
+                  "0.036592, 0.06089, 0.16551, 0.61915, 2.4955", \
+                  "0.037918, 0.061587, 0.16562, 0.61878, 2.4949", \
+                  "0.060036, 0.080016, 0.17331, 0.62043, 2.4946", \
+                  "0.10811, 0.13397, 0.20937, 0.62703, 2.4972");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.10214, 0.12581, 0.2037, 0.51219, 1.7929", \
-                  "0.12174, 0.14531, 0.22327, 0.53182, 1.8125", \
-                  "0.18916, 0.21293, 0.29113, 0.59998, 1.8808", \
-                  "0.32808, 0.35961, 0.44392, 0.75351, 2.0338", \
-                  "0.53919, 0.58895, 0.69816, 1.0115, 2.2917");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.10216, 0.12556, 0.20172, 0.49997, 1.7254", \
+                  "0.12167, 0.14498, 0.22122, 0.51967, 1.7451", \
+                  "0.18907, 0.21258, 0.28903, 0.58786, 1.8134", \
+                  "0.32794, 0.35913, 0.44175, 0.74105, 1.9665", \
+                  "0.539, 0.5882, 0.69568, 0.99896, 2.2235");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.030622, 0.052884, 0.14872, 0.56334, 2.2951", \
-                  "0.030607, 0.052936, 0.14873, 0.5634, 2.2954", \
-                  "0.032976, 0.054109, 0.1489, 0.56336, 2.2952", \
-                  "0.054457, 0.07307, 0.15758, 0.5648, 2.2961", \
-                  "0.10174, 0.12445, 0.19396, 0.57361, 2.3");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.030596, 0.052642, 0.14621, 0.5473, 2.2051", \
+                  "0.030628, 0.052682, 0.14621, 0.54741, 2.2051", \
+                  "0.032974, 0.053876, 0.14639, 0.54743, 2.2048", \
+                  "0.054552, 0.073016, 0.15535, 0.5487, 2.2051", \
+                  "0.10189, 0.1245, 0.19239, 0.5577, 2.2078");
         }
       }
       internal_power () {
@@ -546,21 +557,21 @@ library (estuary_slow_1p08V_3p00V_125C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0027522, 0.0028349, 0.0029479, 0.0029779, 0.0029272", \
-                  "0.0026661, 0.0027418, 0.0028521, 0.0028886, 0.0028413", \
-                  "0.0025848, 0.0026353, 0.0027348, 0.0027997, 0.0027757", \
-                  "0.0027671, 0.0027745, 0.0028364, 0.0029149, 0.0029324", \
-                  "0.0039103, 0.0038286, 0.0038069, 0.0038577, 0.0039148");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0027502, 0.0028329, 0.0029374, 0.0029358, 0.0027713", \
+                  "0.0026626, 0.0027393, 0.0028403, 0.0028494, 0.0026932", \
+                  "0.0025821, 0.0026339, 0.0027231, 0.00276, 0.0026033", \
+                  "0.0027644, 0.0027716, 0.00283, 0.0028711, 0.0027497", \
+                  "0.0039078, 0.0038296, 0.0037949, 0.0038164, 0.003674");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0046944, 0.0048006, 0.004895, 0.0049232, 0.004929", \
-                  "0.0045918, 0.0046879, 0.0047895, 0.0048246, 0.0048313", \
-                  "0.0044755, 0.0045422, 0.0046538, 0.0047264, 0.004748", \
-                  "0.004633, 0.0046498, 0.0047284, 0.0048281, 0.0048765", \
-                  "0.0057435, 0.0056681, 0.005652, 0.0057232, 0.005794");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0046882, 0.0047955, 0.0048869, 0.0049162, 0.0049224", \
+                  "0.0045879, 0.0046841, 0.0047851, 0.0048205, 0.0048271", \
+                  "0.0044733, 0.0045404, 0.004651, 0.0047239, 0.0047462", \
+                  "0.0046314, 0.0046499, 0.0047272, 0.0048262, 0.004875", \
+                  "0.0057428, 0.0056692, 0.0056532, 0.0057211, 0.0057916");
         }
       }
       timing () {
@@ -571,39 +582,39 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17809, 0.20442, 0.28882, 0.61908, 1.9897", \
-                  "0.19733, 0.22365, 0.30805, 0.63831, 2.0089", \
-                  "0.25293, 0.27922, 0.3636, 0.69391, 2.0645", \
-                  "0.35312, 0.37958, 0.46403, 0.79424, 2.1648", \
-                  "0.50381, 0.53206, 0.61811, 0.94871, 2.3189");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.17811, 0.20416, 0.28673, 0.60607, 1.9176", \
+                  "0.19729, 0.22334, 0.30589, 0.62518, 1.9367", \
+                  "0.25287, 0.27889, 0.36144, 0.68076, 1.9923", \
+                  "0.35307, 0.37926, 0.46187, 0.78114, 2.0927", \
+                  "0.50376, 0.53171, 0.61592, 0.93556, 2.2461");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.036637, 0.061148, 0.16828, 0.6371, 2.5986", \
-                  "0.036631, 0.061176, 0.16829, 0.6371, 2.5982", \
-                  "0.036714, 0.0612, 0.16829, 0.63709, 2.5986", \
-                  "0.037535, 0.06184, 0.16832, 0.63701, 2.5999", \
-                  "0.042515, 0.066009, 0.17015, 0.63717, 2.5997");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.036626, 0.060868, 0.16548, 0.61865, 2.496", \
+                  "0.036623, 0.06088, 0.16549, 0.61896, 2.4944", \
+                  "0.03664, 0.060917, 0.16552, 0.61895, 2.4962", \
+                  "0.037451, 0.061528, 0.16552, 0.61898, 2.4945", \
+                  "0.042416, 0.065645, 0.16738, 0.619, 2.4954");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.15302, 0.17709, 0.25553, 0.56447, 1.8456", \
-                  "0.173, 0.19706, 0.27551, 0.58444, 1.8655", \
-                  "0.23318, 0.2572, 0.33569, 0.64465, 1.9258", \
-                  "0.35417, 0.37838, 0.45704, 0.7659, 2.047", \
-                  "0.57424, 0.60051, 0.68078, 0.99, 2.2707");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.15305, 0.17685, 0.25356, 0.55224, 1.778", \
+                  "0.17297, 0.19677, 0.27349, 0.57215, 1.7979", \
+                  "0.23312, 0.25688, 0.33364, 0.63237, 1.8579", \
+                  "0.35409, 0.37804, 0.45496, 0.75364, 1.9793", \
+                  "0.57413, 0.60011, 0.67868, 0.97762, 2.2023");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.03173, 0.053868, 0.14941, 0.56385, 2.2959", \
-                  "0.031704, 0.053889, 0.14941, 0.56384, 2.2958", \
-                  "0.031768, 0.053916, 0.14942, 0.56385, 2.2962", \
-                  "0.032849, 0.054703, 0.14947, 0.56375, 2.2967", \
-                  "0.039303, 0.059724, 0.15149, 0.564, 2.2971");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.031697, 0.053636, 0.14685, 0.54762, 2.2054", \
+                  "0.031694, 0.053626, 0.14687, 0.54766, 2.2054", \
+                  "0.031743, 0.053687, 0.14685, 0.54766, 2.2051", \
+                  "0.032797, 0.054422, 0.14693, 0.54777, 2.2053", \
+                  "0.039181, 0.059458, 0.14896, 0.54765, 2.205");
         }
       }
       internal_power () {
@@ -611,21 +622,21 @@ library (estuary_slow_1p08V_3p00V_125C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0075396, 0.0076205, 0.0077341, 0.0077516, 0.0076969", \
-                  "0.0074058, 0.0074877, 0.0075995, 0.0076174, 0.0075652", \
-                  "0.0073175, 0.007394, 0.0075056, 0.0075286, 0.0074822", \
-                  "0.007578, 0.0076463, 0.0077523, 0.0077918, 0.007759", \
-                  "0.0092239, 0.0092718, 0.009362, 0.0094344, 0.0094272");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0075318, 0.0076155, 0.0077207, 0.0077029, 0.0075416", \
+                  "0.0074005, 0.0074812, 0.0075834, 0.0075713, 0.0073926", \
+                  "0.0073118, 0.0073889, 0.0074911, 0.0074818, 0.007321", \
+                  "0.0075749, 0.0076419, 0.0077426, 0.0077477, 0.0075763", \
+                  "0.009217, 0.0092636, 0.0093527, 0.0093943, 0.0092163");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0058455, 0.0059413, 0.0060353, 0.0060634, 0.0060692", \
-                  "0.0057016, 0.0057972, 0.0058918, 0.0059202, 0.0059261", \
-                  "0.0055911, 0.0056811, 0.0057804, 0.0058122, 0.0058181", \
-                  "0.0058624, 0.0059368, 0.0060428, 0.0060923, 0.0061026", \
-                  "0.0075868, 0.0076345, 0.0077361, 0.0078148, 0.007837");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0058449, 0.0059415, 0.0060349, 0.0060638, 0.0060696", \
+                  "0.0056983, 0.0057941, 0.0058883, 0.0059177, 0.0059236", \
+                  "0.0055881, 0.0056785, 0.0057773, 0.00581, 0.0058159", \
+                  "0.0058579, 0.0059334, 0.0060379, 0.0060887, 0.006099", \
+                  "0.0075779, 0.0076275, 0.0077269, 0.0078059, 0.0078288");
         }
       }
     }

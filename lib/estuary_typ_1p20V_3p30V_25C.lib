@@ -17,6 +17,7 @@ library (estuary_typ_1p20V_3p30V_25C) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_max_transition : 2.5074;
   nom_process : 1;
   nom_voltage : 1.2;
   nom_temperature : 25;
@@ -73,76 +74,78 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0072914;
-      rise_capacitance : 0.0072903;
-      fall_capacitance : 0.0072925;
+      max_transition : 2.5074;
+      capacitance : 0.0072861;
+      rise_capacitance : 0.00729;
+      fall_capacitance : 0.0072822;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2186;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.29263, 0.32434, 0.40802, 0.67956, 1.8259", \
-                  "0.31381, 0.34536, 0.4288, 0.70041, 1.8469", \
-                  "0.39694, 0.42818, 0.51111, 0.78282, 1.9296", \
-                  "0.72864, 0.7593, 0.84108, 1.1119, 2.2582", \
-                  "1.8604, 1.8914, 1.9722, 2.2369, 3.3762");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.29262, 0.32157, 0.39443, 0.60351, 1.4168", \
+                  "0.31373, 0.34256, 0.41517, 0.62426, 1.4379", \
+                  "0.39688, 0.42545, 0.49757, 0.70666, 1.5205", \
+                  "0.72861, 0.75665, 0.82778, 1.036, 1.8495", \
+                  "1.8604, 1.8888, 1.9592, 2.1625, 2.9686");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.069055, 0.091804, 0.16469, 0.53385, 2.1727", \
-                  "0.0684, 0.09116, 0.16425, 0.53385, 2.1727", \
-                  "0.067217, 0.089925, 0.16335, 0.53385, 2.1727", \
-                  "0.065273, 0.087883, 0.16207, 0.53387, 2.1728", \
-                  "0.071694, 0.093324, 0.16575, 0.53485, 2.1753");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.068919, 0.08976, 0.15068, 0.42575, 1.5901", \
+                  "0.068333, 0.089167, 0.15019, 0.42578, 1.5897", \
+                  "0.067148, 0.087952, 0.14915, 0.42572, 1.5898", \
+                  "0.06513, 0.085819, 0.14763, 0.42565, 1.5901", \
+                  "0.071436, 0.091344, 0.15165, 0.4262, 1.5901");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.45561, 0.48476, 0.56764, 0.80893, 1.7222", \
-                  "0.46887, 0.49795, 0.58078, 0.82206, 1.7353", \
-                  "0.51713, 0.54617, 0.62893, 0.87014, 1.7834", \
-                  "0.61438, 0.64346, 0.72621, 0.96738, 1.8807", \
-                  "0.7871, 0.81621, 0.89905, 1.1405, 2.0545");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.45555, 0.48213, 0.55378, 0.74642, 1.3966", \
+                  "0.46882, 0.49531, 0.56692, 0.75954, 1.4098", \
+                  "0.51702, 0.54349, 0.61506, 0.80763, 1.4578", \
+                  "0.61429, 0.64079, 0.71236, 0.90487, 1.555", \
+                  "0.78705, 0.81357, 0.88521, 1.0779, 1.7286");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.058355, 0.080851, 0.14958, 0.41341, 1.611", \
-                  "0.058332, 0.080858, 0.14958, 0.41341, 1.611", \
-                  "0.058288, 0.080812, 0.14959, 0.41342, 1.611", \
-                  "0.058547, 0.081082, 0.14978, 0.41347, 1.6111", \
-                  "0.058515, 0.081088, 0.14995, 0.41405, 1.6122");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.058307, 0.078958, 0.13748, 0.33829, 1.1805", \
+                  "0.0583, 0.078959, 0.13749, 0.33832, 1.1801", \
+                  "0.058281, 0.078919, 0.13749, 0.33836, 1.1798", \
+                  "0.058575, 0.079171, 0.13766, 0.33844, 1.1805", \
+                  "0.058492, 0.079163, 0.13781, 0.33867, 1.1806");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17218, 0.16676, 0.15863, 0.15099, 0.14557", \
-                  "0.17025, 0.16487, 0.15686, 0.14938, 0.14405", \
-                  "0.17008, 0.16483, 0.15705, 0.14981, 0.14463", \
-                  "0.19615, 0.19108, 0.18322, 0.17529, 0.16929", \
-                  "0.31319, 0.30761, 0.2974, 0.28162, 0.26843");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.17216, 0.16713, 0.1595, 0.15172, 0.14825", \
+                  "0.1702, 0.16524, 0.15769, 0.15008, 0.14672", \
+                  "0.17006, 0.16521, 0.15786, 0.15047, 0.14737", \
+                  "0.19613, 0.19148, 0.18428, 0.17616, 0.1724", \
+                  "0.3132, 0.3081, 0.29894, 0.2848, 0.27302");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17299, 0.16867, 0.16174, 0.15641, 0.15333", \
-                  "0.17024, 0.16589, 0.15894, 0.15359, 0.15052", \
-                  "0.16844, 0.16408, 0.15709, 0.15168, 0.14863", \
-                  "0.17155, 0.16717, 0.1601, 0.15457, 0.15151", \
-                  "0.18586, 0.18148, 0.17438, 0.16883, 0.16581");
+          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
+          values ("0.17291, 0.16896, 0.16244, 0.15708, 0.15378", \
+                  "0.17018, 0.16618, 0.15966, 0.15429, 0.15098", \
+                  "0.1684, 0.16439, 0.15783, 0.15241, 0.14911", \
+                  "0.17151, 0.16747, 0.16085, 0.1553, 0.15197", \
+                  "0.18583, 0.1818, 0.17514, 0.16957, 0.16627");
         }
       }
     }
@@ -156,7 +159,7 @@ library (estuary_typ_1p20V_3p30V_25C) {
     cell_leakage_power : 0.28341;
     leakage_power () {
       when : "!A";
-      value : 0.1843;
+      value : 0.18423;
     }
     leakage_power () {
       when : "A";
@@ -179,76 +182,78 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
-      capacitance : 0.0021609;
+      max_transition : 2.5074;
+      capacitance : 0.0021595;
       rise_capacitance : 0.0021608;
-      fall_capacitance : 0.0021611;
+      fall_capacitance : 0.0021583;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04197;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.2537, 0.35385, 0.73596, 2.2728, 8.6409", \
-                  "0.26454, 0.36437, 0.74636, 2.2835, 8.6517", \
-                  "0.30178, 0.39971, 0.78145, 2.3212, 8.6907", \
-                  "0.36222, 0.46184, 0.84585, 2.3887, 8.7612", \
-                  "0.34486, 0.46666, 0.8921, 2.4528, 8.8294");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.25372, 0.3038, 0.4234, 0.71247, 1.4302", \
+                  "0.26457, 0.31448, 0.43378, 0.72285, 1.4408", \
+                  "0.30178, 0.35058, 0.46856, 0.75786, 1.4775", \
+                  "0.36218, 0.41207, 0.53142, 0.82221, 1.5434", \
+                  "0.34492, 0.40686, 0.54784, 0.86727, 1.6039");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.091925, 0.2039, 0.67444, 2.6349, 10.775", \
-                  "0.091956, 0.20393, 0.67485, 2.6351, 10.775", \
-                  "0.092107, 0.20401, 0.67466, 2.6354, 10.775", \
-                  "0.098087, 0.20982, 0.6774, 2.6343, 10.775", \
-                  "0.12564, 0.25094, 0.72109, 2.6419, 10.774");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.091961, 0.14644, 0.2867, 0.64487, 1.5561", \
+                  "0.091968, 0.14652, 0.28687, 0.64489, 1.5561", \
+                  "0.092157, 0.14655, 0.28689, 0.64487, 1.5562", \
+                  "0.098019, 0.1524, 0.29252, 0.6474, 1.5562", \
+                  "0.12559, 0.18782, 0.33815, 0.69212, 1.5755");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.17401, 0.20741, 0.29776, 0.57778, 1.6707", \
-                  "0.18486, 0.21832, 0.30887, 0.58896, 1.6819", \
-                  "0.23618, 0.2702, 0.36159, 0.64197, 1.7349", \
-                  "0.38833, 0.4305, 0.53356, 0.82083, 1.9146", \
-                  "0.78121, 0.84331, 0.98069, 1.3012, 2.4024");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.17402, 0.19205, 0.22649, 0.293, 0.42976", \
+                  "0.18485, 0.20288, 0.23744, 0.30407, 0.44095", \
+                  "0.23614, 0.25446, 0.28959, 0.35672, 0.49387", \
+                  "0.38822, 0.41129, 0.45338, 0.5282, 0.67115", \
+                  "0.78107, 0.81549, 0.87548, 0.97401, 1.1414");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.04373, 0.07529, 0.1802, 0.59689, 2.4038", \
-                  "0.043997, 0.075471, 0.18023, 0.59687, 2.4037", \
-                  "0.045389, 0.076438, 0.18054, 0.59692, 2.4038", \
-                  "0.058334, 0.090846, 0.19281, 0.60049, 2.4038", \
-                  "0.08862, 0.12787, 0.23557, 0.62432, 2.4058");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.043804, 0.06012, 0.095685, 0.17428, 0.36565", \
+                  "0.044034, 0.060367, 0.095806, 0.17431, 0.36575", \
+                  "0.045331, 0.061439, 0.096587, 0.17465, 0.36579", \
+                  "0.058198, 0.075431, 0.11084, 0.18695, 0.37277", \
+                  "0.088422, 0.10969, 0.15046, 0.22988, 0.40787");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.013753, 0.014035, 0.014403, 0.014572, 0.01466", \
-                  "0.01378, 0.014052, 0.014417, 0.014593, 0.014685", \
-                  "0.015562, 0.015782, 0.016138, 0.016379, 0.016505", \
-                  "0.027293, 0.027457, 0.027775, 0.028094, 0.028301", \
-                  "0.078766, 0.078882, 0.079136, 0.079468, 0.079785");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.013752, 0.013914, 0.014158, 0.014399, 0.014547", \
+                  "0.013777, 0.013933, 0.014169, 0.014409, 0.014562", \
+                  "0.015558, 0.015683, 0.015884, 0.016128, 0.016325", \
+                  "0.027286, 0.027381, 0.027537, 0.027759, 0.028", \
+                  "0.07874, 0.078803, 0.078921, 0.079107, 0.079332");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.055765, 0.055918, 0.055999, 0.056016, 0.056019", \
-                  "0.055106, 0.055246, 0.055338, 0.055363, 0.055368", \
-                  "0.056532, 0.056658, 0.056783, 0.056835, 0.056848", \
-                  "0.068436, 0.068543, 0.068699, 0.06881, 0.068849", \
-                  "0.11908, 0.11918, 0.11936, 0.11954, 0.11965");
+          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
+          values ("0.055696, 0.055822, 0.055945, 0.055976, 0.055976", \
+                  "0.055054, 0.05516, 0.055268, 0.05532, 0.05532", \
+                  "0.056482, 0.05657, 0.05669, 0.056764, 0.056783", \
+                  "0.0684, 0.068465, 0.068582, 0.068696, 0.068758", \
+                  "0.11905, 0.11911, 0.11921, 0.11936, 0.11948");
         }
       }
     }
@@ -295,25 +300,28 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
-      capacitance : 0.0021286;
-      rise_capacitance : 0.0021286;
-      fall_capacitance : 0.0021286;
+      max_transition : 2.5074;
+      capacitance : 0.0021283;
+      rise_capacitance : 0.0021282;
+      fall_capacitance : 0.0021284;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0022675;
-      rise_capacitance : 0.0022676;
-      fall_capacitance : 0.0022674;
+      max_transition : 2.5074;
+      capacitance : 0.0022653;
+      rise_capacitance : 0.0022666;
+      fall_capacitance : 0.002264;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2185;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -322,39 +330,39 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.47696, 0.51224, 0.60548, 0.88055, 2.0252", \
-                  "0.49387, 0.52915, 0.62235, 0.89742, 2.0421", \
-                  "0.55072, 0.58578, 0.67865, 0.9537, 2.0985", \
-                  "0.67774, 0.71259, 0.80503, 1.08, 2.225", \
-                  "0.87674, 0.9114, 1.0035, 1.2785, 2.4235");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.47685, 0.50909, 0.5902, 0.80459, 1.6157", \
+                  "0.49372, 0.52594, 0.60702, 0.82139, 1.6322", \
+                  "0.55052, 0.58257, 0.66333, 0.87762, 1.6886", \
+                  "0.67748, 0.70933, 0.78972, 1.0039, 1.8152", \
+                  "0.87646, 0.90811, 0.98818, 1.2023, 2.0137");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.078946, 0.1046, 0.18121, 0.53607, 2.1729", \
-                  "0.0789, 0.10451, 0.18115, 0.53607, 2.1732", \
-                  "0.07819, 0.10373, 0.18042, 0.53599, 2.1728", \
-                  "0.077366, 0.10279, 0.17957, 0.53591, 2.1737", \
-                  "0.076626, 0.10203, 0.17893, 0.53589, 2.1732");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.078948, 0.10243, 0.16763, 0.4299, 1.5887", \
+                  "0.078861, 0.10235, 0.16757, 0.43006, 1.5887", \
+                  "0.078156, 0.10155, 0.16678, 0.42991, 1.589", \
+                  "0.077354, 0.10067, 0.16589, 0.4297, 1.5891", \
+                  "0.076653, 0.099929, 0.16522, 0.4295, 1.5883");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.62983, 0.66198, 0.75267, 1.0084, 1.925", \
-                  "0.64871, 0.68087, 0.77156, 1.0273, 1.9439", \
-                  "0.71491, 0.74706, 0.83773, 1.0934, 2.0101", \
-                  "0.89006, 0.92219, 1.0128, 1.2685, 2.1852", \
-                  "1.2235, 1.2556, 1.3462, 1.602, 2.5186");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.62987, 0.65917, 0.73763, 0.94374, 1.5992", \
+                  "0.64869, 0.678, 0.75645, 0.96256, 1.618", \
+                  "0.71488, 0.74419, 0.82263, 1.0287, 1.6842", \
+                  "0.89005, 0.91932, 0.99773, 1.2038, 1.8593", \
+                  "1.2234, 1.2526, 1.331, 1.5371, 2.1926");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.069642, 0.094722, 0.16793, 0.4303, 1.6136", \
-                  "0.069613, 0.094715, 0.16793, 0.4303, 1.6136", \
-                  "0.069642, 0.094711, 0.16795, 0.4303, 1.6137", \
-                  "0.069658, 0.094723, 0.16799, 0.4303, 1.6137", \
-                  "0.069845, 0.094825, 0.168, 0.43056, 1.6144");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.069612, 0.092681, 0.15533, 0.35695, 1.1837", \
+                  "0.069616, 0.092682, 0.15535, 0.35693, 1.1837", \
+                  "0.069615, 0.092682, 0.15535, 0.35694, 1.1841", \
+                  "0.069655, 0.092685, 0.15533, 0.35686, 1.184", \
+                  "0.06963, 0.092619, 0.15534, 0.35696, 1.1843");
         }
       }
       internal_power () {
@@ -362,21 +370,21 @@ library (estuary_typ_1p20V_3p30V_25C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.19516, 0.18878, 0.1786, 0.16835, 0.16223", \
-                  "0.19484, 0.18845, 0.17829, 0.16806, 0.16196", \
-                  "0.19253, 0.18619, 0.17619, 0.16615, 0.16022", \
-                  "0.19059, 0.18433, 0.17446, 0.16461, 0.15893", \
-                  "0.19232, 0.18611, 0.17638, 0.16661, 0.16115");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.19511, 0.18922, 0.1797, 0.1694, 0.16368", \
+                  "0.19477, 0.18889, 0.17938, 0.16909, 0.16335", \
+                  "0.19247, 0.18664, 0.17726, 0.16716, 0.16157", \
+                  "0.19053, 0.18477, 0.17554, 0.16565, 0.16026", \
+                  "0.19224, 0.18652, 0.17739, 0.16767, 0.16176");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.19016, 0.18505, 0.17554, 0.1671, 0.16193", \
-                  "0.18998, 0.18488, 0.17537, 0.16693, 0.16176", \
-                  "0.18989, 0.18479, 0.17527, 0.16683, 0.16166", \
-                  "0.19455, 0.18943, 0.1799, 0.17146, 0.1663", \
-                  "0.20833, 0.20321, 0.19365, 0.18522, 0.18008");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.19014, 0.18546, 0.17666, 0.16833, 0.1628", \
+                  "0.18998, 0.1853, 0.1765, 0.16815, 0.16263", \
+                  "0.18989, 0.18521, 0.17641, 0.16806, 0.16254", \
+                  "0.19455, 0.18987, 0.18105, 0.1727, 0.16719", \
+                  "0.20832, 0.20362, 0.19478, 0.18643, 0.18095");
         }
       }
       timing () {
@@ -387,39 +395,39 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.51107, 0.54635, 0.63959, 0.91465, 2.0593", \
-                  "0.52949, 0.56477, 0.65801, 0.93308, 2.0777", \
-                  "0.57002, 0.60529, 0.6985, 0.97357, 2.1182", \
-                  "0.63265, 0.66786, 0.76095, 1.036, 2.1807", \
-                  "0.71335, 0.7484, 0.84123, 1.1163, 2.2611");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.51098, 0.54321, 0.62431, 0.83871, 1.6499", \
+                  "0.52935, 0.56159, 0.64269, 0.85707, 1.6679", \
+                  "0.56986, 0.60208, 0.68316, 0.89754, 1.7087", \
+                  "0.63254, 0.66471, 0.74571, 0.96003, 1.7706", \
+                  "0.71321, 0.74523, 0.82597, 1.0403, 1.8516");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.078951, 0.10461, 0.18119, 0.53607, 2.1728", \
-                  "0.078956, 0.10461, 0.18117, 0.53608, 2.1731", \
-                  "0.078844, 0.10451, 0.1811, 0.53606, 2.1729", \
-                  "0.078588, 0.10422, 0.18088, 0.53604, 2.1731", \
-                  "0.078028, 0.10359, 0.18034, 0.53599, 2.1733");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.078935, 0.10241, 0.16762, 0.42994, 1.5899", \
+                  "0.078929, 0.10242, 0.16761, 0.42993, 1.5889", \
+                  "0.07885, 0.10234, 0.16755, 0.42999, 1.5889", \
+                  "0.078609, 0.10211, 0.16729, 0.42982, 1.59", \
+                  "0.078094, 0.10149, 0.16671, 0.42984, 1.5894");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.71258, 0.74472, 0.8354, 1.0911, 2.0078", \
-                  "0.72954, 0.76168, 0.85236, 1.1081, 2.0247", \
-                  "0.78101, 0.81315, 0.90383, 1.1596, 2.0762", \
-                  "0.87907, 0.91121, 1.0019, 1.2576, 2.1743", \
-                  "1.0868, 1.119, 1.2096, 1.4654, 2.382");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.71261, 0.74188, 0.82034, 1.0265, 1.6819", \
+                  "0.72953, 0.75884, 0.83726, 1.0434, 1.6988", \
+                  "0.781, 0.81028, 0.88872, 1.0948, 1.7503", \
+                  "0.87902, 0.90834, 0.98675, 1.1929, 1.8483", \
+                  "1.0868, 1.116, 1.1945, 1.4006, 2.0561");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.069659, 0.09473, 0.16792, 0.4303, 1.6137", \
-                  "0.069631, 0.094744, 0.16792, 0.4303, 1.6137", \
-                  "0.069613, 0.094711, 0.16793, 0.4303, 1.6138", \
-                  "0.069613, 0.094711, 0.16798, 0.43032, 1.6139", \
-                  "0.069646, 0.094739, 0.16797, 0.43047, 1.614");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.069631, 0.092691, 0.15535, 0.35695, 1.1842", \
+                  "0.069607, 0.09267, 0.15535, 0.35695, 1.1842", \
+                  "0.06962, 0.092645, 0.15535, 0.35695, 1.1842", \
+                  "0.069614, 0.092676, 0.15535, 0.35695, 1.1842", \
+                  "0.069615, 0.09269, 0.15532, 0.35695, 1.1842");
         }
       }
       internal_power () {
@@ -427,21 +435,21 @@ library (estuary_typ_1p20V_3p30V_25C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.20142, 0.19503, 0.18485, 0.17463, 0.16854", \
-                  "0.20126, 0.19486, 0.18468, 0.17446, 0.16838", \
-                  "0.20106, 0.19467, 0.1845, 0.1743, 0.16824", \
-                  "0.20122, 0.19484, 0.18473, 0.17458, 0.16858", \
-                  "0.20373, 0.1974, 0.1874, 0.17739, 0.17153");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.20136, 0.19547, 0.18595, 0.17566, 0.16986", \
+                  "0.20119, 0.19531, 0.18578, 0.17549, 0.16972", \
+                  "0.201, 0.19512, 0.18561, 0.17531, 0.16962", \
+                  "0.20118, 0.19531, 0.18587, 0.17563, 0.17007", \
+                  "0.20367, 0.19785, 0.18848, 0.17841, 0.17239");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.19341, 0.1883, 0.17879, 0.17035, 0.16518", \
-                  "0.19322, 0.18811, 0.1786, 0.17016, 0.16499", \
-                  "0.19318, 0.18807, 0.17855, 0.17012, 0.16495", \
-                  "0.19397, 0.18886, 0.17934, 0.1709, 0.16574", \
-                  "0.19884, 0.19373, 0.1842, 0.17576, 0.1706");
+          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
+          values ("0.19341, 0.18873, 0.17992, 0.17158, 0.16606", \
+                  "0.19321, 0.18853, 0.17973, 0.17139, 0.16587", \
+                  "0.19317, 0.18849, 0.17969, 0.17135, 0.16583", \
+                  "0.19396, 0.18928, 0.18047, 0.17213, 0.16661", \
+                  "0.19883, 0.19414, 0.18533, 0.17698, 0.17147");
         }
       }
     }
@@ -479,25 +487,28 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
-      capacitance : 0.0019884;
-      rise_capacitance : 0.0019882;
-      fall_capacitance : 0.0019885;
+      max_transition : 2.5074;
+      capacitance : 0.001987;
+      rise_capacitance : 0.0019873;
+      fall_capacitance : 0.0019866;
     }
     pin (ISO) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0022676;
-      rise_capacitance : 0.0022675;
-      fall_capacitance : 0.0022678;
+      max_transition : 2.5074;
+      capacitance : 0.0022654;
+      rise_capacitance : 0.0022669;
+      fall_capacitance : 0.0022639;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.3;
+      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2878;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -506,39 +517,39 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.076909, 0.093668, 0.14765, 0.35912, 1.2364", \
-                  "0.093653, 0.11031, 0.16425, 0.37583, 1.2531", \
-                  "0.14546, 0.16345, 0.21823, 0.42985, 1.3072", \
-                  "0.23637, 0.2614, 0.32181, 0.53418, 1.4115", \
-                  "0.37736, 0.41514, 0.49962, 0.71739, 1.5949");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.076917, 0.09349, 0.14628, 0.35074, 1.1903", \
+                  "0.093619, 0.1101, 0.16285, 0.36745, 1.207", \
+                  "0.14542, 0.16321, 0.21683, 0.42143, 1.2611", \
+                  "0.23628, 0.26106, 0.32039, 0.52577, 1.3652", \
+                  "0.37725, 0.4146, 0.49782, 0.70891, 1.5487");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.022793, 0.038759, 0.10839, 0.4123, 1.6827", \
-                  "0.022802, 0.038803, 0.10841, 0.4123, 1.683", \
-                  "0.0277, 0.042353, 0.10944, 0.41231, 1.6828", \
-                  "0.045263, 0.05943, 0.11721, 0.41458, 1.683", \
-                  "0.078926, 0.099389, 0.15173, 0.42183, 1.6866");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.022768, 0.038589, 0.10661, 0.4006, 1.6173", \
+                  "0.022782, 0.03863, 0.10664, 0.40043, 1.6176", \
+                  "0.027717, 0.042194, 0.10768, 0.40072, 1.6173", \
+                  "0.045344, 0.059408, 0.11571, 0.40261, 1.6162", \
+                  "0.079028, 0.099361, 0.1507, 0.41042, 1.6207");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.065995, 0.080624, 0.12748, 0.31067, 1.0707", \
-                  "0.084936, 0.099463, 0.14639, 0.32968, 1.0897", \
-                  "0.13925, 0.15543, 0.20364, 0.38699, 1.1471", \
-                  "0.22979, 0.25257, 0.30757, 0.49212, 1.2519", \
-                  "0.36237, 0.39713, 0.47449, 0.66776, 1.4276");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.066014, 0.08048, 0.1263, 0.30344, 1.0307", \
+                  "0.084909, 0.099279, 0.14517, 0.32242, 1.0495", \
+                  "0.13919, 0.1552, 0.2024, 0.37969, 1.107", \
+                  "0.2297, 0.25225, 0.30627, 0.48473, 1.2114", \
+                  "0.3623, 0.39663, 0.4728, 0.66033, 1.3874");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.01889, 0.032326, 0.089367, 0.33708, 1.373", \
-                  "0.018952, 0.032414, 0.08938, 0.33708, 1.3731", \
-                  "0.024395, 0.036611, 0.090775, 0.3371, 1.3731", \
-                  "0.04155, 0.053705, 0.1006, 0.33983, 1.3733", \
-                  "0.075144, 0.092412, 0.13615, 0.35054, 1.3773");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.018879, 0.03219, 0.087877, 0.32755, 1.3196", \
+                  "0.018947, 0.03227, 0.087899, 0.32757, 1.3191", \
+                  "0.024423, 0.03651, 0.089341, 0.32756, 1.3197", \
+                  "0.041637, 0.053674, 0.09946, 0.33016, 1.3191", \
+                  "0.075212, 0.092389, 0.13538, 0.34133, 1.3231");
         }
       }
       internal_power () {
@@ -546,21 +557,21 @@ library (estuary_typ_1p20V_3p30V_25C) {
         when : "!ISO";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0033363, 0.0034397, 0.0035882, 0.0036358, 0.0035785", \
-                  "0.0032169, 0.0033009, 0.003441, 0.0035082, 0.0034601", \
-                  "0.0032277, 0.0032634, 0.0033743, 0.0034757, 0.0034596", \
-                  "0.0039209, 0.0038757, 0.0039047, 0.0039937, 0.0040151", \
-                  "0.0071196, 0.0068799, 0.0067309, 0.0067272, 0.0067548");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0033339, 0.0034357, 0.0035724, 0.003574, 0.0033686", \
+                  "0.003212, 0.0032966, 0.0034222, 0.0034474, 0.0032485", \
+                  "0.0032243, 0.0032595, 0.0033583, 0.0034085, 0.0032416", \
+                  "0.0039191, 0.0038737, 0.0038952, 0.0039197, 0.0037593", \
+                  "0.0071159, 0.0068827, 0.0067162, 0.0066623, 0.0064594");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0057927, 0.0059278, 0.0060553, 0.0060955, 0.0061041", \
-                  "0.0056379, 0.0057488, 0.0058899, 0.0059526, 0.0059677", \
-                  "0.0056218, 0.00568, 0.0058149, 0.0059268, 0.0059665", \
-                  "0.0063198, 0.0062886, 0.0063452, 0.0064671, 0.0065398", \
-                  "0.0095431, 0.0093116, 0.0091803, 0.0092148, 0.0092997");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0057904, 0.0059249, 0.0060497, 0.0060917, 0.0061035", \
+                  "0.0056344, 0.0057449, 0.0058853, 0.0059474, 0.0059646", \
+                  "0.00562, 0.0056799, 0.0058121, 0.0059245, 0.005966", \
+                  "0.0063192, 0.0062902, 0.0063453, 0.0064658, 0.0065395", \
+                  "0.0095434, 0.009314, 0.009184, 0.009214, 0.0092975");
         }
       }
       timing () {
@@ -571,39 +582,39 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.11019, 0.12694, 0.18092, 0.39231, 1.2695", \
-                  "0.12826, 0.145, 0.19897, 0.41037, 1.2876", \
-                  "0.16825, 0.18497, 0.23897, 0.45042, 1.3276", \
-                  "0.23273, 0.24979, 0.30401, 0.51541, 1.3926", \
-                  "0.32266, 0.34174, 0.39782, 0.60972, 1.4868");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.11022, 0.12678, 0.17958, 0.38396, 1.2235", \
+                  "0.12824, 0.14479, 0.19758, 0.40195, 1.2414", \
+                  "0.16824, 0.18477, 0.23758, 0.44203, 1.2812", \
+                  "0.2327, 0.24958, 0.30263, 0.50702, 1.3461", \
+                  "0.32264, 0.34151, 0.39641, 0.60132, 1.4405");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.022803, 0.038767, 0.1084, 0.41231, 1.683", \
-                  "0.022811, 0.038774, 0.1084, 0.41231, 1.6831", \
-                  "0.022942, 0.038883, 0.10844, 0.41231, 1.6828", \
-                  "0.0241, 0.039789, 0.10868, 0.41213, 1.6828", \
-                  "0.029233, 0.044352, 0.11088, 0.41251, 1.6827");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.022789, 0.038599, 0.10657, 0.40047, 1.6169", \
+                  "0.022793, 0.038611, 0.10658, 0.40061, 1.6174", \
+                  "0.022918, 0.038683, 0.10668, 0.40049, 1.6171", \
+                  "0.024062, 0.039602, 0.10681, 0.40036, 1.6177", \
+                  "0.029182, 0.044132, 0.10912, 0.40092, 1.6177");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.096926, 0.11182, 0.15901, 0.34247, 1.1027", \
-                  "0.11591, 0.13079, 0.178, 0.36145, 1.1217", \
-                  "0.16084, 0.1757, 0.22294, 0.40643, 1.1666", \
-                  "0.24376, 0.25894, 0.30648, 0.48992, 1.25", \
-                  "0.39185, 0.4092, 0.45867, 0.64254, 1.4026");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.096928, 0.11166, 0.15783, 0.33524, 1.0625", \
+                  "0.11589, 0.13061, 0.17679, 0.3542, 1.0813", \
+                  "0.16081, 0.17551, 0.22172, 0.39915, 1.1264", \
+                  "0.24371, 0.25872, 0.30524, 0.48261, 1.21", \
+                  "0.39179, 0.40895, 0.45742, 0.63518, 1.3624");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.019613, 0.032974, 0.089798, 0.33736, 1.3733", \
-                  "0.0196, 0.032985, 0.089796, 0.33735, 1.3734", \
-                  "0.019753, 0.03307, 0.089824, 0.33735, 1.3734", \
-                  "0.021002, 0.034022, 0.090107, 0.33714, 1.3738", \
-                  "0.027185, 0.039274, 0.092607, 0.33778, 1.3731");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.019594, 0.032828, 0.088324, 0.3277, 1.3197", \
+                  "0.019596, 0.032837, 0.088276, 0.32773, 1.3191", \
+                  "0.019747, 0.032916, 0.08834, 0.32773, 1.3201", \
+                  "0.020962, 0.03388, 0.088603, 0.32748, 1.3203", \
+                  "0.027098, 0.039129, 0.091117, 0.32798, 1.3189");
         }
       }
       internal_power () {
@@ -611,21 +622,21 @@ library (estuary_typ_1p20V_3p30V_25C) {
         when : "A";
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0093245, 0.0094259, 0.0095728, 0.0096049, 0.0095386", \
-                  "0.0091633, 0.0092624, 0.0094083, 0.0094421, 0.0093771", \
-                  "0.0092291, 0.0093195, 0.0094631, 0.0095079, 0.0094472", \
-                  "0.010265, 0.010336, 0.010471, 0.010539, 0.010492", \
-                  "0.01497, 0.015002, 0.015114, 0.015214, 0.015191");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0093171, 0.0094211, 0.0095507, 0.0095356, 0.0093194", \
+                  "0.0091559, 0.0092546, 0.0093894, 0.0093748, 0.0091576", \
+                  "0.0092251, 0.009315, 0.009444, 0.0094446, 0.0091963", \
+                  "0.010259, 0.010331, 0.010457, 0.010469, 0.010225", \
+                  "0.014964, 0.014998, 0.015095, 0.015145, 0.014898");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
-          values ("0.0071063, 0.0072285, 0.0073527, 0.0073938, 0.0074034", \
-                  "0.0069048, 0.0070251, 0.0071517, 0.0071932, 0.0072027", \
-                  "0.0069315, 0.00704, 0.0071731, 0.0072238, 0.0072349", \
-                  "0.0079456, 0.0080285, 0.0081668, 0.0082433, 0.008262", \
-                  "0.012702, 0.012739, 0.012856, 0.012964, 0.012997");
+          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
+          values ("0.0071043, 0.0072278, 0.0073511, 0.0073931, 0.0074031", \
+                  "0.0069006, 0.0070216, 0.0071475, 0.0071898, 0.0071998", \
+                  "0.006928, 0.0070373, 0.0071695, 0.0072212, 0.0072329", \
+                  "0.0079405, 0.0080253, 0.0081615, 0.0082392, 0.0082588", \
+                  "0.012696, 0.012735, 0.012849, 0.012957, 0.012992");
         }
       }
     }

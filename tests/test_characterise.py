@@ -1,5 +1,7 @@
 """Characteriser tests"""
 
+import dataclasses
+import importlib.util
 import os
 import shutil
 
@@ -8,12 +10,13 @@ import pytest
 
 from conftest import CASES, ROOT
 from estuary import characterise
-from estuary.characterise import CharacteriseError, Kit, output_edge, worst
+from estuary.characterise import CharacteriseError, Kit, Limit, Result, least, output_edge, worst
 from estuary.errors import EstuaryError
 
 STUCK = CASES / "characterise" / "LSUP_X1_stuck.spice"
 KIT = CASES / "characterise" / "kit.lib"
 SCHEMATIC = ROOT / "cells" / "ISO_AND_X1.spice"
+SHIFTER = ROOT / "cells" / "LSUP_X1.spice"
 
 TYPICAL = characterise.Corner("typ_1p20V_3p30V_25C", "tt", 1.2, 3.3, 25.0)
 
@@ -29,6 +32,7 @@ def sample_kit():
                "leakage_power": "1pW", "capacitive_load": "1pf"},
         slews=(20e-12, 100e-12),
         loads=(1e-15, 10e-15),
+        max_transition=2.5e-9,
     )
 
 
@@ -102,7 +106,7 @@ def test_output_that_never_moves_fails(tmp_path):
 def test_small_grid_on_the_schematic(tmp_path):
     print(f"characterising {SCHEMATIC.name} on a 2 by 2 grid")
     result = characterise.characterise("ISO_AND_X1", TYPICAL, sample_kit(), SCHEMATIC, tmp_path, settle=3e-9)
-    assert result.copies == 2 * 4 + 4
+    assert result.points == 2 * 4 + 4
     assert set(result.tables) == {"A-Y", "ISO-Y"}
     for arc, tables in result.tables.items():
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -116,7 +120,7 @@ def test_small_grid_on_the_schematic(tmp_path):
     for pin in ("A", "ISO"):
         assert 0.5e-15 < result.capacitance[pin]["rise"] < 10e-15
         assert result.capacitance[pin]["fall"] == pytest.approx(result.capacitance[pin]["rise"], rel=0.2)
-    assert (tmp_path / "result.json").exists() and not (tmp_path / "tran.raw").exists()
+    assert (tmp_path / "result.json").exists() and not list(tmp_path.glob("*.raw"))
 
 
 def test_unknown_cell_before_any_file(tmp_path):
@@ -130,6 +134,55 @@ def test_ngspice_error_fails_the_run(tmp_path):
     with pytest.raises(CharacteriseError, match="ngspice failed \\(Error: unknown subckt.*see .*run.log"):
         characterise.characterise("LSUP_X1", TYPICAL, sample_kit(), netlist, tmp_path / "run", slews=(20e-12,), loads=(1e-15,),
                                   settle=2e-9)
+
+
+def test_points_of_a_session_are_independent(tmp_path):
+    print(f"characterising {SCHEMATIC.name} at one point alone and as the last of a session")
+    grid = {"slews": (20e-12, 100e-12), "loads": (1e-15, 10e-15), "settle": 3e-9, "leakage": False}
+    together = characterise.characterise("ISO_AND_X1", TYPICAL, sample_kit(), SCHEMATIC, tmp_path / "session", **grid)
+    alone = characterise.characterise("ISO_AND_X1", TYPICAL, sample_kit(), SCHEMATIC, tmp_path / "alone",
+                                      slews=(100e-12,), loads=(10e-15,), settle=3e-9, leakage=False)
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert together.tables["ISO-Y"][name][1][1] == pytest.approx(alone.tables["ISO-Y"][name][0][0], rel=1e-4), name
+
+
+def test_session_deck_alters_only_what_changes():
+    plan = characterise.plan("LSUP_X1", TYPICAL, sample_kit(), SHIFTER, ("A", "Y", "VDD", "VDDH", "VSS"))
+    deck = characterise.deck(plan)
+    assert deck.count("\ntran ") == 4 and deck.count("\nop\n") == 2
+    assert deck.count("alter c_y = ") == 4
+    assert deck.count("alter @v_a[pwl]") == 3
+    assert "reset" not in deck
+
+
+# A stop time that %.9g rounds down once failed the run as "stopped short of 241.3 ns".
+SHORT_STOP_SLEW = 6.338e-11
+
+
+def test_written_stop_is_the_one_compared():
+    kit = characterise.read_kit(characterise.kit_path(TYPICAL), TYPICAL)
+    plan = characterise.plan("LSUP_X1", TYPICAL, kit, SHIFTER, ("A", "Y", "VDD", "VDDH", "VSS"),
+                             slews=(SHORT_STOP_SLEW,), loads=(1e-15,), leakage=False)
+    point = plan.points[0]
+    unrounded = characterise.LEAD + 2.5 * kit.ramp(SHORT_STOP_SLEW, "rise") + 2 * characterise.SETTLE
+    assert abs(unrounded - point.stop) > 1e-9 * point.stop
+    tran = next(line for line in characterise.deck(plan).splitlines() if line.startswith("tran "))
+    assert float(tran.split()[2]) == point.stop
+
+
+def test_slew_whose_stop_rounds_down(tmp_path):
+    print(f"characterising {SHIFTER.name} at slew {SHORT_STOP_SLEW * 1e9:.5g} ns")
+    kit = characterise.read_kit(characterise.kit_path(TYPICAL), TYPICAL)
+    result = characterise.characterise("LSUP_X1", TYPICAL, kit, SHIFTER, tmp_path, slews=(SHORT_STOP_SLEW,),
+                                       loads=(1e-15,), leakage=False)
+    assert 0 < result.tables["A-Y"]["cell_rise"][0][0] < 2e-9
+
+
+def test_point_that_writes_no_vectors(tmp_path):
+    plan = characterise.plan("ISO_AND_X1", TYPICAL, sample_kit(), SCHEMATIC, ("A", "ISO", "Y", "VDD", "VSS"),
+                             slews=(20e-12,), loads=(1e-15,), leakage=False)
+    with pytest.raises(CharacteriseError, match="point 0: A-Y, slew 0.02 ns, load 1 fF wrote no vectors"):
+        characterise.read_points(plan, tmp_path)
 
 
 # Edges on drawn waveforms
@@ -206,6 +259,115 @@ def test_worst_of_nothing():
         worst({})
 
 
+@pytest.mark.parametrize("values, wanted", (({"slow": 40e-15, "typ": 90e-15}, ("slow", 40e-15)),
+                                            ({"typ": 90e-15, "slow": 40e-15}, ("slow", 40e-15))))
+def test_least_corner(values, wanted):
+    assert least(values) == wanted
+
+
+def test_least_of_nothing():
+    with pytest.raises(CharacteriseError, match="no value"):
+        least({})
+
+
+# max_capacitance
+
+LIMIT = 2.5e-9
+KIT_LOADS = characterise.spread(1e-15, 300e-15)
+
+
+def transition_result(corner, loads, slope, arcs=("A-Y",), slews=(1e-9,)):
+    """A result whose rise transition is 0.1 ns plus slope times the load, the later arcs and slews 1% slower."""
+    tables = {}
+    for order, arc in enumerate(arcs):
+        rows = [[(0.1e-9 + slope * load) * (1 + 0.01 * (order + row)) for load in loads] for row in range(len(slews))]
+        tables[arc] = {"rise_transition": rows, "fall_transition": [[0.5 * value for value in values] for values in rows]}
+    return Result("LSDN_X1", corner, list(slews), list(loads), tables)
+
+
+def test_slowest_transition_in_both_orders():
+    result = transition_result("slow", (1e-15,), 1e4, arcs=("A-Y", "ISO-Y"), slews=(1e-9, 2e-9))
+    assert characterise.slowest(result, 0)[1:] == ("ISO-Y", "rise_transition")
+    result.tables = dict(reversed(result.tables.items()))
+    assert characterise.slowest(result, 0)[1:] == ("ISO-Y", "rise_transition")
+    result.tables["A-Y"]["fall_transition"] = [[9e-9], [1e-9]]
+    assert characterise.slowest(result, 0) == (9e-9, "A-Y", "fall_transition")
+
+
+@pytest.mark.parametrize("last, wanted", ((LIMIT, None), (LIMIT * (1 + 1e-9), 1)))
+def test_bracket_just_past_the_limit(last, wanted):
+    assert characterise.bracket((1e-15, 10e-15, 20e-15), (1e-9, 2e-9, last), LIMIT) == wanted
+
+
+def test_over_the_limit_at_the_least_load():
+    with pytest.raises(CharacteriseError, match="2.6 ns at the least load, 1 fF"):
+        characterise.bracket((1e-15, 10e-15), (2.6e-9, 3e-9), LIMIT)
+
+
+def kits(*names, max_transition=LIMIT):
+    return {name: dataclasses.replace(sample_kit(), loads=KIT_LOADS, max_transition=max_transition) for name in names}
+
+
+def corners(*names):
+    return [dataclasses.replace(TYPICAL, name=name) for name in names]
+
+
+def linear_probe(slope, calls):
+    def probe(corner, load, step):
+        calls.append((corner.name, load, step))
+        return transition_result(corner.name, (load,), slope)
+    return probe
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_slowest_corner_sets_the_limit(order):
+    names = ("typ", "slow")[::order]
+    ranges = {"typ": transition_result("typ", KIT_LOADS, 1e4), "slow": transition_result("slow", KIT_LOADS, 4e4)}
+    calls = []
+    limit = characterise.load_limit("LSDN_X1", corners(*names), kits(*names), ranges, linear_probe(4e4, calls), say=print)
+    assert limit.corner == "slow" and limit.arc == "A-Y" and limit.table == "rise_transition"
+    assert LIMIT * (1 - characterise.LIMIT_TOLERANCE) <= limit.transition <= LIMIT * (1 - characterise.LIMIT_HEADROOM)
+    assert limit.load == pytest.approx((LIMIT - 0.1e-9) / 4e4, rel=characterise.LIMIT_TOLERANCE)
+    assert [call[0] for call in calls] == ["slow"] * len(calls) and len(calls) <= 2
+
+
+def test_limit_within_the_kit_range():
+    names = ("typ", "slow")
+    ranges = {name: transition_result(name, KIT_LOADS, 1e3) for name in names}
+    limit = characterise.load_limit("LSDN_X1", corners(*names), kits(*names), ranges, linear_probe(1e3, []), say=print)
+    assert limit == Limit(KIT_LOADS[-1])
+
+
+def test_limit_search_that_never_settles():
+    ranges = {"slow": transition_result("slow", KIT_LOADS, 4e4)}
+
+    def jumping(corner, load, step):
+        return transition_result("slow", (load,), 1e3 if step % 2 else 1e5)
+
+    with pytest.raises(CharacteriseError, match=f"in {characterise.LIMIT_STEPS} simulations"):
+        characterise.load_limit("LSDN_X1", corners("slow"), kits("slow"), ranges, jumping, say=print)
+
+
+@pytest.mark.parametrize("share, passes", ((1 - 1e-9, True), (1 + 1e-9, False)))
+def test_tables_at_max_capacitance(share, passes):
+    names = ("typ", "slow")
+    limit = Limit(60e-15, "slow", "A-Y", "rise_transition", LIMIT, LIMIT)
+    loads = characterise.spread(1e-15, 60e-15)
+    results = {name: transition_result(name, loads, (LIMIT * share - 0.1e-9) / 60e-15 / (1 if name == "slow" else 2))
+               for name in names}
+    if passes:
+        characterise.check_limit("LSDN_X1", corners(*names), kits(*names), results, limit)
+    else:
+        with pytest.raises(CharacteriseError, match="rise_transition of A-Y is 2.5 ns at max_capacitance 60 fF"):
+            characterise.check_limit("LSDN_X1", corners(*names), kits(*names), results, limit)
+
+
+def test_tables_that_end_short_of_max_capacitance():
+    results = {"slow": transition_result("slow", characterise.spread(1e-15, 50e-15), 1e4)}
+    with pytest.raises(CharacteriseError, match="end at 50 fF, not at max_capacitance 60 fF"):
+        characterise.check_limit("LSDN_X1", corners("slow"), kits("slow"), results, Limit(60e-15, "slow"))
+
+
 # Corners and the kit
 
 def test_corners_of_the_specification():
@@ -232,9 +394,9 @@ def test_missing_corners(tmp_path):
         characterise.read_corners(tmp_path / "limits.toml")
 
 
-def kit_text(templates):
+def kit_text(templates, limits="  default_max_transition : 2.5;\n"):
     text = KIT.read_text(encoding="utf-8")
-    return text.replace("  /* templates */\n", "".join(templates))
+    return text.replace("  /* templates */\n", limits + "".join(templates))
 
 
 TEMPLATES = (
@@ -256,6 +418,53 @@ def test_kit_range_spans_every_template(tmp_path, order):
     assert kit.thresholds["slew_upper_threshold_pct_fall"] == 70
     assert kit.derate == 0.5
     assert kit.ramp(1e-9, "rise") == pytest.approx(1e-9 * 0.5 / 0.4)
+    assert kit.max_transition == pytest.approx(2.5e-9)
+
+
+def test_kit_without_max_transition(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text(kit_text(TEMPLATES, limits=""), encoding="utf-8")
+    with pytest.raises(CharacteriseError, match="has no default_max_transition"):
+        characterise.read_kit(path, TYPICAL)
+
+
+def test_kit_is_read_up_to_its_first_cell(tmp_path):
+    path = tmp_path / "kit.lib"
+    path.write_text(kit_text(TEMPLATES).rstrip().removesuffix("}") + "  cell (a) {\n    garbled ( ;\n", encoding="utf-8")
+    assert characterise.read_kit(path, TYPICAL).max_transition == pytest.approx(2.5e-9)
+
+
+def test_kit_header_is_parsed_once(tmp_path, monkeypatch):
+    path = tmp_path / "kit.lib"
+    path.write_text(kit_text(TEMPLATES), encoding="utf-8")
+    import liberty.parser
+
+    parsed = []
+    original = liberty.parser.parse_liberty
+    monkeypatch.setattr(liberty.parser, "parse_liberty", lambda text: parsed.append(text) or original(text))
+    for _ in range(3):
+        characterise.read_kit(path, TYPICAL)
+    assert len(parsed) == 1
+
+    # A changed file is read again
+    path.write_text(kit_text(TEMPLATES, limits="  default_max_transition : 1.25;\n"), encoding="utf-8")
+    assert characterise.read_kit(path, TYPICAL).max_transition == pytest.approx(1.25e-9)
+    assert len(parsed) == 2
+
+
+def test_each_kit_library_is_read_once_up_to_its_cells(monkeypatch):
+    import liberty.parser
+
+    parsed = []
+    original = liberty.parser.parse_liberty
+    monkeypatch.setattr(liberty.parser, "parse_liberty", lambda text: parsed.append(text) or original(text))
+    characterise.parsed_header.cache_clear()
+    corners = characterise.read_corners()
+    for corner in corners:
+        characterise.read_kit(characterise.kit_path(corner), corner)
+    print(f"{len(corners)} corners, {len(parsed)} kit headers parsed, {sum(map(len, parsed))} characters")
+    assert len(parsed) == len({characterise.kit_path(corner) for corner in corners}) == 3
+    assert not any(characterise.CELL_GROUP.search(text) for text in parsed)
 
 
 def test_kit_without_delay_template(tmp_path):
@@ -329,3 +538,51 @@ def test_raw_file_in_text(tmp_path):
     path.write_text("Title: t\nValues:\n0 0\n", encoding="utf-8")
     with pytest.raises(CharacteriseError, match="not a binary raw file"):
         characterise.read_raw(path)
+
+
+# The timing probe of benches/probes
+
+@pytest.fixture(scope="module")
+def probe():
+    spec = importlib.util.spec_from_file_location("session_floor", ROOT / "benches" / "probes" / "session_floor.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_probe_times_the_committed_grid(probe):
+    slews, loads = probe.grid("LSDN_X1", probe.TYPICAL_LIB)
+    assert len(slews) == len(loads) == 5
+    assert slews[0] == pytest.approx(0.0186e-9) and loads[0] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("text, cell, words", (
+    (None, "LSDN_X1", "Liberty is missing"),
+    ("library (x) {\n  cell (LSDN_X1) {\n", "LSDN_X1", "cannot be read as Liberty"),
+    ('library (x) {\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n}\n', "LSDN_X1", "has 0 cells LSDN_X1"),
+    ('library (x) {\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n  cell (LSDN_X1) {\n  }\n}\n', "LSDN_X1",
+     "LSDN_X1 has no cell_rise table"),
+))
+def test_probe_refuses_a_bad_library(probe, tmp_path, text, cell, words):
+    path = tmp_path / "case.lib"
+    if text is not None:
+        path.write_text(text, encoding="utf-8")
+    with pytest.raises(EstuaryError, match=words):
+        probe.grid(cell, path)
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_probe_reports_the_largest_difference(probe, order):
+    results = [Result("LSUP_X1", "typ", [], [], {"A-Y": {name: [[1.0, 2.0]] for name in characterise.TABLES}},
+                      {"A": {"rise": 1.0, "fall": 1.0}}, {"A": 1.0}) for _ in range(2)]
+    results[1].tables["A-Y"]["cell_fall"] = [[1.0, 2.1]]
+    results[1].leakage["A"] = 1.01
+    assert probe.largest_difference(*results[::order]) == pytest.approx(0.05, rel=0.1)
+
+
+def test_probe_start_up_runs_no_analysis(probe):
+    plan = characterise.plan("LSUP_X1", TYPICAL, sample_kit(), SHIFTER, ("A", "Y", "VDD", "VDDH", "VSS"))
+    deck = probe.startup_deck(plan)
+    assert ".include" in deck and "\n.control\nquit\n.endc\n.end\n" in deck
+    assert not any(line.startswith(("tran", "op", "alter")) for line in deck.splitlines())
+

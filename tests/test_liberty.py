@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -45,12 +46,13 @@ def sample_kit(borrowed=False):
                "leakage_power": "1pW", "capacitive_load": "1pf"},
         slews=characterise.spread(0.0186e-9, 2.5074e-9),
         loads=characterise.spread(0.001e-12, 0.3e-12),
+        max_transition=2.5074e-9,
     )
 
 
-def sample_result(cell, corner, kit, leakage=None):
-    """Tables that grow with slew and load, as a characterised cell's would."""
-    slews, loads = np.array(kit.slews), np.array(kit.loads)
+def sample_result(cell, corner, kit, leakage=None, greatest=0.2e-12):
+    """Tables that grow with slew and load up to greatest, as a characterised cell's would."""
+    slews, loads = np.array(kit.slews), np.array(characterise.spread(kit.loads[0], greatest))
     delay = 50e-12 + 0.2 * slews[:, None] + 5e3 * loads[None, :]
     tables = {}
     for arc in characterise.arcs_of(cell):
@@ -63,7 +65,8 @@ def sample_result(cell, corner, kit, leakage=None):
     if leakage is None:
         leakage = {characterise.condition(state): (at + 1) * 10e-12 for at, state in enumerate(states)}
     capacitance = {pin: {"rise": 2e-15, "fall": 2.2e-15} for pin in characterise.inputs_of(cell)}
-    return Result(cell, corner.name, list(slews), list(loads), tables, capacitance, leakage)
+    limit = characterise.Limit(greatest, "slow_1p08V_3p00V_125C", "A-Y", "rise_transition", 2.5e-9, kit.max_transition)
+    return Result(cell, corner.name, list(slews), list(loads), tables, capacitance, leakage, asdict(limit))
 
 
 def library_text(corner=CORNERS[0], kit=None, results=None):
@@ -221,12 +224,51 @@ def test_missing_capacitance():
         liberty.text(corner, kit, [result], CORNERS, "test")
 
 
-def test_cells_on_different_grids():
+def test_cells_at_different_slews():
     corner, kit = CORNERS[0], sample_kit()
     results = [sample_result(cell, corner, kit) for cell in ("LSUP_X1", "LSDN_X1")]
-    results[1].loads = results[1].loads[::-1]
-    with pytest.raises(CharacteriseError, match="different grids"):
+    results[1].slews = results[1].slews[::-1]
+    with pytest.raises(CharacteriseError, match="different input slews"):
         liberty.text(corner, kit, results, CORNERS, "test")
+
+
+def test_each_cell_spans_its_own_loads():
+    corner, kit = CORNERS[0], sample_kit()
+    results = [sample_result("LSUP_X1", corner, kit), sample_result("LSDN_X1", corner, kit, greatest=0.042e-12)]
+    library = parse_liberty(liberty.text(corner, kit, results, CORNERS, "test"))
+    for cell, greatest in (("LSUP_X1", 0.2), ("LSDN_X1", 0.042)):
+        output = pin_group(cell_group(library, cell), "Y")
+        assert float(output["max_capacitance"]) == greatest
+        tables = [table for timing in output.get_groups("timing") for table in timing.groups]
+        tables += [table for power in output.get_groups("internal_power") for table in power.groups]
+        assert len(tables) == 6
+        assert all(table.get_array("index_2")[0][-1] == greatest for table in tables)
+    template = library.get_groups("lu_table_template")[0]
+    assert template.get_array("index_2")[0][-1] == pytest.approx(0.3)
+
+
+def test_max_transition_of_the_kit():
+    library = parse_liberty(library_text())
+    assert float(library["default_max_transition"]) == 2.5074
+    for cell in CELLS:
+        pins = cell_group(library, cell).get_groups("pin")
+        assert [float(pin["max_transition"]) for pin in pins if text_of(pin["direction"]) == "input"] == \
+            [2.5074] * len(characterise.inputs_of(cell))
+        assert pin_group(cell_group(library, cell), "Y").get("max_transition") is None
+
+
+def test_what_sets_max_capacitance_is_written():
+    text = library_text()
+    assert text.count("/* max_capacitance: rise_transition of A-Y is 2.5 at slow_1p08V_3p00V_125C, "
+                      "max_transition 2.5074 */") == len(CELLS)
+
+
+def test_missing_max_capacitance():
+    corner, kit = CORNERS[0], sample_kit()
+    result = sample_result("LSUP_X1", corner, kit)
+    result.limit = {}
+    with pytest.raises(CharacteriseError, match="no max_capacitance was found"):
+        liberty.text(corner, kit, [result], CORNERS, "test")
 
 
 @pytest.mark.parametrize("text, words", (
@@ -252,8 +294,8 @@ def kits():
     found = {}
     for name in sorted(set(KIT_LIBRARIES.values())):
         path = Path(root) / KIT_DIR / f"{name}.lib"
-        print(f"reading {path.name}")
-        found[name] = parse_liberty(path.read_text(encoding="utf-8"))
+        print(f"reading the header of {path.name}")
+        found[name] = characterise.kit_header(path)
     return found
 
 
@@ -263,7 +305,7 @@ def test_committed_thresholds_and_ranges_equal_the_kit(kits, corner):
     paths = committed_libs()[corner.name]
     assert len(paths) == 1 and paths[0].is_file(), f"{paths} is missing; make lib writes it"
     library = parse_liberty(paths[0].read_text(encoding="utf-8"))
-    for name in THRESHOLDS + ["slew_derate_from_library"]:
+    for name in THRESHOLDS + ["slew_derate_from_library", "default_max_transition"]:
         assert float(library[name]) == float(kit[name]), name
     for name in ("time_unit", "voltage_unit", "leakage_power_unit"):
         assert text_of(library[name]) == text_of(kit[name]), name
@@ -284,3 +326,67 @@ def test_committed_thresholds_and_ranges_equal_the_kit(kits, corner):
         assert (loads[0], loads[-1]) == (least_load, greatest_load)
     if corner.process == "sf":
         assert "The kit has no sf library" in paths[0].read_text(encoding="utf-8").splitlines()[1]
+
+
+# max_capacitance of the committed libraries
+
+NETLIST_DIR = ROOT / "build" / "extracted"
+
+
+@pytest.fixture(scope="module")
+def committed():
+    found = {}
+    for corner in CORNERS:
+        paths = committed_libs()[corner.name]
+        assert len(paths) == 1 and paths[0].is_file(), f"{paths} is missing; make lib writes it"
+        found[corner.name] = parse_liberty(paths[0].read_text(encoding="utf-8"))
+    return found
+
+
+def at_limit(library, cell):
+    """max_capacitance of Y, the index_2 of each of its tables, and the greatest transition at its last
+    load with that entry's input slew."""
+    output = pin_group(cell_group(library, cell), "Y")
+    tables = [table for timing in output.get_groups("timing") for table in timing.groups]
+    tables += [table for power in output.get_groups("internal_power") for table in power.groups]
+    last = [(float(table.get_array("values")[row, -1]), float(table.get_array("index_1")[0][row]))
+            for table in tables if table.group_name in characterise.TRANSITIONS
+            for row in range(len(table.get_array("index_1")[0]))]
+    return float(output["max_capacitance"]), [list(table.get_array("index_2")[0]) for table in tables], max(last)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_max_capacitance(committed, cell):
+    found = {name: at_limit(library, cell) for name, library in committed.items()}
+    limits = {name: float(library["default_max_transition"]) for name, library in committed.items()}
+    loads = {capacitance for capacitance, _, _ in found.values()}
+    assert len(loads) == 1, f"{cell}: max_capacitance differs between corners: {found}"
+    load = loads.pop()
+    for name, (_, indexes, (transition, _)) in found.items():
+        assert all(index[0] == 0.001 and index[-1] == load for index in indexes), f"{cell} at {name}: {indexes}"
+        print(f"{cell} at {name}: greatest transition {transition} ns at max_capacitance {load} pF")
+        assert transition <= limits[name], f"{cell} at {name}: {transition} ns at {load} pF"
+
+    # The slowest corner reaches max_transition there
+    slowest = max(found, key=lambda name: found[name][2][0])
+    assert found[slowest][2][0] >= limits[slowest] * (1 - characterise.LIMIT_TOLERANCE)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_table_step_past_max_capacitance(committed, cell, tmp_path):
+    found = {name: at_limit(library, cell) for name, library in committed.items()}
+    name = max(found, key=lambda name: found[name][2][0])
+    load, indexes, (_, slew) = found[name]
+    library = committed[name]
+    step = indexes[0][-1] / indexes[0][-2]
+    corner = next(corner for corner in CORNERS if corner.name == name)
+    kit = characterise.read_kit(characterise.kit_path(corner), corner)
+    loads = (load * kit.scale("capacitive_load"), load * step * kit.scale("capacitive_load"))
+    print(f"simulating {cell} at {name}, slew {slew} ns, at {load} pF and one step past it, {load * step:.4g} pF")
+    result = characterise.characterise(cell, corner, kit, NETLIST_DIR / f"{cell}.spice", tmp_path,
+                                       slews=(slew * kit.scale("time"),), loads=loads, leakage=False)
+    limit = float(library["default_max_transition"]) * kit.scale("time")
+    within, past = (characterise.slowest(result, column)[0] for column in (0, 1))
+    print(f"{cell}: {within * 1e9:.4g} ns at max_capacitance, {past * 1e9:.4g} ns one step past it")
+    assert within <= limit < past
+

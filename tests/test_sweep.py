@@ -337,11 +337,13 @@ class StubRunner:
 
     cell = "LSUP_X1"
 
-    def __init__(self, switch_from, outcome, jobs=1):
+    def __init__(self, switch_from, outcome, jobs=1, drc_fails=()):
         self.switch_from = switch_from
         self.outcome = outcome
         self.jobs = jobs
         self.laid_out = []
+        self.drc_fails = drc_fails
+        self.checked = []
 
     def schematic_switches(self, point, corner):
         return point.vector["in_n_w"] >= self.switch_from - 1e-9
@@ -352,6 +354,10 @@ class StubRunner:
     def post_layout(self, point, rows, lef_template):
         self.laid_out.append(point.name)
         return self.outcome(point.vector)
+
+    def drc(self, point):
+        self.checked.append(point.name)
+        return "signoff drc failed on the drawn point" if point.name in self.drc_fails else None
 
 
 def planner(plan, template_path):
@@ -412,7 +418,7 @@ def test_an_error_behind_the_pick_does_not_matter(cell_template):
 
     result = run_stub(cell_template, StubRunner(GOOD_SWITCH, outcome, jobs=10))
     assert result.chosen.name == "2_0p3"
-    assert any(point.outcome.verdict == ERROR for point in result.points)
+    assert not any(point.outcome.verdict == ERROR for point in result.points)
     assert result.problems == []
 
 
@@ -448,3 +454,46 @@ def test_the_command_writes_no_size_vector_for_an_unproven_pick(tmp_path, monkey
     assert command.main(["sweep", "LSUP_X1", "--grid", str(GRID_CASE), "--template",
                          str(CASES / "template" / "double_row.json")]) == 0
     assert '"in_n_w": 2.0' in (tmp_path / "sizes" / "LSUP_X1.json").read_text()
+
+
+def test_the_record_is_the_same_on_any_core_count(tmp_path, cell_template):
+    records = []
+    for jobs in (1, 8):
+        result = run_stub(cell_template, StubRunner(GOOD_SWITCH, passes_from(2.0), jobs))
+        path = tmp_path / f"j{jobs}.csv"
+        sweep.write_results("LSUP_X1", result, "python -m estuary sweep LSUP_X1", path)
+        records.append(path.read_text())
+        print(f"-j {jobs}: {len(result.points)} points in the record")
+    assert records[0] == records[1]
+    assert "2p1_0p3" not in records[0]
+    assert "\npicked,2_0p3," in records[0]
+
+
+def test_a_neighbour_is_laid_out_once(cell_template):
+    # 2_0p4 has more gate area than the pick, so it lies beyond it and leaves the record
+    runner = StubRunner(GOOD_SWITCH, passes_from(2.0), jobs=8)
+    result = run_stub(cell_template, runner)
+    assert result.chosen.name == "2_0p3"
+    assert runner.laid_out.count("1p9_0p3") == 1
+    assert all(point.name != "2_0p4" for point in result.points)
+
+
+def test_drc_runs_on_the_pick_alone(cell_template):
+    for jobs in (1, 8):
+        runner = StubRunner(GOOD_SWITCH, passes_from(2.0), jobs)
+        result = run_stub(cell_template, runner)
+        print(f"-j {jobs}: DRC on {runner.checked}")
+        assert result.chosen.name == "2_0p3"
+        assert runner.checked == ["2_0p3"]
+
+
+def test_a_pick_that_fails_drc_is_an_error_and_the_next_is_unproven(cell_template):
+    for jobs in (1, 8):
+        runner = StubRunner(GOOD_SWITCH, passes_from(2.0), jobs, drc_fails=("2_0p3",))
+        result = run_stub(cell_template, runner)
+        print(f"-j {jobs}: DRC on {runner.checked}, problems {result.problems}")
+        assert runner.checked == ["2_0p3", "2_0p4"]
+        assert result.chosen.name == "2_0p4"
+        failed = next(point for point in result.points if point.name == "2_0p3" and point.stage == "search")
+        assert failed.outcome.verdict == ERROR and "drc" in failed.outcome.reason
+        assert any(problem.startswith("2_0p3 lies ahead") for problem in result.problems)

@@ -1,5 +1,5 @@
 // made by: python -m estuary verilog LSUP_ISO0_X1 --lib lib/estuary_typ_1p20V_3p30V_25C.lib
-// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01732 pF).
+// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01478 pF).
 `timescale 1ns/10ps
 `celldefine
 module LSUP_ISO0_X1 (Y, A, ISO
@@ -20,8 +20,8 @@ module LSUP_ISO0_X1 (Y, A, ISO
 	assign Y = A & ~ISO;
 
 	specify
-		if (!ISO) (A => Y) = (0.67865, 0.83773);
-		if (A) (ISO => Y) = (0.6985, 0.90383);
+		if (!ISO) (A => Y) = (0.66333, 0.82263);
+		if (A) (ISO => Y) = (0.68316, 0.88872);
 	endspecify
 
 endmodule

@@ -97,7 +97,24 @@ Each run takes 6 to 7 s on one core. On a machine shared with other jobs, the 12
 
 Each corner of the specification has one Liberty library, `lib/estuary_CORNER.lib`, which holds all four cells. `make lib` extracts the cells and runs `python -m estuary characterise` on the extracted netlists (`build/extracted/CELL.spice`, the netlists that signoff simulates), which writes the libraries into `build/lib/`, and then copies them to `lib/`. CI characterises into `build/lib/` again, and signoff compares those files with the committed ones.
 
-The libraries take their units, delay and slew thresholds (50%, and 20% to 80%), slew derate and index range from the kit's sg13g2_stdcell library of the same corner. Each table has five input transitions and five loads on Y, geometric between the least and greatest of the kit's delay index (0.0186, 0.06338, 0.216, 0.7359 and 2.5074 ns, and 1, 4.162, 17.32, 72.08 and 300 fF). The kit has no sf library, so sf_1p08V_3p60V_m40C takes these from sg13g2_stdcell_slow_1p08V_125C, which has the same VDD, and its header comment says so. Each input edge is a straight ramp whose 20% to 80% time is the table's input transition. max_capacitance of Y is the greatest load.
+The libraries take their units, delay and slew thresholds (50%, and 20% to 80%), slew derate and max_transition from the kit's sg13g2_stdcell library of the same corner. The characteriser reads each kit library once and only up to its first cell, which takes 0.07 s for the four corners once liberty-parser is loaded. The kit has no sf library, so sf_1p08V_3p60V_m40C takes these from sg13g2_stdcell_slow_1p08V_125C, which has the same VDD, and its header comment says so. Each input edge is a straight ramp whose 20% to 80% time is the table's input transition.
+
+Each table has five input transitions and five loads on Y. The input transitions are geometric over the kit's delay index (0.0186, 0.06338, 0.216, 0.7359 and 2.5074 ns). The loads are geometric from 1 fF up to the cell's max_capacitance, the load at which the output transition of the slowest corner reaches the kit's max_transition of 2.5074 ns, so that no table holds a transition that the kit forbids. The header carries default_max_transition and every input pin carries max_transition, as in the kit's libraries. max_capacitance of Y is the same in all four libraries, and a comment above it names the table, arc, corner and transition that set it. The templates keep the kit's range of loads, and every table gives its own.
+
+| Cell | max_capacitance | Set by | Transition there |
+|---|---|---|---|
+| LSUP_X1 | 218.6 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4995 ns |
+| LSDN_X1 | 41.97 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4997 ns |
+| LSUP_ISO0_X1 | 218.5 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4994 ns |
+| ISO_AND_X1 | 287.8 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4972 ns |
+
+At the kit's own limit of 300 fF, LSDN_X1's rise transition would be 10.8 ns at typ and 17.2 ns at slow. max_capacitance is found by simulation in three steps:
+
+1. A range pass simulates every corner at the greatest input transition and the kit's five loads, 1 to 300 fF.
+2. At the corner that passes max_transition at the least load, a search interpolates between the two loads on either side and simulates every input transition at the estimate, rounded to four digits, until the slowest transition lies between 0.5% and 0.1% below max_transition. The search fails after six loads. Where no corner passes max_transition by 300 fF, max_capacitance is 300 fF.
+3. The tables of every corner are simulated up to that load, and the run fails if any corner's transition at the last load is over max_transition.
+
+`tests/test_liberty.py` holds each committed library to this. At max_capacitance the slowest corner's transition is within max_transition and at least 99.5% of it, and one table step further (a factor of 3.8 for LSUP_X1) a short simulation puts it over.
 
 | Cell | Timing arcs to Y | Level shifter | Isolation pins |
 |---|---|---|---|
@@ -117,16 +134,29 @@ The libraries take their units, delay and slew thresholds (50%, and 20% to 80%),
 
 Every signal pin names the supply of its domain in `cells/topologies.py` as its related power pin, and `voltage_map` gives VDD, VDDH and VSS at the corner. input_voltage_range and output_voltage_range span the four corners (VDD from 1.08 to 1.32 V, VDDH from 3.0 to 3.6 V). Like leak_nw, leakage leaves out the gate current that the driver of an input delivers. At fast and -40 C this is most of what LSUP_X1 draws with A high (25 pW from its supplies, 95 pW with A's source in signoff's arcs check).
 
-Each cell and corner is one ngspice session on one thread. It holds one copy of the cell for each arc and table point, each with its own supplies, input source and load, and one copy for each static input state. All switching inputs cross 50% at the same two instants, rising and then falling 124 ns later, so every copy shares the short time steps. A point whose Y does not start and end within 10% of the rails fails the run, and the message names the cell, corner, arc and point. The sessions run side by side up to `-j`, each in `build/lib/CELL/CORNER/` with its deck (`run.sp`), log and tables (`result.json`).
+Each simulation of a cell at a corner is one ngspice session on one thread, so the models load once. The session holds one copy of the cell and runs each table point as a transient of its own, then each static input state as an operating point. Between points, `alter` changes the load and the input sources. alterparam is not used, because the reset that it needs parses the deck again, 0.05 s a point against about 0.1 s for a whole LSDN_X1 transient. Each point therefore takes only its own time steps, and it gives the same tables as a run of its own to within 3e-5. Each input rises, settles for 120 ns, falls and settles again, with at most 40 steps across each settling time, and the edges take the steps that gear integration at reltol 3e-5 asks for. This keeps delays within 0.22% and slews within 0.26% of a run at reltol 1e-5 for LSUP_X1 and LSDN_X1 at typ. A point whose Y does not start and end within 10% of the rails fails the run, and the message names the cell, corner, arc and point. The sessions run side by side up to `-j`, each with its deck (`run.sp`) and log, the range pass in `build/lib/CELL/CORNER/range/`, the search in `build/lib/CELL/CORNER/limit_N/` and the tables in `build/lib/CELL/CORNER/`, with `result.json`.
 
-| Cell | Copies | Session time (s), typ / slow / fast / sf |
-|---|---|---|
-| LSUP_X1 | 27 | 9.7 / 8.6 / 11.0 / 12.3 |
-| LSDN_X1 | 27 | 4.4 / 4.3 / 4.9 / 4.1 |
-| LSUP_ISO0_X1 | 54 | 44.6 / 41.9 / 55.5 / 60.0 |
-| ISO_AND_X1 | 54 | 21.5 / 21.1 / 22.0 / 21.8 |
+| Cell | Points per corner | Range pass, four corners (s) | Search (s) | Tables (s), typ / slow / fast / sf |
+|---|---|---|---|---|
+| LSUP_X1 | 27 | 8.8 | 2.3 | 8.7 / 7.7 / 9.5 / 9.7 |
+| LSDN_X1 | 27 | 4.0 | 2.0 | 4.0 / 3.7 / 3.8 / 3.8 |
+| LSUP_ISO0_X1 | 54 | 30.3 | 13.7 | 28.7 / 32.5 / 35.8 / 35.1 |
+| ISO_AND_X1 | 54 | 11.4 | 2.4 | 11.7 / 12.3 / 11.0 / 10.0 |
 
-These times come from `taskset -c 0,1 make lib JOBS=2`, which took 181 s, 178 s of it in the 16 sessions on a machine shared with other runs. In `signoff run signoff/estuary.toml --only liberty,arcs,logic`, every liberty, arcs and logic item of the four cells passes at all four corners, the delays within 0.42% and the slews within 0.96% (0.58 ps) of signoff's own ngspice runs.
+These times come from `taskset -c 2,3 make characterise JOBS=2`, which took 158 s on a machine shared with other runs, with 303 s in its 38 sessions.
+
+The floor of a session is what its points cost alone: one ngspice run per point, less the start-up of each run, plus one start-up. `benches/probes/session_floor.py` measures it on the grid of the committed typical library. It runs every point as a process of its own, each beside a start-up run that loads the models and the cell and simulates nothing, then runs the session on the same points, and repeats this. A start-up takes 0.18 to 0.40 s on this shared machine, so one round's ratio can be off by 0.3, and the script also gives the ratio of processor times.
+
+| Cell at typ | Round | Floor (s) | Session (s) | Session over floor | Processor time, session over floor |
+|---|---|---|---|---|---|
+| LSUP_X1 | 1 | 7.92 | 7.03 | 0.89 | 0.89 |
+| LSUP_X1 | 2 | 6.50 | 7.08 | 1.09 | 1.09 |
+| LSDN_X1 | 1 | 3.18 | 4.66 | 1.46 | 1.13 |
+| LSDN_X1 | 2 | 3.61 | 3.30 | 0.92 | 1.08 |
+
+These come from `taskset -c 5 build/venv/bin/python benches/probes/session_floor.py`, which took 110 s.
+
+On the kit's loads and the same netlists, these tables agree with those of the earlier method, one transient that held a copy of the cell for every point, within 0.22% for delays and 0.36% for slews at every cell and corner. Input capacitance agrees within 0.24% and leakage within 0.08%. Energies agree within 0.15% of the energy drawn. Where the load's C x V^2 is nearly all of it, that is up to 7.4% of the table entry (ISO_AND_X1 at 300 fF). In `signoff run signoff/estuary.toml --only liberty,arcs,logic,rebuilt`, every liberty, arcs and logic item of the four cells passes at all four corners, the delays within 0.42% (5 ps) and the slews within 0.86% (14 ps) of signoff's own ngspice runs.
 
 ## Verilog models
 
@@ -218,8 +248,8 @@ Every finger is at least 0.30 um wide. `make variants` draws the size vectors of
 
 1. The areas of every grid point come from one plan-only KLayout session.
 2. For each combination of the other searched entries, the input NMOS is bisected on the schematic at the sf corner, at -40 C and 125 C, for the least width that switches. Nothing narrower is laid out.
-3. The points above that width are laid out in the picker's order, the cores' worth at a time. Each is drawn, checked with `signoff run signoff/sweep.toml --only drc,lvs`, extracted with `signoff extract`, and simulated with `signoff sim` at every corner and both temperatures. Each point has its own folder under `build/sweep/CELL/POINT`, and every signoff call has its own `--out` and `--to` and `-j 1`.
-4. Every row that names the cell is judged, the rows of its other benches included (`lsup_x1_vs_kit` for LSUP_X1, `lsup_iso0_x1_power` for LSUP_ISO0_X1). A point that passes every nominal row is then run through the mismatch rows, with each row's own sample count (30, mean plus three sigma).
+3. The points above that width are drawn in one KLayout session and laid out in the picker's order, each worker taking the next point as it frees. Each is checked with `signoff run signoff/sweep.toml --only lvs`, and simulated with `signoff sim` at every corner and both temperatures on the netlist that signoff extracts. DRC (`--only drc`, three KLayout decks and most of a point's cost) runs only on the first point in the picker's order that passes every row, so no point is picked without clean DRC and LVS. A point that fails it is an error, and the search goes on. Each point has its own folder under `build/sweep/CELL/POINT`, and every signoff call has its own `--out` and `-j 1`.
+4. Every row that names the cell is judged, the rows of its other benches included (`lsup_x1_vs_kit` for LSUP_X1, `lsup_iso0_x1_power` for LSUP_ISO0_X1). The cell's own bench runs first. A point that passes it is run through the mismatch rows at their own corner and temperatures, with each row's own sample count (30, mean plus three sigma), and then through the other benches in one call.
 5. The first point in the picker's order that passes everything is the pick. The order is the least sites, then the least total gate area (the sum of W x L), then the size vector in ascending order with the input NMOS first, then the lower tpd_ns.
 6. Finally, the next smaller step of each searched entry from the pick is evaluated after extraction. Each must be a measured fail. An entry already at the least step of its grid is recorded as at its floor (a `floor` row in the table), and the proof then rests on the other entries.
 
@@ -231,18 +261,22 @@ Each point gets one of three verdicts, and the reasons come from signoff's own r
 | fail | the bench ran and a row missed, or switched was 0, or a mismatch sample did not switch |
 | error | a tool stopped, a row was not reported, a row was judged only on the schematic, or a row was not measured while every run switched |
 
+The table holds exactly the points that evaluation one at a time in the picker's order gives up to the pick, then the neighbours, so it is the same on any number of cores. Points that a batch evaluated beyond the pick are left out of it.
+
 An error never counts as a pass or as a neighbour's failure. When a neighbour passes, or ends in error, or any point ahead of the pick in the picker's order ended in error, the pick is not shown to be the least. The loop then writes its table with the reasons in `# no pick:` lines and the pick marked `unproven`, writes no size vector, and exits with an error that names the point. At most 40 points of a cell are laid out, neighbours included. The loop writes every point to `sizing/results/CELL.csv`, with its vector, area, gate area, figures per corner and temperature, verdict and reason, and the pick to `cells/sizes/CELL.json`. Both name the command that made them. CI does not repeat the sweep. The fault smaller_input_nmos moves LSUP_X1 one input-NMOS step down, and its mismatch row must fail.
 
-These results come from `make sweep` on 8 cores:
+These results come from `make sweep` on 8 cores, LSDN_X1's from `python -m estuary sweep LSDN_X1 -j 8` with the loop described above:
 
 | Cell | Searched | Grid | Schematic probes | Laid out | Time | Pick | Next smaller input NMOS |
 |---|---|---|---|---|---|---|---|
 | LSUP_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 100 s | in_n_w 2.0, load 0.3 x 0.45 | 1.9: mismatch 1.940 ns, limit 1.8 |
 | LSUP_ISO0_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 179 s | in_n_w 1.7, load 0.3 x 0.60 | 1.6: mismatch 2.120 ns, limit 2.0 |
-| LSDN_X1 | first_n_w, second_p_w, second_n_w | 60 | 15 | 32 | 108 s | 0.3, 1.6, 0.3 | none, 0.30 um is the least finger |
+| LSDN_X1 | first_n_w, second_p_w, second_n_w | 60 | 15 | 25 | 135 s | 0.3, 1.6, 0.3 | none, 0.30 um is the floor of the grid |
 | ISO_AND_X1 | nand_n_w, inv_n_w, inv_p_w | 24 | 6 | 8 | 38 s | 0.4, 0.5, 0.8 | 0.3: typical delay 0.164 ns, limit 0.15 |
 
-In LSDN_X1 nothing fights, and a wider input NMOS only raises cin and so the load, so its pick sits on the least finger. Its binding entry is the second-stage PMOS, whose next smaller step (1.4 um) misses the typical delay row at 0.612 ns. `signoff/pending` lists that the input NMOS has no smaller neighbour. LSUP_X1's pick is the vector it was drawn with before the loop existed.
+In LSDN_X1 nothing fights, and a wider input NMOS only raises cin and so the load, so its pick sits on the least finger. Its binding entry is the second-stage PMOS, whose next smaller step (1.4 um) misses the typical delay row at 0.612 ns. The input NMOS and the second-stage NMOS are at the least step of their grids, and the table records both as floors.
+
+A post-layout point of LSDN_X1 that fails costs about 17 s of one core: 1 s for the LEF writer, 2.5 s for LVS, and 13 s for `signoff sim`, which extracts the point (3 s) and runs nine decks. DRC, 30 s, runs on the pick alone. In the LSDN_X1 sweep above, the 25 recorded points took 114 s from the first drawing to the pick's DRC, 13 points a minute, on a machine whose other jobs held about four of its eight cores (load 4.7 before the start). At 17 s a point, eight free cores would evaluate about 28 points a minute and reach the pick, whose DRC ends the search, in about 85 s. That estimate was not measured on a free machine. LSUP_X1's pick is the vector it was drawn with before the loop existed.
 
 ## Oxide stress check
 
