@@ -23,11 +23,11 @@ VARIANTS := tests/cases/sizes/variants.json
 TYPICAL_LIB := lib/estuary_typ_1p20V_3p30V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all sweep views extract report test build variants signoff oxide block pytest pending probes clean verilog lib characterise packages
+.PHONY: all sweep views extract report test build variants signoff oxide block pytest pending probes clean verilog lib characterise packages datasheets
 .DELETE_ON_ERROR:
 
 # every cell with a size vector, its committed views, area and figures
-all: views extract report lib verilog
+all: views extract report lib verilog datasheets
 
 # pinned Python packages
 packages: $(INSTALLED)
@@ -51,7 +51,7 @@ build/gds/%.gds: cells/sizes/%.json $(LAYOUT_SOURCES) | $(INSTALLED)
 build/cells/%.spice: cells/sizes/%.json cells/topologies.py template/double_row.json | $(INSTALLED)
 	$(PYTHON) -m estuary schematic $* --to build/cells
 
-build/lef/%.lef: build/gds/%.gds build/cells/%.spice
+build/lef/%.lef: build/gds/%.gds build/cells/%.spice estuary/lef.py template/double_row.json
 	$(PYTHON) -m estuary.lef $* --gds $< --schematic build/cells/$*.spice --to build/lef
 
 build/lef/estuary_site.lef: template/double_row.json | $(INSTALLED)
@@ -114,7 +114,7 @@ oxide: $(GDS)
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_WORK := build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/afe_ctrl/base
-HIGH_PORTS := hv_in,hv_out[0],hv_out[1]
+HIGH_PORTS := hv_in[0],hv_in[1],hv_in[2],hv_out[0],hv_out[1],hv_out[2],hv_out[3],hv_out[4],hv_out[5]
 
 block: $(GDS)
 	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
@@ -130,6 +130,21 @@ pytest: $(INSTALLED)
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# one page for each built cell in doc/datasheets, from its benches after extraction and on the
+# schematic, the kit benches beside it, the committed Liberty and the LEF and GDS in build/
+DATASHEET_RUNS := build/datasheet
+DATASHEET_BENCHES := $(BENCHES) lsup_iso0_x1_power lsup_x1_vs_kit
+KIT_BENCHES := $(BENCHES:%=kit_buf_vs_%) lsup_x1_vs_kit kit_leveldown_vs_lsdn_x1 kit_levelup_vs_lsup_iso0_x1
+
+datasheets: build $(INSTALLED)
+	$(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) -j $(JOBS) --out $(DATASHEET_RUNS)/extracted
+	$(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) --schematic --corner typ_1p20V_3p30V_25C --samples 0 -j $(JOBS) \
+	  --out $(DATASHEET_RUNS)/schematic
+	$(SIGNOFF) sim $(CONFIG) $(KIT_BENCHES) --corner typ_1p20V_3p30V_25C --at temp=25 -j $(JOBS) --out $(DATASHEET_RUNS)/kit
+	$(PYTHON) -m estuary datasheet $(CELLS) --runs $(DATASHEET_RUNS)/extracted \
+	  --schematic-runs $(DATASHEET_RUNS)/schematic --kit $(DATASHEET_RUNS)/kit --to doc/datasheets
+	$(PYTHON) -m estuary comparison $(DATASHEET_RUNS)/extracted $(DATASHEET_RUNS)/kit
 
 # schematic probes behind the figures in the documents
 probes:

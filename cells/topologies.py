@@ -65,9 +65,9 @@ LSDN = Topology(
     input="first_n_w",
 )
 
-# Isolation gate on VDD: a NAND2 of A and the inverted ISO in the lower row, the ISO
-# inverter and the inverter of the NAND output in the upper row, where both share one
-# diffusion and so one width. A drives only gates in series with MNB, which ISO turns off.
+# Isolation gate on VDD: the inverter of the NAND output and a NAND2 of A and the inverted
+# ISO in one chain in the lower row, and the ISO inverter mirrored above that inverter in the
+# upper row with the same widths. A drives only gates in series with MNB, which ISO turns off.
 def iso_gate(out):
     return (
         Device("MNA", "sg13_lv_nmos", ("AN", "A", "M", "VSS"), "nand_n_w", 0.13, 1, "inv_n"),

@@ -550,3 +550,88 @@ power-sequence figures. Its findings continue the numbering.
        within max_transition, one table step further a short simulation puts
        it over
      - in CI
+   * - 41
+     - A block with free placement put an LSUP_X1 under a TopMetal1 VDD
+       strap. pdngen's via stack on the followpin put a 1.84 by 0.29 um
+       Metal2 pad on the cell's Metal2 across the middle rail and merged VDD
+       with the latch node X. The router, ``check_placement``,
+       ``check_power_grid`` and the oxide deck were clean, and signoff's
+       routed LVS failed.
+     - serious
+     - A rail keep-out band of 0.55 um on each side of every rail, set by
+       the Metal5 pad under TopVia1 plus M5.e, stated once in the template.
+       No Metal2 to Metal5 and no Via1 to Via4 inside it. Nets cross the
+       middle rail in GatPoly. The generators refuse a barred shape in the
+       band, and the LEF writer refuses a cell that has one, per layer.
+     - ``test_lef.py`` cases just inside the band and on its edge, for a
+       metal and a via layer, at the middle and an edge rail. The LEF of
+       every cell and of every variant in ``make variants``.
+     - in CI
+   * - 42
+     - The floorplans were set by the generators' arrangement, not by the
+       rules (LSUP_X1's pick kept 21 sites).
+     - moderate
+     - The four cells are redrawn and packed: LSUP_X1 21 to 16 sites,
+       LSDN_X1 21 to 16, LSUP_ISO0_X1 24 to 19, ISO_AND_X1 5. LSDN_X1 at 15
+       sites failed signoff's abutment check (NW.d against a kit cell's N+,
+       TGO.e between two mirrored LSDN_X1). The user guide gives what sets
+       each width.
+     - signoff drc, lvs, abutment, lef, original and pex in ``make test``,
+       and the variants
+     - in CI
+   * - 43
+     - The sizing loop could not pick below the old arrangement's area.
+     - moderate
+     - The sweep was run again on all four cells with the repaired loop, and
+       every view was made again.
+     - ``sizing/results/CELL.csv`` and the spec rows in ``make test``
+     - in CI
+   * - 44
+     - The project's own block missed the strap short, because its one
+       strap fell on a flip-flop.
+     - serious
+     - ``block/afe_ctrl`` places one instance of each cell FIXED under a
+       TopMetal1 VDD strap and one under a VSS strap, each across the middle
+       rail, and leaves a third instance of each cell to the placer. With the
+       cells drawn before the band, the same block gave 2889 oxide markers
+       from the merged nets.
+     - ``make block`` and signoff ``routed`` in ``make test``
+     - in CI
+   * - 45
+     - Output pins carried no ANTENNADIFFAREA, as the kit's outputs do.
+     - minor
+     - The LEF writer writes it from the drain diffusion on the pin's net.
+     - a ``test_lef.py`` test against a hand sum of one cell's drain areas
+     - in CI
+   * - 46
+     - The user guide did not say what a block needs: DONT_BUFFER_PORTS,
+       dont_touch on the 3.3 V nets, the oxide deck on the routed GDS, and
+       a locked placement for a mirrored cell.
+     - moderate
+     - The user guide's placing section says each and why.
+     - the user guide
+     - done
+   * - 47
+     - No datasheet and no table printed a cell beside the nearest kit
+       buffer, and LSUP_X1's area was compared with the kit's sg13g2_LevelUp
+       nowhere.
+     - moderate
+     - ``doc/datasheets/CELL.md`` and ``doc/comparison.md`` are written by
+       ``make datasheets`` from signoff's runs, the Liberty and the LEF, with
+       the kit figures from ``benches/kit_vs.py``. The kit buffer's simulated
+       delay is held within 10% of the kit's Liberty at the same point.
+     - ``test_datasheet.py`` and ``test_comparison.py``: every number on a
+       page equals its source, and a missing or garbled source fails
+     - in CI
+   * - 48
+     - The Liberty gave internal and leakage power as one sum, so a power
+       report could not tell VDD from VDDH.
+     - minor
+     - One internal_power group per arc and supply and one leakage_power
+       group per state and supply, each with related_pg_pin. The writer
+       refuses shares that do not add up to the totals.
+     - ``test_characterise.py``: each supply's share at one point of
+       LSUP_X1 against a deck that measures each supply's current on its own
+       (``tests/cases/characterise/lsup_x1_supplies.sp``), and the sums at
+       every entry
+     - in CI

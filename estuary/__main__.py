@@ -170,6 +170,36 @@ def parser():
     timed.add_argument("cells", nargs="+")
     timed.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice sessions (default: all cores)")
     timed.set_defaults(run=run_characterise)
+
+    def run_comparison(arguments):
+        from estuary import comparison
+
+        comparison.run(arguments)
+
+    compared = commands.add_parser("comparison", help="write doc/comparison.md, the built cells beside the kit's cells")
+    compared.add_argument("runs", nargs="+", type=Path, help="--out folders of signoff sim runs")
+    compared.add_argument("--cells", nargs="+", help="cells to show (default: the four built cells)")
+    compared.add_argument("--lef", type=Path, help="LEF folder (default: build/lef)")
+    compared.add_argument("--to", type=Path, help="page to write (default: doc/comparison.md)")
+    compared.set_defaults(run=run_comparison)
+
+    def run_datasheet(arguments):
+        from estuary import datasheet
+
+        datasheet.run(arguments)
+
+    sheets = commands.add_parser("datasheet", help="write each cell's one-page datasheet and its pictures")
+    sheets.add_argument("cells", nargs="+")
+    sheets.add_argument("--runs", nargs="+", type=Path, required=True, metavar="RUN_DIR",
+                        help="--out folders of signoff sim runs on the extracted netlists")
+    sheets.add_argument("--schematic-runs", nargs="+", type=Path, metavar="DIR",
+                        help="--out folders of signoff sim --schematic runs at the typical corner")
+    sheets.add_argument("--kit", type=Path, metavar="KIT_DIR", help="--out folder of the kit benches' run at the typical corner")
+    sheets.add_argument("--lib", type=Path, help="Liberty folder (default: lib)")
+    sheets.add_argument("--lef", type=Path, help="LEF folder (default: build/lef)")
+    sheets.add_argument("--gds", type=Path, help="GDS folder (default: build/gds)")
+    sheets.add_argument("--to", type=Path, help="output folder (default: doc/datasheets)")
+    sheets.set_defaults(run=run_datasheet)
     for command in (checked, written, drawn):
         command.add_argument("cell")
         command.add_argument("--template", default=template.DEFAULT_PATH, help="template file (default: template/double_row.json)")

@@ -648,16 +648,21 @@ class Result:
     limit: dict = field(default_factory=dict)  # what sets max_capacitance, as Limit
     points: int = 0
     seconds: float = 0.0
+    shares: dict = field(default_factory=dict)  # arc -> supply -> rise_power or fall_power -> rows (J)
+    leakage_shares: dict = field(default_factory=dict)  # when -> supply -> W
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 def measure(plan, found):
     cell, corner, kit = plan.cell, plan.corner, plan.kit
-    swing = corner.volts(domain(cell, OUTPUT))
+    supplies, output_supply = supplies_of(cell), domain(cell, OUTPUT)
+    swing = corner.volts(output_supply)
     result = Result(cell, corner.name, list(plan.slews), list(plan.loads), points=len(plan.points))
     empty = np.full((len(plan.slews), len(plan.loads)), np.nan)
+    shares = {}
 
     def wave(name, point):
         vector = found[point.index].get(name)
@@ -668,6 +673,7 @@ def measure(plan, found):
     for point in filter(lambda point: point.timed, plan.points):
         arc, (i, j) = point.arc, point.at
         tables = result.tables.setdefault(arc.name, {name: empty.copy() for name in TABLES})
+        split = shares.setdefault(arc.name, {supply: {name: empty.copy() for name in POWER_TABLES} for supply in supplies})
         times = wave("time", point)
         output, current = wave(f"v({node(OUTPUT)})", point), wave(f"i({source(arc.pin)})", point)
         windows = ((point.starts[0], point.starts[1], point.rise_at), (point.starts[1], point.stop, point.fall_at))
@@ -682,10 +688,15 @@ def measure(plan, found):
             tables[f"cell_{edge}"][i, j] = found_edge.delay
             tables[f"{edge}_transition"][i, j] = found_edge.slew
 
-            # Energy beyond leakage, less the load's CV2 where the supply charges it
-            energy = -sum(corner.volts(supply) * settled_charge(times, wave(f"i({source(supply)})", point), start, end)
-                          for supply in supplies_of(cell))
-            tables[f"{edge}_power"][i, j] = energy - (point.load * swing ** 2 if rising else 0.0)
+            # Energy of each supply beyond its leakage, less the load's CV2 where the supply charges it
+            energy = 0.0
+            for supply in supplies:
+                share = -corner.volts(supply) * settled_charge(times, wave(f"i({source(supply)})", point), start, end)
+                if rising and supply == output_supply:
+                    share -= point.load * swing ** 2
+                split[supply][f"{edge}_power"][i, j] = share
+                energy += share
+            tables[f"{edge}_power"][i, j] = energy
 
             # Capacitance at the lightest load and the second slew
             if j == 0 and i == min(1, len(plan.slews) - 1):
@@ -696,15 +707,18 @@ def measure(plan, found):
         if any(np.isnan(values).any() for values in tables.values()):
             raise CharacteriseError(f"{cell} at {corner.name}: arc {name} has an empty table entry")
         result.tables[name] = {table: values.tolist() for table, values in tables.items()}
+    result.shares = {name: {supply: {table: values.tolist() for table, values in tables.items()}
+                            for supply, tables in by_supply.items()} for name, by_supply in shares.items()}
 
     for point in filter(lambda point: not point.timed, plan.points):
-        power = 0.0
-        for supply in supplies_of(cell):
+        split = {}
+        for supply in supplies:
             current = found[point.index].get(f"i({source(supply)})")
             if current is None or not np.isfinite(current[0]):
                 raise CharacteriseError(f"{cell} at {corner.name}: {point.describe()} has no operating point")
-            power -= corner.volts(supply) * float(current[0])
-        result.leakage[condition(point.levels)] = power
+            split[supply] = -corner.volts(supply) * float(current[0])
+        result.leakage[condition(point.levels)] = sum(split.values())
+        result.leakage_shares[condition(point.levels)] = split
     return result
 
 

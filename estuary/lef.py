@@ -17,6 +17,9 @@ METALS = ("Metal1", "Metal2", "Metal3")
 CUTS = ("Via1", "Via2")
 CONNECTIONS = (("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"))
 
+# Source and drain diffusion is Activ outside the gates, joined to Metal1 through contacts
+DIFFUSION = ("Activ", "GatPoly", "Cont")
+
 # Pin layers in LEF order. The Via2 cuts are written into the pins so that the VDDH
 # piece, its cuts and its Metal3 landing read as one pin.
 PIN_LAYERS = ("Metal1", "Metal2", "Via2", "Metal3")
@@ -200,17 +203,72 @@ def boundary_box(layout, top, path, site):
     return box
 
 
-def trace_nets(layout, top):
+def trace_nets(layout, top, below_metal=False):
+    """Nets on the metals and cuts; with below_metal, also through contacts to poly and to
+    source and drain diffusion (Activ outside the gates)."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     traced = {}
-    for name in METALS + CUTS:
+    names = METALS + CUTS + (DIFFUSION if below_metal else ())
+    for name in names:
         index = layer_index(layout, f"{name}.drawing")
         traced[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+    connections = CONNECTIONS
+    if below_metal:
+        traced["diffusion"] = traced["Activ"] - traced["GatPoly"]
+        l2n.register(traced["diffusion"], "diffusion")
+        names = METALS + CUTS + ("GatPoly", "Cont", "diffusion")
+        connections += (("diffusion", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"))
+    for name in names:
         l2n.connect(traced[name])
-    for lower, upper in CONNECTIONS:
+    for lower, upper in connections:
         l2n.connect(traced[lower], traced[upper])
     l2n.extract_netlist()
     return l2n, traced
+
+
+def diffusion_area(layout, top, path, port):
+    """Source and drain area that a port's label reaches through metal, contacts and poly, in um2."""
+    l2n, traced = trace_nets(layout, top, below_metal=True)
+    dbu = layout.dbu
+    keys = set()
+    area = 0
+    for metal in METALS:
+        index = layer_index(layout, f"{metal}.text")
+        if index is None:
+            continue
+        for text in db.Texts(top.begin_shapes_rec(index)).each():
+            if text.string != port:
+                continue
+            net = l2n.probe_net(traced[metal], db.Point(text.x, text.y))
+            if net is None:
+                raise LefError(f"{path}: label {port} sits on no {metal} shape")
+            if net.cluster_id not in keys:
+                keys.add(net.cluster_id)
+                area += l2n.shapes_of_net(net, traced["diffusion"], True).merged().area()
+    return area * dbu * dbu
+
+
+# Rail keep-out
+
+def check_keep_out(layout, top, cell_template, path):
+    """Refuse any shape of the keep-out layers within the band around a rail's centre line."""
+    dbu = layout.dbu
+    half = round(cell_template.value("rail_keep_out.half_width") / dbu)
+    rails = [("VSS", y) for y in cell_template.value("rails.vss_y")] + [("VDD", cell_template.value("rails.vdd_y"))]
+    extent = top.bbox()
+    failures = []
+    for name in cell_template.value("rail_keep_out.layers"):
+        region = layer_region(layout, top, f"{name}.drawing").merged()
+        for label, y in rails:
+            centre = round(y / dbu)
+            band = db.Region(db.Box(extent.left - 1, centre - half, extent.right + 1, centre + half))
+            for polygon in (region & band).each():
+                box = polygon.bbox()
+                failures.append(f"{path}: {name} from ({decimal(box.left * dbu)}, {decimal(box.bottom * dbu)}) to "
+                                f"({decimal(box.right * dbu)}, {decimal(box.top * dbu)}) um lies within "
+                                f"{decimal(half * dbu)} um of the {label} rail at y = {decimal(y)} um")
+    if failures:
+        raise LefError("\n".join(failures))
 
 
 def read_labels(layout, top, path, l2n, traced, ports):
@@ -341,6 +399,9 @@ def cell_lef(cell, gds, schematic, cell_template):
     dbu = layout.dbu
     box = boundary_box(layout, top, gds, site)
     say(f"{gds}: {cell} is {decimal(box.width() * dbu)} by {decimal(box.height() * dbu)} um")
+    check_keep_out(layout, top, cell_template, gds)
+    say(f"rail keep-out: no {' '.join(cell_template.value('rail_keep_out.layers'))} within "
+        f"{decimal(cell_template.value('rail_keep_out.half_width'))} um of a rail")
 
     l2n, traced = trace_nets(layout, top)
     nets = read_labels(layout, top, gds, l2n, traced, ports)
@@ -402,6 +463,11 @@ def cell_lef(cell, gds, schematic, cell_template):
                 "    ANTENNAMODEL OXIDE1 ;",
                 f"      ANTENNAGATEAREA {decimal(area, 6)} LAYER Metal1 ;",
             ]
+        if direction == "OUTPUT":
+            drains = diffusion_area(layout, top, gds, port)
+            if drains <= 0:
+                raise LefError(f"{gds}: output {port} of {cell} reaches no source or drain diffusion")
+            lines.append(f"    ANTENNADIFFAREA {decimal(drains, 4)} LAYER Metal1 ;")
         lines += ["    PORT"] + geometry_lines(pin_boxes[port], dbu, "      ") + ["    END", f"  END {port}"]
 
     obstruction_lines = geometry_lines(obstruction, dbu, "    ")

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 from estuary import characterise
 from estuary.characterise import GROUND, OUTPUT, CharacteriseError, arcs_of, domain, function_of, inputs_of, supplies_of
@@ -75,6 +76,30 @@ def table(lines, indent, name, template, index_1, index_2, values):
     lines.append(f"{pad}}}")
 
 
+def split_of(found, total, supplies, where):
+    """Each supply's share of a total, an entry or rows of them, refused where a supply is missing or the
+    shares do not add up to the total."""
+    present = sorted(supply for supply, share in found.items() if share is not None)
+    if present != sorted(supplies):
+        raise CharacteriseError(f"{where}: shares of {', '.join(present) or 'no supply'}, "
+                                f"the cell has {', '.join(supplies)}")
+    try:
+        shares = np.array([found[supply] for supply in supplies], dtype=float)
+        total = np.array(total, dtype=float)
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"{where}: a share or the total is not a number or a table of them") from None
+    if shares.shape[1:] != total.shape:
+        raise CharacteriseError(f"{where}: the shares and the total have different shapes")
+    if not (np.isfinite(shares).all() and np.isfinite(total).all()):
+        raise CharacteriseError(f"{where}: a share or the total is not a finite number")
+
+    # Allow for rounding only
+    tolerance = 1e-9 * np.abs(shares).max(axis=0) + 1e-30
+    if (np.abs(shares.sum(axis=0) - total) > tolerance).any():
+        raise CharacteriseError(f"{where}: the shares of {', '.join(supplies)} do not add up to the total")
+    return dict(zip(supplies, shares.tolist()))
+
+
 def limit_comment(result, kit):
     """Where the output's max_capacitance comes from."""
     limit = result.limit
@@ -114,7 +139,10 @@ def cell_text(result, corner, kit, ranges, lef_dir=LEF_DIR):
     _, greatest = characterise.worst(result.leakage)
     lines.append(f"    cell_leakage_power : {number(greatest / leakage_scale)};")
     for when, watts in result.leakage.items():
-        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(watts / leakage_scale)};", "    }"]
+        split = split_of(result.leakage_shares.get(when, {}), watts, supplies, f"{cell} at {corner.name}: leakage when {when}")
+        for supply in supplies:
+            lines += ["    leakage_power () {", f"      value : {number(split[supply] / leakage_scale)};",
+                      f'      when : "{when}";', f"      related_pg_pin : {supply};", "    }"]
 
     # Supplies
     for supply in supplies:
@@ -151,13 +179,21 @@ def cell_text(result, corner, kit, ranges, lef_dir=LEF_DIR):
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             table(lines, 8, name, DELAY_TEMPLATE, slews, loads, [[value / time_scale for value in values] for values in found[name]])
         lines.append("      }")
-        lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-        if arc.when:
-            lines.append(f'        when : "{arc.when}";')
-        for edge in EDGES:
-            table(lines, 8, f"{edge}_power", ENERGY_TEMPLATE, slews, loads,
-                  [[value / energy_scale for value in values] for values in found[f"{edge}_power"]])
-        lines.append("      }")
+
+        # One internal_power group per supply
+        shares = result.shares.get(arc.name, {})
+        split = {edge: split_of({supply: tables.get(f"{edge}_power") for supply, tables in shares.items()},
+                                found[f"{edge}_power"], supplies, f"{cell} at {corner.name}: {edge}_power of {arc.name}")
+                 for edge in EDGES}
+        for supply in supplies:
+            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            if arc.when:
+                lines.append(f'        when : "{arc.when}";')
+            lines.append(f"        related_pg_pin : {supply};")
+            for edge in EDGES:
+                table(lines, 8, f"{edge}_power", ENERGY_TEMPLATE, slews, loads,
+                      [[value / energy_scale for value in values] for values in split[edge][supply]])
+            lines.append("      }")
     lines += ["    }", "  }"]
     return lines
 

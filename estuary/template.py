@@ -18,12 +18,18 @@ class Numbers:
     count: int
 
 
+@dataclass(frozen=True)
+class Names:
+    """A list of distinct layer names, at least one."""
+
+
 # Keys of the template
 KEYS = {
     "site": {"name": TEXT, "width": NUMBER, "height": NUMBER, "class": TEXT, "symmetry": TEXT},
     "kit_row_height": NUMBER,
     "grid": NUMBER,
     "rails": {"layer": TEXT, "width": NUMBER, "vss_y": Numbers(2), "vdd_y": NUMBER},
+    "rail_keep_out": {"half_width": NUMBER, "layers": Names()},
     "vddh": {
         "layer": TEXT,
         "y": NUMBER,
@@ -39,7 +45,7 @@ KEYS = {
     "ties": {"height": NUMBER, "contact_pitch": NUMBER, "contact_offset": NUMBER},
     "well_tie": {"width": NUMBER, "height": NUMBER},
     "rows": {"n_y0": NUMBER, "n_y1": NUMBER, "p_y0": NUMBER, "p_y1": NUMBER},
-    "levels": {"low": NUMBER, "n_top": NUMBER, "p_low": NUMBER, "jogs": Numbers(3)},
+    "levels": {"low": NUMBER, "n_top": NUMBER, "p_low": NUMBER},
     "input_inverter": {"x0": NUMBER, "p_y1": NUMBER},
 }
 
@@ -47,6 +53,7 @@ KEYS = {
 SIZES = (
     "site.width",
     "rails.width",
+    "rail_keep_out.half_width",
     "vddh.width",
     "vddh.landing_width",
     "vddh.landing_height",
@@ -140,6 +147,8 @@ def check_keys(name, data, spec, prefix=""):
             raise TemplateError(f"{name}: {full} = {text(value)} is not a string")
         elif isinstance(kind, Numbers) and not (isinstance(value, list) and len(value) == kind.count and all(map(is_number, value))):
             raise TemplateError(f"{name}: {full} = {value!r} is not a list of {kind.count} numbers")
+        elif isinstance(kind, Names) and not (isinstance(value, list) and value and all(isinstance(one, str) and one for one in value)):
+            raise TemplateError(f"{name}: {full} = {value!r} is not a list of layer names")
 
 
 def numbers(data, prefix=""):
@@ -211,12 +220,6 @@ def relations(data):
         ("levels.p_low", ">", key("rails.vdd_y")),
         ("levels.p_low", "<", key("rows.p_y0")),
 
-        # Metal2 jogs, falling from the P row to the N row
-        ("levels.jogs.0", "<=", key("rows.p_y0")),
-        ("levels.jogs.1", "<", key("levels.jogs.0")),
-        ("levels.jogs.2", "<", key("levels.jogs.1")),
-        ("levels.jogs.2", ">=", key("rows.n_y1")),
-
         # input inverter and pSD tie
         ("input_inverter.p_y1", "<", key("rails.vdd_y")),
         ("psd.tie_y0", "<", key("psd.tie_y1")),
@@ -230,6 +233,32 @@ def check_relations(name, data):
         if not HOLDS[relation](value, bound):
             reason = f" ({shown})" if shown else ""
             raise TemplateError(f"{name}: {subject} = {text(value)} {FAILURES[relation]} {text(bound)}{reason}")
+
+
+def check_keep_out(name, data):
+    keep_out = data["rail_keep_out"]
+    names = keep_out["layers"]
+    repeated = sorted({one for one in names if names.count(one) > 1})
+    if repeated:
+        raise TemplateError(f"{name}: rail_keep_out.layers names {', '.join(repeated)} more than once")
+
+    # The rails themselves would stand in their own band
+    if data["rails"]["layer"] in names:
+        raise TemplateError(f"{name}: rail_keep_out.layers holds the rail layer {data['rails']['layer']}")
+
+    # Keep the VDDH piece and its landing out of every band
+    piece = data["vddh"]
+    half = max(piece["width"], piece["landing_height"]) / 2
+    clearance = keep_out["half_width"] + half
+    rails = data["rails"]
+    for label, rail in (("VSS", rails["vss_y"][0]), ("VDD", rails["vdd_y"]), ("VSS", rails["vss_y"][1])):
+        distance = abs(piece["y"] - rail)
+        if distance < clearance - EPSILON:
+            raise TemplateError(
+                f"{name}: vddh.y = {text(piece['y'])} is {text(distance)} from the {label} rail at {text(rail)}, "
+                f"inside its keep-out band (below {text(clearance)}, rail_keep_out.half_width + "
+                f"half the taller of vddh.width and vddh.landing_height)"
+            )
 
 
 def check_vddh(name, data):
@@ -265,5 +294,6 @@ def read(path=DEFAULT_PATH):
     check_grid(name, data)
     check_relations(name, data)
     check_vddh(name, data)
+    check_keep_out(name, data)
 
     return Template(Path(path), frozen(data))

@@ -14,10 +14,15 @@ module Estuary
   CNT_D = 0.07   # GatPoly enclosure of a contact
   CNT_E = 0.14   # gate contact to Activ
   CNT_F = 0.11   # diffusion contact to gate
+  CNT_G1 = 0.09  # pSD to a contact on N+ Activ
+  GAT_A = 0.13   # GatPoly width
+  GAT_B = 0.18   # GatPoly space
+  GAT_B1 = 0.25  # GatPoly space between unrelated 3.3 V gates
   GAT_C = 0.18   # gate end cap
   GAT_D = 0.07   # field poly to Activ
   M1_B = 0.18    # Metal1 space
   M1_C1 = 0.05   # Metal1 end enclosure of a contact
+  M1_E = 0.22    # Metal1 space beside a wide line over a long run
   M1_D = 0.09    # Metal1 area
   M2_A = 0.20    # Metal2 width
   M2_B = 0.21    # Metal2 space
@@ -33,12 +38,18 @@ module Estuary
   NW_C1 = 0.62   # NWell over thick-oxide P+ Activ
   NW_D = 0.31    # NWell to N+ Activ
   NW_D1 = 0.62   # NWell to thick-oxide N+ Activ
+  NW_E1 = 0.62   # NWell over a thick-oxide N+ tie
+  NW_F = 0.24    # NWell to a substrate tie outside the thick oxide
   PSD_C = 0.18   # pSD over P+ Activ
   PSD_D1 = 0.03  # pSD to an N+ tie in the same well
+  PSD_F = 0.30   # Activ past pSD where an N+ tie butts a P+ source
   PSD_I = 0.30   # pSD over a gate
   PSD_I1 = 0.40  # pSD over a thick-oxide gate
   TGO_A = 0.27   # ThickGateOx over Activ
   TGO_B = 0.27   # ThickGateOx to Activ
+
+  FINGER = 0.30  # narrowest finger the library draws
+  KIT_ACTIV_EDGE = 0.11  # closest a kit cell's device Activ comes to its own edge
 
   # Widths that follow from the rules
   STRAP = CNT_A + 2 * 0.025                   # Metal1 over a contact column, wide enough for Via1
@@ -79,6 +90,16 @@ module Estuary
 
   def self.template
     @template ||= JSON.parse(File.read($template || File.join(ROOT, 'template', 'double_row.json')))
+  end
+
+  # Keep-out bands around the rails' centre lines, in dbu, and the layers they bar
+  def self.keep_out
+    @keep_out ||= begin
+      t = template
+      half = t['rail_keep_out']['half_width']
+      bands = (t['rails']['vss_y'] + [t['rails']['vdd_y']]).map { |y| [y, dbu(y - half), dbu(y + half)] }
+      [bands, t['rail_keep_out']['layers']]
+    end
   end
 
   # Sized device: total width, length and finger count
@@ -168,6 +189,13 @@ module Estuary
       x0, x1 = [x0, x1].minmax
       y0, y1 = [y0, y1].minmax
       raise "#{@name}: empty #{layer} box at (#{x0}, #{y0})" if Estuary.dbu(x1) <= Estuary.dbu(x0) || Estuary.dbu(y1) <= Estuary.dbu(y0)
+      bands, barred = Estuary.keep_out
+      if barred.include?(layer)
+        bands.each do |rail, low, high|
+          next unless Estuary.dbu(y0) < high && Estuary.dbu(y1) > low
+          raise "#{@name}: #{layer} box (#{x0.round(3)}, #{y0.round(3)}) to (#{x1.round(3)}, #{y1.round(3)}) enters the keep-out band of the rail at y = #{rail}"
+        end
+      end
       @regions[layer].insert(RBA::Box.new(Estuary.dbu(x0), Estuary.dbu(y0), Estuary.dbu(x1), Estuary.dbu(y1)))
       Rect.new(x0, y0, x1, y1)
     end
@@ -207,6 +235,28 @@ module Estuary
     end
   end
 
+  # Contacts along a diffusion or poly row, centred on y, filling x0..x1
+  def self.contact_row(drawing, y, x0, x1)
+    size, space = dbu(CNT_A), dbu(CNT_B)
+    low = (x0 * 1000.0 / 5.0 - 1e-6).ceil * 5
+    high = (x1 * 1000.0 / 5.0 + 1e-6).floor * 5
+    count = (high - low + space) / (size + space)
+    raise "#{drawing.name}: no room for a contact at y = #{y} between #{x0} and #{x1}" if count < 1
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) / 10 * 5
+    count.times.map do |index|
+      left = (start + index * (size + space)) / 1000.0
+      drawing.box('Cont', left, y - CNT_A / 2, left + CNT_A, y + CNT_A / 2)
+    end
+  end
+
+  # Split a width into fingers on the grid, the wider first
+  def self.split(width, fingers)
+    least = (width / fingers * 1000.0 / 5.0 + 1e-6).floor * 5 / 1000.0
+    rest = snap(width - least * (fingers - 1))
+    [rest] + [least] * (fingers - 1)
+  end
+
   # Diffusion and gate nets of a device folded into fingers, outer diffusion first:
   # fold('VDDH', 'X', 'Y', 2) gives VDDH X Y X VDDH
   def self.fold(outer, gate, inner, fingers)
@@ -222,35 +272,51 @@ module Estuary
     attr_reader :x0, :x1, :y0, :y1, :diffusions, :gates
 
     # A diffusion listed in bare has no contacts, and spans widens a diffusion (by index).
-    def initialize(drawing, x0, y0, width, lengths, nodes, contacts: {}, bare: [], spans: {})
+    # Width is one for every gate, or a list with one for each; gates of unequal width
+    # share the chain's bottom, or its top with align: :top.
+    def initialize(drawing, x0, y0, width, lengths, nodes, contacts: {}, bare: [], spans: {}, align: :bottom)
       @drawing = drawing
-      @x0, @y0, @y1 = x0, y0, y0 + width
+      count = nodes.size / 2
+      widths = width.is_a?(Array) ? width : Array.new(count, width)
+      lengths = Array.new(count, lengths) unless lengths.is_a?(Array)
+      raise "#{drawing.name}: #{lengths.size} gate lengths for #{count} gates" unless lengths.size == count
+      raise "#{drawing.name}: #{widths.size} gate widths for #{count} gates" unless widths.size == count
+      @x0, @y0, @y1 = x0, y0, y0 + widths.max
       @diffusions, @gates = [], []
-      lengths = Array.new(nodes.size / 2, lengths) unless lengths.is_a?(Array)
-      raise "#{drawing.name}: #{lengths.size} gate lengths for #{nodes.size / 2} gates" unless lengths.size == nodes.size / 2
       x = x0
       nodes.each_with_index do |net, index|
         if index.even?
           size = index.zero? || index == nodes.size - 1 ? END_DIFF : MID_DIFF
           size = [size, spans[index / 2]].max if spans[index / 2]
           centre = index.zero? ? x + CNT_C + CNT_A / 2 : x + CNT_F + CNT_A / 2
-          @diffusions << { net: net, x: Estuary.snap(centre) }
+          @diffusions << { net: net, x: Estuary.snap(centre), x0: Estuary.snap(x) }
           x += size
+          @diffusions.last[:x1] = Estuary.snap(x)
         else
           length = lengths[index / 2]
-          @gates << { net: net, x0: Estuary.snap(x), x1: Estuary.snap(x + length) }
+          own = widths[index / 2]
+          low = align == :top ? @y1 - own : @y0
+          @gates << { net: net, x0: Estuary.snap(x), x1: Estuary.snap(x + length), y0: Estuary.snap(low), y1: Estuary.snap(low + own) }
           x += length
         end
       end
       @x1 = Estuary.snap(x)
-      drawing.box('Activ', @x0, @y0, @x1, @y1)
-      @gates.each { |gate| drawing.box('GatPoly', gate[:x0], @y0 - GAT_C, gate[:x1], @y1 + GAT_C) }
+      # a wider device's diffusion stops short of a narrower neighbour's gate poly
+      @gates.each_with_index do |gate, index|
+        before, after = index.positive? ? @gates[index - 1] : nil, @gates[index + 1]
+        left = before && widths[index - 1] < widths[index] ? before[:x1] + GAT_D : @diffusions[index][:x0]
+        right = after && widths[index + 1] < widths[index] ? after[:x0] - GAT_D : @diffusions[index + 1][:x1]
+        drawing.box('Activ', left, gate[:y0], right, gate[:y1])
+        drawing.box('GatPoly', gate[:x0], gate[:y0] - GAT_C, gate[:x1], gate[:y1] + GAT_C)
+      end
       @diffusions.each_with_index do |diffusion, index|
         next if bare.include?(index)
 
+        # contacts stay where both neighbouring devices have diffusion
+        sides = [index.positive? ? @gates[index - 1] : nil, @gates[index]].compact
         low, high = contacts.fetch(diffusion[:net], contacts.fetch(index, [nil, nil]))
-        low = [low || -Float::INFINITY, @y0 + CNT_C].max
-        high = [high || Float::INFINITY, @y1 - CNT_C].min
+        low = [low || -Float::INFINITY, sides.map { |gate| gate[:y0] }.max + CNT_C].max
+        high = [high || Float::INFINITY, sides.map { |gate| gate[:y1] }.min - CNT_C].min
         cuts = Estuary.contact_column(drawing, diffusion[:x], low, high)
         diffusion[:cont_y0] = cuts.first.y0
         diffusion[:cont_y1] = cuts.last.y1
@@ -291,22 +357,98 @@ module Estuary
     end
   end
 
+  # A row of transistors turned on its side: Activ runs up from y0, gates run across it.
+  # Nodes alternate diffusion and gate nets from the bottom. Widths is one for every gate or
+  # one for each, the narrower sharing the left edge. Each diffusion holds one row of
+  # contacts next to the gate below it (the bottom one next to the gate above), or at the
+  # height given in rows.
+  class Column
+    attr_reader :x0, :x1, :y0, :y1, :diffusions, :gates
+
+    def initialize(drawing, x0, y0, width, lengths, nodes, heights: {}, rows: {})
+      @drawing = drawing
+      count = nodes.size / 2
+      widths = width.is_a?(Array) ? width : Array.new(count, width)
+      lengths = Array.new(count, lengths) unless lengths.is_a?(Array)
+      @x0, @x1, @y0 = x0, Estuary.snap(x0 + widths.max), y0
+      @diffusions, @gates = [], []
+      y = y0
+      nodes.each_with_index do |net, index|
+        if index.even?
+          size = index.zero? || index == nodes.size - 1 ? END_DIFF : MID_DIFF
+          size = [size, heights[index / 2]].max if heights[index / 2]
+          @diffusions << { net: net, y0: Estuary.snap(y), y1: Estuary.snap(y + size) }
+          y += size
+        else
+          own = widths[index / 2]
+          @gates << { net: net, y0: Estuary.snap(y), y1: Estuary.snap(y + lengths[index / 2]), x0: x0, x1: Estuary.snap(x0 + own) }
+          y += lengths[index / 2]
+        end
+      end
+      @y1 = Estuary.snap(y)
+
+      # a wider device's diffusion stops short of a narrower neighbour's gate poly
+      @gates.each_with_index do |gate, index|
+        below, above = index.positive? ? @gates[index - 1] : nil, @gates[index + 1]
+        low = below && widths[index - 1] < widths[index] ? below[:y1] + GAT_D : @diffusions[index][:y0]
+        high = above && widths[index + 1] < widths[index] ? above[:y0] - GAT_D : @diffusions[index + 1][:y1]
+        drawing.box('Activ', x0, low, gate[:x1], high)
+        drawing.box('GatPoly', x0 - GAT_C, gate[:y0], gate[:x1] + GAT_C, gate[:y1])
+      end
+      @diffusions.each_with_index do |diffusion, index|
+        sides = [index.positive? ? @gates[index - 1] : nil, @gates[index]].compact
+        centre = rows[index] || (index.zero? ? diffusion[:y1] - CNT_F - CNT_A / 2 : diffusion[:y0] + CNT_F + CNT_A / 2)
+        cuts = Estuary.contact_row(drawing, centre, x0 + CNT_C, sides.map { |gate| gate[:x1] }.min - CNT_C)
+        diffusion[:y] = Estuary.snap(centre)
+        diffusion[:cont_x0] = cuts.first.x0
+        diffusion[:cont_x1] = cuts.last.x1
+      end
+    end
+
+    def diffusion(net) = only(diffusions_of(net), 'diffusions', net)
+    def gate(net) = only(gates_of(net), 'gates', net)
+    def diffusions_of(net) = named(@diffusions, 'diffusion', net)
+    def gates_of(net) = named(@gates, 'gate', net)
+
+    # Metal1 bar over a diffusion's contacts, stretched to x0..x1; next to a rail it is only
+    # as tall as the contacts
+    def bar(net, x0 = nil, x1 = nil, diffusion: nil, tall: STRAP)
+      diffusion ||= diffusion(net)
+      low = [diffusion[:cont_x0] - M1_C1, x0 || Float::INFINITY].min
+      high = [diffusion[:cont_x1] + M1_C1, x1 || -Float::INFINITY].max
+      @drawing.box('Metal1', low, diffusion[:y] - tall / 2, high, diffusion[:y] + tall / 2)
+    end
+
+    private
+
+    def named(items, kind, net)
+      found = items.select { |one| one[:net] == net }
+      raise "#{@drawing.name}: no #{kind} #{net}" if found.empty?
+      found
+    end
+
+    def only(found, kind, net)
+      raise "#{@drawing.name}: #{found.size} #{kind} #{net}" unless found.size == 1
+      found.first
+    end
+  end
+
   # Poly pad, contact and Metal1 on a gate, above (side = 1) or below (side = -1) the chain.
   # The contact sits at centre_x; the pad joins it to the gate. Returns the Metal1 pad.
   def self.gate_contact(drawing, chain, net, side, level: nil, centre_x: nil, gate: nil)
     gate ||= chain.gate(net)
     centre_x = snap(centre_x || (gate[:x0] + gate[:x1]) / 2.0)
     if side > 0
-      bottom = level || chain.y1 + CNT_E
-      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom < chain.y1 + CNT_E - 1e-6
+      bottom = level || gate[:y1] + CNT_E
+      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom < gate[:y1] + CNT_E - 1e-6
     else
-      bottom = (level || chain.y0 - CNT_E - CNT_A)
-      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom + CNT_A > chain.y0 - CNT_E + 1e-6
+      bottom = (level || gate[:y0] - CNT_E - CNT_A)
+      raise "#{drawing.name}: gate contact #{net} too close to its diffusion" if bottom + CNT_A > gate[:y0] - CNT_E + 1e-6
     end
     pad_x0 = [gate[:x0], centre_x - HEAD / 2].min
     pad_x1 = [gate[:x1], centre_x + HEAD / 2].max
     drawing.box('GatPoly', pad_x0, bottom - CNT_D, pad_x1, bottom + CNT_A + CNT_D)
-    stem = side > 0 ? [chain.y1, bottom] : [bottom + CNT_A, chain.y0]
+    stem = side > 0 ? [gate[:y1], bottom] : [bottom + CNT_A, gate[:y0]]
     drawing.box('GatPoly', gate[:x0], stem[0], gate[:x1], stem[1])
     drawing.box('Cont', centre_x - CNT_A / 2, bottom, centre_x + CNT_A / 2, bottom + CNT_A)
     drawing.box('Metal1', centre_x - CNT_A / 2 - M1_C1, bottom - M1_C1, centre_x + CNT_A / 2 + M1_C1, bottom + CNT_A + M1_C1)
@@ -332,8 +474,22 @@ module Estuary
       raise "#{drawing.name}: gates #{net} of the two rows do not line up" unless above && above[:x0] == gate[:x0] && above[:x1] == gate[:x1]
       centre = (gate[:x0] + gate[:x1]) / 2.0
       width = [LINK, gate[:x1] - gate[:x0]].min
-      drawing.box('GatPoly', centre - width / 2, lower.y1, centre + width / 2, upper.y0)
+      drawing.box('GatPoly', centre - width / 2, gate[:y1], centre + width / 2, above[:y0])
     end
+  end
+
+  # Poly pad, contact and Metal1 pad centred at x, y
+  def self.rail_contact(drawing, x, y)
+    drawing.box('GatPoly', x - HEAD / 2, y - CNT_A / 2 - CNT_D, x + HEAD / 2, y + CNT_A / 2 + CNT_D)
+    drawing.box('Cont', x - CNT_A / 2, y - CNT_A / 2, x + CNT_A / 2, y + CNT_A / 2)
+    drawing.box('Metal1', x - CNT_A / 2 - M1_C1, y - CNT_A / 2 - M1_C1, x + CNT_A / 2 + M1_C1, y + CNT_A / 2 + M1_C1)
+  end
+
+  # Poly column at x from a contact at y0 below the VDD rail to one at y1 above it. Metal
+  # may not cross the rail inside the keep-out band, so poly carries the net.
+  def self.rail_crossing(drawing, x, y0, y1)
+    drawing.box('GatPoly', x - CNT_A / 2 - CNT_D, y0, x + CNT_A / 2 + CNT_D, y1)
+    [y0, y1].each { |y| rail_contact(drawing, x, y) }
   end
 
   # Via1 centred at x, y with Metal1 and Metal2 pads
@@ -463,13 +619,16 @@ module Estuary
         tie_contacts(y, 0, @width)
       end
 
-      # 1.2 V band at both edges, tied to VDD under the rail
+      # 1.2 V band at the left edge and, unless band_right is nil, the right, tied to VDD
+      # under the rail
       tie = band['tie_width']
       drawing.box('NWell', -overhang, band['y0'], band_left, band['y1'])
-      drawing.box('NWell', @width - band_right, band['y0'], @width + overhang, band['y1'])
       drawing.box('Activ', 0, vdd_y - ties['height'] / 2, tie, vdd_y + ties['height'] / 2)
-      drawing.box('Activ', @width - tie, vdd_y - ties['height'] / 2, @width, vdd_y + ties['height'] / 2)
       tie_contacts(vdd_y, 0, tie)
+      return unless band_right
+
+      drawing.box('NWell', @width - band_right, band['y0'], @width + overhang, band['y1'])
+      drawing.box('Activ', @width - tie, vdd_y - ties['height'] / 2, @width, vdd_y + ties['height'] / 2)
       tie_contacts(vdd_y, @width - tie, @width)
     end
 

@@ -16,19 +16,24 @@ module Estuary
     gate = iso_gate(d, cell, devices, 'AD')
     band_left = snap(gate.p_x1 + NW_C)
 
-    # AN leaves its Metal2 at n_top; AD comes down right of it to the low level
-    metal2_path(d, [[gate.an_x, n_top], [gate.an_branch, n_top]])
-    via(d, gate.an_branch, n_top)
-    ad_x = snap(gate.an_branch + M2_A + M2_B)
+    # AD leaves its strap on Metal2 and comes down right of the gate, clear of the bottom
+    # rail's keep-out band; AN climbs beside it to n_top
+    keep_out = template['rail_keep_out']['half_width']
+    ad_x = snap(gate.an_x + M1_B + STRAP / 2)
+    ad_via = snap(keep_out + V1_A / 2 + M2_C1)
     via(d, gate.out_x, gate.out_y)
-    via(d, ad_x, low)
-    metal2_path(d, [[gate.out_x, gate.out_y], [ad_x, gate.out_y], [ad_x, low]])
+    via(d, ad_x, ad_via)
+    metal2_path(d, [[gate.out_x, gate.out_y], [ad_x, gate.out_y], [ad_x, ad_via]])
+    d.box('Metal1', ad_x - STRAP / 2, low - WIRE / 2, ad_x + STRAP / 2, ad_via)
+    an_x = snap(ad_x + STRAP + M1_B)
+    wire(d, gate.an_x - STRAP / 2, an_x + STRAP / 2, gate.an_y)
+    d.box('Metal1', an_x - STRAP / 2, gate.an_y, an_x + STRAP / 2, n_top)
 
-    # the shifter, its pair clear of the AD wire's Metal2
-    n_x = [band_left + NW_D1, gate.x1 + TGO_B + TGO_A, ad_x + M2_A + M2_B - CNT_C - CNT_A / 2].max
+    # the shifter, its pair clear of the AN riser
+    n_x = [band_left + NW_D1, gate.x1 + TGO_B + TGO_A, an_x + STRAP / 2 + M1_B - CNT_C - CNT_A / 2 + STRAP / 2].max
     stage = shifter(d, cell, devices, n_x: n_x, band_left: band_left, tgo_x0: gate.x1 + TGO_B, true_net: 'AD')
-    wire(d, ad_x - V1_A / 2 - V1_C, stage.true_pad.x1, low)
-    wire(d, gate.an_branch - V1_A / 2 - V1_C, stage.comp_pad.x1, n_top)
+    wire(d, ad_x - STRAP / 2, stage.true_pad.x1, low)
+    wire(d, an_x - STRAP / 2, stage.comp_pad.x1, n_top)
     d
   end
 end

@@ -14,28 +14,30 @@ MACRO ISO_AND_X1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.117 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.104 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.31 1.35 1.57 1.785 ;
+        RECT 1.335 0.44 1.545 0.945 ;
+        RECT 1.545 0.44 1.815 0.7 ;
     END
   END A
   PIN ISO
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.169 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1235 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 5.705 1.09 6.055 ;
+        RECT 0.26 5.75 0.61 6.01 ;
     END
   END ISO
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.323 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.815 4.36 2.025 6.65 ;
+        RECT 0.375 0.81 0.585 3.275 ;
     END
   END Y
   PIN VDD
@@ -45,9 +47,9 @@ MACRO ISO_AND_X1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
-        RECT 0.41 2.92 0.62 3.56 ;
-        RECT 0.92 4 1.13 4.96 ;
-        RECT 1.43 2.92 1.64 3.56 ;
+        RECT 0.28 4 0.49 4.885 ;
+        RECT 0.885 2.92 1.095 3.56 ;
+        RECT 1.995 2.92 2.205 3.56 ;
     END
   END VDD
   PIN VSS
@@ -58,23 +60,17 @@ MACRO ISO_AND_X1
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
         RECT 0 7.34 2.4 7.78 ;
-        RECT 0.41 0.22 0.62 1.07 ;
-        RECT 0.92 6.39 1.13 7.34 ;
+        RECT 0.28 6.49 0.49 7.34 ;
+        RECT 0.885 0.22 1.095 1.07 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 1.25 0.645 1.6 ;
-      RECT 0.41 4.36 0.62 6.65 ;
-      RECT 0.92 0.91 1.43 1.17 ;
-      RECT 0.92 1.17 1.13 3.195 ;
-      RECT 1.31 5.705 1.57 6.055 ;
-      RECT 1.43 0.735 1.64 1.17 ;
-    LAYER Metal2 ;
-      RECT 0.415 1.28 0.615 4.805 ;
-      RECT 0.925 2.905 1.125 5.325 ;
-      RECT 0.925 5.325 1.54 5.525 ;
-      RECT 1.34 5.525 1.54 6.025 ;
+      RECT 0.765 1.62 1.995 1.88 ;
+      RECT 0.79 4.285 1 6.75 ;
+      RECT 1 5.75 1.42 6.01 ;
+      RECT 1.44 1.88 1.65 3.18 ;
+      RECT 1.995 0.81 2.205 1.88 ;
   END
 END ISO_AND_X1
 

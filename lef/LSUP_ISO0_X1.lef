@@ -7,7 +7,7 @@ MACRO LSUP_ISO0_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN LSUP_ISO0_X1 0 0 ;
-  SIZE 11.52 BY 7.56 ;
+  SIZE 9.12 BY 7.56 ;
   SYMMETRY Y ;
   SITE CoreSiteDouble ;
   PIN A
@@ -17,7 +17,8 @@ MACRO LSUP_ISO0_X1
       ANTENNAGATEAREA 0.13 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.31 1.45 1.57 1.8 ;
+        RECT 1.335 0.44 1.545 0.945 ;
+        RECT 1.545 0.44 1.815 0.7 ;
     END
   END A
   PIN ISO
@@ -27,20 +28,18 @@ MACRO LSUP_ISO0_X1
       ANTENNAGATEAREA 0.169 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 5.705 1.09 6.055 ;
+        RECT 0.26 5.75 0.61 6.01 ;
     END
   END ISO
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.576 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.055 1.115 8.175 1.405 ;
-        RECT 8.055 4.895 8.175 5.185 ;
-        RECT 8.175 0.89 8.385 1.49 ;
-        RECT 8.175 4.765 8.385 6.045 ;
-      LAYER Metal2 ;
-        RECT 8.06 1.115 8.26 5.185 ;
+        RECT 6.73 3.08 7.585 3.34 ;
+        RECT 7.375 0.89 7.585 3.08 ;
+        RECT 7.585 1.115 7.785 1.405 ;
     END
   END Y
   PIN VDD
@@ -49,10 +48,10 @@ MACRO LSUP_ISO0_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 11.52 4 ;
-        RECT 0.41 2.92 0.62 3.56 ;
-        RECT 0.92 4 1.13 4.96 ;
-        RECT 1.43 2.92 1.64 3.56 ;
+        RECT 0 3.56 9.12 4 ;
+        RECT 0.28 4 0.49 4.96 ;
+        RECT 0.885 2.92 1.095 3.56 ;
+        RECT 1.995 2.92 2.205 3.56 ;
     END
   END VDD
   PIN VDDH
@@ -60,20 +59,19 @@ MACRO LSUP_ISO0_X1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 5.825 4.66 6.035 5.45 ;
-        RECT 5.825 5.45 6.81 5.71 ;
-        RECT 5.825 5.71 6.035 5.725 ;
-        RECT 6.81 5.39 7.07 5.77 ;
-        RECT 7.345 4.765 7.555 6.15 ;
+        RECT 5 4.22 6.23 4.43 ;
+        RECT 5.025 4.43 5.235 4.62 ;
+        RECT 5.63 5.88 6.23 6.47 ;
+        RECT 5.825 5.84 6.035 5.88 ;
       LAYER Metal2 ;
-        RECT 5.83 5.435 6.03 6.1 ;
-        RECT 5.83 6.1 7.35 6.5 ;
-        RECT 7.35 5.86 7.55 6.5 ;
+        RECT 5.03 4.33 5.23 6.1 ;
+        RECT 5.03 6.1 5.83 6.5 ;
+        RECT 5.83 5.84 6.03 6.5 ;
       LAYER Via2 ;
-        RECT 6.39 6.205 6.58 6.395 ;
-        RECT 6.8 6.205 6.99 6.395 ;
+        RECT 5.23 6.205 5.42 6.395 ;
+        RECT 5.64 6.205 5.83 6.395 ;
       LAYER Metal3 ;
-        RECT 6.19 6.1 7.19 6.5 ;
+        RECT 5.03 6.1 6.03 6.5 ;
     END
   END VDDH
   PIN VSS
@@ -82,51 +80,43 @@ MACRO LSUP_ISO0_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 11.52 0.22 ;
-        RECT 0 7.34 11.52 7.78 ;
-        RECT 0.41 0.22 0.62 1.11 ;
-        RECT 0.92 6.39 1.13 7.34 ;
-        RECT 3.875 0.22 4.085 2.52 ;
-        RECT 7.345 0.22 7.555 1.49 ;
+        RECT 0 -0.22 9.12 0.22 ;
+        RECT 0 7.34 9.12 7.78 ;
+        RECT 0.28 6.39 0.49 7.34 ;
+        RECT 0.885 0.22 1.095 1.17 ;
+        RECT 3.225 0.22 3.435 1.515 ;
+        RECT 4.885 0.22 5.095 1.515 ;
+        RECT 6.545 0.22 6.755 1.49 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 1.335 0.645 1.685 ;
-      RECT 0.41 4.36 0.62 6.65 ;
-      RECT 0.92 1.01 1.43 1.27 ;
-      RECT 0.92 1.27 1.13 3.195 ;
-      RECT 1.31 5.705 1.57 6.055 ;
-      RECT 1.43 0.835 1.64 1.27 ;
-      RECT 1.815 4.36 2.025 6.65 ;
-      RECT 1.82 3.065 2.03 3.355 ;
-      RECT 2.03 3.08 4.525 3.34 ;
-      RECT 2.23 0.425 2.44 0.715 ;
-      RECT 2.44 0.44 3.695 0.7 ;
-      RECT 3.045 0.9 3.255 2.52 ;
-      RECT 4.705 0.9 4.915 2.52 ;
-      RECT 4.845 4.66 5.055 6.59 ;
-      RECT 5.055 6.33 7.995 6.59 ;
-      RECT 5.31 4.22 6.805 4.48 ;
-      RECT 6.805 4.22 7.015 4.92 ;
+      RECT 0.375 0.91 0.585 3.2 ;
+      RECT 0.765 1.62 2.985 1.88 ;
+      RECT 0.79 4.36 1 6.65 ;
+      RECT 1 5.75 1.42 6.01 ;
+      RECT 1.44 1.88 1.65 3.18 ;
+      RECT 1.995 0.91 2.205 1.62 ;
+      RECT 2.385 0.44 2.595 0.84 ;
+      RECT 2.595 0.44 3.045 0.7 ;
+      RECT 2.775 1.88 2.985 3.08 ;
+      RECT 2.775 3.08 3.875 3.34 ;
+      RECT 4.055 0.915 4.265 3.08 ;
+      RECT 4.055 3.08 4.6 3.34 ;
+      RECT 4.34 5.175 4.6 5.435 ;
+      RECT 4.6 5.2 5.26 5.41 ;
+      RECT 5 2.64 5.69 2.9 ;
+      RECT 5 2.9 5.26 3.38 ;
+      RECT 5.63 5.05 6.73 5.26 ;
+      RECT 5.69 2.02 5.95 2.77 ;
+      RECT 5.69 2.77 5.925 2.9 ;
+      RECT 5.715 0.915 5.925 2.02 ;
+      RECT 6.73 5.025 6.99 5.285 ;
     LAYER Metal2 ;
-      RECT 0.415 1.365 0.615 4.805 ;
-      RECT 0.925 2.905 1.125 3.11 ;
-      RECT 0.925 3.11 1.825 3.31 ;
-      RECT 0.925 3.31 1.125 5.325 ;
-      RECT 0.925 5.325 1.54 5.525 ;
-      RECT 1.34 5.525 1.54 6.025 ;
-      RECT 1.82 4.515 2.02 4.56 ;
-      RECT 1.82 4.56 2.02 4.805 ;
-      RECT 1.825 3.065 2.025 3.355 ;
-      RECT 2.02 4.56 2.435 4.76 ;
-      RECT 2.235 0.425 2.435 4.56 ;
-      RECT 3.05 2.23 3.25 4.3 ;
-      RECT 3.25 4.1 4.85 4.3 ;
-      RECT 4.71 2.23 4.91 3.7 ;
-      RECT 4.85 4.1 5.05 4.985 ;
-      RECT 4.91 3.5 6.81 3.7 ;
-      RECT 6.81 3.5 7.01 4.695 ;
+      RECT 0.38 1.605 0.58 1.65 ;
+      RECT 0.38 1.65 0.58 1.895 ;
+      RECT 0.58 1.65 2.39 1.85 ;
+      RECT 2.39 0.55 2.59 1.85 ;
   END
 END LSUP_ISO0_X1
 

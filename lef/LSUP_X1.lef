@@ -7,7 +7,7 @@ MACRO LSUP_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN LSUP_X1 0 0 ;
-  SIZE 10.08 BY 7.56 ;
+  SIZE 7.68 BY 7.56 ;
   SYMMETRY Y ;
   SITE CoreSiteDouble ;
   PIN A
@@ -17,21 +17,19 @@ MACRO LSUP_X1
       ANTENNAGATEAREA 1.069 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.565 0.44 2.565 0.7 ;
+        RECT 0.565 0.44 1.735 0.7 ;
         RECT 1.335 0.7 1.545 0.945 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.576 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.615 1.115 6.745 1.405 ;
-        RECT 6.615 4.895 6.745 5.185 ;
-        RECT 6.745 0.89 6.955 1.49 ;
-        RECT 6.745 4.765 6.955 6.045 ;
-      LAYER Metal2 ;
-        RECT 6.62 1.115 6.82 5.185 ;
+        RECT 5.42 3.08 6.275 3.34 ;
+        RECT 6.065 0.89 6.275 3.08 ;
+        RECT 6.275 1.115 6.345 1.405 ;
     END
   END Y
   PIN VDD
@@ -40,7 +38,7 @@ MACRO LSUP_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 10.08 4 ;
+        RECT 0 3.56 7.68 4 ;
         RECT 0.175 2.6 0.385 3.56 ;
     END
   END VDD
@@ -49,20 +47,19 @@ MACRO LSUP_X1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 4.545 4.66 4.755 5.45 ;
-        RECT 4.545 5.45 5.38 5.71 ;
-        RECT 4.545 5.71 4.755 5.725 ;
-        RECT 5.38 5.39 5.64 5.77 ;
-        RECT 5.915 4.765 6.125 6.15 ;
+        RECT 3.69 4.22 4.92 4.43 ;
+        RECT 3.715 4.43 3.925 4.62 ;
+        RECT 4.32 5.88 4.92 6.47 ;
+        RECT 4.515 5.84 4.725 5.88 ;
       LAYER Metal2 ;
-        RECT 4.55 5.435 4.75 6.1 ;
-        RECT 4.55 6.1 5.92 6.5 ;
-        RECT 5.92 5.86 6.12 6.5 ;
+        RECT 3.72 4.33 3.92 6.1 ;
+        RECT 3.72 6.1 4.52 6.5 ;
+        RECT 4.52 5.84 4.72 6.5 ;
       LAYER Via2 ;
-        RECT 5.035 6.205 5.225 6.395 ;
-        RECT 5.445 6.205 5.635 6.395 ;
+        RECT 3.92 6.205 4.11 6.395 ;
+        RECT 4.33 6.205 4.52 6.395 ;
       LAYER Metal3 ;
-        RECT 4.835 6.1 5.835 6.5 ;
+        RECT 3.72 6.1 4.72 6.5 ;
     END
   END VDDH
   PIN VSS
@@ -71,30 +68,29 @@ MACRO LSUP_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 10.08 0.22 ;
-        RECT 0 7.34 10.08 7.78 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0 7.34 7.68 7.78 ;
         RECT 0.175 0.22 0.385 1.24 ;
-        RECT 2.745 0.22 2.955 2.84 ;
-        RECT 5.915 0.22 6.125 1.49 ;
+        RECT 1.915 0.22 2.125 1.76 ;
+        RECT 3.575 0.22 3.785 1.76 ;
+        RECT 5.235 0.22 5.445 1.49 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 0.98 0.895 3.34 ;
-      RECT 0.895 3.08 3.395 3.34 ;
-      RECT 1.915 0.88 2.125 2.84 ;
-      RECT 3.575 0.88 3.785 2.84 ;
-      RECT 3.715 4.66 3.925 6.59 ;
-      RECT 3.925 6.33 6.565 6.59 ;
-      RECT 4.105 4.22 5.375 4.48 ;
-      RECT 5.375 4.22 5.585 4.92 ;
-    LAYER Metal2 ;
-      RECT 1.92 2.55 2.12 4.3 ;
-      RECT 2.12 4.1 3.72 4.3 ;
-      RECT 3.58 2.55 3.78 3.7 ;
-      RECT 3.72 4.1 3.92 4.985 ;
-      RECT 3.78 3.5 5.38 3.7 ;
-      RECT 5.38 3.5 5.58 4.695 ;
+      RECT 0.685 0.98 0.895 3.08 ;
+      RECT 0.685 3.08 2.565 3.34 ;
+      RECT 2.745 0.82 2.955 3.08 ;
+      RECT 2.745 3.08 3.29 3.34 ;
+      RECT 3.03 5.025 3.29 5.285 ;
+      RECT 3.29 5.05 3.95 5.26 ;
+      RECT 3.69 2.64 4.64 2.77 ;
+      RECT 3.69 2.77 4.615 2.9 ;
+      RECT 3.69 2.9 3.95 3.38 ;
+      RECT 4.32 5.05 5.42 5.26 ;
+      RECT 4.38 2.17 4.64 2.64 ;
+      RECT 4.405 0.82 4.615 2.17 ;
+      RECT 5.42 5.025 5.68 5.285 ;
   END
 END LSUP_X1
 

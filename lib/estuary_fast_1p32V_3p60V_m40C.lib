@@ -43,19 +43,31 @@ library (estuary_fast_1p32V_3p60V_m40C) {
     index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
   }
   cell (LSUP_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 48.455;
+    cell_leakage_power : 48.476;
     leakage_power () {
+      value : 44.647;
       when : "!A";
-      value : 48.455;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 3.8285;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 24.148;
       when : "A";
-      value : 24.805;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.71568;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -75,95 +87,130 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0077257;
-      rise_capacitance : 0.0077283;
-      fall_capacitance : 0.0077232;
+      capacitance : 0.0081786;
+      rise_capacitance : 0.0081828;
+      fall_capacitance : 0.0081745;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2186;
+      /* max_capacitance: rise_transition of A-Y is 2.5011 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2217;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.14675, 0.16365, 0.20815, 0.35231, 0.9129", \
-                  "0.16744, 0.18426, 0.2286, 0.37275, 0.93333", \
-                  "0.25023, 0.26687, 0.3108, 0.45463, 1.0151", \
-                  "0.54486, 0.56213, 0.60547, 0.74557, 1.3025", \
-                  "1.3415, 1.3608, 1.4085, 1.5466, 2.097");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.13855, 0.15405, 0.19583, 0.33707, 0.88982", \
+                  "0.15986, 0.17531, 0.217, 0.35825, 0.91096", \
+                  "0.24459, 0.25988, 0.30115, 0.442, 0.99497", \
+                  "0.54068, 0.55632, 0.59674, 0.73366, 1.2829", \
+                  "1.3381, 1.3553, 1.3992, 1.5334, 2.0766");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.036884, 0.049897, 0.092952, 0.2898, 1.0862", \
-                  "0.036566, 0.049575, 0.092683, 0.28976, 1.0862", \
-                  "0.035987, 0.048942, 0.092274, 0.28965, 1.0859", \
-                  "0.041013, 0.053328, 0.094422, 0.28977, 1.0861", \
-                  "0.049979, 0.063201, 0.10428, 0.29118, 1.0851");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.03738, 0.049182, 0.090138, 0.28393, 1.0643", \
+                  "0.037167, 0.048962, 0.089997, 0.28392, 1.0645", \
+                  "0.036474, 0.048277, 0.089626, 0.28391, 1.0645", \
+                  "0.041438, 0.052509, 0.091739, 0.28374, 1.0644", \
+                  "0.0494, 0.061084, 0.10024, 0.28486, 1.0636");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.27861, 0.29743, 0.34888, 0.49213, 0.99451", \
-                  "0.29144, 0.31022, 0.36161, 0.50482, 1.0072", \
-                  "0.32691, 0.34568, 0.39704, 0.54021, 1.0427", \
-                  "0.38931, 0.40811, 0.45959, 0.60298, 1.1056", \
-                  "0.49672, 0.51555, 0.56702, 0.71037, 1.213");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.26209, 0.27945, 0.32825, 0.46927, 0.97957", \
+                  "0.27488, 0.29218, 0.34089, 0.48185, 0.99217", \
+                  "0.31174, 0.32903, 0.37772, 0.51862, 1.0289", \
+                  "0.37671, 0.39404, 0.4428, 0.58391, 1.0941", \
+                  "0.48916, 0.50651, 0.55524, 0.69628, 1.2066");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.042472, 0.057374, 0.10008, 0.25296, 0.9009", \
-                  "0.042442, 0.057368, 0.10009, 0.25296, 0.9009", \
-                  "0.042469, 0.057375, 0.10009, 0.25296, 0.90088", \
-                  "0.042672, 0.05762, 0.1004, 0.25329, 0.90072", \
-                  "0.042691, 0.057672, 0.10047, 0.25329, 0.90115");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.042336, 0.056014, 0.097539, 0.25347, 0.91573", \
+                  "0.042336, 0.056037, 0.097544, 0.25351, 0.91572", \
+                  "0.042339, 0.056036, 0.097548, 0.2535, 0.91574", \
+                  "0.042535, 0.056272, 0.097862, 0.25381, 0.91575", \
+                  "0.042614, 0.056356, 0.09793, 0.25387, 0.9159");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.17762, 0.17289, 0.16655, 0.16153, 0.16031", \
-                  "0.17671, 0.17205, 0.16579, 0.16084, 0.15972", \
-                  "0.18868, 0.18415, 0.17784, 0.17236, 0.17091", \
-                  "0.2664, 0.2611, 0.25191, 0.23947, 0.232", \
-                  "0.45565, 0.4489, 0.43658, 0.41669, 0.39619");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("-0.0011557, -0.0011555, -0.0011548, -0.0011549, -0.0011553", \
+                  "-0.0012495, -0.0012492, -0.0012486, -0.0012487, -0.001249", \
+                  "-0.00069364, -0.00069305, -0.00069253, -0.00069337, -0.00069386", \
+                  "0.0027435, 0.0027435, 0.0027441, 0.0027421, 0.0027413", \
+                  "0.017089, 0.017088, 0.017088, 0.017088, 0.017086");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.20705, 0.20156, 0.19217, 0.18386, 0.17859", \
-                  "0.20339, 0.19787, 0.18842, 0.18003, 0.17478", \
-                  "0.2041, 0.19857, 0.18909, 0.18063, 0.17539", \
-                  "0.21319, 0.20764, 0.19804, 0.18944, 0.18415", \
-                  "0.24514, 0.23958, 0.22993, 0.22124, 0.21598");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.014234, 0.014233, 0.014234, 0.014239, 0.01424", \
+                  "0.014258, 0.014259, 0.014259, 0.01426, 0.014258", \
+                  "0.015082, 0.015081, 0.015081, 0.015082, 0.015082", \
+                  "0.018928, 0.018927, 0.018926, 0.018925, 0.018926", \
+                  "0.033656, 0.033655, 0.033652, 0.033654, 0.033654");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.16774, 0.16238, 0.15576, 0.15121, 0.14944", \
+                  "0.168, 0.1627, 0.15614, 0.1516, 0.14991", \
+                  "0.18115, 0.17603, 0.16936, 0.16406, 0.16222", \
+                  "0.25583, 0.24991, 0.24018, 0.22768, 0.21972", \
+                  "0.42651, 0.41906, 0.40627, 0.3869, 0.36695");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.17693, 0.17089, 0.16148, 0.15464, 0.15079", \
+                  "0.17315, 0.16707, 0.15757, 0.15062, 0.14679", \
+                  "0.17329, 0.1672, 0.15765, 0.15062, 0.14681", \
+                  "0.17881, 0.17268, 0.16299, 0.15578, 0.15194", \
+                  "0.19656, 0.19041, 0.1806, 0.17323, 0.16939");
         }
       }
     }
   }
   cell (LSDN_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 0.60622;
+    cell_leakage_power : 0.60655;
     leakage_power () {
+      value : 0.37739;
       when : "!A";
-      value : 0.39245;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.018885;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0.0022353;
       when : "A";
-      value : 0.60622;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.60432;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -183,104 +230,151 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0022229;
-      rise_capacitance : 0.0022235;
-      fall_capacitance : 0.0022223;
+      capacitance : 0.0022151;
+      rise_capacitance : 0.0022155;
+      fall_capacitance : 0.0022147;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.04197;
+      /* max_capacitance: rise_transition of A-Y is 2.5 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04205;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.17231, 0.20222, 0.27294, 0.44314, 0.86421", \
-                  "0.1817, 0.21147, 0.28184, 0.45195, 0.87324", \
-                  "0.21222, 0.2414, 0.31084, 0.48075, 0.90317", \
-                  "0.23748, 0.2693, 0.34237, 0.51528, 0.93979", \
-                  "0.13583, 0.17935, 0.2763, 0.49168, 0.96218");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.17695, 0.20523, 0.2707, 0.42465, 0.80252", \
+                  "0.18624, 0.21424, 0.27924, 0.43321, 0.81139", \
+                  "0.21423, 0.24137, 0.30541, 0.45964, 0.8396", \
+                  "0.23432, 0.26357, 0.33082, 0.48788, 0.87039", \
+                  "0.12557, 0.16515, 0.2543, 0.45182, 0.8818");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.055393, 0.087357, 0.17009, 0.38229, 0.92206", \
-                  "0.055397, 0.087385, 0.17015, 0.38216, 0.92193", \
-                  "0.056192, 0.087845, 0.17027, 0.38227, 0.92173", \
-                  "0.063556, 0.096287, 0.17847, 0.38787, 0.92355", \
-                  "0.088396, 0.13028, 0.23113, 0.46093, 0.98071");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.061506, 0.090626, 0.16522, 0.35545, 0.83956", \
+                  "0.061515, 0.090615, 0.16523, 0.35544, 0.83968", \
+                  "0.062367, 0.091039, 0.16527, 0.35547, 0.83961", \
+                  "0.070338, 0.099967, 0.17392, 0.36125, 0.84148", \
+                  "0.09851, 0.13646, 0.22763, 0.43566, 0.90473");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.11831, 0.13136, 0.15603, 0.20363, 0.30263", \
-                  "0.12976, 0.14277, 0.16755, 0.2153, 0.31439", \
-                  "0.18116, 0.19498, 0.22079, 0.26943, 0.36901", \
-                  "0.32394, 0.34247, 0.37553, 0.43255, 0.53888", \
-                  "0.70444, 0.73399, 0.78478, 0.86643, 1.0004");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.12158, 0.13321, 0.15613, 0.20179, 0.29929", \
+                  "0.13311, 0.14468, 0.16769, 0.21352, 0.31114", \
+                  "0.18469, 0.19694, 0.22091, 0.26768, 0.36582", \
+                  "0.32803, 0.34417, 0.37443, 0.42878, 0.53308", \
+                  "0.71109, 0.73636, 0.78224, 0.85906, 0.98932");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.029842, 0.041273, 0.066528, 0.12324, 0.26287", \
-                  "0.030107, 0.041565, 0.066745, 0.12331, 0.26288", \
-                  "0.033008, 0.044153, 0.068514, 0.12428, 0.26344", \
-                  "0.044991, 0.057776, 0.083377, 0.13793, 0.27171", \
-                  "0.073714, 0.090639, 0.12239, 0.18236, 0.31276");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.033027, 0.043791, 0.068307, 0.1248, 0.26543", \
+                  "0.033342, 0.044059, 0.068532, 0.1249, 0.26553", \
+                  "0.036481, 0.046807, 0.070473, 0.12599, 0.26584", \
+                  "0.048996, 0.060684, 0.085352, 0.13937, 0.27382", \
+                  "0.079602, 0.094581, 0.12444, 0.18348, 0.31432");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.016628, 0.016833, 0.017154, 0.017491, 0.017717", \
-                  "0.017196, 0.017392, 0.017692, 0.018023, 0.018258", \
-                  "0.022801, 0.022953, 0.023196, 0.023517, 0.023811", \
-                  "0.05214, 0.052251, 0.052439, 0.052703, 0.053026", \
-                  "0.16883, 0.1689, 0.16902, 0.16922, 0.16953");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.016811, 0.017117, 0.017567, 0.018002, 0.018262", \
+                  "0.016799, 0.017087, 0.017509, 0.017945, 0.018231", \
+                  "0.01662, 0.016845, 0.0172, 0.01765, 0.018034", \
+                  "0.016402, 0.016568, 0.016847, 0.017227, 0.01767", \
+                  "0.016218, 0.016332, 0.016533, 0.016849, 0.017281");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.067731, 0.06791, 0.068077, 0.068156, 0.068161", \
-                  "0.067426, 0.067563, 0.067729, 0.067812, 0.067827", \
-                  "0.072984, 0.073098, 0.073266, 0.073389, 0.073446", \
-                  "0.10242, 0.10251, 0.10266, 0.10283, 0.10295", \
-                  "0.2181, 0.21817, 0.2183, 0.21851, 0.21869");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.011649, -0.011512, -0.011397, -0.011336, -0.011312", \
+                  "-0.011747, -0.011619, -0.011479, -0.011376, -0.011329", \
+                  "-0.011981, -0.011864, -0.011698, -0.011519, -0.011397", \
+                  "-0.012203, -0.012106, -0.011958, -0.01176, -0.011557", \
+                  "-0.012369, -0.012298, -0.012178, -0.01201, -0.011798");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0036998, -0.0036987, -0.0036967, -0.0036949, -0.0036937", \
+                  "-0.0030829, -0.0030846, -0.0030866, -0.0030875, -0.0030876", \
+                  "0.0027895, 0.0027873, 0.0027826, 0.0027772, 0.002775", \
+                  "0.032668, 0.032668, 0.032665, 0.032659, 0.032654", \
+                  "0.15004, 0.15003, 0.15002, 0.14999, 0.15");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.079323, 0.079372, 0.079426, 0.079426, 0.079415", \
+                  "0.079143, 0.07916, 0.079185, 0.079167, 0.079135", \
+                  "0.085134, 0.085145, 0.085151, 0.085097, 0.085039", \
+                  "0.11512, 0.11511, 0.11513, 0.11512, 0.11506", \
+                  "0.23148, 0.2315, 0.23152, 0.23155, 0.23145");
         }
       }
     }
   }
   cell (LSUP_ISO0_X1) {
-    area : 87.0912;
+    area : 68.9472;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
     is_isolation_cell : true;
-    cell_leakage_power : 238.94;
+    cell_leakage_power : 238.97;
     leakage_power () {
+      value : 235.15;
       when : "!A&!ISO";
-      value : 238.94;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 3.8179;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 165.82;
       when : "!A&ISO";
-      value : 169.62;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 3.8174;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 197.48;
       when : "A&!ISO";
-      value : 198.08;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.67951;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 144.79;
       when : "A&ISO";
-      value : 148.58;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 3.8175;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -301,9 +395,9 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021973;
-      rise_capacitance : 0.002199;
-      fall_capacitance : 0.0021956;
+      capacitance : 0.0021378;
+      rise_capacitance : 0.002138;
+      fall_capacitance : 0.0021376;
     }
     pin (ISO) {
       direction : input;
@@ -311,17 +405,17 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0023537;
-      rise_capacitance : 0.0023544;
-      fall_capacitance : 0.0023529;
+      capacitance : 0.0024138;
+      rise_capacitance : 0.0024137;
+      fall_capacitance : 0.0024139;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2185;
+      /* max_capacitance: rise_transition of ISO-Y is 2.4979 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2214;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -330,61 +424,85 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.26584, 0.28467, 0.33312, 0.47802, 1.0371", \
-                  "0.28179, 0.30062, 0.34905, 0.49394, 1.0527", \
-                  "0.33076, 0.3495, 0.39778, 0.54264, 1.1014", \
-                  "0.41842, 0.43708, 0.48519, 0.63003, 1.1888", \
-                  "0.54832, 0.56689, 0.61482, 0.75957, 1.3186");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.24799, 0.26522, 0.3106, 0.45172, 1.0026", \
+                  "0.26418, 0.28141, 0.32677, 0.4679, 1.0189", \
+                  "0.31206, 0.32923, 0.37448, 0.51562, 1.0666", \
+                  "0.39587, 0.41295, 0.45805, 0.59919, 1.1503", \
+                  "0.51997, 0.53691, 0.58174, 0.72284, 1.2736");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.042764, 0.056929, 0.10033, 0.29079, 1.0856", \
-                  "0.042728, 0.056892, 0.10029, 0.29092, 1.0849", \
-                  "0.04243, 0.056555, 0.09999, 0.2909, 1.0854", \
-                  "0.04215, 0.056227, 0.099689, 0.29073, 1.0853", \
-                  "0.041919, 0.05595, 0.099386, 0.29066, 1.0852");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.043823, 0.056491, 0.097216, 0.28454, 1.0622", \
+                  "0.043805, 0.056449, 0.097182, 0.28459, 1.0624", \
+                  "0.043547, 0.05619, 0.096971, 0.28457, 1.0623", \
+                  "0.0432, 0.055804, 0.096669, 0.28435, 1.0632", \
+                  "0.04268, 0.055257, 0.096203, 0.28444, 1.0621");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.3684, 0.38886, 0.44433, 0.59591, 1.1003", \
-                  "0.38644, 0.40689, 0.46237, 0.61394, 1.1184", \
-                  "0.44443, 0.46489, 0.52035, 0.67192, 1.1764", \
-                  "0.56587, 0.58631, 0.64178, 0.79334, 1.2977", \
-                  "0.79784, 0.81829, 0.87375, 1.0253, 1.5298");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.34618, 0.36488, 0.4171, 0.56477, 1.0751", \
+                  "0.3642, 0.38289, 0.43512, 0.58278, 1.0931", \
+                  "0.42049, 0.43918, 0.49138, 0.63902, 1.1494", \
+                  "0.53952, 0.55817, 0.61035, 0.75798, 1.2683", \
+                  "0.76399, 0.78263, 0.8348, 0.98242, 1.4928");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.049498, 0.065953, 0.11141, 0.26448, 0.90248", \
-                  "0.0495, 0.065947, 0.1114, 0.26445, 0.90242", \
-                  "0.049501, 0.065947, 0.1114, 0.26443, 0.90242", \
-                  "0.049511, 0.06596, 0.1114, 0.26447, 0.90248", \
-                  "0.049495, 0.065993, 0.11139, 0.26448, 0.90238");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.049295, 0.0642, 0.1079, 0.26267, 0.91609", \
+                  "0.049287, 0.064207, 0.10788, 0.26267, 0.91609", \
+                  "0.049271, 0.064202, 0.10788, 0.26272, 0.91609", \
+                  "0.049289, 0.064211, 0.10786, 0.26266, 0.91616", \
+                  "0.04932, 0.064228, 0.10793, 0.26274, 0.91614");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.2089, 0.20304, 0.19443, 0.18636, 0.18301", \
-                  "0.20854, 0.20268, 0.19408, 0.18604, 0.18245", \
-                  "0.20672, 0.20093, 0.19244, 0.18452, 0.18123", \
-                  "0.20746, 0.20172, 0.19333, 0.18551, 0.18229", \
-                  "0.21737, 0.21167, 0.20333, 0.19551, 0.19225");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.012174, 0.012173, 0.012173, 0.012173, 0.012173", \
+                  "0.012084, 0.012083, 0.012083, 0.012083, 0.012083", \
+                  "0.01242, 0.012419, 0.012419, 0.012419, 0.012419", \
+                  "0.014922, 0.014922, 0.014921, 0.014922, 0.014922", \
+                  "0.025771, 0.025772, 0.025771, 0.02577, 0.025771");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.22446, 0.21827, 0.2063, 0.19439, 0.1864", \
-                  "0.22428, 0.21809, 0.20612, 0.19421, 0.18622", \
-                  "0.22647, 0.22028, 0.20831, 0.1964, 0.1884", \
-                  "0.23784, 0.23165, 0.21965, 0.20775, 0.19975", \
-                  "0.26922, 0.26302, 0.25099, 0.23907, 0.23111");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.016998, 0.016997, 0.016994, 0.016999, 0.016994", \
+                  "0.016828, 0.016828, 0.016827, 0.016827, 0.016826", \
+                  "0.01722, 0.017221, 0.01722, 0.01722, 0.01722", \
+                  "0.019986, 0.019987, 0.019986, 0.019986, 0.019986", \
+                  "0.031276, 0.031276, 0.031277, 0.031275, 0.031275");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.18542, 0.1785, 0.16911, 0.16136, 0.15773", \
+                  "0.18526, 0.17834, 0.16896, 0.16122, 0.1576", \
+                  "0.18379, 0.17693, 0.16765, 0.16004, 0.15649", \
+                  "0.18221, 0.17543, 0.1663, 0.15878, 0.15533", \
+                  "0.18032, 0.17365, 0.16468, 0.15729, 0.15407");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.19101, 0.18422, 0.17191, 0.16163, 0.15557", \
+                  "0.19094, 0.18414, 0.17184, 0.16155, 0.1555", \
+                  "0.19227, 0.18546, 0.17313, 0.16284, 0.15678", \
+                  "0.20018, 0.19336, 0.18099, 0.17069, 0.16464", \
+                  "0.21798, 0.21115, 0.19872, 0.18836, 0.18232");
         }
       }
       timing () {
@@ -395,61 +513,85 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.28776, 0.3066, 0.35506, 0.49995, 1.0588", \
-                  "0.30261, 0.32144, 0.36989, 0.51478, 1.074", \
-                  "0.32669, 0.34551, 0.39396, 0.53885, 1.098", \
-                  "0.35651, 0.37531, 0.4237, 0.56858, 1.1273", \
-                  "0.3632, 0.38193, 0.43018, 0.57504, 1.1341");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.2677, 0.28493, 0.3303, 0.47143, 1.0224", \
+                  "0.28198, 0.29921, 0.34459, 0.48571, 1.0367", \
+                  "0.30412, 0.32135, 0.36671, 0.50784, 1.0588", \
+                  "0.32845, 0.34566, 0.391, 0.53213, 1.0828", \
+                  "0.31668, 0.33385, 0.37911, 0.52025, 1.0709");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.042756, 0.056926, 0.10033, 0.29093, 1.0848", \
-                  "0.04276, 0.056923, 0.10033, 0.29089, 1.0847", \
-                  "0.042733, 0.056914, 0.10031, 0.29093, 1.085", \
-                  "0.04265, 0.056804, 0.10021, 0.29087, 1.0853", \
-                  "0.042377, 0.056498, 0.099943, 0.29087, 1.0852");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.043802, 0.056484, 0.097204, 0.28459, 1.0623", \
+                  "0.043815, 0.056488, 0.097209, 0.28448, 1.0626", \
+                  "0.043795, 0.056469, 0.097197, 0.2846, 1.0623", \
+                  "0.04373, 0.05641, 0.097138, 0.28456, 1.0628", \
+                  "0.043568, 0.056209, 0.097005, 0.28459, 1.0629");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.43008, 0.45052, 0.50599, 0.65756, 1.162", \
-                  "0.44598, 0.46644, 0.52191, 0.67347, 1.1779", \
-                  "0.48656, 0.507, 0.56247, 0.71404, 1.2185", \
-                  "0.57004, 0.5905, 0.64598, 0.79754, 1.302", \
-                  "0.77602, 0.79645, 0.85193, 1.0035, 1.5079");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.39497, 0.41366, 0.46589, 0.61355, 1.1239", \
+                  "0.41093, 0.42962, 0.48185, 0.6295, 1.1398", \
+                  "0.45124, 0.46993, 0.52216, 0.66981, 1.1802", \
+                  "0.53328, 0.55197, 0.60419, 0.75184, 1.2622", \
+                  "0.72879, 0.74747, 0.79967, 0.94731, 1.4577");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.049512, 0.065948, 0.1114, 0.26445, 0.90248", \
-                  "0.049502, 0.06595, 0.1114, 0.26445, 0.90248", \
-                  "0.049512, 0.065923, 0.1114, 0.26445, 0.90253", \
-                  "0.0495, 0.065935, 0.11138, 0.26448, 0.90243", \
-                  "0.049532, 0.065985, 0.11142, 0.26447, 0.90248");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.049272, 0.064172, 0.10789, 0.26269, 0.91614", \
+                  "0.049293, 0.064162, 0.10789, 0.26269, 0.91616", \
+                  "0.049269, 0.064187, 0.10788, 0.2627, 0.91613", \
+                  "0.049291, 0.064164, 0.10785, 0.26272, 0.91616", \
+                  "0.049288, 0.064207, 0.10788, 0.26269, 0.91609");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.21672, 0.21086, 0.20225, 0.19419, 0.19062", \
-                  "0.21659, 0.21073, 0.20212, 0.19406, 0.19065", \
-                  "0.21692, 0.21106, 0.20246, 0.19439, 0.19084", \
-                  "0.21946, 0.21362, 0.20506, 0.19703, 0.19365", \
-                  "0.23063, 0.22484, 0.21638, 0.20849, 0.20501");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.019092, 0.019086, 0.019089, 0.019085, 0.019088", \
+                  "0.018951, 0.018949, 0.018949, 0.018951, 0.018949", \
+                  "0.019526, 0.019525, 0.019525, 0.019526, 0.019525", \
+                  "0.02279, 0.022788, 0.022789, 0.022789, 0.022789", \
+                  "0.035442, 0.03544, 0.03544, 0.035437, 0.03544");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.22868, 0.22249, 0.21051, 0.19859, 0.1906", \
-                  "0.22852, 0.22234, 0.21035, 0.19844, 0.19045", \
-                  "0.22902, 0.22283, 0.21084, 0.19893, 0.19093", \
-                  "0.23225, 0.22606, 0.21407, 0.20215, 0.19416", \
-                  "0.24871, 0.24252, 0.23052, 0.21857, 0.21057");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.017979, 0.017979, 0.017978, 0.017978, 0.017979", \
+                  "0.017896, 0.017896, 0.017896, 0.017896, 0.017896", \
+                  "0.018497, 0.018497, 0.018497, 0.018497, 0.018497", \
+                  "0.021673, 0.021673, 0.021672, 0.021672, 0.021673", \
+                  "0.034341, 0.034341, 0.034341, 0.034341, 0.034341");
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        when : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.18535, 0.17842, 0.16903, 0.16129, 0.15766", \
+                  "0.18534, 0.17841, 0.16903, 0.16128, 0.15764", \
+                  "0.18526, 0.17833, 0.16895, 0.16121, 0.15759", \
+                  "0.1849, 0.17799, 0.16865, 0.16085, 0.15728", \
+                  "0.18392, 0.17705, 0.16776, 0.16013, 0.15666");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.19136, 0.18456, 0.17225, 0.16196, 0.1559", \
+                  "0.19136, 0.18456, 0.17225, 0.16196, 0.1559", \
+                  "0.19146, 0.18466, 0.17235, 0.16206, 0.156", \
+                  "0.19157, 0.18477, 0.17245, 0.16216, 0.15611", \
+                  "0.19298, 0.18618, 0.17384, 0.16354, 0.15749");
         }
       }
     }
@@ -457,22 +599,26 @@ library (estuary_fast_1p32V_3p60V_m40C) {
   cell (ISO_AND_X1) {
     area : 18.144;
     is_isolation_cell : true;
-    cell_leakage_power : 213.25;
+    cell_leakage_power : 137.63;
     leakage_power () {
+      value : 137.63;
       when : "!A&!ISO";
-      value : 213.25;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 118.89;
       when : "!A&ISO";
-      value : 165.45;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 135.03;
       when : "A&!ISO";
-      value : 176.53;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 97.145;
       when : "A&ISO";
-      value : 144.04;
+      related_pg_pin : VDD;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -488,9 +634,9 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.00205;
-      rise_capacitance : 0.00205;
-      fall_capacitance : 0.0020501;
+      capacitance : 0.0018086;
+      rise_capacitance : 0.0018096;
+      fall_capacitance : 0.0018075;
     }
     pin (ISO) {
       direction : input;
@@ -498,17 +644,17 @@ library (estuary_fast_1p32V_3p60V_m40C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.002354;
-      rise_capacitance : 0.0023548;
-      fall_capacitance : 0.0023533;
+      capacitance : 0.0018877;
+      rise_capacitance : 0.0018878;
+      fall_capacitance : 0.0018876;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2878;
+      /* max_capacitance: fall_transition of A-Y is 2.4987 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1927;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -517,61 +663,62 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.052196, 0.06328, 0.097547, 0.22764, 0.76092", \
-                  "0.068046, 0.079036, 0.11326, 0.24345, 0.7767", \
-                  "0.1051, 0.11803, 0.1538, 0.28436, 0.81746", \
-                  "0.16593, 0.1837, 0.22584, 0.35703, 0.89078", \
-                  "0.26508, 0.29007, 0.35162, 0.49698, 1.0367");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.049338, 0.060421, 0.093005, 0.20733, 0.63162", \
+                  "0.065105, 0.076132, 0.10874, 0.22315, 0.64748", \
+                  "0.10078, 0.11364, 0.14748, 0.26221, 0.68647", \
+                  "0.1644, 0.18212, 0.22126, 0.33646, 0.76094", \
+                  "0.28615, 0.31179, 0.36943, 0.49813, 0.93068");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.015375, 0.025699, 0.069018, 0.25736, 1.0384", \
-                  "0.01554, 0.025842, 0.069006, 0.25721, 1.0372", \
-                  "0.021611, 0.030977, 0.071473, 0.25749, 1.0378", \
-                  "0.034558, 0.045463, 0.080372, 0.25961, 1.0392", \
-                  "0.061378, 0.076276, 0.11561, 0.27642, 1.0452");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.015692, 0.026707, 0.069179, 0.23427, 0.85406", \
+                  "0.016057, 0.02691, 0.069228, 0.23429, 0.85391", \
+                  "0.022364, 0.031875, 0.071493, 0.23498, 0.85329", \
+                  "0.03588, 0.046239, 0.079785, 0.23721, 0.85503", \
+                  "0.064603, 0.078931, 0.11487, 0.25609, 0.86382");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.043976, 0.053552, 0.08395, 0.20135, 0.68328", \
-                  "0.061563, 0.071097, 0.10156, 0.21904, 0.70097", \
-                  "0.098002, 0.10972, 0.14206, 0.25986, 0.74176", \
-                  "0.15298, 0.16926, 0.20823, 0.32724, 0.80898", \
-                  "0.22756, 0.25092, 0.30771, 0.44201, 0.93056");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.039501, 0.050926, 0.088676, 0.22641, 0.73856", \
+                  "0.055869, 0.067315, 0.10519, 0.24304, 0.7553", \
+                  "0.085041, 0.09802, 0.1365, 0.27437, 0.78668", \
+                  "0.12382, 0.1413, 0.1835, 0.32143, 0.83341", \
+                  "0.15405, 0.17938, 0.23775, 0.38578, 0.90408");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.012468, 0.021516, 0.059419, 0.22251, 0.89758", \
-                  "0.012914, 0.021783, 0.059449, 0.22245, 0.89767", \
-                  "0.019192, 0.027384, 0.062187, 0.22271, 0.89772", \
-                  "0.032023, 0.041464, 0.071974, 0.22525, 0.89832", \
-                  "0.058857, 0.071729, 0.10591, 0.24428, 0.90539");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.013928, 0.027082, 0.078158, 0.27128, 0.99146", \
+                  "0.014849, 0.027469, 0.078171, 0.27135, 0.99145", \
+                  "0.020551, 0.03174, 0.079744, 0.27158, 0.99134", \
+                  "0.033671, 0.044858, 0.086358, 0.27352, 0.99231", \
+                  "0.061758, 0.076762, 0.11694, 0.29068, 0.99963");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0040018, 0.0041037, 0.0042643, 0.0042727, 0.0039873", \
-                  "0.0039154, 0.0039751, 0.0041144, 0.0041571, 0.0038834", \
-                  "0.0044377, 0.0043949, 0.0044383, 0.0044885, 0.0042214", \
-                  "0.0071752, 0.0069258, 0.0067577, 0.0067285, 0.0064472", \
-                  "0.017909, 0.017201, 0.016504, 0.016084, 0.015878");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0029226, 0.0030196, 0.0031113, 0.0030828, 0.0028703", \
+                  "0.0028771, 0.0029421, 0.0030367, 0.0030347, 0.0028375", \
+                  "0.003353, 0.0033498, 0.0034056, 0.0034225, 0.003228", \
+                  "0.0057331, 0.0055898, 0.0055248, 0.0055282, 0.0052856", \
+                  "0.01504, 0.014547, 0.014139, 0.01392, 0.013779");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0070454, 0.0072055, 0.0073723, 0.0074367, 0.0074438", \
-                  "0.0069251, 0.0070254, 0.0072045, 0.0073126, 0.0073422", \
-                  "0.0074333, 0.0074323, 0.0075403, 0.0076842, 0.007749", \
-                  "0.010229, 0.010007, 0.0099158, 0.0099919, 0.010082", \
-                  "0.021039, 0.020324, 0.019678, 0.01942, 0.019426");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0052255, 0.0053518, 0.0054672, 0.0055044, 0.005513", \
+                  "0.0051279, 0.0052307, 0.005371, 0.0054506, 0.0054747", \
+                  "0.005576, 0.0056119, 0.0057221, 0.005839, 0.0058928", \
+                  "0.0079709, 0.0078774, 0.0078667, 0.0079541, 0.0080356", \
+                  "0.017288, 0.016839, 0.016496, 0.016337, 0.016342");
         }
       }
       timing () {
@@ -582,61 +729,62 @@ library (estuary_fast_1p32V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.073437, 0.084525, 0.11878, 0.24881, 0.78201", \
-                  "0.087913, 0.09899, 0.13324, 0.26328, 0.7966", \
-                  "0.11313, 0.12424, 0.15849, 0.28847, 0.82158", \
-                  "0.15109, 0.16263, 0.19737, 0.32749, 0.86047", \
-                  "0.19499, 0.20835, 0.24507, 0.3759, 0.90919");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.069283, 0.08038, 0.11296, 0.22725, 0.65141", \
+                  "0.083694, 0.094773, 0.12735, 0.24168, 0.66594", \
+                  "0.107, 0.11813, 0.15075, 0.26511, 0.6893", \
+                  "0.13637, 0.14788, 0.18085, 0.2953, 0.71942", \
+                  "0.14785, 0.16103, 0.19547, 0.31019, 0.73437");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.015388, 0.025713, 0.069008, 0.25706, 1.0383", \
-                  "0.015399, 0.025724, 0.069013, 0.25706, 1.0383", \
-                  "0.01562, 0.02589, 0.068943, 0.25724, 1.038", \
-                  "0.016938, 0.027074, 0.069617, 0.25723, 1.0382", \
-                  "0.021498, 0.031538, 0.072179, 0.25787, 1.0382");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.01571, 0.026713, 0.069192, 0.23427, 0.85413", \
+                  "0.015726, 0.026727, 0.069187, 0.23443, 0.85385", \
+                  "0.015985, 0.026919, 0.069193, 0.23452, 0.85326", \
+                  "0.017312, 0.027951, 0.069668, 0.23455, 0.85368", \
+                  "0.021921, 0.032109, 0.071734, 0.23479, 0.85325");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.064638, 0.074425, 0.10507, 0.22262, 0.70428", \
-                  "0.080577, 0.090347, 0.12101, 0.23853, 0.72041", \
-                  "0.1119, 0.1217, 0.15239, 0.26985, 0.75168", \
-                  "0.16967, 0.17994, 0.21108, 0.32869, 0.81016", \
-                  "0.27368, 0.28601, 0.31914, 0.43717, 0.91886");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.062252, 0.07382, 0.11173, 0.24949, 0.76162", \
+                  "0.079266, 0.090814, 0.12874, 0.26649, 0.77866", \
+                  "0.11429, 0.12588, 0.16385, 0.30175, 0.81402", \
+                  "0.18032, 0.19229, 0.23044, 0.36836, 0.8804", \
+                  "0.31102, 0.32454, 0.36337, 0.50125, 1.0132");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.013024, 0.022018, 0.059703, 0.22266, 0.89762", \
-                  "0.013039, 0.022029, 0.059703, 0.22253, 0.89774", \
-                  "0.013315, 0.022233, 0.059671, 0.2226, 0.89707", \
-                  "0.014921, 0.023522, 0.060283, 0.22261, 0.89701", \
-                  "0.020525, 0.028804, 0.063043, 0.22297, 0.89768");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.014409, 0.027434, 0.07832, 0.27137, 0.99158", \
+                  "0.014437, 0.027464, 0.078349, 0.27152, 0.99159", \
+                  "0.014851, 0.027708, 0.078349, 0.27144, 0.99208", \
+                  "0.016634, 0.028868, 0.078686, 0.27154, 0.99161", \
+                  "0.022016, 0.03304, 0.080247, 0.27181, 0.99192");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.011391, 0.01149, 0.011648, 0.011633, 0.011337", \
-                  "0.011331, 0.011428, 0.011586, 0.011571, 0.011285", \
-                  "0.012121, 0.012205, 0.01235, 0.012354, 0.012038", \
-                  "0.016095, 0.016138, 0.016268, 0.016322, 0.015988", \
-                  "0.03148, 0.031445, 0.031498, 0.031534, 0.03135");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0083996, 0.0084949, 0.0085822, 0.0085498, 0.0083154", \
+                  "0.0083487, 0.0084433, 0.0085336, 0.0085044, 0.0082859", \
+                  "0.0089025, 0.0089876, 0.0090798, 0.0090596, 0.0088269", \
+                  "0.011727, 0.011785, 0.011879, 0.011898, 0.011637", \
+                  "0.022777, 0.022782, 0.022847, 0.022849, 0.022688");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0085234, 0.0086633, 0.0088215, 0.0088827, 0.0088986", \
-                  "0.0084005, 0.0085332, 0.0086965, 0.0087608, 0.0087772", \
-                  "0.0091152, 0.009225, 0.0093909, 0.009472, 0.0094924", \
-                  "0.01306, 0.013123, 0.013274, 0.013384, 0.013412", \
-                  "0.02857, 0.028536, 0.028607, 0.02872, 0.028762");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0061728, 0.0062964, 0.0064082, 0.0064511, 0.0064631", \
+                  "0.0060942, 0.006212, 0.0063291, 0.0063773, 0.0063905", \
+                  "0.0066216, 0.0067233, 0.0068509, 0.0069184, 0.0069389", \
+                  "0.0094709, 0.0095411, 0.0096668, 0.0097607, 0.0097956", \
+                  "0.020678, 0.020691, 0.020776, 0.02088, 0.02094");
         }
       }
     }

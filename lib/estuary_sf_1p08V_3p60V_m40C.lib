@@ -43,19 +43,31 @@ library (estuary_sf_1p08V_3p60V_m40C) {
     index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
   }
   cell (LSUP_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 10.136;
+    cell_leakage_power : 10.158;
     leakage_power () {
+      value : 9.3618;
       when : "!A";
-      value : 10.136;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.79596;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 3.6223;
       when : "A";
-      value : 3.7507;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.1881;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -75,95 +87,130 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0071916;
-      rise_capacitance : 0.0071941;
-      fall_capacitance : 0.0071892;
+      capacitance : 0.0076423;
+      rise_capacitance : 0.0076466;
+      fall_capacitance : 0.007638;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2186;
+      /* max_capacitance: rise_transition of A-Y is 2.5011 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2217;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.898, 0.9224, 0.98202, 1.1371, 1.728", \
-                  "0.91315, 0.93755, 0.99705, 1.1521, 1.7432", \
-                  "0.97921, 1.0036, 1.063, 1.218, 1.8095", \
-                  "1.3296, 1.354, 1.4134, 1.5684, 2.1602", \
-                  "2.6588, 2.6831, 2.7427, 2.8979, 3.4897");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.91941, 0.94082, 0.99543, 1.144, 1.7254", \
+                  "0.93528, 0.95682, 1.0113, 1.1597, 1.7416", \
+                  "0.99595, 1.0174, 1.0719, 1.2202, 1.802", \
+                  "1.3471, 1.3687, 1.4231, 1.5715, 2.1535", \
+                  "2.6848, 2.7062, 2.7609, 2.9096, 3.4919");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.062298, 0.078996, 0.12906, 0.32221, 1.1824", \
-                  "0.062263, 0.078979, 0.12904, 0.32224, 1.1815", \
-                  "0.062281, 0.079019, 0.12904, 0.32212, 1.1821", \
-                  "0.062303, 0.07901, 0.12902, 0.32222, 1.1823", \
-                  "0.06225, 0.078987, 0.129, 0.32221, 1.1815");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.061132, 0.076089, 0.1235, 0.31372, 1.158", \
+                  "0.061115, 0.076061, 0.12347, 0.31374, 1.1579", \
+                  "0.061128, 0.076077, 0.12348, 0.31369, 1.1576", \
+                  "0.061103, 0.076071, 0.12347, 0.31371, 1.1576", \
+                  "0.061111, 0.07604, 0.1235, 0.31371, 1.1576");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.94422, 0.96583, 1.0243, 1.1933, 1.8052", \
-                  "0.94261, 0.96398, 1.0224, 1.1913, 1.8033", \
-                  "0.97769, 0.99896, 1.0572, 1.226, 1.8379", \
-                  "1.0937, 1.1149, 1.1732, 1.3418, 1.9537", \
-                  "1.2683, 1.2896, 1.3479, 1.5165, 2.1282");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.98796, 1.0081, 1.0636, 1.2304, 1.8522", \
+                  "0.97885, 0.99853, 1.054, 1.2207, 1.8424", \
+                  "1.0069, 1.0264, 1.0815, 1.2479, 1.8696", \
+                  "1.1249, 1.1445, 1.1995, 1.3657, 1.9874", \
+                  "1.3118, 1.3313, 1.3863, 1.5524, 2.1736");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.049431, 0.066304, 0.11647, 0.30133, 1.084", \
-                  "0.049436, 0.066288, 0.11647, 0.30135, 1.0839", \
-                  "0.049439, 0.066306, 0.11645, 0.30136, 1.0839", \
-                  "0.049424, 0.066313, 0.11647, 0.30135, 1.0839", \
-                  "0.049891, 0.066759, 0.11682, 0.30155, 1.0839");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.049535, 0.065026, 0.11388, 0.30272, 1.1018", \
+                  "0.049516, 0.06504, 0.11388, 0.30272, 1.1017", \
+                  "0.049534, 0.065039, 0.11388, 0.30272, 1.1019", \
+                  "0.049535, 0.065042, 0.11388, 0.30272, 1.1019", \
+                  "0.050262, 0.0657, 0.11436, 0.30296, 1.1015");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.41416, 0.40693, 0.39332, 0.37017, 0.34028", \
-                  "0.41001, 0.40277, 0.38912, 0.36596, 0.33631", \
-                  "0.40133, 0.39407, 0.38042, 0.35725, 0.32807", \
-                  "0.41847, 0.41123, 0.39755, 0.37443, 0.34553", \
-                  "0.52464, 0.51738, 0.50377, 0.48077, 0.45219");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("-0.00086674, -0.00086654, -0.00086625, -0.00086602, -0.00086656", \
+                  "-0.00098844, -0.00098837, -0.00098801, -0.00098774, -0.00098817", \
+                  "-0.0010977, -0.0010975, -0.0010967, -0.0010966, -0.0010971", \
+                  "-0.0010578, -0.0010576, -0.001057, -0.0010566, -0.0010571", \
+                  "-0.0004965, -0.00049639, -0.00049593, -0.0004959, -0.00049643");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.36091, 0.35541, 0.34499, 0.33371, 0.32735", \
-                  "0.35327, 0.34768, 0.33727, 0.32597, 0.31962", \
-                  "0.34438, 0.33876, 0.32828, 0.31693, 0.31055", \
-                  "0.34522, 0.33958, 0.32911, 0.31772, 0.31129", \
-                  "0.3556, 0.34993, 0.33928, 0.32759, 0.32092");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.0093157, 0.0093187, 0.0093138, 0.0093203, 0.0093173", \
+                  "0.0092161, 0.0092169, 0.0092167, 0.0092175, 0.0092167", \
+                  "0.0091573, 0.0091575, 0.0091568, 0.0091579, 0.0091578", \
+                  "0.0092522, 0.0092523, 0.009252, 0.0092524, 0.0092524", \
+                  "0.0099205, 0.0099208, 0.0099207, 0.0099212, 0.0099209");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.40898, 0.4008, 0.38649, 0.36421, 0.33595", \
+                  "0.40545, 0.39731, 0.38295, 0.36066, 0.33223", \
+                  "0.3954, 0.38724, 0.37287, 0.35055, 0.32257", \
+                  "0.41191, 0.40378, 0.3894, 0.36711, 0.33941", \
+                  "0.5161, 0.50792, 0.49363, 0.47146, 0.44399");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.35064, 0.34458, 0.33392, 0.3235, 0.31835", \
+                  "0.34103, 0.33482, 0.32415, 0.31368, 0.30855", \
+                  "0.33007, 0.32379, 0.313, 0.30243, 0.29725", \
+                  "0.33032, 0.32405, 0.31324, 0.30263, 0.29738", \
+                  "0.34107, 0.3347, 0.32363, 0.31254, 0.30693");
         }
       }
     }
   }
   cell (LSDN_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 0.13023;
+    cell_leakage_power : 0.13032;
     leakage_power () {
+      value : 0.049989;
       when : "!A";
-      value : 0.06246;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.015088;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0.0012192;
       when : "A";
-      value : 0.13023;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.1291;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -183,104 +230,151 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.002166;
-      rise_capacitance : 0.0021668;
-      fall_capacitance : 0.0021653;
+      capacitance : 0.0021595;
+      rise_capacitance : 0.0021599;
+      fall_capacitance : 0.0021591;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.04197;
+      /* max_capacitance: rise_transition of A-Y is 2.5 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04205;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.27506, 0.3384, 0.49213, 0.86373, 1.7808", \
-                  "0.28491, 0.34807, 0.50128, 0.87264, 1.7901", \
-                  "0.31943, 0.38109, 0.53193, 0.9026, 1.8222", \
-                  "0.38002, 0.44243, 0.59439, 0.964, 1.8847", \
-                  "0.41373, 0.49724, 0.68406, 1.0895, 2.02");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.29764, 0.35776, 0.49992, 0.83546, 1.656", \
+                  "0.30737, 0.36705, 0.50847, 0.84396, 1.6651", \
+                  "0.3384, 0.39598, 0.5348, 0.87054, 1.6952", \
+                  "0.39172, 0.44912, 0.58787, 0.92252, 1.7494", \
+                  "0.4231, 0.49877, 0.66875, 1.0377, 1.8744");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.11007, 0.17913, 0.35534, 0.80372, 1.9445", \
-                  "0.11002, 0.17913, 0.35537, 0.80369, 1.9446", \
-                  "0.11007, 0.17914, 0.35534, 0.8037, 1.9444", \
-                  "0.11597, 0.18511, 0.36064, 0.80512, 1.9445", \
-                  "0.16067, 0.24358, 0.43006, 0.85512, 1.9574");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.12377, 0.18568, 0.3433, 0.74434, 1.7656", \
+                  "0.12377, 0.18565, 0.34327, 0.74441, 1.7659", \
+                  "0.12375, 0.18568, 0.34324, 0.7442, 1.7656", \
+                  "0.12924, 0.19106, 0.34796, 0.74584, 1.7656", \
+                  "0.17866, 0.25151, 0.41786, 0.79804, 1.7804");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.12715, 0.14015, 0.16592, 0.21699, 0.32361", \
-                  "0.13801, 0.15117, 0.17716, 0.22838, 0.33507", \
-                  "0.18713, 0.20116, 0.22818, 0.28016, 0.38724", \
-                  "0.3165, 0.33497, 0.36889, 0.4292, 0.54321", \
-                  "0.64615, 0.67465, 0.72493, 0.80822, 0.94867");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.13126, 0.14285, 0.16672, 0.21564, 0.32063", \
+                  "0.14215, 0.15387, 0.17797, 0.22705, 0.33211", \
+                  "0.1913, 0.20377, 0.22885, 0.27878, 0.38426", \
+                  "0.32062, 0.3367, 0.36776, 0.4253, 0.5371", \
+                  "0.65088, 0.67526, 0.72072, 0.79934, 0.93624");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.031808, 0.04469, 0.072635, 0.13439, 0.28606", \
-                  "0.032172, 0.044957, 0.072709, 0.13441, 0.28624", \
-                  "0.034809, 0.047206, 0.074298, 0.13534, 0.2866", \
-                  "0.045875, 0.059926, 0.088527, 0.14891, 0.29519", \
-                  "0.071543, 0.089772, 0.12448, 0.19068, 0.33346");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.035056, 0.047279, 0.074524, 0.13613, 0.28878", \
+                  "0.035431, 0.047579, 0.074677, 0.13616, 0.28883", \
+                  "0.038253, 0.049963, 0.07641, 0.13708, 0.28928", \
+                  "0.04939, 0.062497, 0.090405, 0.15046, 0.29739", \
+                  "0.07613, 0.092753, 0.12623, 0.19205, 0.33526");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.013299, 0.013433, 0.01366, 0.013917, 0.014095", \
-                  "0.013524, 0.013654, 0.013872, 0.014122, 0.014306", \
-                  "0.017348, 0.017453, 0.01763, 0.017868, 0.018087", \
-                  "0.039232, 0.03931, 0.039444, 0.039647, 0.039884", \
-                  "0.12924, 0.12929, 0.12939, 0.12957, 0.12977");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.013391, 0.013594, 0.013918, 0.014257, 0.014476", \
+                  "0.013386, 0.013582, 0.013891, 0.014228, 0.01446", \
+                  "0.013274, 0.01343, 0.013689, 0.014029, 0.014329", \
+                  "0.013103, 0.013221, 0.013424, 0.013724, 0.014065", \
+                  "0.01296, 0.013044, 0.013198, 0.013438, 0.013739");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.068809, 0.068858, 0.068934, 0.068953, 0.068908", \
-                  "0.068286, 0.068339, 0.068411, 0.068431, 0.068405", \
-                  "0.072226, 0.072275, 0.072352, 0.072373, 0.072357", \
-                  "0.094675, 0.094703, 0.094783, 0.094859, 0.094881", \
-                  "0.18417, 0.18421, 0.18426, 0.18439, 0.18448");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0096435, -0.0096189, -0.0096167, -0.0096242, -0.0096295", \
+                  "-0.0097261, -0.0096877, -0.0096588, -0.0096434, -0.0096374", \
+                  "-0.0098712, -0.0098166, -0.0097497, -0.0096896, -0.0096553", \
+                  "-0.010017, -0.0099628, -0.0098867, -0.0097924, -0.0097109", \
+                  "-0.010134, -0.010088, -0.010018, -0.0099301, -0.0098187");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0035992, -0.0035979, -0.0035956, -0.0035934, -0.0035922", \
+                  "-0.0033442, -0.0033455, -0.0033468, -0.0033469, -0.0033465", \
+                  "0.00067463, 0.00067287, 0.00066928, 0.0006653, 0.00066306", \
+                  "0.023026, 0.023024, 0.023021, 0.023016, 0.023011", \
+                  "0.11364, 0.11364, 0.11364, 0.11365, 0.11364");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.077702, 0.077752, 0.077812, 0.077813, 0.077791", \
+                  "0.077282, 0.077305, 0.077341, 0.077327, 0.077296", \
+                  "0.081573, 0.081576, 0.081573, 0.081519, 0.081459", \
+                  "0.10448, 0.10447, 0.10448, 0.10445, 0.10438", \
+                  "0.19465, 0.19463, 0.19463, 0.19464, 0.19457");
         }
       }
     }
   }
   cell (LSUP_ISO0_X1) {
-    area : 87.0912;
+    area : 68.9472;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
     is_isolation_cell : true;
-    cell_leakage_power : 26.679;
+    cell_leakage_power : 26.764;
     leakage_power () {
+      value : 22.723;
       when : "!A&!ISO";
-      value : 23.492;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.79501;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 20.079;
       when : "!A&ISO";
-      value : 20.848;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.79496;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 26.602;
       when : "A&!ISO";
-      value : 26.679;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.16212;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 14.906;
       when : "A&ISO";
-      value : 15.676;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.79511;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -301,9 +395,9 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021202;
-      rise_capacitance : 0.0021214;
-      fall_capacitance : 0.002119;
+      capacitance : 0.0020536;
+      rise_capacitance : 0.002055;
+      fall_capacitance : 0.0020522;
     }
     pin (ISO) {
       direction : input;
@@ -311,17 +405,17 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0022601;
-      rise_capacitance : 0.0022602;
-      fall_capacitance : 0.00226;
+      capacitance : 0.0023186;
+      rise_capacitance : 0.0023196;
+      fall_capacitance : 0.0023177;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2185;
+      /* max_capacitance: rise_transition of ISO-Y is 2.4979 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2214;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -330,61 +424,85 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.2632, 1.2916, 1.3591, 1.5224, 2.1059", \
-                  "1.2824, 1.3109, 1.3784, 1.5416, 2.1254", \
-                  "1.3404, 1.3689, 1.4363, 1.5996, 2.1833", \
-                  "1.5316, 1.56, 1.6275, 1.7908, 2.3745", \
-                  "1.9557, 1.984, 2.0514, 2.2147, 2.7989");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.282, 1.3068, 1.3674, 1.5211, 2.094", \
+                  "1.3009, 1.3257, 1.3862, 1.54, 2.113", \
+                  "1.3523, 1.3771, 1.4377, 1.5914, 2.1645", \
+                  "1.5294, 1.5541, 1.6146, 1.7684, 2.3419", \
+                  "1.9313, 1.9559, 2.0165, 2.1702, 2.7437");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.077411, 0.096484, 0.14839, 0.3333, 1.1818", \
-                  "0.077403, 0.096485, 0.14847, 0.33327, 1.1813", \
-                  "0.077426, 0.096465, 0.1485, 0.33311, 1.1812", \
-                  "0.077397, 0.09642, 0.14847, 0.3331, 1.1815", \
-                  "0.077388, 0.096412, 0.14847, 0.33323, 1.1809");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.076174, 0.092405, 0.14098, 0.32212, 1.1564", \
+                  "0.07621, 0.092388, 0.14101, 0.32219, 1.1565", \
+                  "0.076209, 0.092427, 0.14095, 0.32229, 1.1565", \
+                  "0.076148, 0.092414, 0.14095, 0.32214, 1.1559", \
+                  "0.076146, 0.092436, 0.14101, 0.32205, 1.1566");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.2496, 1.2728, 1.3358, 1.513, 2.1259", \
-                  "1.2702, 1.2933, 1.3563, 1.5335, 2.1465", \
-                  "1.3416, 1.3648, 1.4278, 1.605, 2.2179", \
-                  "1.5463, 1.5695, 1.6323, 1.8093, 2.4222", \
-                  "1.9537, 1.9768, 2.0395, 2.2163, 2.8291");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.248, 1.2693, 1.3286, 1.5017, 2.1226", \
+                  "1.2685, 1.2897, 1.349, 1.522, 2.143", \
+                  "1.3371, 1.3583, 1.4176, 1.5906, 2.2115", \
+                  "1.5286, 1.5496, 1.6087, 1.7814, 2.4023", \
+                  "1.9194, 1.9404, 1.9992, 2.1717, 2.7923");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.055684, 0.07428, 0.12767, 0.31209, 1.0852", \
-                  "0.055683, 0.074281, 0.12767, 0.31209, 1.0852", \
-                  "0.055667, 0.074291, 0.12767, 0.31216, 1.0852", \
-                  "0.055705, 0.074297, 0.12767, 0.31214, 1.0852", \
-                  "0.055813, 0.074454, 0.12775, 0.31219, 1.0851");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.05607, 0.07287, 0.1243, 0.31129, 1.1021", \
+                  "0.056066, 0.072901, 0.1243, 0.31129, 1.1021", \
+                  "0.056069, 0.072878, 0.1243, 0.31129, 1.1021", \
+                  "0.056069, 0.072869, 0.12432, 0.31129, 1.1021", \
+                  "0.056274, 0.073123, 0.12443, 0.31129, 1.102");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.47431, 0.46606, 0.44867, 0.41975, 0.37759", \
-                  "0.47395, 0.46571, 0.44832, 0.41938, 0.37712", \
-                  "0.46931, 0.4611, 0.44367, 0.41476, 0.37291", \
-                  "0.46189, 0.45364, 0.43625, 0.40736, 0.36584", \
-                  "0.45769, 0.44942, 0.43203, 0.40315, 0.36195");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.0075702, 0.0075711, 0.0075717, 0.0075724, 0.0075714", \
+                  "0.0075042, 0.007505, 0.0075056, 0.0075062, 0.0075052", \
+                  "0.0073854, 0.0073864, 0.0073869, 0.0073876, 0.0073865", \
+                  "0.0073315, 0.0073318, 0.0073321, 0.0073327, 0.0073318", \
+                  "0.0076729, 0.0076731, 0.0076735, 0.007674, 0.0076726");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.38897, 0.38293, 0.37078, 0.35668, 0.34772", \
-                  "0.38886, 0.38282, 0.37067, 0.35657, 0.34761", \
-                  "0.38855, 0.38252, 0.37037, 0.35626, 0.34729", \
-                  "0.39231, 0.38625, 0.37406, 0.35992, 0.35094", \
-                  "0.40896, 0.40288, 0.3906, 0.3763, 0.36723");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.011171, 0.011175, 0.011175, 0.011171, 0.011173", \
+                  "0.011073, 0.011073, 0.011074, 0.011073, 0.011074", \
+                  "0.010889, 0.01089, 0.010889, 0.010889, 0.01089", \
+                  "0.010822, 0.010822, 0.010822, 0.010822, 0.010823", \
+                  "0.011197, 0.011198, 0.011198, 0.011198, 0.011198");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.46244, 0.45309, 0.43426, 0.40589, 0.36516", \
+                  "0.46199, 0.45264, 0.4338, 0.40544, 0.36473", \
+                  "0.4555, 0.44614, 0.42731, 0.39893, 0.35846", \
+                  "0.44606, 0.43667, 0.41783, 0.38949, 0.34954", \
+                  "0.44003, 0.43065, 0.41182, 0.38348, 0.34373");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.36332, 0.35657, 0.34385, 0.33052, 0.32295", \
+                  "0.36326, 0.3565, 0.34378, 0.33045, 0.32288", \
+                  "0.36247, 0.3557, 0.34298, 0.32963, 0.32204", \
+                  "0.36411, 0.3573, 0.3445, 0.33109, 0.3235", \
+                  "0.37928, 0.37243, 0.35949, 0.34586, 0.3381");
         }
       }
       timing () {
@@ -395,61 +513,85 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.3017, 1.3302, 1.3976, 1.5609, 2.1444", \
-                  "1.3218, 1.3503, 1.4177, 1.581, 2.1644", \
-                  "1.3724, 1.4009, 1.4684, 1.6316, 2.2154", \
-                  "1.4541, 1.4826, 1.55, 1.7133, 2.2968", \
-                  "1.5343, 1.5627, 1.6303, 1.7935, 2.3771");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.3155, 1.3403, 1.4009, 1.5546, 2.1275", \
+                  "1.3356, 1.3604, 1.421, 1.5747, 2.1476", \
+                  "1.3837, 1.4085, 1.4691, 1.6228, 2.1958", \
+                  "1.4567, 1.4814, 1.542, 1.6957, 2.2686", \
+                  "1.5152, 1.54, 1.6006, 1.7543, 2.3268");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.077411, 0.096485, 0.14848, 0.3333, 1.1817", \
-                  "0.077414, 0.096485, 0.14848, 0.3333, 1.1812", \
-                  "0.077405, 0.096484, 0.14847, 0.33327, 1.1812", \
-                  "0.077423, 0.096483, 0.14848, 0.33315, 1.1814", \
-                  "0.077429, 0.096466, 0.14849, 0.33311, 1.1811");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.076191, 0.092395, 0.14101, 0.32227, 1.156", \
+                  "0.076202, 0.092396, 0.14101, 0.3221, 1.156", \
+                  "0.07621, 0.092445, 0.141, 0.32215, 1.1565", \
+                  "0.07621, 0.092423, 0.14101, 0.3222, 1.1559", \
+                  "0.076152, 0.092444, 0.141, 0.32227, 1.156");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.357, 1.3801, 1.4431, 1.6202, 2.2332", \
-                  "1.3768, 1.3999, 1.4629, 1.64, 2.2529", \
-                  "1.4473, 1.4705, 1.5334, 1.7105, 2.3235", \
-                  "1.617, 1.6401, 1.703, 1.8802, 2.4931", \
-                  "1.9819, 2.005, 2.0679, 2.2449, 2.8579");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.3288, 1.35, 1.4093, 1.5823, 2.2032", \
+                  "1.3483, 1.3694, 1.4288, 1.6017, 2.2226", \
+                  "1.4183, 1.4395, 1.4988, 1.6717, 2.2926", \
+                  "1.5814, 1.6025, 1.6618, 1.8348, 2.4557", \
+                  "1.9228, 1.944, 2.0032, 2.1761, 2.7968");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.055712, 0.074303, 0.12768, 0.31209, 1.0852", \
-                  "0.055714, 0.0743, 0.12766, 0.31208, 1.0852", \
-                  "0.055715, 0.074293, 0.12765, 0.31209, 1.0852", \
-                  "0.055712, 0.074282, 0.12765, 0.31208, 1.0852", \
-                  "0.055701, 0.074289, 0.12766, 0.31214, 1.085");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.056064, 0.072884, 0.1243, 0.31129, 1.1021", \
+                  "0.056074, 0.072895, 0.1243, 0.31129, 1.1021", \
+                  "0.056065, 0.072887, 0.1243, 0.31129, 1.1021", \
+                  "0.056033, 0.072885, 0.1243, 0.31129, 1.1021", \
+                  "0.056067, 0.072934, 0.12432, 0.31122, 1.102");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.47937, 0.47113, 0.45373, 0.42481, 0.38265", \
-                  "0.47922, 0.47098, 0.45359, 0.42466, 0.38237", \
-                  "0.47873, 0.47049, 0.4531, 0.42416, 0.38191", \
-                  "0.47741, 0.46917, 0.45176, 0.42285, 0.38085", \
-                  "0.47396, 0.46571, 0.44836, 0.41945, 0.37716");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.012043, 0.012044, 0.012049, 0.012045, 0.012048", \
+                  "0.011893, 0.011894, 0.011896, 0.011895, 0.011895", \
+                  "0.011771, 0.011772, 0.011773, 0.011773, 0.011772", \
+                  "0.011827, 0.011828, 0.011829, 0.011829, 0.011828", \
+                  "0.012459, 0.012459, 0.012459, 0.01246, 0.012459");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.39346, 0.38741, 0.37525, 0.36114, 0.35217", \
-                  "0.39331, 0.38726, 0.3751, 0.36099, 0.35202", \
-                  "0.39313, 0.38708, 0.37492, 0.36079, 0.35183", \
-                  "0.39295, 0.38691, 0.37474, 0.36063, 0.35166", \
-                  "0.39334, 0.3873, 0.37512, 0.36097, 0.35203");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.011815, 0.011815, 0.011815, 0.011815, 0.011815", \
+                  "0.011673, 0.011673, 0.011673, 0.011673, 0.011674", \
+                  "0.011559, 0.011559, 0.011559, 0.011559, 0.011559", \
+                  "0.011585, 0.011585, 0.011585, 0.011586, 0.011586", \
+                  "0.012154, 0.012154, 0.012154, 0.012154, 0.012155");
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        when : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.46221, 0.45287, 0.43403, 0.40566, 0.36508", \
+                  "0.4622, 0.45285, 0.43401, 0.40565, 0.36508", \
+                  "0.46172, 0.45237, 0.43353, 0.40517, 0.36447", \
+                  "0.45999, 0.45063, 0.43179, 0.40342, 0.36288", \
+                  "0.45482, 0.44547, 0.42664, 0.39838, 0.35745");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.36381, 0.35704, 0.34432, 0.33096, 0.32337", \
+                  "0.36381, 0.35704, 0.34432, 0.33096, 0.32338", \
+                  "0.36379, 0.35702, 0.3443, 0.33093, 0.32334", \
+                  "0.36365, 0.35687, 0.34414, 0.3308, 0.3232", \
+                  "0.36291, 0.35613, 0.34338, 0.33, 0.3224");
         }
       }
     }
@@ -457,22 +599,26 @@ library (estuary_sf_1p08V_3p60V_m40C) {
   cell (ISO_AND_X1) {
     area : 18.144;
     is_isolation_cell : true;
-    cell_leakage_power : 26.012;
+    cell_leakage_power : 21.245;
     leakage_power () {
+      value : 17.791;
       when : "!A&!ISO";
-      value : 22.11;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 18.034;
       when : "!A&ISO";
-      value : 20.064;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 21.245;
       when : "A&!ISO";
-      value : 26.012;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 12.865;
       when : "A&ISO";
-      value : 14.893;
+      related_pg_pin : VDD;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -488,9 +634,9 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0019776;
-      rise_capacitance : 0.0019792;
-      fall_capacitance : 0.0019761;
+      capacitance : 0.0017493;
+      rise_capacitance : 0.001751;
+      fall_capacitance : 0.0017475;
     }
     pin (ISO) {
       direction : input;
@@ -498,17 +644,17 @@ library (estuary_sf_1p08V_3p60V_m40C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0022604;
-      rise_capacitance : 0.0022604;
-      fall_capacitance : 0.0022605;
+      capacitance : 0.0018236;
+      rise_capacitance : 0.0018235;
+      fall_capacitance : 0.0018237;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2878;
+      /* max_capacitance: fall_transition of A-Y is 2.4987 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1927;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -517,61 +663,62 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.10553, 0.12419, 0.18026, 0.39301, 1.2661", \
-                  "0.12476, 0.14338, 0.19944, 0.41228, 1.2856", \
-                  "0.19485, 0.21356, 0.26964, 0.48267, 1.3558", \
-                  "0.36722, 0.39382, 0.45593, 0.66972, 1.5425", \
-                  "0.70337, 0.7493, 0.8407, 1.0592, 1.931");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.099941, 0.11854, 0.17208, 0.35988, 1.0575", \
+                  "0.1192, 0.13772, 0.19127, 0.37913, 1.0768", \
+                  "0.18941, 0.20812, 0.26176, 0.44974, 1.1474", \
+                  "0.35859, 0.38466, 0.44306, 0.63147, 1.3284", \
+                  "0.69745, 0.74189, 0.8254, 1.0165, 1.7121");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.027091, 0.043019, 0.11127, 0.41148, 1.6565", \
-                  "0.027087, 0.043045, 0.11137, 0.41134, 1.6566", \
-                  "0.028366, 0.043728, 0.11146, 0.41147, 1.6567", \
-                  "0.049205, 0.062106, 0.11975, 0.41299, 1.657", \
-                  "0.096349, 0.11458, 0.1611, 0.42049, 1.6594");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.027603, 0.044767, 0.11216, 0.37675, 1.3671", \
+                  "0.027631, 0.044802, 0.11216, 0.37674, 1.3679", \
+                  "0.029497, 0.045693, 0.11232, 0.37674, 1.3673", \
+                  "0.050955, 0.06403, 0.12036, 0.37846, 1.3676", \
+                  "0.099626, 0.11653, 0.16034, 0.38683, 1.3712");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.078987, 0.097516, 0.16035, 0.40969, 1.4348", \
-                  "0.099504, 0.1179, 0.18083, 0.43027, 1.4554", \
-                  "0.1647, 0.18396, 0.24722, 0.49702, 1.5223", \
-                  "0.28697, 0.3124, 0.38038, 0.63097, 1.6553", \
-                  "0.44144, 0.48422, 0.57337, 0.82559, 1.8494");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.071366, 0.094939, 0.17544, 0.47135, 1.5727", \
+                  "0.091877, 0.11533, 0.19612, 0.49221, 1.5936", \
+                  "0.15004, 0.17414, 0.25517, 0.55155, 1.6532", \
+                  "0.25036, 0.2783, 0.36045, 0.65695, 1.7579", \
+                  "0.35705, 0.40023, 0.49326, 0.78718, 1.888");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.022839, 0.041431, 0.1204, 0.4539, 1.8301", \
-                  "0.022885, 0.041485, 0.1204, 0.4539, 1.8301", \
-                  "0.026169, 0.043563, 0.12067, 0.45396, 1.83", \
-                  "0.043876, 0.05888, 0.12814, 0.45581, 1.8299", \
-                  "0.08825, 0.10546, 0.15969, 0.4634, 1.8333");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.027309, 0.05534, 0.16224, 0.5629, 2.0553", \
+                  "0.02738, 0.055377, 0.16225, 0.5629, 2.0562", \
+                  "0.030768, 0.057262, 0.16249, 0.56302, 2.0562", \
+                  "0.04651, 0.068435, 0.16711, 0.5645, 2.0563", \
+                  "0.090539, 0.11011, 0.1874, 0.57014, 2.0587");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0027395, 0.0028246, 0.0029275, 0.002918, 0.0027307", \
-                  "0.0026354, 0.0027141, 0.0028127, 0.0028087, 0.0026413", \
-                  "0.0025251, 0.0025836, 0.002672, 0.0027044, 0.002536", \
-                  "0.0025344, 0.0025647, 0.0026398, 0.0026758, 0.0025422", \
-                  "0.0029488, 0.0029357, 0.0029561, 0.0030061, 0.0028297");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.002029, 0.0021, 0.0021515, 0.0021312, 0.0019693", \
+                  "0.0019464, 0.0020086, 0.0020634, 0.002048, 0.001904", \
+                  "0.0018656, 0.0019159, 0.0019763, 0.0019839, 0.0018585", \
+                  "0.0018823, 0.001914, 0.0019785, 0.0019913, 0.0018792", \
+                  "0.0022275, 0.002232, 0.0022606, 0.0023001, 0.0021671");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0047008, 0.0048231, 0.0049239, 0.0049512, 0.0049596", \
-                  "0.0045925, 0.0046969, 0.00481, 0.004854, 0.0048623", \
-                  "0.0044458, 0.0045229, 0.0046457, 0.0047363, 0.0047664", \
-                  "0.0044394, 0.0044855, 0.004587, 0.0047088, 0.0047749", \
-                  "0.0048546, 0.0048545, 0.0049095, 0.0050236, 0.0051247");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.003508, 0.0035949, 0.0036556, 0.0036678, 0.0036696", \
+                  "0.0034048, 0.0034864, 0.003566, 0.0035963, 0.0036039", \
+                  "0.0032895, 0.0033557, 0.0034503, 0.0035174, 0.0035411", \
+                  "0.0032904, 0.0033358, 0.00342, 0.0035133, 0.0035654", \
+                  "0.0036395, 0.0036569, 0.0037132, 0.0038065, 0.0038869");
         }
       }
       timing () {
@@ -582,61 +729,62 @@ library (estuary_sf_1p08V_3p60V_m40C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.14364, 0.16232, 0.21842, 0.43114, 1.304", \
-                  "0.16326, 0.18192, 0.23799, 0.45072, 1.3237", \
-                  "0.21363, 0.23228, 0.28836, 0.50103, 1.3743", \
-                  "0.29714, 0.31596, 0.37218, 0.58486, 1.4578", \
-                  "0.38415, 0.40459, 0.46232, 0.67535, 1.5483");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.13524, 0.15384, 0.20738, 0.39518, 1.0928", \
+                  "0.15522, 0.1738, 0.22734, 0.41511, 1.1126", \
+                  "0.20578, 0.22437, 0.27789, 0.46569, 1.1633", \
+                  "0.28673, 0.30543, 0.35913, 0.54699, 1.2443", \
+                  "0.35892, 0.3789, 0.43354, 0.62147, 1.319");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.027091, 0.043031, 0.11135, 0.41117, 1.6567", \
-                  "0.027077, 0.043034, 0.11126, 0.41145, 1.6566", \
-                  "0.027168, 0.04308, 0.11134, 0.41147, 1.6557", \
-                  "0.027799, 0.043627, 0.11148, 0.41087, 1.6556", \
-                  "0.032162, 0.047338, 0.11321, 0.41118, 1.656");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.027601, 0.044762, 0.11212, 0.37657, 1.3671", \
+                  "0.027604, 0.04478, 0.11216, 0.37675, 1.3686", \
+                  "0.027729, 0.044851, 0.11215, 0.37676, 1.3686", \
+                  "0.028258, 0.045266, 0.11229, 0.37668, 1.3682", \
+                  "0.032176, 0.04836, 0.11356, 0.37676, 1.3673");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.12069, 0.13943, 0.20259, 0.45221, 1.477", \
-                  "0.14332, 0.16205, 0.22523, 0.47477, 1.4996", \
-                  "0.21342, 0.23211, 0.29532, 0.54497, 1.5697", \
-                  "0.37118, 0.39004, 0.45339, 0.7029, 1.728", \
-                  "0.70125, 0.72211, 0.78702, 1.0369, 2.061");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.11958, 0.14329, 0.22417, 0.52004, 1.6211", \
+                  "0.1421, 0.16579, 0.2467, 0.54278, 1.6434", \
+                  "0.21711, 0.24076, 0.32169, 0.61786, 1.7183", \
+                  "0.39095, 0.41472, 0.49585, 0.79212, 1.8926", \
+                  "0.75495, 0.7799, 0.86148, 1.1578, 2.2583");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.023454, 0.041996, 0.1208, 0.4542, 1.8297", \
-                  "0.023458, 0.041996, 0.12079, 0.45419, 1.83", \
-                  "0.023506, 0.042041, 0.12078, 0.45411, 1.8303", \
-                  "0.024466, 0.042701, 0.12083, 0.45389, 1.83", \
-                  "0.03051, 0.047448, 0.12276, 0.45418, 1.8291");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.027856, 0.055761, 0.16257, 0.5632, 2.056", \
+                  "0.027858, 0.055777, 0.16259, 0.56316, 2.0562", \
+                  "0.027911, 0.055796, 0.16259, 0.5631, 2.0564", \
+                  "0.029025, 0.056365, 0.1627, 0.56321, 2.0564", \
+                  "0.034534, 0.059949, 0.1638, 0.56331, 2.0557");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0076355, 0.0077228, 0.0078313, 0.0078021, 0.0076044", \
-                  "0.0074835, 0.007567, 0.0076685, 0.0076482, 0.0074394", \
-                  "0.0073486, 0.0074291, 0.0075308, 0.0075138, 0.0073197", \
-                  "0.0073809, 0.0074526, 0.0075548, 0.0075411, 0.0073417", \
-                  "0.0080161, 0.0080731, 0.0081673, 0.0081923, 0.0079715");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0056392, 0.0057068, 0.0057545, 0.0057251, 0.0055812", \
+                  "0.0055288, 0.0055964, 0.0056469, 0.0056235, 0.0054857", \
+                  "0.0054371, 0.0055037, 0.0055567, 0.0055363, 0.0053992", \
+                  "0.0054565, 0.0055169, 0.005577, 0.0055543, 0.0054029", \
+                  "0.0058542, 0.0059058, 0.0059696, 0.0059731, 0.0058255");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0056763, 0.0057884, 0.0058919, 0.0059206, 0.0059259", \
-                  "0.0055115, 0.0056222, 0.0057265, 0.0057555, 0.0057611", \
-                  "0.0053552, 0.0054585, 0.0055687, 0.0056041, 0.0056098", \
-                  "0.0053506, 0.0054367, 0.0055544, 0.0056171, 0.0056304", \
-                  "0.0059465, 0.0060124, 0.0061278, 0.0062269, 0.0062594");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.004126, 0.0042116, 0.0042802, 0.0043015, 0.0043062", \
+                  "0.0040033, 0.0040879, 0.0041566, 0.0041787, 0.0041836", \
+                  "0.0038925, 0.003972, 0.0040473, 0.0040762, 0.0040827", \
+                  "0.0038759, 0.0039453, 0.0040327, 0.0040838, 0.0040993", \
+                  "0.0042438, 0.0043012, 0.0043904, 0.0044669, 0.004499");
         }
       }
     }

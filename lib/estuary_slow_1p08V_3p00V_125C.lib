@@ -43,19 +43,31 @@ library (estuary_slow_1p08V_3p00V_125C) {
     index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
   }
   cell (LSUP_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 436.57;
+    cell_leakage_power : 438.44;
     leakage_power () {
+      value : 77.579;
       when : "!A";
-      value : 243.4;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 176.21;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 336.59;
       when : "A";
-      value : 436.57;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 101.85;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -75,95 +87,130 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0069449;
-      rise_capacitance : 0.0069503;
-      fall_capacitance : 0.0069395;
+      capacitance : 0.0074161;
+      rise_capacitance : 0.0074218;
+      fall_capacitance : 0.0074104;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2186;
+      /* max_capacitance: rise_transition of A-Y is 2.5011 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2217;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.78421, 0.8377, 0.96638, 1.2935, 2.5504", \
-                  "0.8038, 0.8572, 0.98578, 1.313, 2.5702", \
-                  "0.87357, 0.9266, 1.0548, 1.3823, 2.6401", \
-                  "1.1911, 1.2438, 1.3716, 1.6993, 2.958", \
-                  "2.4253, 2.4771, 2.6037, 2.931, 4.1888");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.74678, 0.79272, 0.9071, 1.2236, 2.4838", \
+                  "0.76832, 0.81428, 0.92856, 1.2453, 2.5047", \
+                  "0.84204, 0.88789, 1.0021, 1.3192, 2.5799", \
+                  "1.1639, 1.2096, 1.3236, 1.6413, 2.9027", \
+                  "2.4069, 2.4521, 2.5657, 2.8836, 4.1443");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.1477, 0.18258, 0.27732, 0.67776, 2.4992", \
-                  "0.1472, 0.18206, 0.27691, 0.67757, 2.4989", \
-                  "0.14518, 0.18007, 0.27523, 0.67724, 2.4995", \
-                  "0.1432, 0.17798, 0.27354, 0.67667, 2.4992", \
-                  "0.13783, 0.17277, 0.26941, 0.67656, 2.4994");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.14299, 0.17197, 0.26048, 0.67264, 2.5005", \
+                  "0.1428, 0.17187, 0.26032, 0.67262, 2.5011", \
+                  "0.14155, 0.17067, 0.25943, 0.67245, 2.5006", \
+                  "0.1399, 0.16918, 0.25821, 0.67225, 2.5008", \
+                  "0.13439, 0.16399, 0.25455, 0.67197, 2.5009");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.95427, 0.99576, 1.1062, 1.394, 2.3279", \
-                  "0.96469, 1.0062, 1.1166, 1.4044, 2.3384", \
-                  "1.0139, 1.0552, 1.1655, 1.4533, 2.3873", \
-                  "1.1479, 1.1893, 1.2995, 1.5872, 2.5211", \
-                  "1.3946, 1.436, 1.5464, 1.8345, 2.7688");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.89693, 0.93524, 1.0395, 1.3195, 2.2641", \
+                  "0.9052, 0.94346, 1.0477, 1.3278, 2.2724", \
+                  "0.95234, 0.99043, 1.0945, 1.3744, 2.3191", \
+                  "1.0915, 1.1295, 1.2334, 1.5131, 2.458", \
+                  "1.3523, 1.3904, 1.4944, 1.7745, 2.72");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.0917, 0.12374, 0.21349, 0.50829, 1.727", \
-                  "0.091678, 0.12383, 0.21349, 0.50831, 1.727", \
-                  "0.091672, 0.12374, 0.21349, 0.50819, 1.7271", \
-                  "0.091655, 0.12375, 0.2135, 0.50816, 1.7272", \
-                  "0.09199, 0.1242, 0.21406, 0.50894, 1.7267");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.09183, 0.12122, 0.20737, 0.50574, 1.7558", \
+                  "0.091804, 0.12126, 0.20736, 0.50582, 1.7557", \
+                  "0.091832, 0.12126, 0.20738, 0.50585, 1.7561", \
+                  "0.09178, 0.12123, 0.2074, 0.50572, 1.7553", \
+                  "0.092219, 0.12164, 0.20796, 0.50659, 1.7558");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.18301, 0.17781, 0.16841, 0.15546, 0.14625", \
-                  "0.18166, 0.17648, 0.16712, 0.15426, 0.14519", \
-                  "0.17757, 0.17244, 0.16325, 0.15081, 0.14222", \
-                  "0.18088, 0.17582, 0.1668, 0.15468, 0.14643", \
-                  "0.22054, 0.21567, 0.20707, 0.19512, 0.1863");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("-0.00058273, -0.00058284, -0.00058214, -0.00058215, -0.0005825", \
+                  "-0.00068383, -0.00068398, -0.00068321, -0.00068313, -0.00068346", \
+                  "-0.00075326, -0.00075342, -0.00075281, -0.00075284, -0.00075307", \
+                  "-0.00049834, -0.00049844, -0.00049755, -0.00049802, -0.00049826", \
+                  "0.0010654, 0.0010657, 0.001066, 0.0010658, 0.0010651");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.15631, 0.15332, 0.14832, 0.14422, 0.1418", \
-                  "0.15462, 0.15163, 0.14663, 0.14252, 0.14012", \
-                  "0.15184, 0.14883, 0.1438, 0.13966, 0.13726", \
-                  "0.15143, 0.14841, 0.14337, 0.13918, 0.13678", \
-                  "0.1564, 0.15337, 0.14826, 0.14398, 0.14154");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.0088753, 0.0088726, 0.0088709, 0.0088708, 0.0088717", \
+                  "0.0087689, 0.0087699, 0.0087689, 0.0087688, 0.0087696", \
+                  "0.0087401, 0.00874, 0.0087397, 0.0087394, 0.0087394", \
+                  "0.0090395, 0.0090395, 0.0090393, 0.009039, 0.0090389", \
+                  "0.010645, 0.010646, 0.010645, 0.010645, 0.010645");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.1705, 0.16472, 0.15507, 0.14274, 0.13441", \
+                  "0.16982, 0.16406, 0.15442, 0.14217, 0.13386", \
+                  "0.16707, 0.16136, 0.15186, 0.13993, 0.13199", \
+                  "0.1709, 0.16527, 0.15595, 0.14437, 0.13677", \
+                  "0.20984, 0.20445, 0.19567, 0.1843, 0.17605");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.13469, 0.13141, 0.12652, 0.12353, 0.12215", \
+                  "0.1328, 0.12953, 0.12464, 0.12165, 0.12028", \
+                  "0.12974, 0.12643, 0.1215, 0.11846, 0.1171", \
+                  "0.12921, 0.1259, 0.12095, 0.11784, 0.11647", \
+                  "0.13326, 0.12992, 0.12487, 0.12163, 0.12024");
         }
       }
     }
   }
   cell (LSDN_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
     cell_leakage_power : 30.113;
     leakage_power () {
+      value : 4.7873;
       when : "!A";
-      value : 18.331;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 13.554;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 2.0145;
       when : "A";
-      value : 30.113;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 28.099;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -183,104 +230,151 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021077;
-      rise_capacitance : 0.0021084;
-      fall_capacitance : 0.0021071;
+      capacitance : 0.0021005;
+      rise_capacitance : 0.0021004;
+      fall_capacitance : 0.0021006;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.04197;
+      /* max_capacitance: rise_transition of A-Y is 2.5 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04205;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.38562, 0.46544, 0.65598, 1.1173, 2.2663", \
-                  "0.39808, 0.47777, 0.66814, 1.1296, 2.2786", \
-                  "0.44092, 0.51921, 0.70818, 1.1702, 2.3211", \
-                  "0.55024, 0.62936, 0.81742, 1.2797, 2.4341", \
-                  "0.64069, 0.72751, 0.92888, 1.4033, 2.565");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.42979, 0.51293, 0.70587, 1.1635, 2.2964", \
+                  "0.44207, 0.52494, 0.71781, 1.1755, 2.3086", \
+                  "0.48205, 0.56271, 0.75418, 1.2139, 2.35", \
+                  "0.57951, 0.6599, 0.84958, 1.3108, 2.4529", \
+                  "0.65648, 0.743, 0.9445, 1.416, 2.5647");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.14993, 0.23729, 0.46191, 1.0348, 2.4926", \
-                  "0.14993, 0.23726, 0.46191, 1.0348, 2.4928", \
-                  "0.15005, 0.23738, 0.46192, 1.0349, 2.4926", \
-                  "0.15632, 0.24264, 0.464, 1.0349, 2.4937", \
-                  "0.17965, 0.26938, 0.49316, 1.0561, 2.4997");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.18203, 0.26904, 0.49099, 1.0558, 2.4941", \
+                  "0.18202, 0.26893, 0.49099, 1.0557, 2.4939", \
+                  "0.18206, 0.26897, 0.49093, 1.0558, 2.4941", \
+                  "0.18757, 0.27313, 0.49234, 1.0557, 2.494", \
+                  "0.21331, 0.30233, 0.52292, 1.076, 2.5");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.28667, 0.31497, 0.36916, 0.47267, 0.68179", \
-                  "0.29663, 0.32496, 0.37924, 0.48283, 0.69198", \
-                  "0.34371, 0.37224, 0.42705, 0.53111, 0.74045", \
-                  "0.51403, 0.54668, 0.60703, 0.71598, 0.92799", \
-                  "0.93113, 0.97647, 1.0567, 1.1911, 1.4272");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.29148, 0.31622, 0.36576, 0.46391, 0.66846", \
+                  "0.30114, 0.32591, 0.37557, 0.47386, 0.67848", \
+                  "0.34856, 0.37349, 0.42367, 0.52248, 0.72733", \
+                  "0.51802, 0.5464, 0.60157, 0.7053, 0.91302", \
+                  "0.93513, 0.97387, 1.0462, 1.1728, 1.4021");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.072989, 0.098735, 0.15384, 0.27425, 0.5633", \
-                  "0.073132, 0.098728, 0.15394, 0.2743, 0.56328", \
-                  "0.074246, 0.099741, 0.15453, 0.2746, 0.56322", \
-                  "0.086743, 0.11229, 0.16528, 0.28161, 0.56621", \
-                  "0.12196, 0.15168, 0.21019, 0.32727, 0.59999");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.078352, 0.10249, 0.15617, 0.27583, 0.5665", \
+                  "0.078566, 0.10277, 0.15623, 0.27576, 0.56651", \
+                  "0.079786, 0.10356, 0.15687, 0.2759, 0.56639", \
+                  "0.092358, 0.11635, 0.16816, 0.28372, 0.57", \
+                  "0.12832, 0.15564, 0.21206, 0.32855, 0.60187");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.011295, 0.011424, 0.011608, 0.011775, 0.011873", \
-                  "0.011204, 0.011331, 0.011512, 0.01168, 0.01178", \
-                  "0.011616, 0.011723, 0.011885, 0.012059, 0.012182", \
-                  "0.015759, 0.015841, 0.015975, 0.016153, 0.016324", \
-                  "0.036945, 0.037006, 0.03711, 0.037261, 0.037438");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.010966, 0.011162, 0.01142, 0.01164, 0.011756", \
+                  "0.010962, 0.011154, 0.011411, 0.011633, 0.011757", \
+                  "0.0109, 0.011061, 0.011298, 0.011547, 0.011708", \
+                  "0.010723, 0.010849, 0.011054, 0.011321, 0.011563", \
+                  "0.010571, 0.010665, 0.010827, 0.011055, 0.011324");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.045388, 0.045476, 0.045551, 0.04557, 0.04557", \
-                  "0.044874, 0.044955, 0.045038, 0.045072, 0.045068", \
-                  "0.04482, 0.044888, 0.044975, 0.045026, 0.045031", \
-                  "0.049013, 0.049075, 0.049167, 0.049245, 0.049275", \
-                  "0.069866, 0.069912, 0.069999, 0.0701, 0.070164");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0072576, -0.007198, -0.0071542, -0.0071347, -0.0071307", \
+                  "-0.007266, -0.007206, -0.0071593, -0.0071371, -0.0071301", \
+                  "-0.0073622, -0.0072967, -0.0072249, -0.0071712, -0.0071441", \
+                  "-0.0074995, -0.0074361, -0.0073473, -0.0072514, -0.0071819", \
+                  "-0.007624, -0.007569, -0.0074876, -0.0073812, -0.0072697");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0020626, -0.0020616, -0.0020604, -0.0020595, -0.002059", \
+                  "-0.0021554, -0.0021552, -0.0021546, -0.0021539, -0.0021534", \
+                  "-0.001693, -0.0016939, -0.0016951, -0.0016964, -0.0016975", \
+                  "0.0026779, 0.0026769, 0.0026756, 0.0026724, 0.0026673", \
+                  "0.024237, 0.024237, 0.024237, 0.024238, 0.024232");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.052504, 0.052525, 0.052561, 0.052571, 0.052553", \
+                  "0.051974, 0.051994, 0.052027, 0.052036, 0.052019", \
+                  "0.052048, 0.052054, 0.052069, 0.052062, 0.052039", \
+                  "0.056517, 0.056522, 0.056531, 0.056512, 0.056473", \
+                  "0.077731, 0.077727, 0.077749, 0.077752, 0.077716");
         }
       }
     }
   }
   cell (LSUP_ISO0_X1) {
-    area : 87.0912;
+    area : 68.9472;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
     is_isolation_cell : true;
-    cell_leakage_power : 894.91;
+    cell_leakage_power : 905.87;
     leakage_power () {
+      value : 495.12;
       when : "!A&!ISO";
-      value : 645.24;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 161.07;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 699.16;
       when : "!A&ISO";
-      value : 849.28;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 161.07;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 565.4;
       when : "A&!ISO";
-      value : 649.64;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 86.69;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 744.8;
       when : "A&ISO";
-      value : 894.91;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 161.07;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -301,9 +395,9 @@ library (estuary_slow_1p08V_3p00V_125C) {
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0020618;
-      rise_capacitance : 0.0020618;
-      fall_capacitance : 0.0020619;
+      capacitance : 0.0020005;
+      rise_capacitance : 0.0020004;
+      fall_capacitance : 0.0020005;
     }
     pin (ISO) {
       direction : input;
@@ -311,17 +405,17 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021827;
-      rise_capacitance : 0.0021836;
-      fall_capacitance : 0.0021817;
+      capacitance : 0.0022414;
+      rise_capacitance : 0.0022429;
+      fall_capacitance : 0.0022399;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2185;
+      /* max_capacitance: rise_transition of ISO-Y is 2.4979 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2214;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -330,61 +424,85 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.1006, 1.1622, 1.3116, 1.6601, 2.912", \
-                  "1.1175, 1.1791, 1.3284, 1.6769, 2.929", \
-                  "1.1725, 1.2338, 1.3829, 1.7313, 2.9836", \
-                  "1.3374, 1.3984, 1.5468, 1.895, 3.1477", \
-                  "1.6388, 1.6994, 1.8473, 2.1954, 3.4492");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.0421, 1.0955, 1.2283, 1.5574, 2.8087", \
+                  "1.0592, 1.1127, 1.2454, 1.5745, 2.8258", \
+                  "1.1149, 1.1683, 1.3009, 1.6301, 2.8822", \
+                  "1.2723, 1.3255, 1.4579, 1.7872, 3.0393", \
+                  "1.5563, 1.6091, 1.7412, 2.0708, 3.3236");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.17618, 0.21778, 0.32311, 0.69859, 2.4978", \
-                  "0.17609, 0.21771, 0.32299, 0.69854, 2.4985", \
-                  "0.17489, 0.21656, 0.32194, 0.69796, 2.4978", \
-                  "0.17274, 0.21417, 0.31988, 0.69722, 2.4991", \
-                  "0.17095, 0.21228, 0.31817, 0.69674, 2.4994");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.17835, 0.21183, 0.30523, 0.68573, 2.4966", \
+                  "0.17826, 0.21183, 0.30518, 0.68599, 2.4967", \
+                  "0.1774, 0.21085, 0.30436, 0.68581, 2.4956", \
+                  "0.17539, 0.20893, 0.30273, 0.68518, 2.4977", \
+                  "0.17334, 0.20701, 0.30107, 0.68499, 2.4976");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.2805, 1.3267, 1.4489, 1.7597, 2.706", \
-                  "1.3, 1.3463, 1.4685, 1.7792, 2.7255", \
-                  "1.3694, 1.4157, 1.5379, 1.8486, 2.7949", \
-                  "1.5835, 1.6297, 1.7518, 2.0625, 3.0089", \
-                  "2.0558, 2.1021, 2.2241, 2.5348, 3.4812");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.1591, 1.2014, 1.3156, 1.6143, 2.5652", \
+                  "1.1788, 1.221, 1.3353, 1.6339, 2.585", \
+                  "1.2478, 1.2901, 1.4043, 1.703, 2.6541", \
+                  "1.4568, 1.4989, 1.613, 1.9117, 2.8627", \
+                  "1.9171, 1.9591, 2.0731, 2.3716, 3.3227");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.11038, 0.14634, 0.24287, 0.54053, 1.7362", \
-                  "0.11037, 0.14635, 0.24287, 0.5405, 1.736", \
-                  "0.11039, 0.14634, 0.24285, 0.54048, 1.7363", \
-                  "0.11039, 0.14631, 0.24287, 0.54035, 1.7361", \
-                  "0.1103, 0.14639, 0.24283, 0.54053, 1.737");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.1107, 0.14307, 0.23452, 0.53232, 1.7609", \
+                  "0.11074, 0.14307, 0.23445, 0.53234, 1.7615", \
+                  "0.11068, 0.14303, 0.23452, 0.53238, 1.7615", \
+                  "0.11066, 0.14296, 0.23452, 0.53233, 1.7615", \
+                  "0.11076, 0.14306, 0.23451, 0.53236, 1.7612");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.20123, 0.19519, 0.18375, 0.16838, 0.1563", \
-                  "0.201, 0.19498, 0.18354, 0.16818, 0.15613", \
-                  "0.19911, 0.19311, 0.18176, 0.16656, 0.15473", \
-                  "0.19573, 0.18978, 0.17859, 0.16373, 0.15231", \
-                  "0.19417, 0.18826, 0.1772, 0.1626, 0.15142");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.0076044, 0.0076045, 0.0076056, 0.0076058, 0.0076049", \
+                  "0.0075531, 0.0075532, 0.0075543, 0.0075545, 0.0075537", \
+                  "0.0074663, 0.0074664, 0.0074674, 0.0074676, 0.0074669", \
+                  "0.0075642, 0.0075643, 0.0075652, 0.0075651, 0.0075643", \
+                  "0.0086415, 0.0086415, 0.008642, 0.0086416, 0.0086404");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.16864, 0.16507, 0.1583, 0.15179, 0.1476", \
-                  "0.16854, 0.16497, 0.15819, 0.15169, 0.14751", \
-                  "0.1683, 0.16473, 0.15795, 0.15145, 0.14727", \
-                  "0.16861, 0.16504, 0.15824, 0.15173, 0.14755", \
-                  "0.17458, 0.171, 0.16419, 0.15765, 0.15349");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.010764, 0.010762, 0.010758, 0.010761, 0.010762", \
+                  "0.010674, 0.010674, 0.010673, 0.010672, 0.010673", \
+                  "0.01053, 0.01053, 0.01053, 0.01053, 0.01053", \
+                  "0.010619, 0.010619, 0.010619, 0.010618, 0.010618", \
+                  "0.011705, 0.011706, 0.011705, 0.011705, 0.011705");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.18278, 0.17558, 0.16306, 0.1478, 0.13651", \
+                  "0.18264, 0.17545, 0.16293, 0.14767, 0.13641", \
+                  "0.18105, 0.17389, 0.16146, 0.14636, 0.13523", \
+                  "0.17766, 0.17057, 0.15832, 0.14359, 0.13276", \
+                  "0.17476, 0.16773, 0.15566, 0.14124, 0.13089");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.13971, 0.13576, 0.12886, 0.12358, 0.12083", \
+                  "0.1397, 0.13575, 0.12885, 0.12357, 0.12082", \
+                  "0.13954, 0.1356, 0.1287, 0.12341, 0.12066", \
+                  "0.13974, 0.13578, 0.12886, 0.12357, 0.12082", \
+                  "0.14486, 0.14089, 0.13394, 0.12861, 0.12588");
         }
       }
       timing () {
@@ -395,61 +513,85 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.1545, 1.2161, 1.3655, 1.7139, 2.9662", \
-                  "1.1741, 1.2357, 1.385, 1.7336, 2.9854", \
-                  "1.2302, 1.2918, 1.4411, 1.7896, 3.0415", \
-                  "1.3294, 1.3909, 1.5402, 1.8886, 3.1405", \
-                  "1.4752, 1.5365, 1.6854, 2.0338, 3.2862");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.0903, 1.1437, 1.2765, 1.6056, 2.8568", \
+                  "1.1096, 1.1631, 1.2959, 1.6249, 2.8762", \
+                  "1.1641, 1.2175, 1.3503, 1.6794, 2.9306", \
+                  "1.2565, 1.3099, 1.4426, 1.7718, 3.0233", \
+                  "1.3855, 1.4389, 1.5715, 1.9006, 3.1523");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.17617, 0.21782, 0.32308, 0.69859, 2.4994", \
-                  "0.17615, 0.21775, 0.32307, 0.69858, 2.4978", \
-                  "0.17605, 0.21766, 0.32299, 0.69855, 2.499", \
-                  "0.17563, 0.2173, 0.32259, 0.69825, 2.4984", \
-                  "0.17459, 0.21615, 0.32159, 0.69751, 2.4977");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.17828, 0.21179, 0.3052, 0.68568, 2.4968", \
+                  "0.17827, 0.21184, 0.30515, 0.68609, 2.4968", \
+                  "0.17825, 0.21174, 0.30514, 0.68596, 2.4975", \
+                  "0.178, 0.21151, 0.3049, 0.68556, 2.4965", \
+                  "0.17716, 0.21072, 0.30422, 0.68562, 2.4979");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("1.3931, 1.4394, 1.5615, 1.8723, 2.8186", \
-                  "1.4107, 1.457, 1.5792, 1.8899, 2.8362", \
-                  "1.4722, 1.5185, 1.6406, 1.9514, 2.8978", \
-                  "1.605, 1.6513, 1.7735, 2.0842, 3.0306", \
-                  "1.8614, 1.9076, 2.0298, 2.3406, 3.2869");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("1.2452, 1.2874, 1.4017, 1.7003, 2.6515", \
+                  "1.2626, 1.3048, 1.419, 1.7177, 2.6688", \
+                  "1.3237, 1.3659, 1.4802, 1.7788, 2.7299", \
+                  "1.4508, 1.493, 1.6073, 1.9059, 2.857", \
+                  "1.6905, 1.7327, 1.8469, 2.1455, 3.0966");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.11036, 0.1464, 0.24287, 0.5405, 1.7363", \
-                  "0.11037, 0.1464, 0.24285, 0.54053, 1.7361", \
-                  "0.11039, 0.14634, 0.24287, 0.5405, 1.7367", \
-                  "0.11039, 0.1463, 0.24286, 0.54048, 1.7366", \
-                  "0.11036, 0.14635, 0.24284, 0.54044, 1.7367");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.11074, 0.14306, 0.23452, 0.53212, 1.761", \
+                  "0.11074, 0.14307, 0.23449, 0.53232, 1.7615", \
+                  "0.11074, 0.14307, 0.2345, 0.53231, 1.7612", \
+                  "0.11074, 0.14303, 0.23451, 0.53239, 1.7612", \
+                  "0.11072, 0.14307, 0.23452, 0.53229, 1.761");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.20618, 0.20015, 0.18871, 0.17333, 0.16119", \
-                  "0.20606, 0.20003, 0.18859, 0.17322, 0.16115", \
-                  "0.20581, 0.19978, 0.18835, 0.17299, 0.1608", \
-                  "0.20539, 0.19937, 0.18796, 0.17263, 0.16061", \
-                  "0.20519, 0.1992, 0.18787, 0.17273, 0.16096");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.011976, 0.011977, 0.01198, 0.011982, 0.011982", \
+                  "0.011836, 0.011836, 0.011837, 0.011838, 0.011837", \
+                  "0.011759, 0.011759, 0.01176, 0.01176, 0.01176", \
+                  "0.012036, 0.012036, 0.012037, 0.012038, 0.012037", \
+                  "0.013624, 0.013624, 0.013625, 0.013625, 0.013624");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.17073, 0.16716, 0.16038, 0.15387, 0.14969", \
-                  "0.17059, 0.16702, 0.16024, 0.15373, 0.14955", \
-                  "0.17046, 0.16689, 0.16011, 0.1536, 0.14942", \
-                  "0.17065, 0.16708, 0.1603, 0.1538, 0.14961", \
-                  "0.17215, 0.16858, 0.1618, 0.15529, 0.15111");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.011644, 0.011644, 0.011644, 0.011643, 0.011643", \
+                  "0.011512, 0.011512, 0.011512, 0.011511, 0.011511", \
+                  "0.011439, 0.011439, 0.011439, 0.011439, 0.011439", \
+                  "0.011726, 0.011726, 0.011726, 0.011726, 0.011726", \
+                  "0.013351, 0.013351, 0.013351, 0.013351, 0.013351");
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        when : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.18265, 0.17546, 0.16295, 0.14769, 0.13641", \
+                  "0.18265, 0.17546, 0.16294, 0.14767, 0.13641", \
+                  "0.18254, 0.17535, 0.16284, 0.14759, 0.13626", \
+                  "0.18207, 0.17489, 0.1624, 0.14721, 0.136", \
+                  "0.18065, 0.1735, 0.1611, 0.14599, 0.13503");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.13989, 0.13594, 0.12904, 0.12375, 0.121", \
+                  "0.13989, 0.13594, 0.12904, 0.12375, 0.121", \
+                  "0.13988, 0.13593, 0.12903, 0.12374, 0.12099", \
+                  "0.13987, 0.13592, 0.12902, 0.12373, 0.12098", \
+                  "0.13971, 0.13575, 0.12885, 0.12355, 0.1208");
         }
       }
     }
@@ -457,22 +599,26 @@ library (estuary_slow_1p08V_3p00V_125C) {
   cell (ISO_AND_X1) {
     area : 18.144;
     is_isolation_cell : true;
-    cell_leakage_power : 727.34;
+    cell_leakage_power : 580.39;
     leakage_power () {
+      value : 353.14;
       when : "!A&!ISO";
-      value : 474.97;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 559.04;
       when : "!A&ISO";
-      value : 694.6;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 489.05;
       when : "A&!ISO";
-      value : 564.74;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 580.39;
       when : "A&ISO";
-      value : 727.34;
+      related_pg_pin : VDD;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -488,9 +634,9 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0019274;
-      rise_capacitance : 0.0019283;
-      fall_capacitance : 0.0019265;
+      capacitance : 0.0017029;
+      rise_capacitance : 0.0017038;
+      fall_capacitance : 0.0017019;
     }
     pin (ISO) {
       direction : input;
@@ -498,17 +644,17 @@ library (estuary_slow_1p08V_3p00V_125C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021825;
-      rise_capacitance : 0.002184;
-      fall_capacitance : 0.002181;
+      capacitance : 0.0017637;
+      rise_capacitance : 0.0017653;
+      fall_capacitance : 0.0017621;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2878;
+      /* max_capacitance: fall_transition of A-Y is 2.4987 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1927;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -517,61 +663,62 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.12502, 0.15109, 0.23363, 0.55309, 1.8645", \
-                  "0.14176, 0.16776, 0.25031, 0.56979, 1.8815", \
-                  "0.20305, 0.22901, 0.3115, 0.63134, 1.9429", \
-                  "0.34149, 0.37528, 0.46311, 0.7839, 2.0953", \
-                  "0.56471, 0.61839, 0.73314, 1.0561, 2.3677");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.12015, 0.14653, 0.22569, 0.50737, 1.5535", \
+                  "0.1369, 0.16319, 0.24239, 0.52407, 1.5703", \
+                  "0.19873, 0.22508, 0.30439, 0.58632, 1.6326", \
+                  "0.33765, 0.37108, 0.4544, 0.73686, 1.7826", \
+                  "0.57913, 0.63189, 0.73739, 1.0209, 2.0668");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.036594, 0.060862, 0.16542, 0.61888, 2.4958", \
-                  "0.036592, 0.06089, 0.16551, 0.61915, 2.4955", \
-                  "0.037918, 0.061587, 0.16562, 0.61878, 2.4949", \
-                  "0.060036, 0.080016, 0.17331, 0.62043, 2.4946", \
-                  "0.10811, 0.13397, 0.20937, 0.62703, 2.4972");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.037765, 0.064003, 0.16676, 0.5662, 2.0585", \
+                  "0.037789, 0.064045, 0.16674, 0.56617, 2.0595", \
+                  "0.039611, 0.064868, 0.1669, 0.56622, 2.0584", \
+                  "0.062042, 0.082522, 0.17424, 0.56753, 2.0578", \
+                  "0.11184, 0.13588, 0.20767, 0.57517, 2.0615");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.10216, 0.12556, 0.20172, 0.49997, 1.7254", \
-                  "0.12167, 0.14498, 0.22122, 0.51967, 1.7451", \
-                  "0.18907, 0.21258, 0.28903, 0.58786, 1.8134", \
-                  "0.32794, 0.35913, 0.44175, 0.74105, 1.9665", \
-                  "0.539, 0.5882, 0.69568, 0.99896, 2.2235");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.091537, 0.12044, 0.21776, 0.57446, 1.9024", \
+                  "0.11132, 0.14013, 0.23767, 0.59466, 1.9224", \
+                  "0.17374, 0.20298, 0.30064, 0.65797, 1.9859", \
+                  "0.28944, 0.32373, 0.42324, 0.7806, 2.1074", \
+                  "0.44767, 0.49866, 0.61189, 0.968, 2.294");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.030596, 0.052642, 0.14621, 0.5473, 2.2051", \
-                  "0.030628, 0.052682, 0.14621, 0.54741, 2.2051", \
-                  "0.032974, 0.053876, 0.14639, 0.54743, 2.2048", \
-                  "0.054552, 0.073016, 0.15535, 0.5487, 2.2051", \
-                  "0.10189, 0.1245, 0.19239, 0.5577, 2.2078");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.035039, 0.068496, 0.19762, 0.68382, 2.4962", \
+                  "0.035124, 0.068525, 0.19762, 0.68398, 2.4963", \
+                  "0.038361, 0.06998, 0.19762, 0.68369, 2.4964", \
+                  "0.057313, 0.083977, 0.20288, 0.68477, 2.4958", \
+                  "0.10471, 0.13041, 0.22665, 0.6914, 2.4987");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0027502, 0.0028329, 0.0029374, 0.0029358, 0.0027713", \
-                  "0.0026626, 0.0027393, 0.0028403, 0.0028494, 0.0026932", \
-                  "0.0025821, 0.0026339, 0.0027231, 0.00276, 0.0026033", \
-                  "0.0027644, 0.0027716, 0.00283, 0.0028711, 0.0027497", \
-                  "0.0039078, 0.0038296, 0.0037949, 0.0038164, 0.003674");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0020518, 0.0021233, 0.0021787, 0.0021664, 0.0020381", \
+                  "0.0019789, 0.0020432, 0.0021008, 0.0020919, 0.0019747", \
+                  "0.0019217, 0.0019697, 0.0020327, 0.0020475, 0.0019295", \
+                  "0.0020778, 0.0020981, 0.002153, 0.0021701, 0.0020582", \
+                  "0.0030052, 0.0029729, 0.0029768, 0.0030044, 0.0028844");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0046882, 0.0047955, 0.0048869, 0.0049162, 0.0049224", \
-                  "0.0045879, 0.0046841, 0.0047851, 0.0048205, 0.0048271", \
-                  "0.0044733, 0.0045404, 0.004651, 0.0047239, 0.0047462", \
-                  "0.0046314, 0.0046499, 0.0047272, 0.0048262, 0.004875", \
-                  "0.0057428, 0.0056692, 0.0056532, 0.0057211, 0.0057916");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0034863, 0.0035678, 0.0036267, 0.00364, 0.0036465", \
+                  "0.0034027, 0.0034804, 0.0035483, 0.0035713, 0.0035754", \
+                  "0.0033076, 0.0033702, 0.0034565, 0.0035116, 0.0035292", \
+                  "0.0034353, 0.0034685, 0.0035427, 0.0036221, 0.0036623", \
+                  "0.004334, 0.0043166, 0.0043413, 0.0044127, 0.0044743");
         }
       }
       timing () {
@@ -582,61 +729,62 @@ library (estuary_slow_1p08V_3p00V_125C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.17811, 0.20416, 0.28673, 0.60607, 1.9176", \
-                  "0.19729, 0.22334, 0.30589, 0.62518, 1.9367", \
-                  "0.25287, 0.27889, 0.36144, 0.68076, 1.9923", \
-                  "0.35307, 0.37926, 0.46187, 0.78114, 2.0927", \
-                  "0.50376, 0.53171, 0.61592, 0.93556, 2.2461");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.16989, 0.19626, 0.27544, 0.55695, 1.6033", \
+                  "0.18932, 0.21568, 0.29485, 0.57648, 1.6224", \
+                  "0.24499, 0.27132, 0.35054, 0.6321, 1.6784", \
+                  "0.34021, 0.36668, 0.44606, 0.72767, 1.7739", \
+                  "0.46183, 0.48971, 0.57009, 0.85186, 1.8979");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.036626, 0.060868, 0.16548, 0.61865, 2.496", \
-                  "0.036623, 0.06088, 0.16549, 0.61896, 2.4944", \
-                  "0.03664, 0.060917, 0.16552, 0.61895, 2.4962", \
-                  "0.037451, 0.061528, 0.16552, 0.61898, 2.4945", \
-                  "0.042416, 0.065645, 0.16738, 0.619, 2.4954");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.037778, 0.063979, 0.16674, 0.5659, 2.0592", \
+                  "0.037764, 0.063996, 0.16673, 0.5661, 2.0574", \
+                  "0.037837, 0.064046, 0.16683, 0.56615, 2.0593", \
+                  "0.038585, 0.064594, 0.16693, 0.5659, 2.0597", \
+                  "0.043055, 0.068004, 0.16826, 0.56585, 2.0591");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.15305, 0.17685, 0.25356, 0.55224, 1.778", \
-                  "0.17297, 0.19677, 0.27349, 0.57215, 1.7979", \
-                  "0.23312, 0.25688, 0.33364, 0.63237, 1.8579", \
-                  "0.35409, 0.37804, 0.45496, 0.75364, 1.9793", \
-                  "0.57413, 0.60011, 0.67868, 0.97762, 2.2023");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.15027, 0.17945, 0.27723, 0.63443, 1.9621", \
+                  "0.17024, 0.19941, 0.29719, 0.6544, 1.9821", \
+                  "0.23685, 0.26598, 0.36382, 0.72106, 2.0486", \
+                  "0.37903, 0.40832, 0.50636, 0.86383, 2.1916", \
+                  "0.6473, 0.67795, 0.77649, 1.1339, 2.4617");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.031697, 0.053636, 0.14685, 0.54762, 2.2054", \
-                  "0.031694, 0.053626, 0.14687, 0.54766, 2.2054", \
-                  "0.031743, 0.053687, 0.14685, 0.54766, 2.2051", \
-                  "0.032797, 0.054422, 0.14693, 0.54777, 2.2053", \
-                  "0.039181, 0.059458, 0.14896, 0.54765, 2.205");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.035989, 0.069221, 0.19806, 0.68414, 2.4962", \
+                  "0.035992, 0.069226, 0.19805, 0.68414, 2.4962", \
+                  "0.036065, 0.069251, 0.19808, 0.68427, 2.4966", \
+                  "0.037311, 0.069949, 0.19816, 0.68433, 2.4959", \
+                  "0.043441, 0.073866, 0.19927, 0.68443, 2.4965");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0075318, 0.0076155, 0.0077207, 0.0077029, 0.0075416", \
-                  "0.0074005, 0.0074812, 0.0075834, 0.0075713, 0.0073926", \
-                  "0.0073118, 0.0073889, 0.0074911, 0.0074818, 0.007321", \
-                  "0.0075749, 0.0076419, 0.0077426, 0.0077477, 0.0075763", \
-                  "0.009217, 0.0092636, 0.0093527, 0.0093943, 0.0092163");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0055567, 0.0056343, 0.0056835, 0.0056646, 0.0055504", \
+                  "0.0054625, 0.0055343, 0.0055881, 0.0055715, 0.0054321", \
+                  "0.0053959, 0.0054629, 0.0055194, 0.0055069, 0.0053878", \
+                  "0.0055572, 0.0056174, 0.0056815, 0.0056653, 0.0055481", \
+                  "0.0065894, 0.0066374, 0.0067019, 0.0067137, 0.0065789");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0058449, 0.0059415, 0.0060349, 0.0060638, 0.0060696", \
-                  "0.0056983, 0.0057941, 0.0058883, 0.0059177, 0.0059236", \
-                  "0.0055881, 0.0056785, 0.0057773, 0.00581, 0.0058159", \
-                  "0.0058579, 0.0059334, 0.0060379, 0.0060887, 0.006099", \
-                  "0.0075779, 0.0076275, 0.0077269, 0.0078059, 0.0078288");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0042579, 0.0043372, 0.0044025, 0.0044248, 0.0044302", \
+                  "0.0041463, 0.0042252, 0.0042904, 0.0043131, 0.0043188", \
+                  "0.0040649, 0.0041396, 0.0042099, 0.0042374, 0.0042441", \
+                  "0.0042223, 0.0042877, 0.004368, 0.0044122, 0.0044252", \
+                  "0.0052995, 0.0053503, 0.0054324, 0.0054977, 0.0055231");
         }
       }
     }

@@ -43,19 +43,31 @@ library (estuary_typ_1p20V_3p30V_25C) {
     index_2 ("0.001, 0.004162, 0.01732, 0.07208, 0.3");
   }
   cell (LSUP_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 42.676;
+    cell_leakage_power : 42.689;
     leakage_power () {
+      value : 24.109;
       when : "!A";
-      value : 25.767;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 1.7306;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 41.324;
       when : "A";
-      value : 42.676;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1.3653;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -75,95 +87,130 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0072861;
-      rise_capacitance : 0.00729;
-      fall_capacitance : 0.0072822;
+      capacitance : 0.0077471;
+      rise_capacitance : 0.0077519;
+      fall_capacitance : 0.0077423;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4995 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2186;
+      /* max_capacitance: rise_transition of A-Y is 2.5011 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2217;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.29262, 0.32157, 0.39443, 0.60351, 1.4168", \
-                  "0.31373, 0.34256, 0.41517, 0.62426, 1.4379", \
-                  "0.39688, 0.42545, 0.49757, 0.70666, 1.5205", \
-                  "0.72861, 0.75665, 0.82778, 1.036, 1.8495", \
-                  "1.8604, 1.8888, 1.9592, 2.1625, 2.9686");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.28049, 0.3065, 0.37317, 0.57662, 1.3803", \
+                  "0.30255, 0.32853, 0.39508, 0.5986, 1.4026", \
+                  "0.38747, 0.41327, 0.47955, 0.68313, 1.4872", \
+                  "0.72373, 0.74905, 0.81443, 1.0173, 1.821", \
+                  "1.8589, 1.8841, 1.9486, 2.1465, 2.9432");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.068919, 0.08976, 0.15068, 0.42575, 1.5901", \
-                  "0.068333, 0.089167, 0.15019, 0.42578, 1.5897", \
-                  "0.067148, 0.087952, 0.14915, 0.42572, 1.5898", \
-                  "0.06513, 0.085819, 0.14763, 0.42565, 1.5901", \
-                  "0.071436, 0.091344, 0.15165, 0.4262, 1.5901");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.070138, 0.08828, 0.14481, 0.41868, 1.5675", \
+                  "0.069856, 0.087928, 0.1446, 0.41866, 1.5667", \
+                  "0.068757, 0.086872, 0.14382, 0.41864, 1.5672", \
+                  "0.066092, 0.084288, 0.14228, 0.41889, 1.5665", \
+                  "0.07066, 0.088233, 0.14562, 0.41918, 1.5671");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.45555, 0.48213, 0.55378, 0.74642, 1.3966", \
-                  "0.46882, 0.49531, 0.56692, 0.75954, 1.4098", \
-                  "0.51702, 0.54349, 0.61506, 0.80763, 1.4578", \
-                  "0.61429, 0.64079, 0.71236, 0.90487, 1.555", \
-                  "0.78705, 0.81357, 0.88521, 1.0779, 1.7286");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.42902, 0.45351, 0.52139, 0.70987, 1.3691", \
+                  "0.44158, 0.46598, 0.53378, 0.72224, 1.3815", \
+                  "0.4907, 0.51507, 0.58277, 0.77113, 1.4304", \
+                  "0.59277, 0.61721, 0.68495, 0.87326, 1.5325", \
+                  "0.77403, 0.79843, 0.86618, 1.0547, 1.7145");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.058307, 0.078958, 0.13748, 0.33829, 1.1805", \
-                  "0.0583, 0.078959, 0.13749, 0.33832, 1.1801", \
-                  "0.058281, 0.078919, 0.13749, 0.33836, 1.1798", \
-                  "0.058575, 0.079171, 0.13766, 0.33844, 1.1805", \
-                  "0.058492, 0.079163, 0.13781, 0.33867, 1.1806");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.058302, 0.077216, 0.13382, 0.33789, 1.1996", \
+                  "0.058277, 0.077233, 0.13381, 0.33789, 1.1999", \
+                  "0.058289, 0.077241, 0.13384, 0.33787, 1.1999", \
+                  "0.058618, 0.077537, 0.13407, 0.33793, 1.1997", \
+                  "0.058538, 0.077485, 0.13417, 0.33823, 1.2003");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.17216, 0.16713, 0.1595, 0.15172, 0.14825", \
-                  "0.1702, 0.16524, 0.15769, 0.15008, 0.14672", \
-                  "0.17006, 0.16521, 0.15786, 0.15047, 0.14737", \
-                  "0.19613, 0.19148, 0.18428, 0.17616, 0.1724", \
-                  "0.3132, 0.3081, 0.29894, 0.2848, 0.27302");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("-0.00083567, -0.00083582, -0.00083495, -0.00083499, -0.00083531", \
+                  "-0.00096834, -0.00096857, -0.00096759, -0.0009676, -0.0009679", \
+                  "-0.00093991, -0.00093998, -0.00093923, -0.00093943, -0.00093969", \
+                  "-6.3701e-05, -6.3779e-05, -6.2799e-05, -6.3293e-05, -6.3968e-05", \
+                  "0.0042618, 0.0042628, 0.0042625, 0.0042622, 0.0042621");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01479, 0.05685, 0.2186");
-          values ("0.17291, 0.16896, 0.16244, 0.15708, 0.15378", \
-                  "0.17018, 0.16618, 0.15966, 0.15429, 0.15098", \
-                  "0.1684, 0.16439, 0.15783, 0.15241, 0.14911", \
-                  "0.17151, 0.16747, 0.16085, 0.1553, 0.15197", \
-                  "0.18583, 0.1818, 0.17514, 0.16957, 0.16627");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.011271, 0.01127, 0.011274, 0.011273, 0.011269", \
+                  "0.011165, 0.011166, 0.011166, 0.011166, 0.011166", \
+                  "0.011302, 0.011303, 0.011303, 0.011302, 0.011303", \
+                  "0.012347, 0.012347, 0.012347, 0.012347, 0.012347", \
+                  "0.016903, 0.016903, 0.016903, 0.016903, 0.016903");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.16307, 0.15726, 0.14905, 0.14161, 0.13798", \
+                  "0.16217, 0.15641, 0.14826, 0.14091, 0.13736", \
+                  "0.16305, 0.15742, 0.14947, 0.14227, 0.13899", \
+                  "0.18935, 0.18404, 0.17633, 0.16828, 0.16432", \
+                  "0.29995, 0.29436, 0.28491, 0.27114, 0.25962");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003859, 0.01489, 0.05745, 0.2217");
+          values ("0.1479, 0.14353, 0.13716, 0.13309, 0.13089", \
+                  "0.14505, 0.14065, 0.13422, 0.13012, 0.12796", \
+                  "0.14314, 0.13872, 0.13224, 0.12807, 0.12592", \
+                  "0.14574, 0.14129, 0.13471, 0.13038, 0.12822", \
+                  "0.15613, 0.15168, 0.14504, 0.14065, 0.13852");
         }
       }
     }
   }
   cell (LSDN_X1) {
-    area : 76.2048;
+    area : 58.0608;
     is_level_shifter : true;
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 0.28341;
+    cell_leakage_power : 0.28304;
     leakage_power () {
+      value : 0.034884;
       when : "!A";
-      value : 0.18423;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 0.15223;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 0.016595;
       when : "A";
-      value : 0.28341;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.26645;
+      when : "A";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -183,104 +230,151 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021595;
-      rise_capacitance : 0.0021608;
-      fall_capacitance : 0.0021583;
+      capacitance : 0.0021525;
+      rise_capacitance : 0.0021528;
+      fall_capacitance : 0.0021521;
     }
     pin (Y) {
       direction : output;
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4997 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.04197;
+      /* max_capacitance: rise_transition of A-Y is 2.5 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.04205;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.25372, 0.3038, 0.4234, 0.71247, 1.4302", \
-                  "0.26457, 0.31448, 0.43378, 0.72285, 1.4408", \
-                  "0.30178, 0.35058, 0.46856, 0.75786, 1.4775", \
-                  "0.36218, 0.41207, 0.53142, 0.82221, 1.5434", \
-                  "0.34492, 0.40686, 0.54784, 0.86727, 1.6039");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.27193, 0.32153, 0.43681, 0.70954, 1.3821", \
+                  "0.28263, 0.33189, 0.44681, 0.7197, 1.3925", \
+                  "0.31713, 0.3648, 0.47843, 0.75234, 1.4281", \
+                  "0.36938, 0.41728, 0.5315, 0.80691, 1.4852", \
+                  "0.34422, 0.40303, 0.53765, 0.84099, 1.5351");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.091961, 0.14644, 0.2867, 0.64487, 1.5561", \
-                  "0.091968, 0.14652, 0.28687, 0.64489, 1.5561", \
-                  "0.092157, 0.14655, 0.28689, 0.64487, 1.5562", \
-                  "0.098019, 0.1524, 0.29252, 0.6474, 1.5562", \
-                  "0.12559, 0.18782, 0.33815, 0.69212, 1.5755");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.10691, 0.1585, 0.29034, 0.6257, 1.4798", \
+                  "0.10691, 0.15847, 0.29032, 0.62571, 1.4795", \
+                  "0.10702, 0.1586, 0.29031, 0.62584, 1.4798", \
+                  "0.11276, 0.164, 0.29567, 0.62831, 1.4799", \
+                  "0.14445, 0.20306, 0.34408, 0.67527, 1.4998");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.17402, 0.19205, 0.22649, 0.293, 0.42976", \
-                  "0.18485, 0.20288, 0.23744, 0.30407, 0.44095", \
-                  "0.23614, 0.25446, 0.28959, 0.35672, 0.49387", \
-                  "0.38822, 0.41129, 0.45338, 0.5282, 0.67115", \
-                  "0.78107, 0.81549, 0.87548, 0.97401, 1.1414");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.17777, 0.1937, 0.22545, 0.28889, 0.4233", \
+                  "0.18851, 0.20443, 0.23631, 0.29989, 0.43438", \
+                  "0.24011, 0.25629, 0.28872, 0.35289, 0.48758", \
+                  "0.39192, 0.41196, 0.45043, 0.52162, 0.66179", \
+                  "0.7859, 0.81535, 0.86954, 0.96241, 1.1253");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.043804, 0.06012, 0.095685, 0.17428, 0.36565", \
-                  "0.044034, 0.060367, 0.095806, 0.17431, 0.36575", \
-                  "0.045331, 0.061439, 0.096587, 0.17465, 0.36579", \
-                  "0.058198, 0.075431, 0.11084, 0.18695, 0.37277", \
-                  "0.088422, 0.10969, 0.15046, 0.22988, 0.40787");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.04778, 0.063057, 0.097787, 0.17587, 0.36873", \
+                  "0.048036, 0.063429, 0.097849, 0.17586, 0.36864", \
+                  "0.049523, 0.064663, 0.098652, 0.17637, 0.36851", \
+                  "0.062666, 0.078603, 0.1129, 0.1885, 0.37554", \
+                  "0.094396, 0.11366, 0.15261, 0.23117, 0.40985");
         }
       }
       internal_power () {
         related_pin : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.013752, 0.013914, 0.014158, 0.014399, 0.014547", \
-                  "0.013777, 0.013933, 0.014169, 0.014409, 0.014562", \
-                  "0.015558, 0.015683, 0.015884, 0.016128, 0.016325", \
-                  "0.027286, 0.027381, 0.027537, 0.027759, 0.028", \
-                  "0.07874, 0.078803, 0.078921, 0.079107, 0.079332");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.013648, 0.013893, 0.014235, 0.014543, 0.014721", \
+                  "0.01364, 0.013876, 0.014207, 0.01452, 0.014707", \
+                  "0.013514, 0.013703, 0.013995, 0.01434, 0.014603", \
+                  "0.013319, 0.013461, 0.013695, 0.014026, 0.014367", \
+                  "0.013151, 0.013253, 0.013433, 0.013715, 0.014015");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.002545, 0.006478, 0.01649, 0.04197");
-          values ("0.055696, 0.055822, 0.055945, 0.055976, 0.055976", \
-                  "0.055054, 0.05516, 0.055268, 0.05532, 0.05532", \
-                  "0.056482, 0.05657, 0.05669, 0.056764, 0.056783", \
-                  "0.0684, 0.068465, 0.068582, 0.068696, 0.068758", \
-                  "0.11905, 0.11911, 0.11921, 0.11936, 0.11948");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0092141, -0.0091281, -0.0090671, -0.0090456, -0.0090387", \
+                  "-0.0092572, -0.0091725, -0.0090993, -0.0090577, -0.0090398", \
+                  "-0.0094245, -0.0093357, -0.009225, -0.009127, -0.0090713", \
+                  "-0.009602, -0.009522, -0.0094088, -0.0092697, -0.0091511", \
+                  "-0.0097493, -0.009684, -0.0095844, -0.0094534, -0.0092969");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("-0.0028153, -0.002814, -0.0028122, -0.0028107, -0.0028099", \
+                  "-0.0027788, -0.0027795, -0.0027796, -0.0027794, -0.0027788", \
+                  "-0.00085959, -0.00086149, -0.0008642, -0.00086598, -0.00086884", \
+                  "0.011233, 0.011233, 0.01123, 0.011225, 0.011223", \
+                  "0.063202, 0.063202, 0.063202, 0.063199, 0.063203");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.002546, 0.006485, 0.01651, 0.04205");
+          values ("0.064816, 0.064853, 0.064902, 0.064898, 0.064876", \
+                  "0.064188, 0.064208, 0.064243, 0.064242, 0.064224", \
+                  "0.065892, 0.065897, 0.065905, 0.065876, 0.065841", \
+                  "0.078203, 0.078195, 0.078212, 0.07819, 0.078142", \
+                  "0.12939, 0.12939, 0.12941, 0.12942, 0.12938");
         }
       }
     }
   }
   cell (LSUP_ISO0_X1) {
-    area : 87.0912;
+    area : 68.9472;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
     is_isolation_cell : true;
-    cell_leakage_power : 119.28;
+    cell_leakage_power : 119.33;
     leakage_power () {
+      value : 112.52;
       when : "!A&!ISO";
-      value : 113.93;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 1.495;
+      when : "!A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 114.25;
       when : "!A&ISO";
-      value : 115.67;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 1.4953;
+      when : "!A&ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 118.22;
       when : "A&!ISO";
-      value : 119.28;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 1.1092;
+      when : "A&!ISO";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 114.49;
       when : "A&ISO";
-      value : 115.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 1.4947;
+      when : "A&ISO";
+      related_pg_pin : VDDH;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -301,9 +395,9 @@ library (estuary_typ_1p20V_3p30V_25C) {
       level_shifter_data_pin : true;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0021283;
-      rise_capacitance : 0.0021282;
-      fall_capacitance : 0.0021284;
+      capacitance : 0.0020671;
+      rise_capacitance : 0.002067;
+      fall_capacitance : 0.0020671;
     }
     pin (ISO) {
       direction : input;
@@ -311,17 +405,17 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0022653;
-      rise_capacitance : 0.0022666;
-      fall_capacitance : 0.002264;
+      capacitance : 0.0023253;
+      rise_capacitance : 0.0023259;
+      fall_capacitance : 0.0023248;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4994 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2185;
+      /* max_capacitance: rise_transition of ISO-Y is 2.4979 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.2214;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -330,61 +424,85 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.47685, 0.50909, 0.5902, 0.80459, 1.6157", \
-                  "0.49372, 0.52594, 0.60702, 0.82139, 1.6322", \
-                  "0.55052, 0.58257, 0.66333, 0.87762, 1.6886", \
-                  "0.67748, 0.70933, 0.78972, 1.0039, 1.8152", \
-                  "0.87646, 0.90811, 0.98818, 1.2023, 2.0137");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.45075, 0.48001, 0.55482, 0.76108, 1.5611", \
+                  "0.46783, 0.49707, 0.57187, 0.77813, 1.5783", \
+                  "0.52424, 0.55337, 0.62792, 0.83417, 1.6343", \
+                  "0.64435, 0.67331, 0.74755, 0.95383, 1.7545", \
+                  "0.83284, 0.86158, 0.93546, 1.1418, 1.9421");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.078948, 0.10243, 0.16763, 0.4299, 1.5887", \
-                  "0.078861, 0.10235, 0.16757, 0.43006, 1.5887", \
-                  "0.078156, 0.10155, 0.16678, 0.42991, 1.589", \
-                  "0.077354, 0.10067, 0.16589, 0.4297, 1.5891", \
-                  "0.076653, 0.099929, 0.16522, 0.4295, 1.5883");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.082519, 0.10284, 0.16192, 0.42179, 1.5653", \
+                  "0.082481, 0.10276, 0.16187, 0.42181, 1.565", \
+                  "0.081741, 0.10201, 0.16122, 0.42151, 1.5655", \
+                  "0.080711, 0.10092, 0.1603, 0.42155, 1.5648", \
+                  "0.079786, 0.099946, 0.15948, 0.42127, 1.5645");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.62987, 0.65917, 0.73763, 0.94374, 1.5992", \
-                  "0.64869, 0.678, 0.75645, 0.96256, 1.618", \
-                  "0.71488, 0.74419, 0.82263, 1.0287, 1.6842", \
-                  "0.89005, 0.91932, 0.99773, 1.2038, 1.8593", \
-                  "1.2234, 1.2526, 1.331, 1.5371, 2.1926");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.58022, 0.60694, 0.68051, 0.87983, 1.541", \
+                  "0.59912, 0.62583, 0.69941, 0.89873, 1.5599", \
+                  "0.66391, 0.6906, 0.76416, 0.96346, 1.6246", \
+                  "0.83392, 0.86058, 0.93406, 1.1334, 1.7945", \
+                  "1.1578, 1.1844, 1.2579, 1.4572, 2.1182");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.069612, 0.092681, 0.15533, 0.35695, 1.1837", \
-                  "0.069616, 0.092682, 0.15535, 0.35693, 1.1837", \
-                  "0.069615, 0.092682, 0.15535, 0.35694, 1.1841", \
-                  "0.069655, 0.092685, 0.15533, 0.35686, 1.184", \
-                  "0.06963, 0.092619, 0.15534, 0.35696, 1.1843");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.069673, 0.090328, 0.15022, 0.353, 1.2019", \
+                  "0.069685, 0.090363, 0.15022, 0.353, 1.2019", \
+                  "0.069673, 0.0904, 0.15023, 0.35296, 1.2016", \
+                  "0.069661, 0.090354, 0.15022, 0.35299, 1.2018", \
+                  "0.069691, 0.090424, 0.15025, 0.35301, 1.2016");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.19511, 0.18922, 0.1797, 0.1694, 0.16368", \
-                  "0.19477, 0.18889, 0.17938, 0.16909, 0.16335", \
-                  "0.19247, 0.18664, 0.17726, 0.16716, 0.16157", \
-                  "0.19053, 0.18477, 0.17554, 0.16565, 0.16026", \
-                  "0.19224, 0.18652, 0.17739, 0.16767, 0.16176");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.0096417, 0.0096413, 0.0096422, 0.0096424, 0.0096421", \
+                  "0.0095614, 0.0095612, 0.0095621, 0.0095622, 0.009562", \
+                  "0.0095025, 0.0095022, 0.0095028, 0.0095028, 0.0095028", \
+                  "0.010061, 0.01006, 0.01006, 0.01006, 0.01006", \
+                  "0.013177, 0.013176, 0.013176, 0.013176, 0.013176");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.19014, 0.18546, 0.17666, 0.16833, 0.1628", \
-                  "0.18998, 0.1853, 0.1765, 0.16815, 0.16263", \
-                  "0.18989, 0.18521, 0.17641, 0.16806, 0.16254", \
-                  "0.19455, 0.18987, 0.18105, 0.1727, 0.16719", \
-                  "0.20832, 0.20362, 0.19478, 0.18643, 0.18095");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.013587, 0.013585, 0.013587, 0.013587, 0.013583", \
+                  "0.013439, 0.013436, 0.013437, 0.013437, 0.013438", \
+                  "0.013344, 0.013344, 0.013344, 0.013343, 0.013343", \
+                  "0.013968, 0.013967, 0.013967, 0.013967, 0.013967", \
+                  "0.017238, 0.017238, 0.017238, 0.017238, 0.017237");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!ISO";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.17704, 0.16986, 0.15907, 0.14865, 0.14287", \
+                  "0.17684, 0.16966, 0.15889, 0.14851, 0.14273", \
+                  "0.17482, 0.16772, 0.15708, 0.1469, 0.14128", \
+                  "0.17218, 0.16518, 0.15477, 0.14486, 0.13947", \
+                  "0.17049, 0.16357, 0.15333, 0.14365, 0.13788");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.15895, 0.15378, 0.14476, 0.13782, 0.13392", \
+                  "0.15892, 0.15375, 0.14473, 0.13779, 0.13389", \
+                  "0.15867, 0.15349, 0.14447, 0.13752, 0.13362", \
+                  "0.16228, 0.15709, 0.14804, 0.14108, 0.13719", \
+                  "0.17219, 0.16698, 0.15789, 0.15089, 0.14704");
         }
       }
       timing () {
@@ -395,61 +513,85 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.51098, 0.54321, 0.62431, 0.83871, 1.6499", \
-                  "0.52935, 0.56159, 0.64269, 0.85707, 1.6679", \
-                  "0.56986, 0.60208, 0.68316, 0.89754, 1.7087", \
-                  "0.63254, 0.66471, 0.74571, 0.96003, 1.7706", \
-                  "0.71321, 0.74523, 0.82597, 1.0403, 1.8516");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.48141, 0.51066, 0.58547, 0.79173, 1.5917", \
+                  "0.49952, 0.52877, 0.60359, 0.80985, 1.6097", \
+                  "0.53779, 0.56703, 0.64182, 0.84808, 1.648", \
+                  "0.59465, 0.62386, 0.69859, 0.90485, 1.7052", \
+                  "0.65918, 0.6883, 0.76285, 0.96911, 1.7692");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.078935, 0.10241, 0.16762, 0.42994, 1.5899", \
-                  "0.078929, 0.10242, 0.16761, 0.42993, 1.5889", \
-                  "0.07885, 0.10234, 0.16755, 0.42999, 1.5889", \
-                  "0.078609, 0.10211, 0.16729, 0.42982, 1.59", \
-                  "0.078094, 0.10149, 0.16671, 0.42984, 1.5894");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.082504, 0.10282, 0.16191, 0.42182, 1.5656", \
+                  "0.082501, 0.10282, 0.1619, 0.42182, 1.5657", \
+                  "0.082446, 0.10277, 0.16186, 0.4215, 1.5655", \
+                  "0.082277, 0.10258, 0.16167, 0.4216, 1.5648", \
+                  "0.081769, 0.10203, 0.16124, 0.42164, 1.5654");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.71261, 0.74188, 0.82034, 1.0265, 1.6819", \
-                  "0.72953, 0.75884, 0.83726, 1.0434, 1.6988", \
-                  "0.781, 0.81028, 0.88872, 1.0948, 1.7503", \
-                  "0.87902, 0.90834, 0.98675, 1.1929, 1.8483", \
-                  "1.0868, 1.116, 1.1945, 1.4006, 2.0561");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.64258, 0.66929, 0.74285, 0.94217, 1.6034", \
+                  "0.65943, 0.68612, 0.75968, 0.95902, 1.6202", \
+                  "0.71031, 0.73701, 0.81058, 1.0099, 1.671", \
+                  "0.80456, 0.83127, 0.90481, 1.1041, 1.7653", \
+                  "0.99962, 1.0263, 1.0999, 1.2991, 1.9602");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.069631, 0.092691, 0.15535, 0.35695, 1.1842", \
-                  "0.069607, 0.09267, 0.15535, 0.35695, 1.1842", \
-                  "0.06962, 0.092645, 0.15535, 0.35695, 1.1842", \
-                  "0.069614, 0.092676, 0.15535, 0.35695, 1.1842", \
-                  "0.069615, 0.09269, 0.15532, 0.35695, 1.1842");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.069672, 0.090347, 0.15023, 0.35296, 1.2016", \
+                  "0.069669, 0.090403, 0.15021, 0.35295, 1.2015", \
+                  "0.069673, 0.090359, 0.15023, 0.35299, 1.2018", \
+                  "0.069683, 0.090396, 0.15022, 0.35296, 1.2016", \
+                  "0.069661, 0.0904, 0.15023, 0.35298, 1.2016");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.20136, 0.19547, 0.18595, 0.17566, 0.16986", \
-                  "0.20119, 0.19531, 0.18578, 0.17549, 0.16972", \
-                  "0.201, 0.19512, 0.18561, 0.17531, 0.16962", \
-                  "0.20118, 0.19531, 0.18587, 0.17563, 0.17007", \
-                  "0.20367, 0.19785, 0.18848, 0.17841, 0.17239");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.015173, 0.015169, 0.015176, 0.015172, 0.01517", \
+                  "0.014988, 0.014987, 0.014989, 0.014988, 0.014988", \
+                  "0.015033, 0.015032, 0.015034, 0.015033, 0.015033", \
+                  "0.015979, 0.015979, 0.015979, 0.015979, 0.01598", \
+                  "0.020227, 0.020227, 0.020229, 0.020228, 0.020228");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.003845, 0.01478, 0.05683, 0.2185");
-          values ("0.19341, 0.18873, 0.17992, 0.17158, 0.16606", \
-                  "0.19321, 0.18853, 0.17973, 0.17139, 0.16587", \
-                  "0.19317, 0.18849, 0.17969, 0.17135, 0.16583", \
-                  "0.19396, 0.18928, 0.18047, 0.17213, 0.16661", \
-                  "0.19883, 0.19414, 0.18533, 0.17698, 0.17147");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.01452, 0.01452, 0.01452, 0.014519, 0.01452", \
+                  "0.014363, 0.014363, 0.014363, 0.014362, 0.014363", \
+                  "0.014416, 0.014416, 0.014416, 0.014416, 0.014416", \
+                  "0.015336, 0.015336, 0.015336, 0.015336, 0.015336", \
+                  "0.019549, 0.019549, 0.019549, 0.019549, 0.019549");
+        }
+      }
+      internal_power () {
+        related_pin : "ISO";
+        when : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.17695, 0.16976, 0.15898, 0.14859, 0.14276", \
+                  "0.17694, 0.16976, 0.15897, 0.14858, 0.14275", \
+                  "0.17679, 0.16961, 0.15883, 0.14847, 0.14267", \
+                  "0.17627, 0.16912, 0.15837, 0.14805, 0.14233", \
+                  "0.17486, 0.16775, 0.15711, 0.14697, 0.14092");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003857, 0.01488, 0.0574, 0.2214");
+          values ("0.15915, 0.15397, 0.14495, 0.13801, 0.13411", \
+                  "0.15915, 0.15397, 0.14495, 0.13801, 0.13411", \
+                  "0.15912, 0.15395, 0.14493, 0.13798, 0.13408", \
+                  "0.15914, 0.15396, 0.14494, 0.13799, 0.13409", \
+                  "0.15931, 0.15413, 0.1451, 0.13815, 0.13425");
         }
       }
     }
@@ -457,22 +599,26 @@ library (estuary_typ_1p20V_3p30V_25C) {
   cell (ISO_AND_X1) {
     area : 18.144;
     is_isolation_cell : true;
-    cell_leakage_power : 114.23;
+    cell_leakage_power : 93.88;
     leakage_power () {
+      value : 76.522;
       when : "!A&!ISO";
-      value : 105.64;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 92.282;
       when : "!A&ISO";
-      value : 113.63;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 93.88;
       when : "A&!ISO";
-      value : 114.23;
+      related_pg_pin : VDD;
     }
     leakage_power () {
+      value : 88.85;
       when : "A&ISO";
-      value : 111.95;
+      related_pg_pin : VDD;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -488,9 +634,9 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       isolation_cell_data_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.001987;
-      rise_capacitance : 0.0019873;
-      fall_capacitance : 0.0019866;
+      capacitance : 0.0017551;
+      rise_capacitance : 0.0017551;
+      fall_capacitance : 0.0017551;
     }
     pin (ISO) {
       direction : input;
@@ -498,17 +644,17 @@ library (estuary_typ_1p20V_3p30V_25C) {
       related_ground_pin : VSS;
       isolation_cell_enable_pin : true;
       max_transition : 2.5074;
-      capacitance : 0.0022654;
-      rise_capacitance : 0.0022669;
-      fall_capacitance : 0.0022639;
+      capacitance : 0.0018248;
+      rise_capacitance : 0.0018247;
+      fall_capacitance : 0.0018248;
     }
     pin (Y) {
       direction : output;
       function : "(A&!ISO)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      /* max_capacitance: rise_transition of A-Y is 2.4972 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
-      max_capacitance : 0.2878;
+      /* max_capacitance: fall_transition of A-Y is 2.4987 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1927;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -517,61 +663,62 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "ISO == 1'b0";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.076917, 0.09349, 0.14628, 0.35074, 1.1903", \
-                  "0.093619, 0.1101, 0.16285, 0.36745, 1.207", \
-                  "0.14542, 0.16321, 0.21683, 0.42143, 1.2611", \
-                  "0.23628, 0.26106, 0.32039, 0.52577, 1.3652", \
-                  "0.37725, 0.4146, 0.49782, 0.70891, 1.5487");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.073244, 0.08994, 0.14046, 0.32031, 0.98914", \
+                  "0.08999, 0.10659, 0.15714, 0.33715, 1.0056", \
+                  "0.14066, 0.15855, 0.2099, 0.38993, 1.0588", \
+                  "0.23169, 0.25604, 0.31159, 0.49193, 1.1604", \
+                  "0.38999, 0.4273, 0.50369, 0.68893, 1.3575");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.022768, 0.038589, 0.10661, 0.4006, 1.6173", \
-                  "0.022782, 0.03863, 0.10664, 0.40043, 1.6176", \
-                  "0.027717, 0.042194, 0.10768, 0.40072, 1.6173", \
-                  "0.045344, 0.059408, 0.11571, 0.40261, 1.6162", \
-                  "0.079028, 0.099361, 0.1507, 0.41042, 1.6207");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.023375, 0.040399, 0.10718, 0.36548, 1.3311", \
+                  "0.023438, 0.040462, 0.10717, 0.36529, 1.3303", \
+                  "0.028768, 0.044121, 0.10835, 0.36556, 1.3311", \
+                  "0.046853, 0.060483, 0.11557, 0.3677, 1.331", \
+                  "0.082221, 0.10125, 0.14852, 0.37664, 1.3345");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.066014, 0.08048, 0.1263, 0.30344, 1.0307", \
-                  "0.084909, 0.099279, 0.14517, 0.32242, 1.0495", \
-                  "0.13919, 0.1552, 0.2024, 0.37969, 1.107", \
-                  "0.2297, 0.25225, 0.30627, 0.48473, 1.2114", \
-                  "0.3623, 0.39663, 0.4728, 0.66033, 1.3874");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.058804, 0.076151, 0.13353, 0.34315, 1.1225", \
+                  "0.077685, 0.094958, 0.1525, 0.36222, 1.1417", \
+                  "0.12429, 0.1428, 0.20096, 0.41068, 1.1901", \
+                  "0.19618, 0.21994, 0.28062, 0.49033, 1.2696", \
+                  "0.28311, 0.31939, 0.39661, 0.60926, 1.3879");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.018879, 0.03219, 0.087877, 0.32755, 1.3196", \
-                  "0.018947, 0.03227, 0.087899, 0.32757, 1.3191", \
-                  "0.024423, 0.03651, 0.089341, 0.32756, 1.3197", \
-                  "0.041637, 0.053674, 0.09946, 0.33016, 1.3191", \
-                  "0.075212, 0.092389, 0.13538, 0.34133, 1.3231");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.021096, 0.040721, 0.11669, 0.4038, 1.4744", \
+                  "0.021249, 0.040787, 0.11667, 0.40389, 1.4745", \
+                  "0.0267, 0.044362, 0.11764, 0.40384, 1.4743", \
+                  "0.043216, 0.058343, 0.12332, 0.40572, 1.4745", \
+                  "0.078144, 0.097093, 0.15108, 0.41422, 1.4771");
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!ISO";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0033339, 0.0034357, 0.0035724, 0.003574, 0.0033686", \
-                  "0.003212, 0.0032966, 0.0034222, 0.0034474, 0.0032485", \
-                  "0.0032243, 0.0032595, 0.0033583, 0.0034085, 0.0032416", \
-                  "0.0039191, 0.0038737, 0.0038952, 0.0039197, 0.0037593", \
-                  "0.0071159, 0.0068827, 0.0067162, 0.0066623, 0.0064594");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0024634, 0.0025529, 0.0026252, 0.0026049, 0.002455", \
+                  "0.0023666, 0.0024402, 0.0025199, 0.0025168, 0.0023538", \
+                  "0.0023967, 0.0024403, 0.0025153, 0.0025393, 0.0024098", \
+                  "0.0029918, 0.0029814, 0.003023, 0.0030371, 0.0029194", \
+                  "0.0056762, 0.0055485, 0.0054801, 0.0054699, 0.0053636");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0057904, 0.0059249, 0.0060497, 0.0060917, 0.0061035", \
-                  "0.0056344, 0.0057449, 0.0058853, 0.0059474, 0.0059646", \
-                  "0.00562, 0.0056799, 0.0058121, 0.0059245, 0.005966", \
-                  "0.0063192, 0.0062902, 0.0063453, 0.0064658, 0.0065395", \
-                  "0.0095434, 0.009314, 0.009184, 0.009214, 0.0092975");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0043009, 0.0044079, 0.0044839, 0.0045035, 0.0045135", \
+                  "0.0041685, 0.0042628, 0.0043653, 0.0044115, 0.0044231", \
+                  "0.0041661, 0.0042307, 0.0043415, 0.004427, 0.0044601", \
+                  "0.0047533, 0.0047661, 0.0048373, 0.0049394, 0.005001", \
+                  "0.0074498, 0.0073508, 0.0073172, 0.0073702, 0.0074478");
         }
       }
       timing () {
@@ -582,61 +729,62 @@ library (estuary_typ_1p20V_3p30V_25C) {
         sdf_cond : "A == 1'b1";
         cell_rise (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.11022, 0.12678, 0.17958, 0.38396, 1.2235", \
-                  "0.12824, 0.14479, 0.19758, 0.40195, 1.2414", \
-                  "0.16824, 0.18477, 0.23758, 0.44203, 1.2812", \
-                  "0.2327, 0.24958, 0.30263, 0.50702, 1.3461", \
-                  "0.32264, 0.34151, 0.39641, 0.60132, 1.4405");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.1045, 0.1212, 0.1717, 0.35156, 1.02", \
+                  "0.12271, 0.13939, 0.1899, 0.36974, 1.0381", \
+                  "0.16181, 0.17852, 0.22906, 0.40903, 1.0775", \
+                  "0.21951, 0.23646, 0.28722, 0.46723, 1.1356", \
+                  "0.27909, 0.2977, 0.34972, 0.52989, 1.1983");
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.022789, 0.038599, 0.10657, 0.40047, 1.6169", \
-                  "0.022793, 0.038611, 0.10658, 0.40061, 1.6174", \
-                  "0.022918, 0.038683, 0.10668, 0.40049, 1.6171", \
-                  "0.024062, 0.039602, 0.10681, 0.40036, 1.6177", \
-                  "0.029182, 0.044132, 0.10912, 0.40092, 1.6177");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.023392, 0.040428, 0.10718, 0.36559, 1.3303", \
+                  "0.023408, 0.040449, 0.10718, 0.36556, 1.3317", \
+                  "0.023603, 0.040582, 0.10724, 0.36534, 1.3308", \
+                  "0.024618, 0.041295, 0.10733, 0.36528, 1.3313", \
+                  "0.029504, 0.045236, 0.10906, 0.36562, 1.3318");
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.096928, 0.11166, 0.15783, 0.33524, 1.0625", \
-                  "0.11589, 0.13061, 0.17679, 0.3542, 1.0813", \
-                  "0.16081, 0.17551, 0.22172, 0.39915, 1.1264", \
-                  "0.24371, 0.25872, 0.30524, 0.48261, 1.21", \
-                  "0.39179, 0.40895, 0.45742, 0.63518, 1.3624");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.093461, 0.111, 0.16864, 0.37818, 1.1574", \
+                  "0.11292, 0.13044, 0.18809, 0.39768, 1.1772", \
+                  "0.16379, 0.18131, 0.23905, 0.44883, 1.2281", \
+                  "0.25923, 0.27703, 0.33492, 0.54474, 1.3243", \
+                  "0.43868, 0.45799, 0.51657, 0.72648, 1.5058");
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.019594, 0.032828, 0.088324, 0.3277, 1.3197", \
-                  "0.019596, 0.032837, 0.088276, 0.32773, 1.3191", \
-                  "0.019747, 0.032916, 0.08834, 0.32773, 1.3201", \
-                  "0.020962, 0.03388, 0.088603, 0.32748, 1.3203", \
-                  "0.027098, 0.039129, 0.091117, 0.32798, 1.3189");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.021717, 0.041203, 0.11695, 0.40402, 1.4744", \
+                  "0.021723, 0.041205, 0.11694, 0.40404, 1.4745", \
+                  "0.02198, 0.041359, 0.11697, 0.40399, 1.4744", \
+                  "0.023462, 0.042251, 0.11719, 0.40379, 1.4741", \
+                  "0.029241, 0.046331, 0.11856, 0.4042, 1.4743");
         }
       }
       internal_power () {
         related_pin : "ISO";
         when : "A";
+        related_pg_pin : VDD;
         rise_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0093171, 0.0094211, 0.0095507, 0.0095356, 0.0093194", \
-                  "0.0091559, 0.0092546, 0.0093894, 0.0093748, 0.0091576", \
-                  "0.0092251, 0.009315, 0.009444, 0.0094446, 0.0091963", \
-                  "0.010259, 0.010331, 0.010457, 0.010469, 0.010225", \
-                  "0.014964, 0.014998, 0.015095, 0.015145, 0.014898");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0068733, 0.0069635, 0.0070414, 0.0070098, 0.0068448", \
+                  "0.0067567, 0.0068422, 0.0069157, 0.0068897, 0.00671", \
+                  "0.0067965, 0.0068764, 0.0069525, 0.0069388, 0.0067734", \
+                  "0.0074824, 0.0075506, 0.0076346, 0.0076248, 0.0074514", \
+                  "0.010636, 0.010682, 0.010758, 0.01078, 0.010641");
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
-          index_2 ("0.001, 0.004119, 0.01696, 0.06987, 0.2878");
-          values ("0.0071043, 0.0072278, 0.0073511, 0.0073931, 0.0074031", \
-                  "0.0069006, 0.0070216, 0.0071475, 0.0071898, 0.0071998", \
-                  "0.006928, 0.0070373, 0.0071695, 0.0072212, 0.0072329", \
-                  "0.0079405, 0.0080253, 0.0081615, 0.0082392, 0.0082588", \
-                  "0.012696, 0.012735, 0.012849, 0.012957, 0.012992");
+          index_2 ("0.001, 0.003726, 0.01388, 0.05172, 0.1927");
+          values ("0.0051598, 0.0052624, 0.0053474, 0.0053778, 0.0053858", \
+                  "0.0050154, 0.005116, 0.0052028, 0.0052341, 0.005242", \
+                  "0.0050288, 0.0051214, 0.0052182, 0.0052612, 0.0052731", \
+                  "0.005703, 0.0057801, 0.0058869, 0.0059526, 0.0059746", \
+                  "0.0088967, 0.0089474, 0.0090466, 0.0091363, 0.0091752");
         }
       }
     }

@@ -4,12 +4,14 @@ import dataclasses
 import importlib.util
 import os
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from conftest import CASES, ROOT
-from estuary import characterise
+from estuary import characterise, liberty
 from estuary.characterise import CharacteriseError, Kit, Limit, Result, least, output_edge, worst
 from estuary.errors import EstuaryError
 
@@ -117,9 +119,16 @@ def test_small_grid_on_the_schematic(tmp_path):
         assert (np.array(tables["rise_power"]) + np.array(tables["fall_power"]) > 0).all()
     assert set(result.leakage) == {"!A&!ISO", "!A&ISO", "A&!ISO", "A&ISO"}
     assert all(0 < watts < 1e-6 for watts in result.leakage.values())
+
+    # One supply, whose shares are the totals
+    assert {arc: set(shares) for arc, shares in result.shares.items()} == {"A-Y": {"VDD"}, "ISO-Y": {"VDD"}}
+    for arc, shares in result.shares.items():
+        for name in characterise.POWER_TABLES:
+            assert shares["VDD"][name] == result.tables[arc][name], f"{arc} {name}"
+    assert result.leakage_shares == {when: {"VDD": watts} for when, watts in result.leakage.items()}
     for pin in ("A", "ISO"):
         assert 0.5e-15 < result.capacitance[pin]["rise"] < 10e-15
-        assert result.capacitance[pin]["fall"] == pytest.approx(result.capacitance[pin]["rise"], rel=0.2)
+        assert result.capacitance[pin]["fall"] == pytest.approx(result.capacitance[pin]["rise"], rel=0.2, abs=0)
     assert (tmp_path / "result.json").exists() and not list(tmp_path.glob("*.raw"))
 
 
@@ -143,7 +152,7 @@ def test_points_of_a_session_are_independent(tmp_path):
     alone = characterise.characterise("ISO_AND_X1", TYPICAL, sample_kit(), SCHEMATIC, tmp_path / "alone",
                                       slews=(100e-12,), loads=(10e-15,), settle=3e-9, leakage=False)
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert together.tables["ISO-Y"][name][1][1] == pytest.approx(alone.tables["ISO-Y"][name][0][0], rel=1e-4), name
+        assert together.tables["ISO-Y"][name][1][1] == pytest.approx(alone.tables["ISO-Y"][name][0][0], rel=1e-4, abs=0), name
 
 
 def test_session_deck_alters_only_what_changes():
@@ -183,6 +192,113 @@ def test_point_that_writes_no_vectors(tmp_path):
                              slews=(20e-12,), loads=(1e-15,), leakage=False)
     with pytest.raises(CharacteriseError, match="point 0: A-Y, slew 0.02 ns, load 1 fF wrote no vectors"):
         characterise.read_points(plan, tmp_path)
+
+
+# Each supply's share against a deck of its own
+
+SUPPLY_DECK = CASES / "characterise" / "lsup_x1_supplies.sp"
+EXTRACTED = ROOT / "build" / "extracted" / "LSUP_X1.spice"
+
+# The deck's input transition and load, its measures by supply and edge or input level, and the
+# agreement wanted. Leakage is looser because the characteriser's operating point runs at abstol 1e-13,
+# which leaves LSUP_X1's 0.4 pA from VDDH with A high about 1% off.
+DECK_SLEW, DECK_LOAD = 0.216e-9, 20e-15
+DECK_ENERGY = {(supply, edge): f"energy_{supply.lower()}_{edge}" for supply in ("VDD", "VDDH") for edge in ("rise", "fall")}
+DECK_LEAKAGE = {(supply, when): f"leakage_{supply.lower()}_{level}" for supply in ("VDD", "VDDH")
+                for when, level in (("A", "high"), ("!A", "low"))}
+ENERGY_TOLERANCE = 0.01
+LEAKAGE_TOLERANCE = 0.05
+
+
+def deck_figures(text, names):
+    """The named "name = value" figures of an ngspice log, every one of them a number."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0] in names:
+            try:
+                found[parts[0]] = float(parts[2])
+            except ValueError:
+                raise CharacteriseError(f"the deck's {parts[0]} is {parts[2]!r}, not a number") from None
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise CharacteriseError(f"the deck gave no {', '.join(missing)}")
+    return found
+
+
+def test_deck_figures_of_a_log():
+    text = "energy_vdd_rise     =  -1.69719e-15\nleakage_vdd_high    =  4.13248e-11\nnoise = 3\n"
+    assert deck_figures(text, ("energy_vdd_rise", "leakage_vdd_high")) == {"energy_vdd_rise": -1.69719e-15,
+                                                                           "leakage_vdd_high": 4.13248e-11}
+
+
+@pytest.mark.parametrize("text, words", (
+    ("energy_vdd_rise = -1.7e-15\n", "gave no energy_vddh_rise"),
+    ("", "gave no energy_vdd_rise, energy_vddh_rise"),
+    ("energy_vdd_rise = failed\nenergy_vddh_rise = 1e-13\n", "energy_vdd_rise is 'failed', not a number"),
+))
+def test_deck_figures_missing_or_garbled(text, words):
+    with pytest.raises(CharacteriseError, match=words):
+        deck_figures(text, ("energy_vdd_rise", "energy_vddh_rise"))
+
+
+def run_supply_deck(folder):
+    """The figures of the supply deck, run in folder with the kit's .spiceinit."""
+    assert EXTRACTED.is_file(), f"{EXTRACTED.relative_to(ROOT)} is missing; make extract writes it"
+    folder.mkdir(parents=True)
+    characterise.spiceinit(folder)
+    print(f"ngspice -b {SUPPLY_DECK.relative_to(ROOT)}")
+    done = subprocess.run(["ngspice", "-b", str(SUPPLY_DECK)], cwd=folder, env={**os.environ, "PDK": "ihp-sg13g2"},
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log, encoding="utf-8")
+    assert done.returncode == 0, f"ngspice exit {done.returncode}, see {folder / 'run.log'}"
+    return deck_figures(log, (*DECK_ENERGY.values(), *DECK_LEAKAGE.values()))
+
+
+def test_supply_shares_against_their_own_deck(tmp_path):
+    corner = characterise.read_corners()[0]
+    assert corner.process == "tt"
+    kit = characterise.read_kit(characterise.kit_path(corner), corner)
+    assert DECK_SLEW in kit.slews
+    for edge in ("rise", "fall"):
+        assert kit.ramp(DECK_SLEW, edge) == pytest.approx(0.36e-9, rel=1e-9, abs=0), f"the deck's {edge} ramp"
+    deck = run_supply_deck(tmp_path / "deck")
+
+    # Run the characteriser at the deck's point and write its Liberty
+    print(f"characterising LSUP_X1 at {corner.name}, slew {DECK_SLEW * 1e9:g} ns, load {DECK_LOAD * 1e15:g} fF")
+    result = characterise.characterise("LSUP_X1", corner, kit, EXTRACTED, tmp_path / "run", slews=(DECK_SLEW,),
+                                       loads=(DECK_LOAD,))
+    for name in characterise.POWER_TABLES:
+        total = sum(result.shares["A-Y"][supply][name][0][0] for supply in ("VDD", "VDDH"))
+        assert total == pytest.approx(result.tables["A-Y"][name][0][0], rel=1e-12, abs=0), name
+    for when, split in result.leakage_shares.items():
+        assert sum(split.values()) == pytest.approx(result.leakage[when], rel=1e-12, abs=0), when
+    result.limit = dataclasses.asdict(Limit(DECK_LOAD))
+    library = parse_liberty(liberty.text(corner, kit, [result], characterise.read_corners(), "test"))
+    cell = next(group for group in library.get_groups("cell") if group.args[0] == "LSUP_X1")
+    output = next(group for group in cell.get_groups("pin") if group.args[0] == "Y")
+
+    # Compare each supply's energy and leakage with the deck's
+    energy_scale = kit.scale("capacitive_load") * kit.scale("voltage") ** 2
+    written = {}
+    for group in output.get_groups("internal_power"):
+        for edge in ("rise", "fall"):
+            entry = group.get_group(f"{edge}_power").get_array("values")[0][0]
+            written[(str(group["related_pg_pin"]), edge)] = float(entry) * energy_scale
+    for group in cell.get_groups("leakage_power"):
+        when = str(group["when"]).strip('"')
+        written[(str(group["related_pg_pin"]), when)] = float(group["value"]) * kit.scale("leakage_power")
+    wanted = {key: deck[name] for key, name in {**DECK_ENERGY, **DECK_LEAKAGE}.items()}
+    assert set(written) == set(wanted)
+    for (supply, what), value in sorted(wanted.items()):
+        tolerance = LEAKAGE_TOLERANCE if what in ("A", "!A") else ENERGY_TOLERANCE
+        print(f"{supply} {what}: Liberty {written[(supply, what)]:.5g}, deck {value:.5g}")
+        assert written[(supply, what)] == pytest.approx(value, rel=tolerance, abs=0), f"{supply} {what}"
+
+        # The two supplies differ by more than the tolerance, so swapping them fails
+        other = deck[{**DECK_ENERGY, **DECK_LEAKAGE}[("VDDH" if supply == "VDD" else "VDD", what)]]
+        assert abs(other - value) > 2 * tolerance * abs(value), f"{supply} {what}: the supplies are too close to tell apart"
 
 
 # Edges on drawn waveforms
@@ -241,7 +357,7 @@ def test_charge_less_standing_current():
     times = np.linspace(0, 10e-9, 1001)
     amperes = np.full_like(times, 2e-6)
     amperes[(times >= 2e-9) & (times < 3e-9)] += 1e-3
-    assert characterise.settled_charge(times, amperes, 0, 10e-9) == pytest.approx(1e-12, rel=0.02)
+    assert characterise.settled_charge(times, amperes, 0, 10e-9) == pytest.approx(1e-12, rel=0.02, abs=0)
 
 
 # The worst state, in both orders
@@ -327,7 +443,7 @@ def test_slowest_corner_sets_the_limit(order):
     limit = characterise.load_limit("LSDN_X1", corners(*names), kits(*names), ranges, linear_probe(4e4, calls), say=print)
     assert limit.corner == "slow" and limit.arc == "A-Y" and limit.table == "rise_transition"
     assert LIMIT * (1 - characterise.LIMIT_TOLERANCE) <= limit.transition <= LIMIT * (1 - characterise.LIMIT_HEADROOM)
-    assert limit.load == pytest.approx((LIMIT - 0.1e-9) / 4e4, rel=characterise.LIMIT_TOLERANCE)
+    assert limit.load == pytest.approx((LIMIT - 0.1e-9) / 4e4, rel=characterise.LIMIT_TOLERANCE, abs=0)
     assert [call[0] for call in calls] == ["slow"] * len(calls) and len(calls) <= 2
 
 
@@ -412,13 +528,13 @@ def test_kit_range_spans_every_template(tmp_path, order):
     path = tmp_path / "kit.lib"
     path.write_text(kit_text(TEMPLATES[::order]), encoding="utf-8")
     kit = characterise.read_kit(path, TYPICAL)
-    assert kit.slews[0] == pytest.approx(0.01e-9) and kit.slews[-1] == pytest.approx(2e-9)
-    assert kit.loads[0] == pytest.approx(0.002e-12) and kit.loads[-1] == pytest.approx(0.3e-12)
+    assert kit.slews[0] == pytest.approx(0.01e-9, rel=1e-6, abs=0) and kit.slews[-1] == pytest.approx(2e-9, rel=1e-6, abs=0)
+    assert kit.loads[0] == pytest.approx(0.002e-12, rel=1e-6, abs=0) and kit.loads[-1] == pytest.approx(0.3e-12, rel=1e-6, abs=0)
     assert len(kit.slews) == len(kit.loads) == 5
     assert kit.thresholds["slew_upper_threshold_pct_fall"] == 70
     assert kit.derate == 0.5
-    assert kit.ramp(1e-9, "rise") == pytest.approx(1e-9 * 0.5 / 0.4)
-    assert kit.max_transition == pytest.approx(2.5e-9)
+    assert kit.ramp(1e-9, "rise") == pytest.approx(1e-9 * 0.5 / 0.4, rel=1e-6, abs=0)
+    assert kit.max_transition == pytest.approx(2.5e-9, rel=1e-6, abs=0)
 
 
 def test_kit_without_max_transition(tmp_path):
@@ -431,7 +547,7 @@ def test_kit_without_max_transition(tmp_path):
 def test_kit_is_read_up_to_its_first_cell(tmp_path):
     path = tmp_path / "kit.lib"
     path.write_text(kit_text(TEMPLATES).rstrip().removesuffix("}") + "  cell (a) {\n    garbled ( ;\n", encoding="utf-8")
-    assert characterise.read_kit(path, TYPICAL).max_transition == pytest.approx(2.5e-9)
+    assert characterise.read_kit(path, TYPICAL).max_transition == pytest.approx(2.5e-9, rel=1e-6, abs=0)
 
 
 def test_kit_header_is_parsed_once(tmp_path, monkeypatch):
@@ -448,7 +564,7 @@ def test_kit_header_is_parsed_once(tmp_path, monkeypatch):
 
     # A changed file is read again
     path.write_text(kit_text(TEMPLATES, limits="  default_max_transition : 1.25;\n"), encoding="utf-8")
-    assert characterise.read_kit(path, TYPICAL).max_transition == pytest.approx(1.25e-9)
+    assert characterise.read_kit(path, TYPICAL).max_transition == pytest.approx(1.25e-9, rel=1e-6, abs=0)
     assert len(parsed) == 2
 
 
@@ -553,7 +669,7 @@ def probe():
 def test_probe_times_the_committed_grid(probe):
     slews, loads = probe.grid("LSDN_X1", probe.TYPICAL_LIB)
     assert len(slews) == len(loads) == 5
-    assert slews[0] == pytest.approx(0.0186e-9) and loads[0] == pytest.approx(1e-15)
+    assert slews[0] == pytest.approx(0.0186e-9, rel=1e-6, abs=0) and loads[0] == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, cell, words", (

@@ -686,7 +686,7 @@ CARD = ".model sg13g2_lv_nmos_psp psp103va type = +1\n+ toxo = '2.2404e-09*sg13g
 def test_model_card_read():
     expression = model_parameter(CARD, "sg13g2_lv_nmos_psp", "toxo", "card")
     assert expression == "2.2404e-09*sg13g2_lv_nmos_toxo"
-    assert evaluate(expression, {"sg13g2_lv_nmos_toxo": 1.04}, "card") == pytest.approx(2.2404e-9 * 1.04)
+    assert evaluate(expression, {"sg13g2_lv_nmos_toxo": 1.04}, "card") == pytest.approx(2.2404e-9 * 1.04, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("card, message", [

@@ -68,7 +68,7 @@ def test_generator_refuses_past_each_slot(limits):
     for slot in SLOTS:
         print(f"{slot}: {limits[slot]} drawn, one step more refused")
         assert "error" not in cells[f"{slot}_AT"], cells[f"{slot}_AT"]
-        assert cells[f"{slot}_AT"]["sites"] >= 21
+        assert cells[f"{slot}_AT"]["sites"] >= 15
         assert f"slot {slot}" in cells[f"{slot}_PAST"]["error"]
 
 
@@ -88,9 +88,10 @@ def test_isolation_gate_refuses_past_each_slot(limits, name):
 
 
 def test_lengths_come_from_the_topology(tmp_path):
-    # Draw LSUP_X1 with every hv length at 0.5 and find 0.5 um gates in the GDS
+    # Draw LSUP_X1 with the input pair and the loads at 0.5 um and find 0.5 um gates in the GDS.
+    # The output stage keeps 0.45 um, the longest its column under the well's top takes.
     topology = topology_for("LSUP_X1")
-    devices = tuple(dataclasses.replace(device, l=0.5) if device.model.startswith("sg13_hv") and device.l == 0.45 else device
+    devices = tuple(dataclasses.replace(device, l=0.5) if device.name in ("MN1", "MN2") else device
                     for device in topology.devices)
     longer = dataclasses.replace(topology, devices=devices)
     gds = tmp_path / "LONG_X1.gds"
@@ -101,23 +102,47 @@ def test_lengths_come_from_the_topology(tmp_path):
     top = drawn.top_cell()
     activ = db.Region(top.begin_shapes_rec(drawn.find_layer(*layers.layer("Activ.drawing"))))
     poly = db.Region(top.begin_shapes_rec(drawn.find_layer(*layers.layer("GatPoly.drawing"))))
-    widths = sorted({round(gate.bbox().width() * drawn.dbu, 3) for gate in (activ & poly).each()})
-    print(f"gate lengths drawn: {widths}")
-    assert widths == [0.13, 0.5]
+    # a gate's length runs across its channel: x in the lower row, y in the well's columns
+    lengths = set()
+    for gate in (activ & poly).each():
+        box = gate.bbox()
+        side = box.width() if box.top * drawn.dbu < 3.78 else box.height()
+        lengths.add(round(side * drawn.dbu, 3))
+    print(f"gate lengths drawn: {sorted(lengths)}")
+    assert lengths == {0.13, 0.45, 0.5}
 
 
 def test_fingers_are_drawn(tmp_path):
+    # The output PMOS is drawn as two fingers in its column whatever out_nf says, and the output
+    # NMOS as fingers short enough for the lower row; the totals are the sizes
     gds = tmp_path / "FOLD_X1.gds"
-    sizes = {**LSUP, "out_nf": 3, "out_n_w": 2.1, "out_p_w": 4.5}
+    sizes = {**LSUP, "out_nf": 3, "out_n_w": 2.1, "out_p_w": 4.5, "load_p_l": 0.6}
     assert "error" not in plan([("FOLD_X1", data().TOPOLOGIES["LSUP"], sizes, gds)])[0]
     drawn = db.Layout()
     drawn.read(str(gds))
     top = drawn.top_cell()
     activ = db.Region(top.begin_shapes_rec(drawn.find_layer(*layers.layer("Activ.drawing"))))
     poly = db.Region(top.begin_shapes_rec(drawn.find_layer(*layers.layer("GatPoly.drawing"))))
-    heights = [round(gate.bbox().height() * drawn.dbu, 3) for gate in (activ & poly).each()]
-    print(f"gate widths drawn: {sorted(heights)}")
-    assert heights.count(1.5) == 3 and heights.count(0.7) == 3
+    upper, lower = [], []
+    for gate in (activ & poly).each():
+        box = gate.bbox()
+        (upper if box.bottom * drawn.dbu > 3.78 else lower).append(box)
+    output_p = [round(box.width() * drawn.dbu, 3) for box in upper if round(box.height() * drawn.dbu, 3) == 0.45]
+    output_n = [round(box.height() * drawn.dbu, 3) for box in lower if round(box.height() * drawn.dbu, 3) == 1.05]
+    print(f"output PMOS fingers: {output_p}, output NMOS fingers: {output_n}")
+    assert output_p == [2.25, 2.25]
+    assert output_n == [1.05, 1.05]
+
+
+def test_generator_refuses_the_keep_out_band(tmp_path):
+    # Bar contacts from the band too: the rails' own tie contacts then lie in it
+    values = json.loads((CASES / "template" / "double_row.json").read_text())
+    values["rail_keep_out"]["layers"] = ["Via1", "Cont"]
+    path = tmp_path / "double_row.json"
+    path.write_text(json.dumps(values))
+    cells = layout.plan([("BARRED_X1", data().TOPOLOGIES["LSUP"], LSUP)], template.read(path).path)["cells"]
+    print(cells[0])
+    assert "enters the keep-out band of the rail at y = 0" in cells[0]["error"]
 
 
 def test_missing_template_fails(tmp_path):

@@ -1,5 +1,6 @@
 """LEF writer tests"""
 
+import json
 import os
 import random
 import subprocess
@@ -114,7 +115,7 @@ def parse_macro(text):
             rects.append(tuple(float(word) for word in words[1:5]))
         elif keyword in ("DIRECTION", "USE", "SHAPE", "ANTENNAMODEL") and pin is not None:
             pin[keyword] = words[1]
-        elif keyword == "ANTENNAGATEAREA":
+        elif keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
             pin[keyword] = (float(words[1]), words[3])
         elif keyword == "END" and len(words) > 1:
             pin = None
@@ -178,7 +179,7 @@ def test_y_holds_metal1_and_metal2(sample):
     assert layers["Metal2"] == [microns(drawing.Y_METAL2)]
 
     # the L-shaped piece is merged and cut into slabs
-    assert layers["Metal1"] == [(1.0, 0.8, 1.56, 1.06), (1.3, 1.06, 1.56, 2.6), (1.3, 4.8, 1.56, 5.4)]
+    assert layers["Metal1"] == [(1.0, 0.8, 1.56, 1.06), (1.3, 1.06, 1.56, 2.6)]
 
 
 def test_loose_metal_in_obstruction(sample):
@@ -202,6 +203,26 @@ def test_antenna_gate_area(sample):
     assert area == pytest.approx(0.5 * 0.13 + 0.8 * 0.13 + 1.0 * 0.45, abs=1e-9)
     assert (layer, pin["ANTENNAMODEL"]) == ("Metal1", "OXIDE1")
     assert "ANTENNAGATEAREA" not in sample["macro"]["pins"]["Y"]
+
+
+def test_antenna_diffusion_area(sample):
+    pin = sample["macro"]["pins"]["Y"]
+
+    # the two contacted drains on Y, by hand; gates and the uncontacted diffusions do not count
+    assert pin["ANTENNADIFFAREA"] == (pytest.approx(drawing.Y_DRAIN_AREA, abs=5e-5), "Metal1")
+    assert pin["ANTENNADIFFAREA"][0] == 0.235
+    assert "ANTENNADIFFAREA" not in sample["macro"]["pins"]["A"]
+    text = sample["text"]
+    assert text.index("ANTENNADIFFAREA 0.235 LAYER Metal1 ;") < text.index("PIN VDD")
+
+
+def test_output_without_drain_fails(tmp_path):
+    shapes = [shape for shape in drawing.SHAPES if shape[0] != "Cont.drawing"]
+    gds = drawing.draw(tmp_path / "no_drain.gds", shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert "output Y of SAMPLE_X1 reaches no source or drain diffusion" in result.stderr
+    assert not lef.exists()
 
 
 def test_two_runs_byte_equal(sample):
@@ -280,7 +301,7 @@ def test_label_off_metal_fails(tmp_path):
 
 
 def test_two_ports_on_one_net_fail(tmp_path):
-    labels = drawing.LABELS + [("Metal1", "A", 1440, 5000)]
+    labels = drawing.LABELS + [("Metal1", "A", 1440, 2000)]
     gds = drawing.draw(tmp_path / "short.gds", labels=labels)
     result, _ = write_cell(tmp_path, gds)
     assert result.returncode != 0
@@ -445,10 +466,116 @@ def test_metal1_pin_one_track_further_passes(tmp_path, grid):
     assert result.returncode == 0, result.stderr
 
 
-def test_metal2_pin_on_rail_track_passes(tmp_path, grid):
+def test_metal2_pin_on_rail_track_fails_for_keep_out(tmp_path, grid):
+    # Metal2 has no rail tracks of its own, but the track next to a rail lies in the keep-out band
     box = landing(grid, 1, rail_tracks(grid)[0])
+    shapes, labels = with_pin_a("Metal2", box)
+    gds = drawing.draw(tmp_path / "metal2.gds", labels=labels, shapes=shapes)
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert f"Metal2 from {shown_box(box).removesuffix(' um')} um lies within 0.55 um of the VSS rail" in result.stderr
+    assert "holds no 0.19 um landing" not in result.stderr
+    assert not lef.exists()
+
+
+def test_metal2_pin_two_tracks_from_rail_passes(tmp_path, grid):
+    box = landing(grid, 1, grid["vss_y"][0] + 2 * grid["y_pitch"])
     shapes, labels = with_pin_a("Metal2", box)
     gds = drawing.draw(tmp_path / "metal2.gds", labels=labels, shapes=shapes)
     result, lef = write_cell(tmp_path, gds)
     assert result.returncode == 0, result.stderr
     assert parse_macro(lef.read_text())["pins"]["A"]["layers"] == {"Metal2": [microns(box)]}
+
+
+# Rail keep-out band: 0.55 um either side of each rail's centre line
+
+# (rail, band edge in nm, side of the rail the shape stands on)
+BAND_EDGES = [
+    ("VDD", 4330, "above"),
+    ("VDD", 3230, "below"),
+    ("VSS", 550, "above"),
+    ("VSS", 7010, "below"),
+]
+
+
+def band_box(edge, side, inside):
+    """A 0.19 um square that ends on the band edge, or 5 nm inside it."""
+    step = 5 if inside else 0
+    if side == "above":
+        return (300, edge - step, 490, edge - step + 190)
+    return (300, edge + step - 190, 490, edge + step)
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Via3"])
+@pytest.mark.parametrize("rail, edge, side", BAND_EDGES)
+def test_shape_inside_keep_out_fails(tmp_path, layer, rail, edge, side):
+    box = band_box(edge, side, inside=True)
+    gds = drawing.draw(tmp_path / "inside.gds", shapes=drawing.SHAPES + [(f"{layer}.drawing", box)])
+    result, lef = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    rail_y = {"VDD": "3.78", "VSS": "0" if edge < 3780 else "7.56"}[rail]
+    assert f"{layer} from ({microns(box)[0]:g}, " in result.stderr
+    assert f"lies within 0.55 um of the {rail} rail at y = {rail_y} um" in result.stderr
+    assert not lef.exists()
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Via3"])
+@pytest.mark.parametrize("rail, edge, side", BAND_EDGES)
+def test_shape_on_keep_out_edge_passes(tmp_path, layer, rail, edge, side):
+    box = band_box(edge, side, inside=False)
+    gds = drawing.draw(tmp_path / "edge.gds", shapes=drawing.SHAPES + [(f"{layer}.drawing", box)])
+    result, _ = write_cell(tmp_path, gds)
+    assert result.returncode == 0, result.stderr
+
+
+def test_every_offending_layer_is_named(tmp_path):
+    shapes = drawing.SHAPES + [("Metal3.drawing", (300, 3700, 500, 3900)), ("Via1.drawing", (700, 7400, 890, 7590))]
+    gds = drawing.draw(tmp_path / "two.gds", shapes=shapes)
+    result, _ = write_cell(tmp_path, gds)
+    assert result.returncode == 1
+    assert "Metal3 from (0.3, 3.7) to (0.5, 3.9) um lies within 0.55 um of the VDD rail" in result.stderr
+    assert "Via1 from (0.7, 7.4) to (0.89, 7.59) um lies within 0.55 um of the VSS rail at y = 7.56" in result.stderr
+
+
+def test_unknown_keep_out_layer_fails(tmp_path):
+    values = json.loads(template.DEFAULT_PATH.read_text(encoding="utf-8"))
+    values["rail_keep_out"]["layers"].append("Metal9")
+    changed = tmp_path / "double_row.json"
+    changed.write_text(json.dumps(values), encoding="utf-8")
+    gds = drawing.draw(tmp_path / f"{CELL}.gds")
+    result, lef = write_cell(tmp_path, gds, SCHEMATIC, "--template", changed)
+    assert result.returncode == 1
+    assert "has no layer named Metal9.drawing" in result.stderr
+    assert not lef.exists()
+
+
+# An end diffusion is 0.07 + 0.16 + 0.11 um long and one between two gates 0.11 + 0.16 + 0.11 um
+END_DIFF = 0.07 + 0.16 + 0.11
+MID_DIFF = 0.11 + 0.16 + 0.11
+
+# Y's drains by hand: ISO_AND_X1's output inverter ends both rows, and LSUP_X1's output NMOS
+# ends the lower row while its PMOS drain sits between the column's two fingers, reached
+# through the poly column that carries Y over the VDD rail
+HAND_SUMS = {
+    "ISO_AND_X1": lambda sizes: END_DIFF * sizes["inv_n_w"] + END_DIFF * sizes["inv_p_w"],
+    "LSUP_X1": lambda sizes: END_DIFF * sizes["out_n_w"] + MID_DIFF * sizes["out_p_w"] / 2,
+}
+
+
+@pytest.mark.parametrize("cell", sorted(HAND_SUMS))
+def test_antenna_diffusion_area_of_a_drawn_cell(tmp_path, cell):
+    from estuary import layout, schematic, sizes
+    from estuary.topology import topology_for
+
+    cell_template = template.read()
+    vector = sizes.read(cell, cell_template)
+    topology = topology_for(cell)
+    gds = layout.draw(cell, topology, vector.sizes, cell_template.path, tmp_path)
+    spice = schematic.write(cell, topology, vector.sizes, tmp_path)
+    result = run_lef(cell, "--gds", gds, "--schematic", spice, "--to", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    by_hand = HAND_SUMS[cell](vector.sizes)
+    pins = parse_macro((tmp_path / f"{cell}.lef").read_text())["pins"]
+    print(f"{cell}: ANTENNADIFFAREA {pins['Y']['ANTENNADIFFAREA']}, by hand {by_hand:.4f}")
+    assert pins["Y"]["ANTENNADIFFAREA"] == (pytest.approx(by_hand, abs=5e-5), "Metal1")

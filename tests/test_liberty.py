@@ -50,23 +50,38 @@ def sample_kit(borrowed=False):
     )
 
 
-def sample_result(cell, corner, kit, leakage=None, greatest=0.2e-12):
+# Each supply's part of every energy and leakage total in the sample results
+PARTS = {"VDD": 0.25, "VDDH": 0.75}
+
+
+def parts(cell):
+    supplies = characterise.supplies_of(cell)
+    return {supply: PARTS[supply] / sum(PARTS[other] for other in supplies) for supply in supplies}
+
+
+def sample_result(cell, corner, kit, leakage=None, greatest=0.2e-12, leakage_shares=None):
     """Tables that grow with slew and load up to greatest, as a characterised cell's would."""
     slews, loads = np.array(kit.slews), np.array(characterise.spread(kit.loads[0], greatest))
     delay = 50e-12 + 0.2 * slews[:, None] + 5e3 * loads[None, :]
-    tables = {}
+    energy = {"rise_power": np.full(delay.shape, 30e-15), "fall_power": np.full(delay.shape, 20e-15)}
+    tables, shares = {}, {}
     for arc in characterise.arcs_of(cell):
         tables[arc.name] = {
             "cell_rise": delay.tolist(), "cell_fall": (0.8 * delay).tolist(),
             "rise_transition": (2 * delay).tolist(), "fall_transition": (1.5 * delay).tolist(),
-            "rise_power": np.full(delay.shape, 30e-15).tolist(), "fall_power": np.full(delay.shape, 20e-15).tolist(),
+            **{name: values.tolist() for name, values in energy.items()},
         }
+        shares[arc.name] = {supply: {name: (part * values).tolist() for name, values in energy.items()}
+                            for supply, part in parts(cell).items()}
     states = characterise.states(cell)
     if leakage is None:
         leakage = {characterise.condition(state): (at + 1) * 10e-12 for at, state in enumerate(states)}
+    if leakage_shares is None:
+        leakage_shares = {when: {supply: part * watts for supply, part in parts(cell).items()} for when, watts in leakage.items()}
     capacitance = {pin: {"rise": 2e-15, "fall": 2.2e-15} for pin in characterise.inputs_of(cell)}
     limit = characterise.Limit(greatest, "slow_1p08V_3p00V_125C", "A-Y", "rise_transition", 2.5e-9, kit.max_transition)
-    return Result(cell, corner.name, list(slews), list(loads), tables, capacitance, leakage, asdict(limit))
+    return Result(cell, corner.name, list(slews), list(loads), tables, capacitance, leakage, asdict(limit),
+                  shares=shares, leakage_shares=leakage_shares)
 
 
 def library_text(corner=CORNERS[0], kit=None, results=None):
@@ -177,8 +192,9 @@ def test_units_of_the_tables():
     timing = pin_group(up, "Y").get_groups("timing")[0]
     delays = timing.get_group("cell_rise").get_array("values")
     assert delays[0][0] == pytest.approx((50e-12 + 0.2 * kit.slews[0] + 5e3 * kit.loads[0]) * 1e9, rel=1e-4)
-    power = pin_group(up, "Y").get_groups("internal_power")[0].get_group("rise_power").get_array("values")
-    assert power[0][0] == pytest.approx(0.03)
+    powers = {text_of(group["related_pg_pin"]): group for group in pin_group(up, "Y").get_groups("internal_power")}
+    assert powers["VDD"].get_group("rise_power").get_array("values")[0][0] == pytest.approx(0.0075)
+    assert powers["VDDH"].get_group("rise_power").get_array("values")[0][0] == pytest.approx(0.0225)
     assert float(pin_group(up, "A")["capacitance"]) == pytest.approx(0.0021)
     assert float(up["area"]) == pytest.approx(liberty.area("LSUP_X1"))
 
@@ -188,6 +204,23 @@ def test_cell_leakage_is_the_worse_state(leakage):
     corner, kit = CORNERS[0], sample_kit()
     text = liberty.text(corner, kit, [sample_result("LSUP_X1", corner, kit, leakage)], CORNERS, "test")
     assert float(cell_group(parse_liberty(text), "LSUP_X1")["cell_leakage_power"]) == 9
+
+
+# !A has the greatest single share, A the greatest total
+SPLIT_LEAKAGE = {"!A": {"VDD": 1e-12, "VDDH": 8e-12}, "A": {"VDD": 5e-12, "VDDH": 5e-12}}
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_cell_leakage_is_the_worse_total(order):
+    corner, kit = CORNERS[0], sample_kit()
+    shares = dict(list(SPLIT_LEAKAGE.items())[::order])
+    leakage = {when: sum(split.values()) for when, split in shares.items()}
+    result = sample_result("LSUP_X1", corner, kit, leakage, leakage_shares=shares)
+    cell = cell_group(parse_liberty(liberty.text(corner, kit, [result], CORNERS, "test")), "LSUP_X1")
+    assert float(cell["cell_leakage_power"]) == 10
+    written = {(text_of(group["when"]), text_of(group["related_pg_pin"])): float(group["value"])
+               for group in cell.get_groups("leakage_power")}
+    assert written == {(when, supply): watts * 1e12 for when, split in SPLIT_LEAKAGE.items() for supply, watts in split.items()}
 
 
 def test_first_line_names_the_command():
@@ -241,10 +274,118 @@ def test_each_cell_spans_its_own_loads():
         assert float(output["max_capacitance"]) == greatest
         tables = [table for timing in output.get_groups("timing") for table in timing.groups]
         tables += [table for power in output.get_groups("internal_power") for table in power.groups]
-        assert len(tables) == 6
+        assert len(tables) == 4 + 2 * len(characterise.supplies_of(cell))
         assert all(table.get_array("index_2")[0][-1] == greatest for table in tables)
     template = library.get_groups("lu_table_template")[0]
     assert template.get_array("index_2")[0][-1] == pytest.approx(0.3)
+
+
+# Each supply's share
+
+def power_groups(library, cell):
+    """{(related_pin, related_pg_pin): internal_power group} of Y, refused where a pair repeats."""
+    found = {}
+    for group in pin_group(cell_group(library, cell), "Y").get_groups("internal_power"):
+        key = (text_of(group["related_pin"]), text_of(group.get("related_pg_pin")))
+        assert key not in found, f"{cell}: two internal_power groups for {key}"
+        found[key] = group
+    return found
+
+
+def leakage_groups(library, cell):
+    found = {}
+    for group in cell_group(library, cell).get_groups("leakage_power"):
+        key = (text_of(group.get("when")), text_of(group.get("related_pg_pin")))
+        assert key not in found, f"{cell}: two leakage_power groups for {key}"
+        found[key] = float(group["value"])
+    return found
+
+
+def test_one_power_group_per_arc_and_supply():
+    library = parse_liberty(library_text())
+    for cell in CELLS:
+        supplies = characterise.supplies_of(cell)
+        arcs = characterise.arcs_of(cell)
+        groups = power_groups(library, cell)
+        assert set(groups) == {(arc.pin, supply) for arc in arcs for supply in supplies}, cell
+        for arc in arcs:
+            for supply, part in parts(cell).items():
+                group = groups[(arc.pin, supply)]
+                assert text_of(group.get("when") or "") == arc.when
+                for name, total in (("rise_power", 0.03), ("fall_power", 0.02)):
+                    values = group.get_group(name).get_array("values")
+                    assert values == pytest.approx(np.full(values.shape, part * total)), f"{cell} {arc.name} {supply} {name}"
+        leakage = leakage_groups(library, cell)
+        assert set(leakage) == {(characterise.condition(state), supply) for state in characterise.states(cell)
+                                for supply in supplies}
+    assert {supply for _, supply in power_groups(library, "ISO_AND_X1")} == {"VDD"}
+
+
+def test_shares_add_up_to_the_totals():
+    corner, kit = CORNERS[0], sample_kit()
+    results = [sample_result(cell, corner, kit) for cell in CELLS]
+    library = parse_liberty(liberty.text(corner, kit, results, CORNERS, "test"))
+    energy_scale = kit.scale("capacitive_load") * kit.scale("voltage") ** 2
+    for result in results:
+        groups = power_groups(library, result.cell)
+        for arc in characterise.arcs_of(result.cell):
+            for name in characterise.POWER_TABLES:
+                written = sum(groups[(arc.pin, supply)].get_group(name).get_array("values")
+                              for supply in characterise.supplies_of(result.cell))
+                total = np.array(result.tables[arc.name][name]) / energy_scale
+                assert written == pytest.approx(total, rel=1e-4), f"{result.cell} {arc.name} {name}"
+
+
+def broken_shares(result, case):
+    """The result with one share changed as case says."""
+    arc = next(iter(result.shares))
+    if case == "missing_supply":
+        del result.shares[arc]["VDDH"]
+    elif case == "missing_table":
+        del result.shares[arc]["VDD"]["fall_power"]
+    elif case == "one_entry_off":
+        result.shares[arc]["VDDH"]["rise_power"][2][3] *= 1 + 1e-6
+    elif case == "garbled":
+        result.shares[arc]["VDD"]["rise_power"][0][0] = "fast"
+    elif case == "not_a_number":
+        result.shares[arc]["VDD"]["rise_power"][0][0] = float("nan")
+    elif case == "short_row":
+        result.shares[arc]["VDD"]["rise_power"] = [row[:-1] for row in result.shares[arc]["VDD"]["rise_power"]]
+    elif case == "leakage_missing_supply":
+        del result.leakage_shares["A"]["VDD"]
+    elif case == "leakage_off":
+        result.leakage_shares["!A"]["VDDH"] *= 1 + 1e-6
+    elif case == "leakage_missing_state":
+        del result.leakage_shares["!A"]
+    return result
+
+
+BROKEN = {
+    "missing_supply": "rise_power of A-Y: shares of VDD, the cell has VDD, VDDH",
+    "missing_table": "fall_power of A-Y: shares of VDDH, the cell has VDD, VDDH",
+    "one_entry_off": "rise_power of A-Y: the shares of VDD, VDDH do not add up to the total",
+    "garbled": "rise_power of A-Y: a share or the total is not a number",
+    "not_a_number": "rise_power of A-Y: a share or the total is not a finite number",
+    "short_row": "rise_power of A-Y: a share or the total is not a number or a table of them",
+    "leakage_missing_supply": "leakage when A: shares of VDDH, the cell has VDD, VDDH",
+    "leakage_off": "leakage when !A: the shares of VDD, VDDH do not add up to the total",
+    "leakage_missing_state": "leakage when !A: shares of no supply",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_shares_that_do_not_fit_fail(case):
+    corner, kit = CORNERS[0], sample_kit()
+    result = broken_shares(sample_result("LSUP_X1", corner, kit), case)
+    with pytest.raises(CharacteriseError, match=re.escape(f"LSUP_X1 at {corner.name}: {BROKEN[case]}")):
+        liberty.text(corner, kit, [result], CORNERS, "test")
+
+
+def test_shares_just_within_the_sum():
+    corner, kit = CORNERS[0], sample_kit()
+    result = sample_result("LSUP_X1", corner, kit)
+    result.shares["A-Y"]["VDDH"]["rise_power"][2][3] *= 1 + 1e-10
+    liberty.text(corner, kit, [result], CORNERS, "test")
 
 
 def test_max_transition_of_the_kit():
@@ -341,6 +482,33 @@ def committed():
         assert len(paths) == 1 and paths[0].is_file(), f"{paths} is missing; make lib writes it"
         found[corner.name] = parse_liberty(paths[0].read_text(encoding="utf-8"))
     return found
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
+def test_committed_power_per_supply(committed, corner):
+    library = committed[corner.name]
+    for cell in CELLS:
+        supplies = characterise.supplies_of(cell)
+        pg_pins = [group.args[0] for group in cell_group(library, cell).get_groups("pg_pin")
+                   if text_of(group["pg_type"]) == "primary_power"]
+        assert pg_pins == list(supplies), f"{cell} at {corner.name}: power pins {pg_pins}"
+        groups = power_groups(library, cell)
+        assert set(groups) == {(arc.pin, supply) for arc in characterise.arcs_of(cell) for supply in supplies}, \
+            f"{cell} at {corner.name}: internal_power groups {sorted(groups)}"
+        for arc in characterise.arcs_of(cell):
+            indexes = {supply: [list(groups[(arc.pin, supply)].get_group(name).get_array(index)[0])
+                                for name in characterise.POWER_TABLES for index in ("index_1", "index_2")]
+                       for supply in supplies}
+            assert all(found == indexes[supplies[0]] for found in indexes.values()), f"{cell} {arc.name} at {corner.name}"
+
+        # The worst state's total is cell_leakage_power
+        leakage = leakage_groups(library, cell)
+        conditions = [characterise.condition(state) for state in characterise.states(cell)]
+        assert set(leakage) == {(when, supply) for when in conditions for supply in supplies}, \
+            f"{cell} at {corner.name}: leakage_power groups {sorted(leakage)}"
+        totals = {when: sum(leakage[(when, supply)] for supply in supplies) for when in conditions}
+        print(f"{cell} at {corner.name}: leakage {totals}, cell_leakage_power {cell_group(library, cell)['cell_leakage_power']}")
+        assert max(totals.values()) == pytest.approx(float(cell_group(library, cell)["cell_leakage_power"]), rel=2e-4)
 
 
 def at_limit(library, cell):

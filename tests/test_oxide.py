@@ -66,7 +66,7 @@ UNDECIDED = {
     "no_such_cell": ("CORE_ONLY", {"cell": "NOPE"}, "has no cell NOPE"),
     "shorted_supplies": ("SHORTED_SUPPLIES", {}, "carries the labels VDD and VDDH"),
     "vddh_label_without_vddh": ("SHORTED_SUPPLIES", {"vddh": False}, "checked without a VDDH supply"),
-    "half_thick_gate": ("HALF_THICK_MN2", {"high": ("Y",)}, "1 of 14 gates (GatPoly over Activ) not extracted"),
+    "half_thick_gate": ("HALF_THICK_MN2", {"high": ("Y",)}, "2 of 17 gates (GatPoly over Activ) not extracted"),
     "thick_oxide_on_gate_corner": ("THICK_CORNER", {"vddh": False}, "1 of 1 gates (GatPoly over Activ) not extracted"),
     "unknown_resistor": ("UNKNOWN_RESISTOR", {}, "1 of 1 GatPoly pieces under PolyRes or RES not extracted"),
     "kit_default_names": ("sg13g2_LevelUp", {}, "no net is labelled VSS"),
@@ -220,7 +220,7 @@ def test_unextracted_gate_is_counted_and_placed(outcomes, drawn, tmp_path):
     gate = kit_cells().half_thick_gate(drawn / "LSUP_ISO0_X1.gds", "LSUP_ISO0_X1", 1, tmp_path / "cut.gds")
     message = str(outcomes["half_thick_gate"])
     print(message)
-    assert f"1 of 14 gates (GatPoly over Activ) not extracted as MOS devices, the first at " \
+    assert f"2 of 17 gates (GatPoly over Activ) not extracted as MOS devices, the first at " \
            f"({gate.center().x:.3f}, {gate.center().y:.3f}) um" in message
 
 
@@ -336,7 +336,7 @@ def test_driver_passes_a_clean_cell(tmp_path, drawn, capsys):
     assert main(["oxide", "LSUP_X1", "--gds", str(folder), "--to", str(tmp_path / "reports")]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert "LSUP_X1: no markers, 8 devices (2 thin), 4 nets at 3.3 V" in printed
+    assert "LSUP_X1: no markers, 11 devices (2 thin), 4 nets at 3.3 V" in printed
 
 
 def test_driver_fails_on_a_marker(tmp_path, drawn, capsys):
@@ -365,8 +365,8 @@ def test_driver_fails_on_an_unextracted_gate(tmp_path, drawn, capsys):
     assert main(arguments) == 1
     printed = capsys.readouterr()
     print(printed.out, printed.err)
-    assert "LSUP_ISO0_X1: failed:" in printed.out and "1 of 14 gates" in printed.out
-    assert "LSUP_X1: no markers, 8 devices (2 thin)" in printed.out
+    assert "LSUP_ISO0_X1: failed:" in printed.out and "2 of 17 gates" in printed.out
+    assert "LSUP_X1: no markers, 11 devices (2 thin)" in printed.out
     assert "1 of 2 cells did not pass" in printed.err
     assert not (tmp_path / "reports" / "LSUP_ISO0_X1.lyrdb").exists()
 

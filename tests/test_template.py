@@ -38,6 +38,7 @@ LIMITS = [
     # sizes
     limit("site.width", 0.005, 0.0),
     limit("rails.width", 0.005, 0.0),
+    limit("rail_keep_out.half_width", 0.005, 0.0),
     limit("vddh.width", 0.005, 0.0),
     limit("vddh.landing_width", 0.005, 0.0),
     limit("vddh.landing_height", 0.005, 0.0),
@@ -85,20 +86,11 @@ LIMITS = [
     limit("levels.low", 0.785, 0.79),
     limit("rows.n_y0", 0.575, 0.57),
     limit("levels.n_top", 2.995, 2.99),
-    limit("rows.n_y1", 3.205, 3.21, {"levels.jogs.2": 3.205}),
+    limit("rows.n_y1", 3.205, 3.21),
     limit("levels.n_top", 3.775, 3.78),
     limit("levels.p_low", 3.785, 3.78),
     limit("levels.p_low", 4.635, 4.64),
     limit("rows.p_y0", 4.355, 4.35),
-
-    # Metal2 jogs
-    limit("levels.jogs.0", 4.64, 4.645),
-    limit("levels.jogs.0", 3.605, 3.60),
-    limit("levels.jogs.1", 4.195, 4.20),
-    limit("levels.jogs.1", 3.005, 3.00),
-    limit("levels.jogs.2", 3.595, 3.60),
-    limit("levels.jogs.2", 2.99, 2.985),
-    limit("rows.n_y1", 3.00, 3.005),
 
     # input inverter and pSD tie
     limit("input_inverter.p_y1", 3.775, 3.78),
@@ -123,7 +115,9 @@ IMPLIED = [
     ("rows.p_y0", 3.78),
 ]
 
-# The piece is 0.40 wide and the rails 0.44, so its centre must stay 0.42 from every rail centre
+# The piece is 0.40 wide and the rails 0.44, so its centre must stay 0.42 from every rail centre.
+# A narrow keep-out band leaves that check the binding one.
+NARROW_BAND = {"rail_keep_out.half_width": 0.05}
 VDDH_LIMITS = [
     ({"vddh.y": 0.42}, {"vddh.y": 0.415}),
     ({"vddh.y": 3.36}, {"vddh.y": 3.365}),
@@ -131,6 +125,17 @@ VDDH_LIMITS = [
     ({"vddh.y": 7.14}, {"vddh.y": 7.145}),
     ({"vddh.width": 0.80, "vddh.y": 4.40}, {"vddh.width": 0.80, "vddh.y": 4.395}),
     ({"rails.width": 0.16, "vddh.y": 7.28}, {"rails.width": 0.16, "vddh.y": 7.285}),
+]
+
+# The band reaches 0.55 from each rail centre, so the 0.40 piece's centre must stay 0.75 away,
+# and a taller landing moves the limit
+KEEP_OUT_LIMITS = [
+    ({"vddh.y": 0.75}, {"vddh.y": 0.745}),
+    ({"vddh.y": 3.03}, {"vddh.y": 3.035}),
+    ({"vddh.y": 4.53}, {"vddh.y": 4.525}),
+    ({"vddh.y": 6.81}, {"vddh.y": 6.815}),
+    ({"vddh.landing_height": 0.60, "vddh.y": 6.71}, {"vddh.landing_height": 0.60, "vddh.y": 6.715}),
+    ({"rail_keep_out.half_width": 0.60, "vddh.y": 6.76}, {"rail_keep_out.half_width": 0.60, "vddh.y": 6.765}),
 ]
 
 OFF_GRID = [
@@ -148,7 +153,7 @@ OFF_GRID = [
     ("ties.contact_offset", 0.162),
     ("rows.p_y0", 4.6401),
     ("well_tie.height", 0.421),
-    ("levels.jogs.1", 3.601),
+    ("levels.p_low", 4.351),
     ("input_inverter.x0", 0.312),
 ]
 
@@ -178,11 +183,17 @@ STRUCTURE = [
     ("rails.vss_y", [0.0], "rails.vss_y = [0.0] is not a list of 2 numbers"),
     ("rails.vss_y", [0.0, 7.56, 7.56], "rails.vss_y"),
     ("rails.vss_y", [0.0, "top"], "rails.vss_y"),
-    ("levels.jogs", [4.2, 3.6], "levels.jogs = [4.2, 3.6] is not a list of 3 numbers"),
-    ("levels.jogs", [4.2, 3.6, 3.0, 2.4], "levels.jogs"),
-    ("levels.jogs", [4.2, "3.6", 3.0], "levels.jogs"),
-    ("levels.jogs", 4.2, "levels.jogs"),
+    ("levels.jogs", [4.2, 3.6, 3.0], "unknown key levels.jogs"),
     ("rows", [0.79, 2.99], "rows must be a JSON object"),
+    ("rail_keep_out", None, "key rail_keep_out is missing"),
+    ("rail_keep_out.layers", None, "key rail_keep_out.layers is missing"),
+    ("rail_keep_out.layers", [], "rail_keep_out.layers = [] is not a list of layer names"),
+    ("rail_keep_out.layers", "Metal2", "rail_keep_out.layers = 'Metal2' is not a list of layer names"),
+    ("rail_keep_out.layers", ["Metal2", 3], "is not a list of layer names"),
+    ("rail_keep_out.layers", ["Metal2", ""], "is not a list of layer names"),
+    ("rail_keep_out.layers", ["Metal2", "Via1", "Metal2"], "rail_keep_out.layers names Metal2 more than once"),
+    ("rail_keep_out.layers", ["Metal1", "Metal2"], "rail_keep_out.layers holds the rail layer Metal1"),
+    ("rail_keep_out.half_width", "0.55", "rail_keep_out.half_width = '0.55' is not a number"),
     ("routing_grid", 0.42, "routing_grid must be a JSON object"),
 ]
 
@@ -219,7 +230,8 @@ def test_case_template_reads():
     assert cell_template.value("rails.vss_y.1") == 7.56
     assert cell_template.value("vddh.landing_layer") == "Metal3"
     assert cell_template["routing_grid"]["landing"] == 0.19
-    assert cell_template.value("levels.jogs") == (4.20, 3.60, 3.00)
+    assert cell_template.value("rail_keep_out.half_width") == 0.55
+    assert cell_template.value("rail_keep_out.layers") == ("Metal2", "Metal3", "Metal4", "Metal5", "Via1", "Via2", "Via3", "Via4")
 
 
 def test_repository_template_reads():
@@ -272,13 +284,6 @@ def test_implied_limit(write_json, key, past_limit):
     assert FAILURE.search(message)
 
 
-@pytest.mark.parametrize("jogs", [[3.00, 3.60, 4.20], [4.20, 4.20, 3.00], [4.20, 3.00, 3.60]])
-def test_jogs_must_fall(write_json, jogs):
-    print(f"levels.jogs = {jogs} must fail")
-    path, read = read_variant(write_json, {"levels.jogs": jogs})
-    expect_failure(read, path.name, "levels.jogs")
-
-
 def test_failure_shows_value_and_bound(write_json):
     print("rows.n_y1 on the VDD rail must fail with both numbers")
     path, read = read_variant(write_json, {"rows.n_y1": 3.78})
@@ -289,9 +294,17 @@ def test_failure_shows_value_and_bound(write_json):
 @pytest.mark.parametrize("at_limit, past_limit", VDDH_LIMITS)
 def test_vddh_clear_of_rails(write_json, at_limit, past_limit):
     print(f"vddh: {at_limit} must pass, {past_limit} must fail")
+    read_variant(write_json, {**NARROW_BAND, **at_limit})[1]()
+    path, read = read_variant(write_json, {**NARROW_BAND, **past_limit})
+    expect_failure(read, path.name, f"vddh.y = {past_limit['vddh.y']}", "rail", "below")
+
+
+@pytest.mark.parametrize("at_limit, past_limit", KEEP_OUT_LIMITS)
+def test_vddh_clear_of_keep_out(write_json, at_limit, past_limit):
+    print(f"keep-out: {at_limit} must pass, {past_limit} must fail")
     read_variant(write_json, at_limit)[1]()
     path, read = read_variant(write_json, past_limit)
-    expect_failure(read, path.name, f"vddh.y = {past_limit['vddh.y']}", "rail", "below")
+    expect_failure(read, path.name, f"vddh.y = {past_limit['vddh.y']}", "inside its keep-out band")
 
 
 @pytest.mark.parametrize("rail_y", [0.0, 3.78, 7.56])

@@ -11,8 +11,10 @@ import pytest
 from conftest import CASES, ROOT
 
 BENCH = ROOT / "benches" / "lsup_x1_vs_kit.py"
+KIT_BENCH = ROOT / "benches" / "kit_vs.py"
 STUBS = CASES / "vs_kit"
 KIT_NETLIST = Path("ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi")
+STDCELL_NETLIST = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 KIT_INIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
 TIMEOUT = 120
@@ -35,16 +37,18 @@ def log_text(figures, extra=""):
 
 
 def fake_kit(folder, netlist="sg13g2_io.spi"):
-    """A PDK_ROOT with a stub IO netlist and start-up file."""
+    """A PDK_ROOT with stub IO and standard-cell netlists and a start-up file."""
     root = folder / "pdk"
-    (root / KIT_NETLIST).parent.mkdir(parents=True)
-    (root / KIT_INIT).parent.mkdir(parents=True)
+    for path in (KIT_NETLIST, STDCELL_NETLIST, KIT_INIT):
+        (root / path).parent.mkdir(parents=True)
     shutil.copy(STUBS / netlist, root / KIT_NETLIST)
+    shutil.copy(STUBS / "sg13g2_stdcell.spice", root / STDCELL_NETLIST)
     (root / KIT_INIT).write_text("* stub start-up file\n", encoding="utf-8")
     return root
 
 
-def run_bench(folder, pdk_root, output="", exit_code=0, cell="LSUP_X1.spice", stub=True, header=None, unset=()):
+def run_bench(folder, pdk_root, output="", exit_code=0, cell="LSUP_X1.spice", stub=True, header=None, unset=(),
+              script=BENCH, arguments=()):
     run_dir = folder / "run"
     run_dir.mkdir(exist_ok=True)
     if header is None:
@@ -67,13 +71,14 @@ def run_bench(folder, pdk_root, output="", exit_code=0, cell="LSUP_X1.spice", st
     for name in unset:
         environment.pop(name, None)
 
-    print(f"$ {BENCH.name} in {run_dir}" + (" (stub ngspice)" if stub else ""))
+    print(f"$ {' '.join([script.name, *arguments])} in {run_dir}" + (" (stub ngspice)" if stub else ""))
     try:
         done = subprocess.run(
-            [sys.executable, str(BENCH)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=TIMEOUT
+            [sys.executable, str(script), *arguments], cwd=ROOT, env=environment, capture_output=True, text=True,
+            timeout=TIMEOUT,
         )
     except subprocess.TimeoutExpired:
-        pytest.fail(f"{BENCH.name} ran past {TIMEOUT} s")
+        pytest.fail(f"{script.name} ran past {TIMEOUT} s")
     print(f"  exit {done.returncode}\n" + done.stdout + done.stderr)
     return done
 
@@ -290,3 +295,145 @@ def test_unexpected_lsup_ports_fail(tmp_path):
 def test_missing_setting_fails(tmp_path, name):
     done = run_bench(tmp_path, fake_kit(tmp_path), log_text(GOOD), unset=[name])
     assert_fails(done, f"${name} is not set")
+
+
+# Kit cells beside the other built cells
+
+BUFFER_GOOD = {name.replace("lsup_", "cell_"): value for name, value in GOOD.items()} | {
+    "kit_rise_ns": 0.8, "kit_fall_ns": 0.7, "input_slew_ns": 0.1,
+}
+
+
+def typical_header(models, libraries=("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt")):
+    lines = [f".lib {models}/{library}" for library in libraries]
+    return "\n".join(lines) + "\n.temp 25\n.param vdd=1.2\n.param vddh=3.3\n"
+
+
+def real_kit():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    for path in (KIT_NETLIST, STDCELL_NETLIST, KIT_INIT):
+        if not (root / path).is_file():
+            pytest.fail(f"the kit has no {root / path}")
+    return root
+
+
+def test_buffer_deck_drives_only_vdd(tmp_path):
+    root = fake_kit(tmp_path)
+    done = run_bench(tmp_path, root, log_text(BUFFER_GOOD), cell="ISO_AND_X1.spice", script=KIT_BENCH,
+                     arguments=("sg13g2_buf_1", "ISO_AND_X1"))
+    assert done.returncode == 0
+    deck = (tmp_path / "run" / "stub_deck.sp").read_text(encoding="utf-8")
+    assert f'.include "{root / STDCELL_NETLIST}"' in deck
+    assert "XKIT y_kit a_kit vdd_kit 0 sg13g2_buf_1" in deck
+    assert "XCELL a_cell 0 y_cell vdd_cell 0 ISO_AND_X1" in deck
+    assert "VDDH_KIT" not in deck and "VDDH_CELL" not in deck
+    assert "let power = -(v(vdd_kit) * i(vdd_KIT))" in deck
+    assert "let swing_y = v(vdd_kit)[0]" in deck
+    assert "print input_slew_ns" in deck and "print kit_rise_ns" in deck and "print kit_fall_ns" in deck
+    result = printed(done)
+    assert result["tpd_ratio"] == pytest.approx(0.5 / 0.8, rel=1e-5)
+    for name in ("kit_rise_ns", "kit_fall_ns", "input_slew_ns"):
+        assert result[name] == pytest.approx(BUFFER_GOOD[name], rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["kit_rise_ns", "kit_fall_ns", "input_slew_ns"])
+def test_buffer_without_an_edge_figure_fails(tmp_path, name):
+    figures = {key: value for key, value in BUFFER_GOOD.items() if key != name}
+    done = run_bench(tmp_path, fake_kit(tmp_path), log_text(figures), cell="ISO_AND_X1.spice", script=KIT_BENCH,
+                     arguments=("sg13g2_buf_1", "ISO_AND_X1"))
+    assert_fails(done, f"printed no {name}")
+
+
+def test_leveldown_deck(tmp_path):
+    root = fake_kit(tmp_path, "sg13g2_io_leveldown.spi")
+    figures = {name: value for name, value in BUFFER_GOOD.items() if not name.endswith(("rise_ns", "fall_ns", "slew_ns"))}
+    done = run_bench(tmp_path, root, log_text(figures), cell="LSDN_X1.spice", script=KIT_BENCH,
+                     arguments=("sg13g2_LevelDown", "LSDN_X1"))
+    assert done.returncode == 0
+    run_dir = tmp_path / "run"
+    deck = (run_dir / "stub_deck.sp").read_text(encoding="utf-8")
+
+    # check the supplies, the input level of each cell and the copied kit netlist
+    assert ".global sub!\nVSUB_KIT sub! 0 0\n" in deck
+    assert "XKIT vdd_kit 0 vddh_kit 0 a_kit y_kit sg13g2_LevelDown" in deck
+    assert "VA_KIT a_kit 0 pwl(0 0 {trise} 0 {trise+ramp} {vddh} {tfall} {vddh} {tfall+ramp} 0)" in deck
+    assert "VA_CELL a_cell 0 pwl(0 0 {trise} 0 {trise+ramp} {vddh} {tfall} {vddh} {tfall+ramp} 0)" in deck
+    assert "let swing_a = v(vddh_cell)[0]\nlet swing_y = v(vdd_cell)[0]" in deck
+    assert f'.include "{run_dir / "sg13g2_io.spi"}"' in deck
+    copy = (run_dir / "sg13g2_io.spi").read_text(encoding="utf-8")
+    assert "* left out for ngspice: XDN iovss core dantenna" in copy
+    assert "\nXDP core iovdd dpantenna" in copy
+
+
+def test_leveldown_without_its_diode_fails(tmp_path):
+    root = fake_kit(tmp_path, "sg13g2_io_leveldown.spi")
+    netlist = root / KIT_NETLIST
+    netlist.write_text(netlist.read_text(encoding="utf-8").replace("XDN ", "XDA "), encoding="utf-8")
+    done = run_bench(tmp_path, root, log_text(GOOD), cell="LSDN_X1.spice", script=KIT_BENCH,
+                     arguments=("sg13g2_LevelDown", "LSDN_X1"))
+    assert_fails(done, "holds no XDN in sg13g2_SecondaryProtection to leave out")
+    assert not (tmp_path / "run" / "stub_deck.sp").exists()
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (("nokit_buf", "LSUP_X1"), "no kit cell nokit_buf"),
+    (("sg13g2_buf_1", "NOKIT_X1"), "no topology for cell NOKIT_X1"),
+    (("sg13g2_buf_1",), "usage: python3 benches/kit_vs.py KIT_CELL CELL"),
+])
+def test_unknown_or_missing_cell_fails(tmp_path, arguments, words):
+    done = run_bench(tmp_path, fake_kit(tmp_path), log_text(GOOD), script=KIT_BENCH, arguments=arguments)
+    assert_fails(done, words)
+
+
+def test_missing_stdcell_netlist_fails(tmp_path):
+    root = fake_kit(tmp_path)
+    (root / STDCELL_NETLIST).unlink()
+    done = run_bench(tmp_path, root, log_text(BUFFER_GOOD), script=KIT_BENCH, arguments=("sg13g2_buf_1", "LSUP_X1"))
+    assert_fails(done, "the kit's standard-cell netlist", str(STDCELL_NETLIST))
+
+
+# The kit buffer on ngspice against the kit's Liberty: a 7 fF stub cell gives it a 35 fF load
+def test_buffer_delay_matches_its_liberty(tmp_path):
+    from estuary import comparison
+
+    root = real_kit()
+    lsup = tmp_path / "LSUP_X1_delay.spice"
+    lsup.write_text(
+        delay_cell(".subckt LSUP_X1 A Y VDD VDDH VSS", ("A", "Y", "VDD", "VDDH", "VSS"), "delay_and", "7f", "0.3n", 100e3),
+        encoding="utf-8",
+    )
+    done = run_bench(tmp_path, root, cell=lsup, stub=False, header=typical_header(root / MODELS), script=KIT_BENCH,
+                     arguments=("sg13g2_buf_1", "LSUP_X1"))
+    assert done.returncode == 0
+    result = printed(done)
+    assert result["load_ff"] == pytest.approx(35, rel=0.03)
+    assert result["input_slew_ns"] == pytest.approx(0.1, rel=1e-3)
+    assert result["kit_tpd_ns"] == max(result["kit_rise_ns"], result["kit_fall_ns"])
+
+    # compare each edge with the kit's typical Liberty at the bench's own slew and load
+    corner = comparison.read_config().typical
+    liberty = comparison.liberty_delays(comparison.kit_paths(str(root)).lib, "sg13g2_buf_1", corner,
+                                        result["input_slew_ns"], result["load_ff"])
+    simulated = {"rise": result["kit_rise_ns"], "fall": result["kit_fall_ns"]}
+    greater = comparison.check_liberty("LSUP_X1", simulated, liberty)
+    print(f"  sg13g2_buf_1 at {result['load_ff']:.4g} fF: rise {simulated['rise']:.4g} ns against {liberty['rise']:.4g}, "
+          f"fall {simulated['fall']:.4g} ns against {liberty['fall']:.4g}, greater difference {100 * greater:+.2f}%")
+
+
+def test_leveldown_runs_on_ngspice(tmp_path):
+    root = real_kit()
+    lsdn = tmp_path / "LSDN_X1_delay.spice"
+    lsdn.write_text(
+        delay_cell(".subckt LSDN_X1 A Y VDD VDDH VSS", ("A", "Y", "VDDH", "VDD", "VSS"), "delay_and", "2f", "0.4n", 100e3),
+        encoding="utf-8",
+    )
+    header = typical_header(root / MODELS, ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
+                                            "cornerDIO.lib dio_tt"))
+    done = run_bench(tmp_path, root, cell=lsdn, stub=False, header=header, script=KIT_BENCH,
+                     arguments=("sg13g2_LevelDown", "LSDN_X1"))
+    assert done.returncode == 0
+    result = printed(done)
+    assert result["cell_tpd_ns"] == pytest.approx(0.4, abs=0.01)
+    assert 0 < result["kit_tpd_ns"] < 2

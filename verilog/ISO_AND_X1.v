@@ -1,5 +1,5 @@
 // made by: python -m estuary verilog ISO_AND_X1 --lib lib/estuary_typ_1p20V_3p30V_25C.lib
-// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01696 pF).
+// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01388 pF).
 `timescale 1ns/10ps
 `celldefine
 module ISO_AND_X1 (Y, A, ISO
@@ -19,8 +19,8 @@ module ISO_AND_X1 (Y, A, ISO
 	assign Y = A & ~ISO;
 
 	specify
-		if (!ISO) (A => Y) = (0.21683, 0.2024);
-		if (A) (ISO => Y) = (0.23758, 0.22172);
+		if (!ISO) (A => Y) = (0.2099, 0.20096);
+		if (A) (ISO => Y) = (0.22906, 0.23905);
 	endspecify
 
 endmodule

@@ -1,5 +1,5 @@
 // made by: python -m estuary verilog LSDN_X1 --lib lib/estuary_typ_1p20V_3p30V_25C.lib
-// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.006478 pF).
+// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.006485 pF).
 `timescale 1ns/10ps
 `celldefine
 module LSDN_X1 (Y, A
@@ -19,7 +19,7 @@ module LSDN_X1 (Y, A
 	assign Y = A;
 
 	specify
-		(A => Y) = (0.46856, 0.28959);
+		(A => Y) = (0.47843, 0.28872);
 	endspecify
 
 endmodule

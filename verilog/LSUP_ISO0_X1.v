@@ -1,5 +1,5 @@
 // made by: python -m estuary verilog LSUP_ISO0_X1 --lib lib/estuary_typ_1p20V_3p30V_25C.lib
-// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01478 pF).
+// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01488 pF).
 `timescale 1ns/10ps
 `celldefine
 module LSUP_ISO0_X1 (Y, A, ISO
@@ -20,8 +20,8 @@ module LSUP_ISO0_X1 (Y, A, ISO
 	assign Y = A & ~ISO;
 
 	specify
-		if (!ISO) (A => Y) = (0.66333, 0.82263);
-		if (A) (ISO => Y) = (0.68316, 0.88872);
+		if (!ISO) (A => Y) = (0.62792, 0.76416);
+		if (A) (ISO => Y) = (0.64182, 0.81058);
 	endspecify
 
 endmodule

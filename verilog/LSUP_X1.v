@@ -1,5 +1,5 @@
 // made by: python -m estuary verilog LSUP_X1 --lib lib/estuary_typ_1p20V_3p30V_25C.lib
-// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01479 pF).
+// Delays are cell_rise and cell_fall of estuary_typ_1p20V_3p30V_25C at the middle entry of each index (input transition 0.216 ns, load 0.01489 pF).
 `timescale 1ns/10ps
 `celldefine
 module LSUP_X1 (Y, A
@@ -19,7 +19,7 @@ module LSUP_X1 (Y, A
 	assign Y = A;
 
 	specify
-		(A => Y) = (0.49757, 0.61506);
+		(A => Y) = (0.47955, 0.58277);
 	endspecify
 
 endmodule

@@ -43,16 +43,30 @@ proc place_fixed { block name x y } {
   return [[$inst getMaster] getWidth]
 }
 
-# The 3.3 V cells and the flip-flops beside LSUP_X1 stand FIXED in the second double row,
-# so the VDDH stripe is drawn over their landings. LSUP_X1 abuts a kit cell on each side.
-lassign [lindex $double_rows 1] row_y row_x
-set site [[lindex [lindex $double_rows 1] 3] getWidth]
-set x [expr { $row_x + 8 * $site }]
-foreach name {d0_reg up d1_reg up_iso down gate} {
-  set x [expr { $x + [place_fixed $block $name $x $row_y] }]
+# One instance of each cell stands FIXED under a TopMetal1 VDD strap and one under a VSS strap,
+# where pdngen drops its via stack on the followpins. The strap centres follow pdn.tcl (the
+# offset of the first VDD strap from the core, and half the VDD-to-VSS spacing of a pair).
+# Each cell's offset puts the strap centre over its middle-rail crossing, where a via stack
+# on Metal2 would short its latch or output node. The free instances are left to the placer.
+set core [$block getCoreArea]
+set core_x [$core xMin]
+set vdd_strap [expr { $core_x + round(13.6 * $dbu) }]
+set vss_strap [expr { $vdd_strap + round(25.2 * $dbu) }]
+set offsets {up 6.7 up_iso 8.0 down 3.4 gate 1.2}
+set row_index 1
+foreach {kind offset} $offsets {
+  lassign [lindex $double_rows $row_index] row_y row_x
+  set site [[lindex [lindex $double_rows $row_index] 3] getWidth]
+  foreach {strap suffix} [list $vdd_strap vdd $vss_strap vss] {
+    set x [expr { $strap - round($offset * $dbu) }]
+    set x [expr { $row_x + (($x - $row_x) / $site) * $site }]
+    place_fixed $block ${kind}_$suffix $x $row_y
+    puts "afe_ctrl: ${kind}_$suffix FIXED at x = [expr { $x / double($dbu) }] um, y = [expr { $row_y / double($dbu) }] um,\
+ strap centre [expr { ($strap - $x) / double($dbu) }] um into the cell"
+  }
+  incr row_index 2
 }
-puts "afe_ctrl: placed d0_reg, up, d1_reg, up_iso, down and gate FIXED at y = [expr { $row_y / double($dbu) }] um"
 
 # Keep buffers off the 3.3 V nets. dont_touch goes on the nets, because global_connect skips
 # a dont_touch instance.
-set_dont_touch [get_nets {hv_in hv_out[0] hv_out[1]}]
+set_dont_touch [get_nets {hv_in[*] hv_out[*]}]

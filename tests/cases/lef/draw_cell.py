@@ -22,9 +22,16 @@ VDDH_PIECE = (360, 6100, 1560, 6500)
 VDDH_VIAS = [(560, 6205, 750, 6395), (1170, 6205, 1360, 6395)]
 VDDH_LANDING = (460, 6100, 1460, 6500)
 A_PIN = (350, 1000, 610, 2000)
-Y_METAL1 = [(1000, 800, 1560, 1060), (1300, 800, 1560, 2600), (1300, 4800, 1560, 5400)]
-Y_VIAS = [(1345, 2340, 1535, 2530), (1345, 4870, 1535, 5060)]
-Y_METAL2 = (1300, 2300, 1600, 5100)
+Y_METAL1 = [(1000, 800, 1560, 1060), (1300, 800, 1560, 2600)]
+Y_VIAS = [(1345, 2340, 1535, 2530)]
+# Y's Metal2 stops on the edge of the VDD rail's keep-out band (3.78 - 0.55 um)
+Y_METAL2 = (1300, 2300, 1600, 3230)
+# two transistors whose drains on Y hold 0.25 x 0.5 and 0.22 x 0.5 um2; their other
+# diffusions have no contact
+DEVICE_ACTIV = [(1100, 450, 1700, 950), (1100, 1500, 1700, 2000)]
+DEVICE_GATES = [(1350, 300, 1480, 1100), (1350, 1350, 1480, 2150)]
+DRAIN_CONTACTS = [(1160, 780, 1320, 940), (1490, 1600, 1550, 1760)]
+Y_DRAIN_AREA = 0.25 * 0.5 + 0.22 * 0.5
 LOOSE_WIRE = (700, 1300, 900, 3000)
 LOOSE_METAL3 = (200, 2000, 1700, 2200)
 
@@ -42,6 +49,9 @@ SHAPES += [("Metal1.drawing", rail) for rail in VSS_RAILS]
 SHAPES += [("Metal1.drawing", piece) for piece in Y_METAL1]
 SHAPES += [("Via1.drawing", via) for via in Y_VIAS]
 SHAPES += [("Via2.drawing", via) for via in VDDH_VIAS]
+SHAPES += [("Activ.drawing", box) for box in DEVICE_ACTIV]
+SHAPES += [("GatPoly.drawing", box) for box in DEVICE_GATES]
+SHAPES += [("Cont.drawing", box) for box in DRAIN_CONTACTS]
 
 LABELS = [
     ("Metal1", "VSS", 960, 0),

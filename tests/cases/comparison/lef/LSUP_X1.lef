@@ -1,0 +1,15 @@
+# LSUP_X1 outline for the comparison tests
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO LSUP_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN LSUP_X1 0 0 ;
+  SIZE 10.08 BY 7.56 ;
+  SYMMETRY Y ;
+  SITE CoreSiteDouble ;
+END LSUP_X1
+
+END LIBRARY

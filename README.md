@@ -6,16 +6,16 @@ estuary-sizer is a library of level shifters and isolation cells for the IHP SG1
 
 | Cell | Function | Input (domain) | Output (domain) | Sites | Size (um) | Area (um2) |
 |---|---|---|---|---|---|---|
-| LSUP_X1 | Y = A | A (VDD) | Y (VDDH) | 21 | 10.08 x 7.56 | 76.2 |
-| LSDN_X1 | Y = A | A (VDDH) | Y (VDD) | 21 | 10.08 x 7.56 | 76.2 |
-| LSUP_ISO0_X1 | Y = A & !ISO | A, ISO (VDD) | Y (VDDH) | 24 | 11.52 x 7.56 | 87.1 |
+| LSUP_X1 | Y = A | A (VDD) | Y (VDDH) | 16 | 7.68 x 7.56 | 58.1 |
+| LSDN_X1 | Y = A | A (VDDH) | Y (VDD) | 16 | 7.68 x 7.56 | 58.1 |
+| LSUP_ISO0_X1 | Y = A & !ISO | A, ISO (VDD) | Y (VDDH) | 19 | 9.12 x 7.56 | 68.9 |
 | ISO_AND_X1 | Y = A & !ISO | A, ISO (VDD) | Y (VDD) | 5 | 2.40 x 7.56 | 18.1 |
 
-For scale, sg13g2_buf_1 is 7.26 um2 (1.92 by 3.78 um in the kit's LEF), so each cell takes the room of about ten and a half kit buffers. The sizes come from `python -m estuary report LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1` on the GDS that `make` draws.
+For scale, sg13g2_buf_1 is 7.26 um2 (1.92 by 3.78 um in the kit's LEF), so LSUP_X1 and LSDN_X1 take the room of eight kit buffers and LSUP_ISO0_X1 that of nine and a half. The sizes come from `python -m estuary report LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1` on the GDS that `make` draws.
 
 LSUP_X1 is the cross-coupled shifter of the mixed-supply I/O buffer report (section II.A, Fig. 3). A thin-oxide inverter on VDD makes the complement of A, two hv NMOS pull the latch nodes down against two cross-coupled hv PMOS on VDDH, and an hv inverter on VDDH drives Y. LSDN_X1 is the report's two-inverter converter (section II.A, Fig. 2): an hv inverter on VDDH followed by an inverter on VDD whose devices are hv because their gates swing to 3.3 V. Every device whose gate, source or drain can reach 3.3 V is sg13_hv_nmos or sg13_hv_pmos with L of 0.45 um or more.
 
-The two isolation cells share one thin-oxide isolation gate on VDD. A NAND2 of A and the inverted ISO makes AN, and an inverter of AN gives A & !ISO. A drives only the NAND's gates, and its NMOS is in series with one that ISO turns off, so a floating A draws only leakage while ISO is high. ISO_AND_X1 is that gate alone, with its inverter driving Y. LSUP_ISO0_X1 puts it in place of the LSUP input inverter, with A & !ISO on the first input NMOS and AN on the second, so ISO high pulls the latch node X up and holds Y at 0 V. The NAND2 stands in the lower kit row and the ISO inverter and the output inverter in the upper one, where they share one diffusion and so one width (`inv_n_w`, `inv_p_w`).
+The two isolation cells share one thin-oxide isolation gate on VDD. A NAND2 of A and the inverted ISO makes AN, and an inverter of AN gives A & !ISO. A drives only the NAND's gates, and its NMOS is in series with one that ISO turns off, so a floating A draws only leakage while ISO is high. ISO_AND_X1 is that gate alone, with its inverter driving Y. LSUP_ISO0_X1 puts it in place of the LSUP input inverter, with A & !ISO on the first input NMOS and AN on the second, so ISO high pulls the latch node X up and holds Y at 0 V. The NAND2 and the inverter of AN stand in one chain in the lower kit row, and the ISO inverter is mirrored above that inverter in the upper row with the same widths (`inv_n_w`, `inv_p_w`).
 
 The other cells of the library (LSDN_CC_X1, LSUP_X2, LSUP_X4, LSDN_X2, LSDN_ISO0_X1, LSUP_ISO1_X1 and ISO_OR_X1) are named in the sign-off configuration from the start and stand in `signoff/pending` until they are built. Two of them carry a rule already:
 
@@ -28,16 +28,39 @@ The other cells of the library (LSDN_CC_X1, LSUP_X2, LSUP_X4, LSDN_X2, LSDN_ISO0
 |---|---|---|
 | A | Metal1 | input |
 | ISO | Metal1 | isolation enable, asserted high, a VDD signal (isolation cells) |
-| Y | Metal1, with a Metal2 piece inside the cell | output |
+| Y | Metal1, and on LSDN_X1 a Metal2 piece inside the cell | output |
 | VDD | Metal1 rail at y = 3.78 um | 1.2 V supply |
 | VDDH | Metal2 piece, 0.40 um tall and centred at y = 6.30 um, with two Via2 and a 1.0 by 0.4 um Metal3 landing over it | 3.3 V supply (not on ISO_AND_X1) |
 | VSS | Metal1 rails at y = 0 and y = 7.56 um | ground |
 
-The site is `CoreSiteDouble` (0.48 by 7.56 um, `lef/estuary_site.lef`). Create the rows with `initialize_floorplan ... -site CoreSite -additional_sites CoreSiteDouble`. A cell may be mirrored about its vertical axis but never flipped upside down (`SYMMETRY Y`), which keeps VDDH at the same height in every placed cell. The two VSS rails of a cell meet only through the block's followpins. Each cell keeps 1.80 um between its 3.3 V NWell and any 1.2 V NWell, including a neighbour's, so any cell can stand beside any kit cell.
+The site is `CoreSiteDouble` (0.48 by 7.56 um, `lef/estuary_site.lef`). Create the rows with `initialize_floorplan ... -site CoreSite -additional_sites CoreSiteDouble`. A cell may be mirrored about its vertical axis but never flipped upside down (`SYMMETRY Y`), which keeps VDDH at the same height in every placed cell. The two VSS rails of a cell meet only through the block's followpins. Every cell has a 1.2 V band at its left edge, tied to VDD under the rail, and ISO_AND_X1 is one band from edge to edge. LSUP_X1, LSUP_ISO0_X1 and LSDN_X1 have no band at their right edge, where a neighbour's 1.2 V NWell reaches 0.24 um into the cell. Each cell keeps 1.80 um between its 3.3 V NWell and any 1.2 V NWell, including a neighbour's, so any cell can stand beside any kit cell.
+
+### Rail keep-out
+
+No cell draws Metal2 to Metal5 or Via1 to Via4 within 0.55 um of a rail's centre line, so each rail (y = 0, 3.78 and 7.56 um) has a keep-out band 1.10 um wide. Wherever a power strap crosses a row, the power grid drops a via stack from the strap onto the Metal1 followpin, and pdngen ignores a CORE cell's OBS. Cell metal in the band would therefore short to that stack or break its spacing, while the router, `check_placement` and `check_power_grid` stay clean. The band is as wide as the stack's pads plus each layer's spacing rule. On the ihp-sg13g2 platform's grid (TopMetal1 straps 2.2 um wide over 0.44 um Metal1 followpins), pdngen puts one row of cuts in each via layer and these pads around them:
+
+| Layer | Pad in the stack (um) | Half its height (um) | Spacing in the SG13G2 Layout Rules (um) | Reach from the rail's centre (um) |
+|---|---|---|---|---|
+| Via1 to Via4 | cuts 0.19 square | 0.095 | 0.22 (V1.b, V2.b, V3.b, V4.b, sections 5.19 and 5.20) | 0.315 |
+| Metal2, Metal4 | 1.84 by 0.29 | 0.145 | 0.24 (Mn.e, section 5.17, for a cell shape wider than 0.39 um over a run longer than 1.0 um) | 0.385 |
+| Metal3 | 1.93 by 0.20 | 0.10 | 0.24 (Mn.e) | 0.34 |
+| Metal5 | 1.46 by 0.62, under TopVia1 | 0.31 | 0.24 (M5.e, since the pad itself is wider than 0.39 um and 1.46 um long) | 0.55 |
+
+The Metal5 pad under TopVia1 sets the band, which the template states once (`rail_keep_out`, with the layers it bars). The generators refuse to draw a barred layer inside it, and the LEF writer refuses a cell with such a shape and names the layer, the shape and the rail. A net that must cross the VDD rail does so in GatPoly between the rail's ties, either as a gate that runs on across the rail or as a poly column with a contact on each side. Because of the band, pin shapes on Metal2 and Metal3 also stay off the tracks next to a rail (y = 0.42, 3.36, 4.20 and 7.14 um).
 
 The signal pins are placed for the block's routing grid: Metal2 tracks every 0.48 um in x, and Metal1 and Metal3 tracks every 0.42 um in y, both counted from the cell origin. Every signal pin shape holds a 0.19 um via cut centred on a crossing of that grid. A Metal1 shape does not count a crossing on a rail or on the track next to one (y = 0.42, 3.36, 4.20 and 7.14 um), because a wire or Via1 there breaks the Metal1 spacing to the rail. The LEF writer refuses a cell whose pin misses the grid.
 
 The VDDH Metal2 piece is only as long as the cell's own VDDH wiring and its two Via2 need, so vertical Metal2 routes can cross the rest of the cell. Feed VDDH from a horizontal Metal3 stripe along the row at y = 6.30 um, which joins each cell's Metal3 landing by overlap. The landing is needed because OpenROAD's pdngen makes no via onto a CORE cell's pin.
+
+### In a block
+
+A block that uses the cells needs three settings beyond the rows and the VDDH stripe, because nothing else in the flow notices when they are missing:
+
+- Set `DONT_BUFFER_PORTS = 1` and put dont_touch on every 3.3 V net (the nets, not the cells, because `global_connect` skips a dont_touch instance). Without them, a trial block got twelve sg13g2_buf_1 on its 3.3 V ports. The router reported no violation and LVS passed, and only the oxide deck caught the thin-oxide buffers, with 40 markers.
+- Run `python -m estuary oxide-layout 6_final.gds --cell TOP --high PORT,PORT` on the routed GDS, naming every 3.3 V port.
+- Lock a cell that must stay mirrored (place it FIXED). The legaliser in CTS undoes the flips of `optimize_mirroring`.
+
+`block/afe_ctrl` does all three. Its floorplan hook also places one instance of each cell under a TopMetal1 VDD strap and one under a VSS strap, across the middle rail where a cell drawn before the keep-out band shorted to the via stack, and leaves a third instance of each cell to the placer.
 
 ## Power sequence
 
@@ -75,21 +98,21 @@ The power-sequence figures of LSUP_ISO0_X1 come from a bench of their own, `benc
 
 A run prints its figures only if Y, X and XB each moved by less than 1% of VDDH between 10 s and 100 s. Otherwise it prints an error line in their place, so signoff gets no value for their rows.
 
-These figures come from `signoff sim signoff/estuary.toml lsup_iso0_x1_power --samples 0 -j 2` on the extracted netlist:
+These figures come from `signoff sim signoff/estuary.toml lsup_iso0_x1_power --samples 0 -j 6` on the extracted netlist of the cell as now drawn (19 sites):
 
 | Corner | Temperature | powerup_pct | powerup_vddh_nw | vdd_off_pct | vdd_off_leak_nw |
 |---|---|---|---|---|---|
-| typ | -40 C | 7.3e-10 | 7.4e-5 | 1.2e-5 | 7.4e-5 |
-| typ | 25 C | 1.0e-8 | 0.0014 | 1.8e-6 | 0.0014 |
-| typ | 125 C | 100 | 0.72 | 6.7e-6 | 0.52 |
-| slow | -40 C | 1.7e-10 | 2.4e-5 | 1.2e-5 | 2.5e-5 |
-| slow | 125 C | 2.9e-6 | 0.15 | 4.0e-6 | 0.15 |
-| fast | -40 C | 3.3e-8 | 0.0032 | 1.1e-5 | 0.0032 |
-| fast | 125 C | 100 | 2.64 | 1.5e-5 | 2.14 |
-| sf | -40 C | 7.2e-9 | 6.5e-4 | 1.0e-5 | 6.5e-4 |
-| sf | 125 C | 2.17 | 82400 | 9.8e-6 | 0.68 |
+| typ | -40 C | 8.8e-10 | 9.5e-5 | 1.2e-6 | 9.5e-5 |
+| typ | 25 C | 1.2e-8 | 0.0015 | 1.5e-6 | 0.0015 |
+| typ | 125 C | 100 | 0.64 | 8.9e-6 | 0.59 |
+| slow | -40 C | 3.3e-10 | 4.3e-5 | 1.3e-6 | 4.3e-5 |
+| slow | 125 C | 99.95 | 763 | 5.3e-6 | 0.16 |
+| fast | -40 C | 3.3e-8 | 0.0032 | 1.1e-6 | 0.0032 |
+| fast | 125 C | 100 | 2.68 | 2.0e-5 | 2.58 |
+| sf | -40 C | 7.4e-9 | 6.8e-4 | 9.7e-7 | 6.8e-4 |
+| sf | 125 C | 3.52 | 123700 | 1.3e-5 | 0.81 |
 
-The rows lsup_iso0_x1_vdd_off (at most 10%) and lsup_iso0_x1_vdd_off_leak (at most 60 nW) run at -40 C and 125 C of every corner, and both are met, the worst being 1.5e-5% and 2.14 nW at fast and 125 C. The stretch row lsup_iso0_x1_powerup (at most 10%) runs at each corner's own temperature, and is met with 2.9e-6% at slow and 125 C as the worst. That row does not run typ, fast and sf at 125 C. There the typ and fast latches flip after the ramp and settle with Y at VDDH, and at sf Y settles at 2.2% of VDDH while VDDH draws 82 uW for good, because X stays part-way and the output inverter conducts. With `--schematic`, the same command gives 2.16% and 82.5 uW at sf and 125 C, Y at VDDH at typ and fast at 125 C, and at most 1.5e-5% and 2.23 nW for the VDD-off rows (fast, 125 C).
+The rows lsup_iso0_x1_vdd_off (at most 10%) and lsup_iso0_x1_vdd_off_leak (at most 60 nW) run at -40 C and 125 C of every corner, and both are met, the worst being 2.0e-5% and 2.58 nW at fast and 125 C. The stretch row lsup_iso0_x1_powerup (at most 10%) runs at each corner's own temperature and is missed at slow and 125 C, where Y settles at 99.95% of VDDH. The cell as drawn before the rail keep-out band met it there with 2.9e-6%. At 125 C the typ and fast latches also flip after the ramp and settle with Y at VDDH, and at sf Y settles at 3.5% of VDDH while VDDH draws 124 uW for good, because X stays part-way and the output inverter conducts. With VDD absent at power-up, the state of Y is therefore not defined at 125 C, which is why the power sequence above asks for VDD first.
 
 Each run takes 6 to 7 s on one core. On a machine shared with other jobs, the 12 runs of that command (four corners at -40 C, 125 C and their own temperatures) took 45 to 49 s of wall time with `-j 2`, and the 8 runs at -40 C and 125 C alone (`--at temp=-40,125`) took 37 s.
 
@@ -103,10 +126,10 @@ Each table has five input transitions and five loads on Y. The input transitions
 
 | Cell | max_capacitance | Set by | Transition there |
 |---|---|---|---|
-| LSUP_X1 | 218.6 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4995 ns |
-| LSDN_X1 | 41.97 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4997 ns |
-| LSUP_ISO0_X1 | 218.5 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4994 ns |
-| ISO_AND_X1 | 287.8 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.4972 ns |
+| LSUP_X1 | 221.7 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.5011 ns |
+| LSDN_X1 | 42.05 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.5000 ns |
+| LSUP_ISO0_X1 | 221.4 fF | rise_transition of ISO-Y at slow_1p08V_3p00V_125C | 2.4979 ns |
+| ISO_AND_X1 | 192.7 fF | fall_transition of A-Y at slow_1p08V_3p00V_125C | 2.4987 ns |
 
 At the kit's own limit of 300 fF, LSDN_X1's rise transition would be 10.8 ns at typ and 17.2 ns at slow. max_capacitance is found by simulation in three steps:
 
@@ -127,10 +150,27 @@ At the kit's own limit of 300 fF, LSDN_X1's rise transition would be 10.8 ns at 
 |---|---|
 | cell_rise, cell_fall | from the input at 50% of its swing to Y at 50% of its swing |
 | rise_transition, fall_transition | Y from 20% to 80% of its swing |
-| rise_power, fall_power | energy drawn from VDD and VDDH over one edge of Y, less leakage, and on a rise less the load's C x V^2 at Y's supply |
+| rise_power, fall_power | per supply, the energy drawn from it over one edge of Y, less its leakage, and on a rise less the load's C x V^2 where it is Y's supply |
 | rise_capacitance, fall_capacitance | charge over swing of the input edge at 0.06338 ns and 1 fF, with capacitance as their mean |
-| leakage_power | static power from VDD and VDDH in each input state, from an operating point |
-| cell_leakage_power | the worst input state |
+| leakage_power | per supply, its static power in each input state, from an operating point |
+| cell_leakage_power | the input state with the greatest total over the supplies |
+
+Each arc has one internal_power group per supply of the cell and each input state one leakage_power group per supply, each naming its supply with related_pg_pin, as in the kit's sg13g2_io libraries. A power report can therefore tell VDD from VDDH. ISO_AND_X1 has no VDDH, so it has one group per arc and state, related to VDD. The groups of an arc add up to the energy of both supplies, which is what signoff's arcs check compares, and the writer refuses a result whose shares do not add up to its totals.
+
+`tests/test_characterise.py` checks the split against a deck of its own, `tests/cases/characterise/lsup_x1_supplies.sp`. The deck drives LSUP_X1 at typ with the characteriser's input edge (0.216 ns) into 20 fF, integrates each supply's current with `.meas` and takes each one's settled current as its leakage. The test runs the characteriser at the same point, writes and reads back the Liberty, and requires each supply's energy within 1% of the deck and its leakage within 5%. Leakage is looser because the characteriser's operating point runs at abstol 1e-13, which leaves the 0.4 pA that VDDH supplies with A high about 1% off.
+
+| LSUP_X1 at typ, 0.216 ns, 20 fF | Liberty | Deck |
+|---|---|---|
+| rise_power, VDD | -1.698 fJ | -1.697 fJ |
+| rise_power, VDDH | 165.35 fJ | 165.35 fJ |
+| fall_power, VDD | 11.117 fJ | 11.116 fJ |
+| fall_power, VDDH | 150.42 fJ | 150.42 fJ |
+| leakage_power !A, VDD | 24.110 pW | 24.110 pW |
+| leakage_power !A, VDDH | 1.657 pW | 1.657 pW |
+| leakage_power A, VDD | 41.325 pW | 41.325 pW |
+| leakage_power A, VDDH | 1.356 pW | 1.364 pW |
+
+These come from `taskset -c 2,3 build/venv/bin/python -m pytest -s tests/test_characterise.py -k supply_shares` on the extracted netlist. With the shares of either supply swapped, the load's C x V^2 taken off twice or off VDD, or VDD's energy halved, the test fails.
 
 Every signal pin names the supply of its domain in `cells/topologies.py` as its related power pin, and `voltage_map` gives VDD, VDDH and VSS at the corner. input_voltage_range and output_voltage_range span the four corners (VDD from 1.08 to 1.32 V, VDDH from 3.0 to 3.6 V). Like leak_nw, leakage leaves out the gate current that the driver of an input delivers. At fast and -40 C this is most of what LSUP_X1 draws with A high (25 pW from its supplies, 95 pW with A's source in signoff's arcs check).
 
@@ -143,7 +183,7 @@ Each simulation of a cell at a corner is one ngspice session on one thread, so t
 | LSUP_ISO0_X1 | 54 | 30.3 | 13.7 | 28.7 / 32.5 / 35.8 / 35.1 |
 | ISO_AND_X1 | 54 | 11.4 | 2.4 | 11.7 / 12.3 / 11.0 / 10.0 |
 
-These times come from `taskset -c 2,3 make characterise JOBS=2`, which took 158 s on a machine shared with other runs, with 303 s in its 38 sessions.
+These times come from `taskset -c 2,3 make characterise JOBS=2` on the cells as drawn before the rail keep-out redraw, which took 158 s on a machine shared with other runs, with 303 s in its 38 sessions. The table of max_capacitance comes from `make all` on the cells as now drawn.
 
 The floor of a session is what its points cost alone: one ngspice run per point, less the start-up of each run, plus one start-up. `benches/probes/session_floor.py` measures it on the grid of the committed typical library. It runs every point as a process of its own, each beside a start-up run that loads the models and the cell and simulates nothing, then runs the session on the same points, and repeats this. A start-up takes 0.18 to 0.40 s on this shared machine, so one round's ratio can be off by 0.3, and the script also gives the ratio of processor times.
 
@@ -190,14 +230,14 @@ The figures below come from the last step of `make sweep`, with the size vectors
 
 | Cell | cin_ff typ | tpd_ns typ | tpd_ns worst | tpd_ns mismatch | energy_fj typ | energy_fj worst | leak_nw typ | leak_nw worst |
 |---|---|---|---|---|---|---|---|---|
-| LSUP_X1 | 7.29 | 0.685 | 1.451 (sf, 125 C) | 1.738 (sf, 125 C) | 703 | 1164 (sf, -40 C) | 0.043 | 19.1 (fast, 125 C) |
-| LSDN_X1 | 2.16 | 0.568 | 1.037 (slow, -40 C) | no row | 85.5 | 107 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
-| LSUP_ISO0_X1 | 2.13 | 0.746 | 1.554 (sf, 125 C) | 1.807 (sf, 125 C) | 476 | 965 (sf, -40 C) | 0.12 | 33.5 (fast, 125 C) |
-| ISO_AND_X1 | 1.99 | 0.149 | 0.225 (slow, -40 C) | no row | 23.4 | 30.2 (fast, 125 C) | 0.11 | 31.4 (fast, 125 C) |
+| LSUP_X1 | 7.75 | 0.657 | 1.388 (sf, 125 C) | 1.639 (sf, 125 C) | 705 | 1180 (sf, -40 C) | 0.043 | 19.3 (fast, 125 C) |
+| LSDN_X1 | 2.15 | 0.572 | 1.066 (slow, -40 C) | no row | 82.6 | 104 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
+| LSUP_ISO0_X1 | 2.07 | 0.688 | 1.417 (sf, 125 C) | 1.731 (sf, -40 C) | 444 | 938 (sf, -40 C) | 0.12 | 33.7 (fast, 125 C) |
+| ISO_AND_X1 | 1.75 | 0.147 | 0.222 (slow, -40 C) | no row | 19.4 | 25.1 (fast, 125 C) | 0.094 | 28.1 (fast, 125 C) |
 
-With ISO high, LSUP_ISO0_X1 holds Y within 1.4e-5% of 0 V and draws at most 39.4 nW, and ISO_AND_X1 holds Y within 0.0015% and draws at most 36.5 nW, both at fast and 125 C (limits 10% and 60 nW). Each pick sits on the edge of its binding row, as a least-area pick does: ISO_AND_X1 reads 0.149 ns against 0.15 ns typical, LSDN_X1 0.568 ns against 0.60 ns typical, and both LSUP cells sit on their mismatch rows.
+With ISO high, LSUP_ISO0_X1 holds Y within 1.8e-5% of 0 V and draws at most 39.8 nW, and ISO_AND_X1 holds Y within 0.0021% and draws at most 30.5 nW, both at fast and 125 C (limits 10% and 60 nW). Each pick sits on the edge of its binding row, as a least-area pick does: ISO_AND_X1 reads 0.147 ns against 0.15 ns typical, LSDN_X1 0.572 ns against 0.60 ns typical, and both LSUP cells sit on their mismatch rows, whose next smaller input NMOS misses them.
 
-Both stretch rows of LSUP_X1 are missed. lsup_x1_tpd_stretch asks for 0.45 ns at typ and measures 0.685 ns. lsup_x1_area_stretch asks for 50 um2 and measures 84.48 um2, the bounding box of the drawn cell with its rails and the 1.2 V NWell overhang. The binding area row, 86 um2 on the same bounding box, is met.
+Both stretch rows of LSUP_X1 are missed. lsup_x1_tpd_stretch asks for 0.45 ns at typ and measures 0.657 ns. lsup_x1_area_stretch asks for 50 um2 and measures 58.06 um2, the bounding box of the drawn cell (16 sites), which since the redraw holds every shape inside the cell boundary. The binding area row, 86 um2 on the same bounding box, is met.
 
 Four figures that signoff does not re-simulate are compared at one point with a second calculation in `tests/test_crosscheck.py`, on the LSUP_X1 schematic at the typical corner. Each comparison would catch a factor of 2.
 
@@ -206,30 +246,36 @@ Four figures that signoff does not re-simulate are compared at one point with a 
 | cin_ff | 7.99 fF | 7.01 fF, W x L x eps0 x 3.9 / tox of the three gates on A, tox from the kit's model files | 1.140 | 0.9 to 1.4 |
 | energy_fj | 719 fJ | 760 fJ, the load's C V^2 (435 fJ) plus an unloaded run of the cell (325 fJ) | 0.945 | 0.85 to 1.05 |
 | leak_nw | 0.0427 nW | 0.0429 nW, an operating point with A high, the worse state | 0.997 | 0.97 to 1.03 |
-| area | 76.20 um2 | 10.08 x 7.56 um, the GDS boundary | 1.000 | 0.999 to 1.001 |
+| area | 58.06 um2 | 7.68 x 7.56 um, the GDS boundary | 1.000 | 0.999 to 1.001 |
 
 The bench's cin includes overlap and fringe capacitance, which the W x L product leaves out. The unloaded run wastes more current in the output stage while both of its devices conduct, so the sum is above the bench's energy.
 
 ## Beside the kit's own shifter
 
-The bench `lsup_x1_vs_kit` (`benches/lsup_x1_vs_kit.py`, a command bench) drives the extracted LSUP_X1 and the kit's sg13g2_LevelUp from the same input edge into the same load, 5 x LSUP_X1's cin_ff, measured first in the same run. The kit's netlist is read from its IO library under `PDK_ROOT` at run time. The rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy hold LSUP_X1 over the kit at no more than 1.0 at every corner, at -40 C and 125 C. These figures come from `signoff sim signoff/estuary.toml lsup_x1_vs_kit`:
+The bench `lsup_x1_vs_kit` (`benches/lsup_x1_vs_kit.py`, a command bench) drives the extracted LSUP_X1 and the kit's sg13g2_LevelUp from the same input edge into the same load, 5 x LSUP_X1's cin_ff, measured first in the same run. The kit's netlist is read from its IO library under `PDK_ROOT` at run time. The rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy hold LSUP_X1 over the kit at no more than 1.0 at every corner, at -40 C and 125 C. These figures come from `signoff sim signoff/estuary.toml lsup_x1_vs_kit` on the cell as now drawn:
 
 | Corner | Temperature | LSUP_X1 tpd (ns) | Kit tpd (ns) | tpd ratio | LSUP_X1 energy (fJ) | Kit energy (fJ) | Energy ratio |
 |---|---|---|---|---|---|---|---|
-| typ | -40 C | 0.591 | 0.621 | 0.952 | 693 | 990 | 0.700 |
-| typ | 125 C | 0.840 | 0.924 | 0.909 | 713 | 1046 | 0.682 |
-| slow | -40 C | 0.938 | 1.197 | 0.784 | 610 | 877 | 0.696 |
-| slow | 125 C | 1.276 | 1.480 | 0.862 | 614 | 894 | 0.686 |
-| fast | -40 C | 0.457 | 0.488 | 0.936 | 846 | 1224 | 0.691 |
-| fast | 125 C | 0.648 | 0.726 | 0.892 | 864 | 1292 | 0.669 |
-| sf | -40 C | 1.118 | 1.550 | 0.721 | 1164 | 1825 | 0.638 |
-| sf | 125 C | 1.451 | 1.926 | 0.753 | 1114 | 1746 | 0.638 |
+| typ | -40 C | 0.569 | 0.626 | 0.909 | 696 | 1012 | 0.688 |
+| typ | 125 C | 0.798 | 0.932 | 0.856 | 711 | 1068 | 0.666 |
+| slow | -40 C | 0.925 | 1.204 | 0.768 | 618 | 895 | 0.690 |
+| slow | 125 C | 1.213 | 1.490 | 0.814 | 609 | 912 | 0.668 |
+| fast | -40 C | 0.441 | 0.492 | 0.895 | 849 | 1249 | 0.680 |
+| fast | 125 C | 0.618 | 0.733 | 0.843 | 864 | 1317 | 0.656 |
+| sf | -40 C | 1.151 | 1.555 | 0.740 | 1180 | 1848 | 0.639 |
+| sf | 125 C | 1.389 | 1.933 | 0.718 | 1087 | 1769 | 0.615 |
 
-The energy counts only the two supplies, as energy_fj does. The kit cell's input takes about 20 fF against LSUP_X1's 7.3 fF, so leaving out the input source favours the kit.
+The energy counts only the two supplies, as energy_fj does. The kit cell's input takes about 20 fF against LSUP_X1's 7.7 fF, so leaving out the input source favours the kit.
+
+## Datasheets and the library table
+
+Each built cell has a one-page datasheet, `doc/datasheets/CELL.md`, with a picture of its layout (`CELL_layout.png`, rendered by KLayout with the kit's layer properties) and a plot of delay and output transition against load from the typical and slow Liberty (`CELL_load.png`). `doc/comparison.md` is the library table: one row per built cell with its sites, area, delay, energy, leakage and input capacitance, beside the nearest kit buffer (sg13g2_buf_N for a cell of drive N) and, for a level shifter, the kit's own shifter of the same direction (sg13g2_LevelUp, sg13g2_LevelDown), at the cell's own load and input edge at the typical corner.
+
+`make datasheets`, the last step of `make all`, runs the cells' benches on the extracted and the schematic netlists and the kit benches into `build/datasheet/`, then writes both with `python -m estuary datasheet` and `python -m estuary comparison`. Every number on a page is read from those runs, the Liberty or the LEF, and the writers refuse a missing or garbled source, and a Liberty whose cell area disagrees with the LEF. The kit figures come from the command bench `benches/kit_vs.py`, which shares its deck writer (`benches/kit_deck.py`) with `lsup_x1_vs_kit`. The kit buffer's simulated delay is held within 10% of the kit's own Liberty table at the same slew and load. The kit's sg13g2_LevelDown stops ngspice 45 with a time step too small in its dantenna protection diode as its input falls, so the bench leaves that diode (XDN, reverse biased over the whole swing, about 2 fF) out of its copy of the kit netlist, and the page says so. The kit figures are printed, and only the rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy gate.
 
 ## Generators and size vectors
 
-A size vector (`cells/sizes/CELL.json`) gives each entry of the cell's topology (`cells/topologies.py`): device widths in um, the load length of LSUP, and the finger counts of the folded devices (`out_nf` for the LSUP output inverter, `second_p_nf` for the LSDN band PMOS). A width with fingers is the total over all fingers. The generators draw the widths, lengths and finger counts of the sized topology, and the size reader refuses what they cannot draw. It takes the greatest finger width of each slot from the generators themselves, through one plan-only KLayout session (`layout/plan.rb`):
+A size vector (`cells/sizes/CELL.json`) gives each entry of the cell's topology (`cells/topologies.py`): device widths in um, the load length of LSUP, and the finger counts of the folded devices (`out_nf` for the LSUP output inverter, `second_p_nf` for the LSDN band PMOS). A width with fingers is the total over all fingers. The generators draw the widths and lengths of the sized topology, and the size reader refuses what they cannot draw. Where a row is short, a device is drawn in more fingers than its count, and LVS merges the parallel fingers. The LSUP input pair stands as four fingers in the lower row, the LSUP output PMOS as two in its column, and the LSDN band PMOS as up to three. The size reader takes the greatest finger width of each slot from the generators themselves, through one plan-only KLayout session (`layout/plan.rb`):
 
 | Slot | Devices | Greatest finger width (um) |
 |---|---|---|
@@ -240,7 +286,20 @@ A size vector (`cells/sizes/CELL.json`) gives each entry of the cell's topology 
 | p_load | LSUP MP1, MP2 | 1.06 |
 | band_p | LSDN MPY | 1.76 |
 
-Every finger is at least 0.30 um wide. `make variants` draws the size vectors of `tests/cases/sizes/variants.json` in one KLayout session (for each topology the least and greatest of every slot, odd widths on the 5 nm grid, and two and three fingers where a topology has a finger entry) and runs `signoff run signoff/variants.toml --only drc,lvs` on them. CI runs it on every change.
+Every finger is at least 0.30 um wide. The LSUP load hangs its first gate under the VDD rail, so a load longer than 0.645 um leaves no room for its VDDH contact above the rail, and the generators refuse it. The size reader does not check this length. `make variants` draws the size vectors of `tests/cases/sizes/variants.json` in one KLayout session (for each topology the least and greatest of every slot, the longest load, odd widths on the 5 nm grid, and two and three fingers where a topology has a finger entry) and runs `signoff run signoff/variants.toml --only drc,lvs` on them. CI runs it on every change.
+
+### What sets each width
+
+The PMOS of the shifter's 3.3 V NWell and the LSDN band PMOS stand turned on their side, in columns with their gates running across them, so the NWells stay narrow. The widths below are for the picked size vectors, and the sites before are those of the cells drawn with Metal2 across the rails.
+
+| Cell | Sites before | Sites now | What sets the width |
+|---|---|---|---|
+| LSUP_X1 | 21 | 16 | The input inverter's PMOS fills the left band to 1.25 um (0.13 um from the edge, 0.81 um long, NW.c 0.31 um). Then come NW.b1 (1.80 um), the 3.3 V NWell (2.59 um, made of NW.c1 0.62 um, the 0.30 um load column, Gat.b1 0.25 um between the two columns' gates, the 0.80 um output PMOS column and NW.c1 again) and NW.b1 to a neighbour's NWell 0.24 um inside the edge. They add up to 7.68 um. A 0.40 um load takes a 17th site. |
+| LSUP_ISO0_X1 | 24 | 19 | The isolation gate's lower chain ends at 2.255 um and its band 0.31 um beyond (NW.c). The shifter follows as in LSUP_X1 (1.80, 2.59, 1.80 and 0.24 um), 8.995 um in all. |
+| LSDN_X1 | 21 | 16 | The band PMOS stands as three 0.535 um fingers. The thick oxide starts 0.69 um from the edge (TGO.b 0.27 um from the 0.42 um VDD tie there) and covers the column by 0.27 um (TGO.a), and the band covers it by 0.62 um (NW.c1). NW.b1, the 1.54 um 3.3 V NWell around the 0.30 um first PMOS, NW.b1 and the neighbour's 0.24 um follow, 7.495 um in all. |
+| ISO_AND_X1 | 5 | 5 | The lower chain (output inverter and NAND2, 1.925 um) starts at 0.33 um, so that Y's strap stands on the 0.48 um track, and ends 0.145 um from the right edge. |
+
+LSDN_X1 misses the 15 sites of the target by 0.30 um. With the band's tie moved from the edge onto the band PMOS, the thick oxide could start 0.27 um from the edge and the cell would be 7.08 um wide. The three-finger column then needs its NWell below the band so close to the edge that it comes within NW.d (0.31 um) of a neighbour's N+ diffusion, which kit cells draw 0.11 um from their edge, and two such cells mirrored edge to edge break TGO.e (0.86 um). Both showed up in signoff's abutment check.
 
 ## Sizing loop
 
@@ -265,18 +324,20 @@ The table holds exactly the points that evaluation one at a time in the picker's
 
 An error never counts as a pass or as a neighbour's failure. When a neighbour passes, or ends in error, or any point ahead of the pick in the picker's order ended in error, the pick is not shown to be the least. The loop then writes its table with the reasons in `# no pick:` lines and the pick marked `unproven`, writes no size vector, and exits with an error that names the point. At most 40 points of a cell are laid out, neighbours included. The loop writes every point to `sizing/results/CELL.csv`, with its vector, area, gate area, figures per corner and temperature, verdict and reason, and the pick to `cells/sizes/CELL.json`. Both name the command that made them. CI does not repeat the sweep. The fault smaller_input_nmos moves LSUP_X1 one input-NMOS step down, and its mismatch row must fail.
 
-These results come from `make sweep` on 8 cores, LSDN_X1's from `python -m estuary sweep LSDN_X1 -j 8` with the loop described above:
+These results come from `make sweep JOBS=6` on the cells as now drawn, on a machine shared with other jobs, and ISO_AND_X1's from `python -m estuary sweep ISO_AND_X1 -j 6` after its grid was widened to the least finger:
 
-| Cell | Searched | Grid | Schematic probes | Laid out | Time | Pick | Next smaller input NMOS |
+| Cell | Searched | Grid | Schematic probes | Laid out | Time | Pick | Next smaller step |
 |---|---|---|---|---|---|---|---|
-| LSUP_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 100 s | in_n_w 2.0, load 0.3 x 0.45 | 1.9: mismatch 1.940 ns, limit 1.8 |
-| LSUP_ISO0_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 179 s | in_n_w 1.7, load 0.3 x 0.60 | 1.6: mismatch 2.120 ns, limit 2.0 |
-| LSDN_X1 | first_n_w, second_p_w, second_n_w | 60 | 15 | 25 | 135 s | 0.3, 1.6, 0.3 | none, 0.30 um is the floor of the grid |
-| ISO_AND_X1 | nand_n_w, inv_n_w, inv_p_w | 24 | 6 | 8 | 38 s | 0.4, 0.5, 0.8 | 0.3: typical delay 0.164 ns, limit 0.15 |
+| LSUP_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 13 | 517 s | in_n_w 2.0, load 0.3 x 0.45, 16 sites | in_n_w 1.9: mismatch 1.841 ns, limit 1.8; the load at its floor |
+| LSUP_ISO0_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 700 s | in_n_w 1.7, load 0.3 x 0.60, 19 sites | in_n_w 1.6: mismatch 2.145 ns, limit 2.0; load_p_l 0.45: sf delay 2.107 ns, limit 2.0 |
+| LSDN_X1 | first_n_w, second_p_w, second_n_w | 60 | 15 | 25 | 178 s | 0.3, 1.6, 0.3, 16 sites | second_p_w 1.4: typical delay 0.622 ns, limit 0.6; the NMOS at their floor |
+| ISO_AND_X1 | nand_n_w, inv_n_w, inv_p_w | 96 | 24 | 13 | 119 s | 0.3, 0.3, 0.65, 5 sites | inv_p_w 0.5: typical delay 0.159 ns, limit 0.15; the NMOS at their floor |
+
+The picks of LSUP_X1, LSUP_ISO0_X1 and LSDN_X1 are the vectors that the loop picked before the redraw, now at 16, 19 and 16 sites instead of 21, 24 and 21. ISO_AND_X1's pick moved from 0.4, 0.5, 0.8 to 0.3, 0.3, 0.65 at the same 5 sites, because the redrawn isolation gate is faster (0.147 ns typical) and the grid now reaches the least finger. Three of LSUP_X1's points (in_n_w 1.7 to 1.9 with the 0.60 um load) passed their mismatch row and then missed lsup_x1_vs_kit_tpd at typ and -40 C (1.003 to 1.019), a row that the loop judges since the second review.
 
 In LSDN_X1 nothing fights, and a wider input NMOS only raises cin and so the load, so its pick sits on the least finger. Its binding entry is the second-stage PMOS, whose next smaller step (1.4 um) misses the typical delay row at 0.612 ns. The input NMOS and the second-stage NMOS are at the least step of their grids, and the table records both as floors.
 
-A post-layout point of LSDN_X1 that fails costs about 17 s of one core: 1 s for the LEF writer, 2.5 s for LVS, and 13 s for `signoff sim`, which extracts the point (3 s) and runs nine decks. DRC, 30 s, runs on the pick alone. In the LSDN_X1 sweep above, the 25 recorded points took 114 s from the first drawing to the pick's DRC, 13 points a minute, on a machine whose other jobs held about four of its eight cores (load 4.7 before the start). At 17 s a point, eight free cores would evaluate about 28 points a minute and reach the pick, whose DRC ends the search, in about 85 s. That estimate was not measured on a free machine. LSUP_X1's pick is the vector it was drawn with before the loop existed.
+A post-layout point of LSDN_X1 that fails costs about 17 s of one core: 1 s for the LEF writer, 2.5 s for LVS, and 13 s for `signoff sim`, which extracts the point (3 s) and runs nine decks. DRC, 30 s, runs on the pick alone. In `python -m estuary sweep LSDN_X1 -j 8` on the cell as drawn before the redraw (21 sites, the same pick), the 25 recorded points took 114 s from the first drawing to the pick's DRC, 13 points a minute, on a machine whose other jobs held about four of its eight cores (load 4.7 before the start). At 17 s a point, eight free cores would evaluate about 28 points a minute and reach the pick, whose DRC ends the search, in about 85 s. That estimate was not measured on a free machine. LSUP_X1's pick is the vector it was drawn with before the loop existed.
 
 ## Oxide stress check
 
@@ -293,8 +354,8 @@ Two planted faults in `tests/faults/` prove the deck, and `signoff run` applies 
 
 | Fault | Change | `make oxide` on LSUP_X1 |
 |---|---|---|
-| thin_output_stage | MNO and MPO become sg13_lv devices outside the thick oxide | 2 gate and 2 source_drain markers |
-| thin_input_pair | MN1 and MN2 become sg13_lv_nmos outside the thick oxide | 2 source_drain markers |
+| thin_output_stage | MNO and MPO become sg13_lv devices outside the thick oxide | 3 gate and 3 source_drain markers (MNO and the two fingers of MPO) |
+| thin_input_pair | MN1 and MN2 become sg13_lv_nmos outside the thick oxide | 4 source_drain markers (the four fingers of the pair) |
 
 You can run the deck on another layout with KLayout's `-rd` variables:
 
@@ -319,34 +380,34 @@ The deck prints one summary line and exits with an ERROR when it finds a marker.
 
 `block/afe_ctrl` is a small ORFS design on the ihp-sg13g2 platform that places and routes every drawn cell beside kit cells. `make block` runs it into `build/block/orfs` and copies `6_final.odb` and `6_final.gds` to `build/block/`, which signoff's routed check judges for DRC and LVS.
 
-| Instance | Cell | Connection |
+| Instances | Cell | Connection |
 |---|---|---|
-| d0_reg, d1_reg | sg13g2_dfrbpq_1 | register the 1.2 V inputs d[0] and d[1] |
-| up | LSUP_X1 | d0_reg to the 3.3 V output hv_out[0] |
-| up_iso | LSUP_ISO0_X1 | d1_reg to hv_out[1], clamped low by the port iso |
-| down | LSDN_X1 | the 3.3 V input hv_in down to in_reg |
-| in_reg, out_reg | sg13g2_dfrbpq_1 | register hv_in and the output q |
-| gate | ISO_AND_X1 | in_reg to out_reg, clamped low by iso |
+| d0_reg to d5_reg | sg13g2_dfrbpq_1 | register the 1.2 V inputs d[0] to d[5] |
+| up_vdd, up_vss, up_free | LSUP_X1 | d0_reg to d2_reg to the 3.3 V outputs hv_out[0] to hv_out[2] |
+| up_iso_vdd, up_iso_vss, up_iso_free | LSUP_ISO0_X1 | d3_reg to d5_reg to hv_out[3] to hv_out[5], clamped low by the port iso |
+| down_vdd, down_vss, down_free | LSDN_X1 | the 3.3 V inputs hv_in[0] to hv_in[2] down to in0_reg to in2_reg |
+| in0_reg to in2_reg, out0_reg to out2_reg | sg13g2_dfrbpq_1 | register hv_in and the outputs q[0] to q[2] |
+| gate_vdd, gate_vss, gate_free | ISO_AND_X1 | in0_reg to in2_reg to out0_reg to out2_reg, clamped low by iso |
 
 The flow adds `lef/estuary_site.lef` and the cells' LEF (ADDITIONAL_LEFS, the site first), their GDS, the site CoreSiteDouble and the project's Liberty at the slow and fast corners. Its tracks are the library's pin grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5, with a global routing layer adjustment of 0.3. The cells are on DONT_USE_CELLS, DONT_BUFFER_PORTS is 1, and the 3.3 V nets are dont_touch. The nets carry it rather than the cells, because `global_connect` skips a dont_touch instance.
 
-The post-floorplan hook (`floorplan.tcl`) remakes every double-site row as R0. It then places the four cells FIXED in the second double row with two flip-flops, so that LSUP_X1 abuts a kit cell on each side. The power grid (`pdn.tcl`) draws the platform's VDD and VSS. It also draws a 0.40 um Metal3 VDDH stripe over every double row at y = 6.30 um, which overlaps each cell's Metal3 landing. These stripes reach a TopMetal1 and TopMetal2 ring that holds VDDH beside VDD and VSS, and the ring carries the block's VDDH pin. After the flow, `make block` runs `check_power_grid` on VDDH, VDD and VSS (`build/block/check_grid.log`) and the oxide deck on the routed GDS, with hv_in, hv_out[0] and hv_out[1] declared as 3.3 V.
+The post-floorplan hook (`floorplan.tcl`) remakes every double-site row as R0. It then places the `_vdd` instance of each cell FIXED under the first TopMetal1 VDD strap and the `_vss` instance under the VSS strap beside it, one cell to a double row, with the strap's centre over the cell's middle rail crossing (6.88 um into LSUP_X1, 8.32 um into LSUP_ISO0_X1, 3.52 um into LSDN_X1 and 1.6 um into ISO_AND_X1 for the VDD strap). These are the spots where a cell drawn before the rail keep-out band shorted its latch or output node to the strap's via stack. Built with those older cells, the same block gave 2889 oxide markers from the merged nets. The `_free` instances are left to the placer. The power grid (`pdn.tcl`) draws the platform's VDD and VSS. It also draws a 0.40 um Metal3 VDDH stripe over every double row at y = 6.30 um, which overlaps each cell's Metal3 landing. These stripes reach a TopMetal1 and TopMetal2 ring that holds VDDH beside VDD and VSS, and the ring carries the block's VDDH pin. After the flow, `make block` runs `check_power_grid` on VDDH, VDD and VSS (`build/block/check_grid.log`) and the oxide deck on the routed GDS, with hv_in[0] to hv_in[2] and hv_out[0] to hv_out[5] declared as 3.3 V.
 
 | Figure | Value |
 |---|---|
 | die | 150 x 150 um, core 89.28 x 89.28 um |
-| cell area | 497 um2, 6% of the core |
+| design area | 1256 um2, 16% of the core |
 | detailed router violations | 0 |
 | check_power_grid | every shape of VDDH, VDD and VSS connected |
-| oxide deck | 0 markers, 9 nets at 3.3 V |
-| signoff routed | the four cells as now drawn, LVS (1332 devices) and DRC clean |
-| `make block` on two cores | 50 s |
+| oxide deck | 0 markers, 25 nets at 3.3 V |
+| signoff routed | LVS (1544 devices) and DRC clean, with eight cells under straps |
+| `make block` with JOBS=6 on a shared machine | 99 s |
 
-These figures come from `taskset -c 2,3 make block JOBS=2` and `signoff run signoff/estuary.toml --only routed`.
+These figures come from `make block JOBS=6` and `signoff run signoff/estuary.toml --only routed`.
 
 ## Set-up
 
-You need the machine's `signoff` command, KLayout 0.30 (for the Ruby generators), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with its `venv` module, OpenSTA and Yosys (for the Liberty tests), OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the block, and the IHP SG13G2 PDK under `PDK_ROOT`. The Python packages are pinned in `requirements.txt` (the klayout module, numpy, liberty-parser, pytest and pytest-xdist). Both commands below first install them into a virtual environment, `build/venv`, which also sees the packages of the Python it was made from, so a package already present at its pinned version is not downloaded again. Set `HOST_PYTHON` to make the environment from another Python 3.11. Two commands cover the work:
+You need the machine's `signoff` command, KLayout 0.30 (for the Ruby generators), ngspice 45, Magic and Netgen (which `signoff` runs), Python 3.11 with its `venv` module, OpenSTA and Yosys (for the Liberty tests), OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the block, and the IHP SG13G2 PDK under `PDK_ROOT`. The Python packages are pinned in `requirements.txt` (the klayout module, numpy, liberty-parser, matplotlib for the datasheet plots, pytest and pytest-xdist). Both commands below first install them into a virtual environment, `build/venv`, which also sees the packages of the Python it was made from, so a package already present at its pinned version is not downloaded again. Set `HOST_PYTHON` to make the environment from another Python 3.11. Two commands cover the work:
 
 | Command | What it does |
 |---|---|
@@ -369,13 +430,13 @@ Parasitic extraction may use Magic or klayout-pex. The library uses Magic, which
 | `layout/` | KLayout Ruby generators: `estuary.rb` (rules, rails, wells, ties, devices, pins), `shifter.rb` (the cross-coupled stage), `isolation.rb` (the isolation gate), one file per topology (`lsup.rb`, `lsdn.rb`, `lsup_iso0.rb`, `iso_and.rb`), and `plan.rb` for plan-only sessions |
 | `cells/` | `topologies.py`, size vectors in `sizes/`, and the generated schematics |
 | `sizing/` | `grids/`, the sizing loop's grids, and `results/`, its tables |
-| `estuary/` | Python package: template, size-vector, grid and variant readers, the sizing loop and its picker, schematic writer, LEF writer, characteriser and Liberty writer, Verilog writer, layout driver, area report, oxide check driver |
+| `estuary/` | Python package: template, size-vector, grid and variant readers, the sizing loop and its picker, schematic writer, LEF writer, characteriser and Liberty writer, Verilog writer, layout driver, area report, oxide check driver, library table and datasheet writers |
 | `benches/` | ngspice testbenches, one per cell, and `probes/`, the schematic probes behind the figures in the documents |
 | `lef/` | generated LEF of each cell and of the site |
 | `lib/` | generated Liberty library of each corner |
 | `verilog/` | generated Verilog model of each cell |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | `design_review.rst`, the review findings and how each is covered |
+| `doc/` | `design_review.rst`, the review findings and how each is covered, the generated `comparison.md` and `datasheets/` |
 | `tests/` | pytest files, `cases/` (inputs written for the tests), `faults/` (planted faults, as patches) |
 | `decks/` | `oxide.drc`, the KLayout deck of the oxide stress check |
 | `block/` | `afe_ctrl`, the ORFS design that places and routes the cells beside kit cells |
