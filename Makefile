@@ -38,7 +38,7 @@ $(INSTALLED): requirements.txt
 	touch $@
 
 # main job: the sizing loop picks each central cell's size vector, then the views follow
-SWEPT := LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1
+SWEPT := LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1
 sweep: $(INSTALLED)
 	for cell in $(SWEPT); do $(PYTHON) -m estuary sweep $$cell -j $(JOBS) || exit 1; done
 	$(MAKE) --no-print-directory all
@@ -114,7 +114,7 @@ oxide: $(GDS)
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_WORK := build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/afe_ctrl/base
-HIGH_PORTS := hv_in[0],hv_in[1],hv_in[2],hv_out[0],hv_out[1],hv_out[2],hv_out[3],hv_out[4],hv_out[5]
+HIGH_PORTS := hv_in[0],hv_in[1],hv_in[2],hv_in[3],hv_out[0],hv_out[1],hv_out[2],hv_out[3],hv_out[4],hv_out[5]
 
 block: $(GDS)
 	rm -rf $(BLOCK_WORK) build/block/6_final.odb build/block/6_final.gds
@@ -135,7 +135,8 @@ pending:
 # schematic, the kit benches beside it, the committed Liberty and the LEF and GDS in build/
 DATASHEET_RUNS := build/datasheet
 DATASHEET_BENCHES := $(BENCHES) lsup_iso0_x1_power lsup_x1_vs_kit
-KIT_BENCHES := $(BENCHES:%=kit_buf_vs_%) lsup_x1_vs_kit kit_leveldown_vs_lsdn_x1 kit_levelup_vs_lsup_iso0_x1
+KIT_BENCHES := $(BENCHES:%=kit_buf_vs_%) lsup_x1_vs_kit kit_leveldown_vs_lsdn_x1 kit_leveldown_vs_lsdn_cc_x1 \
+  kit_levelup_vs_lsup_iso0_x1
 
 datasheets: build $(INSTALLED)
 	$(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) -j $(JOBS) --out $(DATASHEET_RUNS)/extracted

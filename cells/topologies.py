@@ -65,6 +65,26 @@ LSDN = Topology(
     input="first_n_w",
 )
 
+# LSDN_CC, the cross-coupled latch used downward
+# The loads and the output inverter see only VDD on every terminal, so they are thin oxide.
+LSDN_CC = Topology(
+    name="LSDN_CC",
+    ports=PORTS,
+    entries=("in_n_w", "load_p_w", "load_p_l", "out_n_w", "out_p_w", "inv_n_w", "inv_p_w"),
+    devices=(
+        Device("MNI", "sg13_hv_nmos", ("AN", "A", "VSS", "VSS"), "inv_n_w", 0.45, 1, "n_row"),
+        Device("MPI", "sg13_hv_pmos", ("AN", "A", "VDDH", "VDDH"), "inv_p_w", 0.45, 1, "p_row"),
+        Device("MN1", "sg13_hv_nmos", ("X", "A", "VSS", "VSS"), "in_n_w", 0.45, 1, "n_row"),
+        Device("MN2", "sg13_hv_nmos", ("XB", "AN", "VSS", "VSS"), "in_n_w", 0.45, 1, "n_row"),
+        Device("MP1", "sg13_lv_pmos", ("X", "XB", "VDD", "VDD"), "load_p_w", "load_p_l", 1, "inv_p"),
+        Device("MP2", "sg13_lv_pmos", ("XB", "X", "VDD", "VDD"), "load_p_w", "load_p_l", 1, "inv_p"),
+        Device("MNO", "sg13_lv_nmos", ("Y", "X", "VSS", "VSS"), "out_n_w", 0.13, 1, "inv_n"),
+        Device("MPO", "sg13_lv_pmos", ("Y", "X", "VDD", "VDD"), "out_p_w", 0.13, 1, "inv_p"),
+    ),
+    supplies=(("A", "VDDH"), ("Y", "VDD")),
+    input="in_n_w",
+)
+
 # Isolation gate on VDD: the inverter of the NAND output and a NAND2 of A and the inverted
 # ISO in one chain in the lower row, and the ISO inverter mirrored above that inverter in the
 # upper row with the same widths. A drives only gates in series with MNB, which ISO turns off.
@@ -111,11 +131,12 @@ ISO_AND = Topology(
     input="nand_n_w",
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (LSUP, LSDN, LSUP_ISO0, ISO_AND)}
+TOPOLOGIES = {topology.name: topology for topology in (LSUP, LSDN, LSUP_ISO0, ISO_AND, LSDN_CC)}
 
 CELLS = {
     "LSUP_X1": "LSUP",
     "LSDN_X1": "LSDN",
     "LSUP_ISO0_X1": "LSUP_ISO0",
     "ISO_AND_X1": "ISO_AND",
+    "LSDN_CC_X1": "LSDN_CC",
 }

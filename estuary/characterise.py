@@ -87,6 +87,7 @@ FUNCTIONS = {
     "LSDN": "A",
     "LSUP_ISO0": "(A&!ISO)",
     "ISO_AND": "(A&!ISO)",
+    "LSDN_CC": "A",
 }
 
 ISOLATED = (
@@ -99,6 +100,7 @@ ARCS = {
     "LSDN": (Arc("A", "positive_unate"),),
     "LSUP_ISO0": ISOLATED,
     "ISO_AND": ISOLATED,
+    "LSDN_CC": (Arc("A", "positive_unate"),),
 }
 
 

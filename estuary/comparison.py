@@ -20,7 +20,7 @@ from estuary.units import ROOT, read_text, shown_path
 CONFIG = ROOT / "signoff" / "estuary.toml"
 LEF_DIR = ROOT / "build" / "lef"
 DOC = ROOT / "doc" / "comparison.md"
-CELLS = ("LSUP_X1", "LSDN_X1", "LSUP_ISO0_X1", "ISO_AND_X1")
+CELLS = ("LSUP_X1", "LSDN_X1", "LSUP_ISO0_X1", "ISO_AND_X1", "LSDN_CC_X1")
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"

@@ -1,6 +1,7 @@
 """Layout driver"""
 
 import functools
+import hashlib
 import json
 import subprocess
 import tempfile
@@ -12,6 +13,7 @@ from estuary.units import ROOT, shown_path
 
 GDS_DIR = ROOT / "build" / "gds"
 PLAN = ROOT / "layout" / "plan.rb"
+SLOT_CACHE = ROOT / "build" / "slots"
 TIMEOUT = 600
 
 
@@ -99,6 +101,27 @@ def plan(points, template_path):
 
 
 @functools.lru_cache(maxsize=None)
-def slot_limits(template_path):
-    """Greatest finger width of every slot, as the generators draw them."""
-    return plan([], template_path)["slots"]
+def slot_limits(template_path, cache_dir=SLOT_CACHE):
+    """Greatest finger width of every slot, as the generators draw them.
+
+    A KLayout session costs seconds, and every command that reads a size vector needs these, so
+    they are kept in build/ under a key of the template's and every generator's bytes.
+    """
+    digest = hashlib.sha256(Path(template_path).read_bytes())
+    for source in sorted((ROOT / "layout").glob("*.rb")):
+        digest.update(source.name.encode() + b"\0" + source.read_bytes())
+    cached = Path(cache_dir) / f"{digest.hexdigest()[:24]}.json"
+    try:
+        slots = json.loads(cached.read_text(encoding="utf-8"))
+        if isinstance(slots, dict) and slots and all(isinstance(value, (int, float)) for value in slots.values()):
+            return slots
+    except (OSError, ValueError):
+        pass
+
+    # a missing or unreadable entry is planned again and written whole, so a reader never sees half a file
+    slots = plan([], template_path)["slots"]
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=cached.parent, suffix=".tmp", delete=False, encoding="utf-8") as handle:
+        json.dump(slots, handle)
+    Path(handle.name).replace(cached)
+    return slots

@@ -4,6 +4,7 @@ require_relative 'lsup'
 require_relative 'lsdn'
 require_relative 'lsup_iso0'
 require_relative 'iso_and'
+require_relative 'lsdn_cc'
 
 module Estuary
   # Draw each point of $plan in memory, write its GDS where the point names a file, and

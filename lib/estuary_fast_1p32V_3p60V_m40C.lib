@@ -1,4 +1,4 @@
-/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 */
+/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 */
 /* Index ranges, thresholds and slew derate follow the kit library sg13g2_stdcell_fast_1p32V_m40C. */
 library (estuary_fast_1p32V_3p60V_m40C) {
   delay_model : table_lookup;
@@ -785,6 +785,149 @@ library (estuary_fast_1p32V_3p60V_m40C) {
                   "0.0066216, 0.0067233, 0.0068509, 0.0069184, 0.0069389", \
                   "0.0094709, 0.0095411, 0.0096668, 0.0097607, 0.0097956", \
                   "0.020678, 0.020691, 0.020776, 0.02088, 0.02094");
+        }
+      }
+    }
+  }
+  cell (LSDN_CC_X1) {
+    area : 54.432;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 66.683;
+    leakage_power () {
+      value : 66.664;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.018485;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 38.132;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.60432;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      max_transition : 2.5074;
+      capacitance : 0.0034324;
+      rise_capacitance : 0.0034326;
+      fall_capacitance : 0.0034322;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* max_capacitance: rise_transition of A-Y is 2.5007 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1087;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.1043, 0.12834, 0.17752, 0.32233, 0.78995", \
+                  "0.12, 0.14315, 0.19224, 0.33721, 0.8049", \
+                  "0.19172, 0.21241, 0.26037, 0.40516, 0.87291", \
+                  "0.36839, 0.3891, 0.43701, 0.5819, 1.0495", \
+                  "0.71606, 0.7369, 0.78527, 0.92913, 1.3964");
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.049068, 0.055018, 0.10597, 0.30997, 0.98281", \
+                  "0.045204, 0.054017, 0.10583, 0.31009, 0.98325", \
+                  "0.037985, 0.051102, 0.10554, 0.31006, 0.98242", \
+                  "0.03838, 0.05187, 0.10654, 0.31077, 0.98192", \
+                  "0.038031, 0.052201, 0.10686, 0.3109, 0.9839");
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.24351, 0.26076, 0.31047, 0.46703, 0.97097", \
+                  "0.23685, 0.25406, 0.30365, 0.46009, 0.96404", \
+                  "0.28506, 0.30226, 0.35182, 0.50822, 1.0122", \
+                  "0.42614, 0.44337, 0.49291, 0.64933, 1.1534", \
+                  "0.88495, 0.90401, 0.95823, 1.1242, 1.6327");
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.022589, 0.041875, 0.10842, 0.32875, 1.0421", \
+                  "0.022591, 0.041907, 0.10842, 0.32848, 1.0414", \
+                  "0.0226, 0.041893, 0.10843, 0.32868, 1.0415", \
+                  "0.022779, 0.042074, 0.10857, 0.32886, 1.0412", \
+                  "0.02552, 0.046211, 0.11662, 0.34031, 1.0438");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.025002, 0.0248, 0.024682, 0.0246, 0.024473", \
+                  "0.026874, 0.026689, 0.026588, 0.026531, 0.026424", \
+                  "0.038257, 0.038067, 0.037891, 0.03781, 0.037698", \
+                  "0.069511, 0.069334, 0.069102, 0.068892, 0.068752", \
+                  "0.14326, 0.14311, 0.14292, 0.14269, 0.14238");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.025546, 0.025616, 0.025722, 0.025801, 0.025797", \
+                  "0.020977, 0.021034, 0.021122, 0.021179, 0.021185", \
+                  "0.019945, 0.020001, 0.020085, 0.020133, 0.02014", \
+                  "0.018785, 0.018833, 0.018901, 0.018946, 0.018965", \
+                  "0.032293, 0.032323, 0.032378, 0.032434, 0.032463");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("-0.0037204, -0.0037204, -0.0037203, -0.0037203, -0.0037204", \
+                  "-0.0027121, -0.0027122, -0.0027123, -0.0027123, -0.0027124", \
+                  "0.0049975, 0.0049974, 0.0049968, 0.0049967, 0.0049969", \
+                  "0.038265, 0.038264, 0.038264, 0.038261, 0.038261", \
+                  "0.15925, 0.15925, 0.15924, 0.15923, 0.15925");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.041844, 0.041852, 0.041842, 0.041846, 0.041839", \
+                  "0.042588, 0.042589, 0.042587, 0.042585, 0.042587", \
+                  "0.050625, 0.050627, 0.050625, 0.050624, 0.050622", \
+                  "0.083597, 0.083599, 0.083597, 0.083593, 0.083591", \
+                  "0.20401, 0.204, 0.204, 0.204, 0.204");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 */
+/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 */
 /* Index ranges, thresholds and slew derate follow the kit library sg13g2_stdcell_slow_1p08V_125C. The kit has no sf library, so this one, at the same VDD (1.08 V), stands in. */
 library (estuary_sf_1p08V_3p60V_m40C) {
   delay_model : table_lookup;
@@ -785,6 +785,149 @@ library (estuary_sf_1p08V_3p60V_m40C) {
                   "0.0038925, 0.003972, 0.0040473, 0.0040762, 0.0040827", \
                   "0.0038759, 0.0039453, 0.0040327, 0.0040838, 0.0040993", \
                   "0.0042438, 0.0043012, 0.0043904, 0.0044669, 0.004499");
+        }
+      }
+    }
+  }
+  cell (LSDN_CC_X1) {
+    area : 54.432;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 7.2436;
+    leakage_power () {
+      value : 7.2287;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.014888;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 6.8453;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.1291;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      max_transition : 2.5074;
+      capacitance : 0.0033286;
+      rise_capacitance : 0.0033291;
+      fall_capacitance : 0.003328;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* max_capacitance: rise_transition of A-Y is 2.5007 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1087;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.12892, 0.1663, 0.24743, 0.49234, 1.2825", \
+                  "0.13801, 0.17517, 0.25653, 0.50153, 1.2923", \
+                  "0.1809, 0.21632, 0.29747, 0.5428, 1.3337", \
+                  "0.32649, 0.36145, 0.4431, 0.68995, 1.4813", \
+                  "0.65248, 0.6883, 0.76975, 1.0152, 1.8077");
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.068434, 0.082608, 0.17201, 0.50991, 1.6161", \
+                  "0.066812, 0.081865, 0.17185, 0.50966, 1.6152", \
+                  "0.066505, 0.080474, 0.17151, 0.50962, 1.6158", \
+                  "0.068032, 0.083093, 0.17378, 0.51128, 1.6154", \
+                  "0.073139, 0.08548, 0.17409, 0.51171, 1.6174");
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.32156, 0.35181, 0.44202, 0.72738, 1.6464", \
+                  "0.30258, 0.33273, 0.42269, 0.70789, 1.627", \
+                  "0.34291, 0.37304, 0.46284, 0.74795, 1.6672", \
+                  "0.4517, 0.48185, 0.57179, 0.857, 1.7762", \
+                  "0.84304, 0.87885, 0.98087, 1.2769, 2.196");
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.036796, 0.071141, 0.18772, 0.56943, 1.8029", \
+                  "0.036806, 0.071137, 0.18772, 0.56945, 1.8029", \
+                  "0.036808, 0.071142, 0.18769, 0.56926, 1.8029", \
+                  "0.037033, 0.071438, 0.18808, 0.5692, 1.8033", \
+                  "0.045115, 0.083978, 0.20689, 0.57854, 1.8025");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.016304, 0.016226, 0.016184, 0.016151, 0.01609", \
+                  "0.016607, 0.016547, 0.016526, 0.016505, 0.01645", \
+                  "0.019819, 0.01975, 0.01974, 0.019738, 0.019696", \
+                  "0.034713, 0.034604, 0.03456, 0.034554, 0.034537", \
+                  "0.074996, 0.074897, 0.074829, 0.074808, 0.074709");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.0163, 0.01636, 0.016447, 0.0165, 0.016486", \
+                  "0.012482, 0.012531, 0.012596, 0.012626, 0.012621", \
+                  "0.011461, 0.01151, 0.011567, 0.011591, 0.011589", \
+                  "0.0092807, 0.0093228, 0.0093704, 0.0093943, 0.0094011", \
+                  "0.01499, 0.015026, 0.015072, 0.015107, 0.01512");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("-0.0036565, -0.0036565, -0.0036565, -0.0036565, -0.0036565", \
+                  "-0.0031584, -0.0031584, -0.0031585, -0.0031586, -0.0031586", \
+                  "0.0024085, 0.0024083, 0.002408, 0.0024081, 0.0024083", \
+                  "0.027912, 0.027912, 0.027911, 0.027911, 0.027911", \
+                  "0.12212, 0.12212, 0.12211, 0.12212, 0.12212");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.040986, 0.040979, 0.040983, 0.040992, 0.040981", \
+                  "0.041246, 0.041244, 0.041245, 0.041245, 0.041245", \
+                  "0.047229, 0.047228, 0.047227, 0.047226, 0.047227", \
+                  "0.072552, 0.072555, 0.072551, 0.072548, 0.072549", \
+                  "0.16621, 0.1662, 0.1662, 0.16621, 0.1662");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 */
+/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 */
 /* Index ranges, thresholds and slew derate follow the kit library sg13g2_stdcell_slow_1p08V_125C. */
 library (estuary_slow_1p08V_3p00V_125C) {
   delay_model : table_lookup;
@@ -785,6 +785,149 @@ library (estuary_slow_1p08V_3p00V_125C) {
                   "0.0040649, 0.0041396, 0.0042099, 0.0042374, 0.0042441", \
                   "0.0042223, 0.0042877, 0.004368, 0.0044122, 0.0044252", \
                   "0.0052995, 0.0053503, 0.0054324, 0.0054977, 0.0055231");
+        }
+      }
+    }
+  }
+  cell (LSDN_CC_X1) {
+    area : 54.432;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 230.06;
+    leakage_power () {
+      value : 216.51;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 13.554;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 147.49;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 28.099;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      max_transition : 2.5074;
+      capacitance : 0.0032512;
+      rise_capacitance : 0.003251;
+      fall_capacitance : 0.0032513;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* max_capacitance: rise_transition of A-Y is 2.5007 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1087;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.29895, 0.36038, 0.4875, 0.86504, 2.0833", \
+                  "0.31232, 0.37365, 0.501, 0.87882, 2.0968", \
+                  "0.37364, 0.43239, 0.55955, 0.93782, 2.1574", \
+                  "0.67502, 0.73038, 0.85585, 1.2341, 2.4535", \
+                  "1.4461, 1.5019, 1.6279, 2.006, 3.2244");
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.12917, 0.13786, 0.26922, 0.7894, 2.5005", \
+                  "0.12875, 0.13798, 0.26917, 0.78984, 2.5002", \
+                  "0.11715, 0.13506, 0.26878, 0.78951, 2.4995", \
+                  "0.10562, 0.13163, 0.26859, 0.78966, 2.5004", \
+                  "0.10944, 0.1347, 0.27124, 0.79132, 2.5007");
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.66515, 0.70041, 0.79904, 1.1078, 2.1018", \
+                  "0.60486, 0.63987, 0.73829, 1.047, 2.0409", \
+                  "0.60964, 0.6446, 0.74288, 1.0514, 2.0454", \
+                  "0.76283, 0.79779, 0.896, 1.2044, 2.1983", \
+                  "1.1668, 1.2021, 1.3007, 1.6095, 2.6031");
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.046872, 0.0831, 0.20808, 0.62587, 1.9798", \
+                  "0.046876, 0.08311, 0.20803, 0.62575, 1.9799", \
+                  "0.046892, 0.083137, 0.2081, 0.62582, 1.9798", \
+                  "0.046949, 0.083161, 0.20806, 0.62575, 1.9804", \
+                  "0.047799, 0.084102, 0.20896, 0.62637, 1.9794");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.02081, 0.020697, 0.020643, 0.020611, 0.020551", \
+                  "0.021025, 0.020915, 0.020868, 0.020846, 0.020784", \
+                  "0.022944, 0.022851, 0.022819, 0.022825, 0.022792", \
+                  "0.03682, 0.036727, 0.036658, 0.036653, 0.036637", \
+                  "0.070598, 0.070528, 0.070442, 0.070364, 0.070301");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.022505, 0.022565, 0.022644, 0.022708, 0.022702", \
+                  "0.01783, 0.017873, 0.01794, 0.017983, 0.017983", \
+                  "0.014633, 0.014674, 0.014731, 0.014763, 0.014762", \
+                  "0.014021, 0.014061, 0.014112, 0.01414, 0.014142", \
+                  "0.013073, 0.013108, 0.013151, 0.013178, 0.013183");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("-0.0020136, -0.0020136, -0.0020136, -0.0020136, -0.0020136", \
+                  "-0.0021602, -0.0021603, -0.0021603, -0.0021603, -0.0021603", \
+                  "-0.001405, -0.0014049, -0.0014052, -0.001405, -0.001405", \
+                  "0.004165, 0.004165, 0.004165, 0.0041649, 0.0041649", \
+                  "0.027743, 0.027742, 0.027742, 0.027741, 0.027742");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.028589, 0.028586, 0.028587, 0.028594, 0.028585", \
+                  "0.027991, 0.027989, 0.027992, 0.027987, 0.027987", \
+                  "0.028687, 0.028689, 0.028689, 0.028688, 0.028686", \
+                  "0.034355, 0.034357, 0.034357, 0.034355, 0.034354", \
+                  "0.057466, 0.057468, 0.057469, 0.057466, 0.057463");
         }
       }
     }

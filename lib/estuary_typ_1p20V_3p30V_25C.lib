@@ -1,4 +1,4 @@
-/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 */
+/* made by: python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 */
 /* Index ranges, thresholds and slew derate follow the kit library sg13g2_stdcell_typ_1p20V_25C. */
 library (estuary_typ_1p20V_3p30V_25C) {
   delay_model : table_lookup;
@@ -785,6 +785,149 @@ library (estuary_typ_1p20V_3p30V_25C) {
                   "0.0050288, 0.0051214, 0.0052182, 0.0052612, 0.0052731", \
                   "0.005703, 0.0057801, 0.0058869, 0.0059526, 0.0059746", \
                   "0.0088967, 0.0089474, 0.0090466, 0.0091363, 0.0091752");
+        }
+      }
+    }
+  }
+  cell (LSDN_CC_X1) {
+    area : 54.432;
+    is_level_shifter : true;
+    level_shifter_type : HL;
+    input_voltage_range (3, 3.6);
+    output_voltage_range (1.08, 1.32);
+    cell_leakage_power : 41.553;
+    leakage_power () {
+      value : 41.401;
+      when : "!A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.15214;
+      when : "!A";
+      related_pg_pin : VDDH;
+    }
+    leakage_power () {
+      value : 28.94;
+      when : "A";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 0.26645;
+      when : "A";
+      related_pg_pin : VDDH;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      max_transition : 2.5074;
+      capacitance : 0.0033329;
+      rise_capacitance : 0.003334;
+      fall_capacitance : 0.0033318;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      /* max_capacitance: rise_transition of A-Y is 2.5007 at slow_1p08V_3p00V_125C, max_transition 2.5074 */
+      max_capacitance : 0.1087;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.15703, 0.19598, 0.27489, 0.50848, 1.262", \
+                  "0.17165, 0.20996, 0.28898, 0.52267, 1.2761", \
+                  "0.2468, 0.28165, 0.35974, 0.59375, 1.3475", \
+                  "0.48946, 0.52336, 0.60107, 0.83446, 1.5887", \
+                  "1.0289, 1.0631, 1.1409, 1.3738, 2.1279");
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.078026, 0.085833, 0.16809, 0.49372, 1.5645", \
+                  "0.075711, 0.085365, 0.16798, 0.49394, 1.5648", \
+                  "0.06448, 0.082266, 0.16767, 0.49395, 1.5649", \
+                  "0.064441, 0.082493, 0.16861, 0.49371, 1.5648", \
+                  "0.064891, 0.083537, 0.16968, 0.49534, 1.5662");
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.37673, 0.40044, 0.46723, 0.67666, 1.3506", \
+                  "0.3532, 0.37679, 0.44345, 0.65273, 1.3264", \
+                  "0.39222, 0.4158, 0.48237, 0.69146, 1.3655", \
+                  "0.52933, 0.55294, 0.61954, 0.82872, 1.5026", \
+                  "0.96545, 0.99027, 1.0595, 1.2721, 1.9463");
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.030985, 0.055963, 0.14188, 0.42818, 1.3555", \
+                  "0.030995, 0.055968, 0.14184, 0.42831, 1.3556", \
+                  "0.031006, 0.055982, 0.14189, 0.42803, 1.3558", \
+                  "0.031153, 0.056144, 0.14199, 0.42822, 1.3559", \
+                  "0.033184, 0.058973, 0.14645, 0.43159, 1.3558");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.021394, 0.021268, 0.021214, 0.021175, 0.021103", \
+                  "0.022128, 0.022011, 0.021974, 0.021952, 0.02187", \
+                  "0.028246, 0.028121, 0.028059, 0.028058, 0.028002", \
+                  "0.050347, 0.05021, 0.050086, 0.050024, 0.049981", \
+                  "0.10148, 0.10137, 0.10125, 0.10112, 0.10096");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.022881, 0.022949, 0.023046, 0.023107, 0.023109", \
+                  "0.018368, 0.018421, 0.018499, 0.018546, 0.018546", \
+                  "0.016454, 0.016507, 0.016577, 0.016614, 0.016616", \
+                  "0.01495, 0.014998, 0.015059, 0.015093, 0.015102", \
+                  "0.018587, 0.018626, 0.01868, 0.018719, 0.018734");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("-0.0028092, -0.0028092, -0.0028093, -0.0028093, -0.0028093", \
+                  "-0.002714, -0.0027142, -0.0027143, -0.0027142, -0.0027141", \
+                  "5.3262e-05, 5.2846e-05, 5.2292e-05, 5.2613e-05, 5.2618e-05", \
+                  "0.014334, 0.014334, 0.014334, 0.014333, 0.014333", \
+                  "0.069151, 0.06915, 0.069149, 0.069149, 0.069148");
+        }
+        fall_power (energy_template_5x5) {
+          index_1 ("0.0186, 0.06338, 0.216, 0.7359, 2.5074");
+          index_2 ("0.001, 0.003229, 0.01043, 0.03366, 0.1087");
+          values ("0.034773, 0.034771, 0.034773, 0.034765, 0.034772", \
+                  "0.034415, 0.034415, 0.034415, 0.034414, 0.034415", \
+                  "0.037358, 0.03736, 0.03736, 0.037358, 0.037357", \
+                  "0.051572, 0.051576, 0.051575, 0.051572, 0.051571", \
+                  "0.10575, 0.10575, 0.10575, 0.10575, 0.10575");
         }
       }
     }

@@ -33,6 +33,7 @@ BENCHES = [
     Bench("lsdn_x1", "LSDN_X1", ("a", "y", "vdd", "vddh", "vss"), "vddh", "vdd", FIGURES),
     Bench("lsup_iso0_x1", "LSUP_ISO0_X1", ("a", "iso", "y", "vdd", "vddh", "vss"), "vdd", "vddh", ISO_FIGURES),
     Bench("iso_and_x1", "ISO_AND_X1", ("a", "iso", "y", "vdd", "vss"), "vdd", "vdd", ISO_FIGURES),
+    Bench("lsdn_cc_x1", "LSDN_CC_X1", ("a", "y", "vdd", "vddh", "vss"), "vddh", "vdd", FIGURES),
 ]
 ISO_BENCHES = [bench for bench in BENCHES if "iso" in bench.ports]
 VOLTS = {"vdd": 1.2, "vddh": 3.3}

@@ -42,12 +42,16 @@ def case_runs(tmp_path):
     return [tmp_path / "cells", tmp_path / "kit"]
 
 
+# the cells that the case runs hold
+CASE_CELLS = ("LSUP_X1", "LSDN_X1", "LSUP_ISO0_X1", "ISO_AND_X1")
+
+
 def write_page(tmp_path, folders=None, lef=None, kit_files=None):
     if folders is None:
         folders, lef = case_runs(tmp_path), tmp_path / "lef"
     print(f"$ python -m estuary comparison {' '.join(str(folder) for folder in folders)}")
-    return comparison.write(folders, to=tmp_path / "comparison.md", lef_dir=lef, kit=kit_files or kit(),
-                            site_width=SITE_WIDTH)
+    return comparison.write(folders, cells=CASE_CELLS, to=tmp_path / "comparison.md", lef_dir=lef,
+                            kit=kit_files or kit(), site_width=SITE_WIDTH)
 
 
 # Independent reading of the sources

@@ -17,6 +17,7 @@ ISOLATED = {
     name: json.loads((CASES / "sizes" / f"{cell}.json").read_text())["sizes"]
     for name, cell in (("LSUP_ISO0", "LSUP_ISO0_X1"), ("ISO_AND", "ISO_AND_X1"))
 }
+CROSS_DOWN = json.loads((CASES / "sizes" / "LSDN_CC_X1.json").read_text())["sizes"]
 
 # One device of each slot, as (topology, size entry)
 SLOTS = {
@@ -83,6 +84,21 @@ def test_isolation_gate_refuses_past_each_slot(limits, name):
     cells = {cell["name"]: cell for cell in plan(points)}
     for entry, slot in entries.items():
         print(f"{name} {entry}: {limits[slot]} drawn, one step more refused")
+        assert "error" not in cells[f"{entry}_AT"], cells[f"{entry}_AT"]
+        assert f"slot {slot}" in cells[f"{entry}_PAST"]["error"]
+
+
+def test_cross_coupled_down_refuses_past_each_slot(limits):
+    topology = data().TOPOLOGIES["LSDN_CC"]
+    entries = {"in_n_w": "n_row", "load_p_w": "inv_p", "out_n_w": "inv_n", "out_p_w": "inv_p",
+               "inv_n_w": "n_row", "inv_p_w": "p_row"}
+    points = []
+    for entry, slot in entries.items():
+        points.append((f"{entry}_AT", topology, {**CROSS_DOWN, entry: limits[slot]}))
+        points.append((f"{entry}_PAST", topology, {**CROSS_DOWN, entry: round(limits[slot] + 0.005, 3)}))
+    cells = {cell["name"]: cell for cell in plan(points)}
+    for entry, slot in entries.items():
+        print(f"LSDN_CC {entry}: {limits[slot]} drawn in {cells[f'{entry}_AT'].get('sites')} sites, one step more refused")
         assert "error" not in cells[f"{entry}_AT"], cells[f"{entry}_AT"]
         assert f"slot {slot}" in cells[f"{entry}_PAST"]["error"]
 
@@ -164,3 +180,34 @@ def test_drawn_cell_is_named(tmp_path):
     drawn = db.Layout()
     drawn.read(str(gds))
     assert drawn.top_cell().name == "LSDN_X1"
+
+
+# The slot limits kept in build/
+
+def test_slot_limits_are_planned_once_and_then_read(tmp_path, monkeypatch):
+    template_path = CASES / "template" / "double_row.json"
+    first = layout.slot_limits.__wrapped__(template_path, cache_dir=tmp_path)
+    assert len(list(tmp_path.glob("*.json"))) == 1
+
+    def no_session(*arguments, **keywords):
+        raise AssertionError("a cached entry started KLayout")
+
+    monkeypatch.setattr(layout, "plan", no_session)
+    assert layout.slot_limits.__wrapped__(template_path, cache_dir=tmp_path) == first
+
+
+def test_a_changed_template_or_garbled_entry_is_planned_again(tmp_path):
+    template_path = CASES / "template" / "double_row.json"
+    first = layout.slot_limits.__wrapped__(template_path, cache_dir=tmp_path / "cache")
+    entry = next((tmp_path / "cache").glob("*.json"))
+
+    # one byte more in the template is another key
+    changed = tmp_path / "double_row.json"
+    changed.write_bytes(template_path.read_bytes() + b"\n")
+    assert layout.slot_limits.__wrapped__(changed, cache_dir=tmp_path / "cache") == first
+    assert len(list((tmp_path / "cache").glob("*.json"))) == 2
+
+    # a garbled entry is planned again and rewritten
+    entry.write_text('{"p_row": "wide"', encoding="utf-8")
+    assert layout.slot_limits.__wrapped__(template_path, cache_dir=tmp_path / "cache") == first
+    assert json.loads(entry.read_text(encoding="utf-8")) == first

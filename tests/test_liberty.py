@@ -16,7 +16,7 @@ from conftest import ROOT
 from estuary import characterise, liberty
 from estuary.characterise import CharacteriseError, Kit, Result
 
-CELLS = ("LSUP_X1", "LSDN_X1", "LSUP_ISO0_X1", "ISO_AND_X1")
+CELLS = ("LSUP_X1", "LSDN_X1", "LSUP_ISO0_X1", "ISO_AND_X1", "LSDN_CC_X1")
 KIT_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 
 # The kit library that each corner's index ranges and thresholds must equal

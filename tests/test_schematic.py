@@ -13,7 +13,7 @@ from estuary.topology import topology_for
 CASE_TEMPLATE = CASES / "template" / "double_row.json"
 SUPPLIES = {"VSS", "VDD"}
 HV_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
-DEVICE_COUNTS = {"LSUP_X1": 8, "LSDN_X1": 4}
+DEVICE_COUNTS = {"LSUP_X1": 8, "LSDN_X1": 4, "LSDN_CC_X1": 8}
 
 
 def parse(path):

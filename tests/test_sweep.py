@@ -73,7 +73,7 @@ def cell_template():
 
 
 def test_committed_grids_read(cell_template):
-    for topology in ("LSUP", "LSDN", "LSUP_ISO0", "ISO_AND"):
+    for topology in ("LSUP", "LSDN", "LSUP_ISO0", "ISO_AND", "LSDN_CC"):
         read = grid.read(grid.path_for(topology), topology, cell_template)
         print(f"{topology}: {read.size()} points, searched {', '.join(read.searched)}")
         assert read.input == data().TOPOLOGIES[topology].input

@@ -7,14 +7,14 @@ module afe_ctrl (
     input  wire       rst_n,
     input  wire       iso,
     input  wire [5:0] d,
-    input  wire [2:0] hv_in,
+    input  wire [3:0] hv_in,
     output wire [5:0] hv_out,
-    output wire [2:0] q
+    output wire [3:0] q
 );
 
   wire [5:0] d_q;
-  wire [2:0] hv_in_low;
-  wire [2:0] hv_in_q;
+  wire [3:0] hv_in_low;
+  wire [3:0] hv_in_q;
   wire [2:0] gated;
 
   // registers drive the up shifters
@@ -38,6 +38,10 @@ module afe_ctrl (
   sg13g2_dfrbpq_1 in0_reg (.CLK(clk), .RESET_B(rst_n), .D(hv_in_low[0]), .Q(hv_in_q[0]));
   sg13g2_dfrbpq_1 in1_reg (.CLK(clk), .RESET_B(rst_n), .D(hv_in_low[1]), .Q(hv_in_q[1]));
   sg13g2_dfrbpq_1 in2_reg (.CLK(clk), .RESET_B(rst_n), .D(hv_in_low[2]), .Q(hv_in_q[2]));
+
+  // the cross-coupled down shifter, placed freely
+  LSDN_CC_X1 down_cc (.A(hv_in[3]), .Y(hv_in_low[3]));
+  sg13g2_dfrbpq_1 in3_reg (.CLK(clk), .RESET_B(rst_n), .D(hv_in_low[3]), .Q(q[3]));
 
   // the registered inputs pass the isolation AND
   ISO_AND_X1 gate_vdd (.A(hv_in_q[0]), .ISO(iso), .Y(gated[0]));

@@ -10,14 +10,17 @@ estuary-sizer is a library of level shifters and isolation cells for the IHP SG1
 | LSDN_X1 | Y = A | A (VDDH) | Y (VDD) | 16 | 7.68 x 7.56 | 58.1 |
 | LSUP_ISO0_X1 | Y = A & !ISO | A, ISO (VDD) | Y (VDDH) | 19 | 9.12 x 7.56 | 68.9 |
 | ISO_AND_X1 | Y = A & !ISO | A, ISO (VDD) | Y (VDD) | 5 | 2.40 x 7.56 | 18.1 |
+| LSDN_CC_X1 | Y = A | A (VDDH) | Y (VDD) | 15 | 7.20 x 7.56 | 54.4 |
 
-For scale, sg13g2_buf_1 is 7.26 um2 (1.92 by 3.78 um in the kit's LEF), so LSUP_X1 and LSDN_X1 take the room of eight kit buffers and LSUP_ISO0_X1 that of nine and a half. The sizes come from `python -m estuary report LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1` on the GDS that `make` draws.
+For scale, sg13g2_buf_1 is 7.26 um2 (1.92 by 3.78 um in the kit's LEF), so LSUP_X1 and LSDN_X1 take the room of eight kit buffers and LSUP_ISO0_X1 that of nine and a half. The sizes come from `python -m estuary report LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1` on the GDS that `make` draws.
 
 LSUP_X1 is the cross-coupled shifter of the mixed-supply I/O buffer report (section II.A, Fig. 3). A thin-oxide inverter on VDD makes the complement of A, two hv NMOS pull the latch nodes down against two cross-coupled hv PMOS on VDDH, and an hv inverter on VDDH drives Y. LSDN_X1 is the report's two-inverter converter (section II.A, Fig. 2): an hv inverter on VDDH followed by an inverter on VDD whose devices are hv because their gates swing to 3.3 V. Every device whose gate, source or drain can reach 3.3 V is sg13_hv_nmos or sg13_hv_pmos with L of 0.45 um or more.
 
 The two isolation cells share one thin-oxide isolation gate on VDD. A NAND2 of A and the inverted ISO makes AN, and an inverter of AN gives A & !ISO. A drives only the NAND's gates, and its NMOS is in series with one that ISO turns off, so a floating A draws only leakage while ISO is high. ISO_AND_X1 is that gate alone, with its inverter driving Y. LSUP_ISO0_X1 puts it in place of the LSUP input inverter, with A & !ISO on the first input NMOS and AN on the second, so ISO high pulls the latch node X up and holds Y at 0 V. The NAND2 and the inverter of AN stand in one chain in the lower kit row, and the ISO inverter is mirrored above that inverter in the upper row with the same widths (`inv_n_w`, `inv_p_w`).
 
-The other cells of the library (LSDN_CC_X1, LSUP_X2, LSUP_X4, LSDN_X2, LSDN_ISO0_X1, LSUP_ISO1_X1 and ISO_OR_X1) are named in the sign-off configuration from the start and stand in `signoff/pending` until they are built. Two of them carry a rule already:
+LSDN_CC_X1 is the cross-coupled form used downward, which the report notes also works at higher power. An hv inverter on VDDH makes the complement of A, two hv NMOS driven by A and its complement pull the latch nodes down against two cross-coupled PMOS loads on VDD, and an inverter on VDD drives Y. Only the devices whose gates see A or its complement are hv. The loads and the output inverter see VDD alone on every terminal, so they are thin-oxide devices, and the loads sit in the 1.2 V band at the cell's left edge, under the VDD rail.
+
+The other cells of the library (LSUP_X2, LSUP_X4, LSDN_X2, LSDN_ISO0_X1, LSUP_ISO1_X1 and ISO_OR_X1) are named in the sign-off configuration from the start and stand in `signoff/pending` until they are built. Two of them carry a rule already:
 
 - LSDN_ISO0_X1 must not drive any stage on VDDH from A. With ISO high and A left at half of VDDH, a plain hv inverter on VDDH draws 43 uA, far above the 60 nW of iso_leak_nw. Its input stage is therefore a NAND2 of A and the inverted ISO, powered from VDD with hv devices on A, followed by an inverter on VDD, so ISO cuts the only path that A controls. That NAND2 and its output inverter draw at most 0.10 nW with A at 0, 1.65 and 3.3 V (0.14 nW with the ISO inverter) and hold Y at 0 V. These figures come from `benches/probes/lsdn_iso0_input_stage.sp` (schematic, tt, 25 C).
 - LSUP_ISO1_X1 and ISO_OR_X1 clamp Y high. Their benches print clamp_pct as the distance of Y from its required clamp level (see the figure definitions below), so a cell that clamps correctly to its supply reads near 0%. A NOR2 and inverter on VDD hold Y at 1.200 V with ISO high (`benches/probes/iso_or_clamp.sp`).
@@ -118,7 +121,7 @@ Each run takes 6 to 7 s on one core. On a machine shared with other jobs, the 12
 
 ## Liberty views
 
-Each corner of the specification has one Liberty library, `lib/estuary_CORNER.lib`, which holds all four cells. `make lib` extracts the cells and runs `python -m estuary characterise` on the extracted netlists (`build/extracted/CELL.spice`, the netlists that signoff simulates), which writes the libraries into `build/lib/`, and then copies them to `lib/`. CI characterises into `build/lib/` again, and signoff compares those files with the committed ones.
+Each corner of the specification has one Liberty library, `lib/estuary_CORNER.lib`, which holds every built cell. `make lib` extracts the cells and runs `python -m estuary characterise` on the extracted netlists (`build/extracted/CELL.spice`, the netlists that signoff simulates), which writes the libraries into `build/lib/`, and then copies them to `lib/`. CI characterises into `build/lib/` again, and signoff compares those files with the committed ones.
 
 The libraries take their units, delay and slew thresholds (50%, and 20% to 80%), slew derate and max_transition from the kit's sg13g2_stdcell library of the same corner. The characteriser reads each kit library once and only up to its first cell, which takes 0.07 s for the four corners once liberty-parser is loaded. The kit has no sf library, so sf_1p08V_3p60V_m40C takes these from sg13g2_stdcell_slow_1p08V_125C, which has the same VDD, and its header comment says so. Each input edge is a straight ramp whose 20% to 80% time is the table's input transition.
 
@@ -130,6 +133,7 @@ Each table has five input transitions and five loads on Y. The input transitions
 | LSDN_X1 | 42.05 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.5000 ns |
 | LSUP_ISO0_X1 | 221.4 fF | rise_transition of ISO-Y at slow_1p08V_3p00V_125C | 2.4979 ns |
 | ISO_AND_X1 | 192.7 fF | fall_transition of A-Y at slow_1p08V_3p00V_125C | 2.4987 ns |
+| LSDN_CC_X1 | 108.7 fF | rise_transition of A-Y at slow_1p08V_3p00V_125C | 2.5007 ns |
 
 At the kit's own limit of 300 fF, LSDN_X1's rise transition would be 10.8 ns at typ and 17.2 ns at slow. max_capacitance is found by simulation in three steps:
 
@@ -196,7 +200,7 @@ The floor of a session is what its points cost alone: one ngspice run per point,
 
 These come from `taskset -c 5 build/venv/bin/python benches/probes/session_floor.py`, which took 110 s.
 
-On the kit's loads and the same netlists, these tables agree with those of the earlier method, one transient that held a copy of the cell for every point, within 0.22% for delays and 0.36% for slews at every cell and corner. Input capacitance agrees within 0.24% and leakage within 0.08%. Energies agree within 0.15% of the energy drawn. Where the load's C x V^2 is nearly all of it, that is up to 7.4% of the table entry (ISO_AND_X1 at 300 fF). In `signoff run signoff/estuary.toml --only liberty,arcs,logic,rebuilt`, every liberty, arcs and logic item of the four cells passes at all four corners, the delays within 0.42% (5 ps) and the slews within 0.86% (14 ps) of signoff's own ngspice runs.
+On the kit's loads and the same netlists, these tables agree with those of the earlier method, one transient that held a copy of the cell for every point, within 0.22% for delays and 0.36% for slews at every cell and corner. Input capacitance agrees within 0.24% and leakage within 0.08%. Energies agree within 0.15% of the energy drawn. Where the load's C x V^2 is nearly all of it, that is up to 7.4% of the table entry (ISO_AND_X1 at 300 fF). In `signoff run signoff/estuary.toml --only liberty,arcs,logic,rebuilt`, every liberty, arcs and logic item of the built cells passes at all four corners, the delays within 0.42% (5 ps) and the slews within 0.86% (14 ps) of signoff's own ngspice runs.
 
 ## Verilog models
 
@@ -224,7 +228,7 @@ Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The li
 | powerup_pct | LSUP_ISO0_X1 only: Y after VDDH ramps from 0 V in 10 us with VDD at 0 V, settled at 100 s, as a percentage of VDDH (`benches/lsup_iso0_x1_power.sp`) |
 | vdd_off_pct, vdd_off_leak_nw | LSUP_ISO0_X1 only: with ISO asserted and held by an always-on source, VDD ramped to 0 V and back while VDDH stays on, Y's worst distance from 0 V as a percentage of VDDH, and the settled power drawn from VDDH while VDD is off (same bench) |
 
-The load on an X1 cell is 5 x cin_ff, measured in the same run and applied with `alterparam`. Corners are typ (tt, 1.20/3.30 V, 25 C), slow (ss, 1.08/3.00 V, 125 C), fast (ff, 1.32/3.60 V, -40 C) and sf (1.08/3.60 V, -40 C), and the every-corner rows also run each corner at -40 C and 125 C. The mismatch rows of LSUP_X1 and LSUP_ISO0_X1 take mean plus three sigma of tpd_ns over 30 samples at sf, at both temperatures.
+The load on an X1 cell is 5 x cin_ff, measured in the same run and applied with `alterparam`. Corners are typ (tt, 1.20/3.30 V, 25 C), slow (ss, 1.08/3.00 V, 125 C), fast (ff, 1.32/3.60 V, -40 C) and sf (1.08/3.60 V, -40 C), and the every-corner rows also run each corner at -40 C and 125 C. The mismatch rows of LSUP_X1 and LSUP_ISO0_X1 take mean plus three sigma of tpd_ns over 30 samples at sf, and that of LSDN_CC_X1 at the slow corner, at both temperatures.
 
 The figures below come from the last step of `make sweep`, with the size vectors that the sizing loop picked (`signoff sim signoff/estuary.toml`, reports in `build/signoff/report/`). `make test` repeats them in `signoff run signoff/estuary.toml`. The every-corner figure is the worst over the four corners at both temperatures.
 
@@ -234,6 +238,7 @@ The figures below come from the last step of `make sweep`, with the size vectors
 | LSDN_X1 | 2.15 | 0.572 | 1.066 (slow, -40 C) | no row | 82.6 | 104 (fast, 125 C) | 0.0003 | 0.64 (fast, 125 C) |
 | LSUP_ISO0_X1 | 2.07 | 0.688 | 1.417 (sf, 125 C) | 1.731 (sf, -40 C) | 444 | 938 (sf, -40 C) | 0.12 | 33.7 (fast, 125 C) |
 | ISO_AND_X1 | 1.75 | 0.147 | 0.222 (slow, -40 C) | no row | 19.4 | 25.1 (fast, 125 C) | 0.094 | 28.1 (fast, 125 C) |
+| LSDN_CC_X1 | 3.33 | 0.504 | 0.805 (slow, 125 C) | 0.882 (slow, 125 C) | 96.9 | 124 (fast, 125 C) | 0.042 | 15.0 (fast, 125 C) |
 
 With ISO high, LSUP_ISO0_X1 holds Y within 1.8e-5% of 0 V and draws at most 39.8 nW, and ISO_AND_X1 holds Y within 0.0021% and draws at most 30.5 nW, both at fast and 125 C (limits 10% and 60 nW). Each pick sits on the edge of its binding row, as a least-area pick does: ISO_AND_X1 reads 0.147 ns against 0.15 ns typical, LSDN_X1 0.572 ns against 0.60 ns typical, and both LSUP cells sit on their mismatch rows, whose next smaller input NMOS misses them.
 
@@ -303,7 +308,7 @@ LSDN_X1 misses the 15 sites of the target by 0.30 um. With the band's tie moved 
 
 ## Sizing loop
 
-`python -m estuary sweep CELL` picks a cell's size vector: the least-area vector that meets every row of the specification after extraction. `make sweep` runs it on the four central cells and then remakes the views. The grid of each topology is `sizing/grids/TOPOLOGY.toml`. It searches the input NMOS and at most two other entries, on steps that are whole multiples of the 5 nm grid, and fixes the rest. The reader refuses a grid with any vector that the size reader would refuse.
+`python -m estuary sweep CELL` picks a cell's size vector: the least-area vector that meets every row of the specification after extraction. `make sweep` runs it on every built cell and then remakes the views. The grid of each topology is `sizing/grids/TOPOLOGY.toml`. It searches the input NMOS and at most two other entries, on steps that are whole multiples of the 5 nm grid, and fixes the rest. The reader refuses a grid with any vector that the size reader would refuse.
 
 1. The areas of every grid point come from one plan-only KLayout session.
 2. For each combination of the other searched entries, the input NMOS is bisected on the schematic at the sf corner, at -40 C and 125 C, for the least width that switches. Nothing narrower is laid out.
@@ -332,8 +337,9 @@ These results come from `make sweep JOBS=6` on the cells as now drawn, on a mach
 | LSUP_ISO0_X1 | in_n_w, load_p_w, load_p_l | 52 | 24 | 8 | 700 s | in_n_w 1.7, load 0.3 x 0.60, 19 sites | in_n_w 1.6: mismatch 2.145 ns, limit 2.0; load_p_l 0.45: sf delay 2.107 ns, limit 2.0 |
 | LSDN_X1 | first_n_w, second_p_w, second_n_w | 60 | 15 | 25 | 178 s | 0.3, 1.6, 0.3, 16 sites | second_p_w 1.4: typical delay 0.622 ns, limit 0.6; the NMOS at their floor |
 | ISO_AND_X1 | nand_n_w, inv_n_w, inv_p_w | 96 | 24 | 13 | 119 s | 0.3, 0.3, 0.65, 5 sites | inv_p_w 0.5: typical delay 0.159 ns, limit 0.15; the NMOS at their floor |
+| LSDN_CC_X1 | in_n_w, load_p_w, load_p_l | 120 | 18 | 1 | 281 s | 0.3, load 0.3 x 0.13, 15 sites | every searched entry at its floor |
 
-The picks of LSUP_X1, LSUP_ISO0_X1 and LSDN_X1 are the vectors that the loop picked before the redraw, now at 16, 19 and 16 sites instead of 21, 24 and 21. ISO_AND_X1's pick moved from 0.4, 0.5, 0.8 to 0.3, 0.3, 0.65 at the same 5 sites, because the redrawn isolation gate is faster (0.147 ns typical) and the grid now reaches the least finger. Three of LSUP_X1's points (in_n_w 1.7 to 1.9 with the 0.60 um load) passed their mismatch row and then missed lsup_x1_vs_kit_tpd at typ and -40 C (1.003 to 1.019), a row that the loop judges since the second review.
+The picks of LSUP_X1, LSUP_ISO0_X1 and LSDN_X1 are the vectors that the loop picked before the redraw, now at 16, 19 and 16 sites instead of 21, 24 and 21. LSDN_CC_X1's times come from `python -m estuary sweep LSDN_CC_X1 -j 2`. Its least drawable vector meets every row, so its pick has no smaller step to test, and its width is set by the NWell spacings rather than its devices. ISO_AND_X1's pick moved from 0.4, 0.5, 0.8 to 0.3, 0.3, 0.65 at the same 5 sites, because the redrawn isolation gate is faster (0.147 ns typical) and the grid now reaches the least finger. Three of LSUP_X1's points (in_n_w 1.7 to 1.9 with the 0.60 um load) passed their mismatch row and then missed lsup_x1_vs_kit_tpd at typ and -40 C (1.003 to 1.019), a row that the loop judges since the second review.
 
 In LSDN_X1 nothing fights, and a wider input NMOS only raises cin and so the load, so its pick sits on the least finger. Its binding entry is the second-stage PMOS, whose next smaller step (1.4 um) misses the typical delay row at 0.612 ns. The input NMOS and the second-stage NMOS are at the least step of their grids, and the table records both as floors.
 
@@ -388,20 +394,21 @@ The deck prints one summary line and exits with an ERROR when it finds a marker.
 | down_vdd, down_vss, down_free | LSDN_X1 | the 3.3 V inputs hv_in[0] to hv_in[2] down to in0_reg to in2_reg |
 | in0_reg to in2_reg, out0_reg to out2_reg | sg13g2_dfrbpq_1 | register hv_in and the outputs q[0] to q[2] |
 | gate_vdd, gate_vss, gate_free | ISO_AND_X1 | in0_reg to in2_reg to out0_reg to out2_reg, clamped low by iso |
+| down_cc, in3_reg | LSDN_CC_X1, sg13g2_dfrbpq_1 | the 3.3 V input hv_in[3] down and registered to q[3], placed freely |
 
 The flow adds `lef/estuary_site.lef` and the cells' LEF (ADDITIONAL_LEFS, the site first), their GDS, the site CoreSiteDouble and the project's Liberty at the slow and fast corners. Its tracks are the library's pin grid, 0.48 um in x and 0.42 um in y on Metal1 to Metal5, with a global routing layer adjustment of 0.3. The cells are on DONT_USE_CELLS, DONT_BUFFER_PORTS is 1, and the 3.3 V nets are dont_touch. The nets carry it rather than the cells, because `global_connect` skips a dont_touch instance.
 
-The post-floorplan hook (`floorplan.tcl`) remakes every double-site row as R0. It then places the `_vdd` instance of each cell FIXED under the first TopMetal1 VDD strap and the `_vss` instance under the VSS strap beside it, one cell to a double row, with the strap's centre over the cell's middle rail crossing (6.88 um into LSUP_X1, 8.32 um into LSUP_ISO0_X1, 3.52 um into LSDN_X1 and 1.6 um into ISO_AND_X1 for the VDD strap). These are the spots where a cell drawn before the rail keep-out band shorted its latch or output node to the strap's via stack. Built with those older cells, the same block gave 2889 oxide markers from the merged nets. The `_free` instances are left to the placer. The power grid (`pdn.tcl`) draws the platform's VDD and VSS. It also draws a 0.40 um Metal3 VDDH stripe over every double row at y = 6.30 um, which overlaps each cell's Metal3 landing. These stripes reach a TopMetal1 and TopMetal2 ring that holds VDDH beside VDD and VSS, and the ring carries the block's VDDH pin. After the flow, `make block` runs `check_power_grid` on VDDH, VDD and VSS (`build/block/check_grid.log`) and the oxide deck on the routed GDS, with hv_in[0] to hv_in[2] and hv_out[0] to hv_out[5] declared as 3.3 V.
+The post-floorplan hook (`floorplan.tcl`) remakes every double-site row as R0. It then places the `_vdd` instance of each cell FIXED under the first TopMetal1 VDD strap and the `_vss` instance under the VSS strap beside it, one cell to a double row, with the strap's centre over the cell's middle rail crossing (6.88 um into LSUP_X1, 8.32 um into LSUP_ISO0_X1, 3.52 um into LSDN_X1 and 1.6 um into ISO_AND_X1 for the VDD strap). These are the spots where a cell drawn before the rail keep-out band shorted its latch or output node to the strap's via stack. Built with those older cells, the same block gave 2889 oxide markers from the merged nets. The `_free` instances are left to the placer. The power grid (`pdn.tcl`) draws the platform's VDD and VSS. It also draws a 0.40 um Metal3 VDDH stripe over every double row at y = 6.30 um, which overlaps each cell's Metal3 landing. These stripes reach a TopMetal1 and TopMetal2 ring that holds VDDH beside VDD and VSS, and the ring carries the block's VDDH pin. After the flow, `make block` runs `check_power_grid` on VDDH, VDD and VSS (`build/block/check_grid.log`) and the oxide deck on the routed GDS, with hv_in[0] to hv_in[3] and hv_out[0] to hv_out[5] declared as 3.3 V.
 
 | Figure | Value |
 |---|---|
 | die | 150 x 150 um, core 89.28 x 89.28 um |
-| design area | 1256 um2, 16% of the core |
+| design area | 1364 um2, 18% of the core |
 | detailed router violations | 0 |
 | check_power_grid | every shape of VDDH, VDD and VSS connected |
-| oxide deck | 0 markers, 25 nets at 3.3 V |
-| signoff routed | LVS (1544 devices) and DRC clean, with eight cells under straps |
-| `make block` with JOBS=6 on a shared machine | 99 s |
+| oxide deck | 0 markers, 27 nets at 3.3 V |
+| signoff routed | LVS (1570 devices) and DRC clean, with eight cells under straps |
+| `make block` with JOBS=6 on a shared machine | 100 s |
 
 These figures come from `make block JOBS=6` and `signoff run signoff/estuary.toml --only routed`.
 
@@ -411,7 +418,7 @@ You need the machine's `signoff` command, KLayout 0.30 (for the Ruby generators)
 
 | Command | What it does |
 |---|---|
-| `make sweep` | The main job. Runs the sizing loop on the four central cells (about 7 minutes on 8 cores), which writes `cells/sizes/` and `sizing/results/`. Then it draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, prints its area and the figures of its bench at every corner, and characterises it into `lib/`. `make` alone does the second half from the committed size vectors. |
+| `make sweep` | The main job. Runs the sizing loop on every built cell (about 35 minutes with JOBS=6 on a machine shared with other jobs), which writes `cells/sizes/` and `sizing/results/`. Then it draws every cell that has a size vector, writes its schematic and LEF into the committed views (`cells/`, `lef/`), extracts it with `signoff extract`, prints its area and the figures of its bench at every corner, and characterises it into `lib/`. `make` alone does the second half from the committed size vectors. |
 | `make test` | What CI runs. Rebuilds every view into `build/`, the Liberty libraries included, checks the oxide of every drawn cell, builds the block afe_ctrl through ORFS (`make block`), draws and judges the generator variants, runs `signoff run signoff/estuary.toml` and fails when it fails, and runs the project's own tests with pytest. |
 
 `make probes` re-runs the schematic probes behind the figures quoted in this guide and in `doc/design_review.rst`, and `make pending` prints `signoff/pending`, which `.ci/run` does last.

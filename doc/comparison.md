@@ -13,6 +13,7 @@ The typical figures are at the typical corner and its own temperature. A worst f
 | LSDN_X1 | 16 | 58.1 | 0.572 | 1.07 (slow_1p08V_3p00V_125C, -40 C) | no row | 82.6 | 104 (fast_1p32V_3p60V_m40C, 125 C) | 0.000284 | 0.642 (fast_1p32V_3p60V_m40C, 125 C) | 2.15 |
 | LSUP_ISO0_X1 | 19 | 68.9 | 0.688 | 1.42 (sf_1p08V_3p60V_m40C, 125 C) | 1.73 (sf_1p08V_3p60V_m40C, -40 C, 3sigma of 30 samples) | 444 | 938 (sf_1p08V_3p60V_m40C, -40 C) | 0.119 | 33.7 (fast_1p32V_3p60V_m40C, 125 C) | 2.07 |
 | ISO_AND_X1 | 5 | 18.1 | 0.147 | 0.222 (slow_1p08V_3p00V_125C, -40 C) | no row | 19.4 | 25.1 (fast_1p32V_3p60V_m40C, 125 C) | 0.0939 | 28.1 (fast_1p32V_3p60V_m40C, 125 C) | 1.75 |
+| LSDN_CC_X1 | 15 | 54.4 | 0.504 | 0.805 (slow_1p08V_3p00V_125C, 125 C) | 0.882 (slow_1p08V_3p00V_125C, 125 C, 3sigma of 30 samples) | 96.9 | 124 (fast_1p32V_3p60V_m40C, 125 C) | 0.0416 | 15.0 (fast_1p32V_3p60V_m40C, 125 C) | 3.33 |
 
 ## Beside the kit buffer
 
@@ -24,6 +25,7 @@ Each cell stands beside the kit buffer of its drive. The buffer's area is the SI
 | LSDN_X1 | sg13g2_buf_1 | 10.8 | 0.572 | 0.108 | 5.30 | 7.26 | 8.00 |
 | LSUP_ISO0_X1 | sg13g2_buf_1 | 10.3 | 0.688 | 0.107 | 6.43 | 7.26 | 9.50 |
 | ISO_AND_X1 | sg13g2_buf_1 | 8.77 | 0.147 | 0.103 | 1.42 | 7.26 | 2.50 |
+| LSDN_CC_X1 | sg13g2_buf_1 | 16.7 | 0.504 | 0.124 | 4.05 | 7.26 | 7.50 |
 
 ## Beside the kit's level shifters
 
@@ -36,6 +38,7 @@ The bench leaves one device of sg13g2_LevelDown out, the diode from VSS to its i
 | LSUP_X1 | sg13g2_LevelUp | 38.7 | 0.657 | 0.738 | 0.890 | 705 | 1030 | 0.681 | 95.2 | 0.610 |
 | LSDN_X1 | sg13g2_LevelDown | 10.8 | 0.572 | 0.410 | 1.40 | 82.6 | 63.8 | 1.29 | 221 | 0.262 |
 | LSUP_ISO0_X1 | sg13g2_LevelUp | 10.3 | 0.688 | 0.648 | 1.06 | 444 | 797 | 0.557 | 95.2 | 0.724 |
+| LSDN_CC_X1 | sg13g2_LevelDown | 16.7 | 0.504 | 0.419 | 1.20 | 96.9 | 71.9 | 1.35 | 221 | 0.246 |
 
 ## The kit buffer against its Liberty
 
@@ -47,14 +50,15 @@ The kit buffer's delay of each edge is compared with the kit's own Liberty table
 | LSDN_X1 | sg13g2_buf_1 | 10.8 | 0.100 | 0.108 | 0.113 | 0.108 | 0.111 | -4.29 |
 | LSUP_ISO0_X1 | sg13g2_buf_1 | 10.3 | 0.100 | 0.107 | 0.111 | 0.107 | 0.110 | -4.30 |
 | ISO_AND_X1 | sg13g2_buf_1 | 8.77 | 0.100 | 0.102 | 0.107 | 0.103 | 0.106 | -4.30 |
+| LSDN_CC_X1 | sg13g2_buf_1 | 16.7 | 0.100 | 0.124 | 0.130 | 0.121 | 0.126 | -4.40 |
 
 ## Remaking this page
 
 Run the cells' own benches at every corner and the kit benches at the typical corner, then the writer:
 
 ```
-signoff sim signoff/estuary.toml lsup_x1 lsdn_x1 lsup_iso0_x1 iso_and_x1 --out build/datasheet/extracted
-signoff sim signoff/estuary.toml kit_buf_vs_lsup_x1 kit_buf_vs_lsdn_x1 kit_buf_vs_lsup_iso0_x1 kit_buf_vs_iso_and_x1 lsup_x1_vs_kit kit_leveldown_vs_lsdn_x1 kit_levelup_vs_lsup_iso0_x1 --corner typ_1p20V_3p30V_25C --at temp=25 --out build/datasheet/kit
+signoff sim signoff/estuary.toml lsup_x1 lsdn_x1 lsup_iso0_x1 iso_and_x1 lsdn_cc_x1 --out build/datasheet/extracted
+signoff sim signoff/estuary.toml kit_buf_vs_lsup_x1 kit_buf_vs_lsdn_x1 kit_buf_vs_lsup_iso0_x1 kit_buf_vs_iso_and_x1 kit_buf_vs_lsdn_cc_x1 lsup_x1_vs_kit kit_leveldown_vs_lsdn_x1 kit_levelup_vs_lsup_iso0_x1 kit_leveldown_vs_lsdn_cc_x1 --corner typ_1p20V_3p30V_25C --at temp=25 --out build/datasheet/kit
 python -m estuary comparison build/datasheet/extracted build/datasheet/kit
 ```
 

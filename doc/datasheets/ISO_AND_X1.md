@@ -1,4 +1,4 @@
-<!-- made by: python -m estuary datasheet LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 --runs build/datasheet/extracted --schematic-runs build/datasheet/schematic --kit build/datasheet/kit --to doc/datasheets -->
+<!-- made by: python -m estuary datasheet LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 --runs build/datasheet/extracted --schematic-runs build/datasheet/schematic --kit build/datasheet/kit --to doc/datasheets -->
 # ISO_AND_X1
 
 ISO_AND_X1 is an isolation cell, with Y = A & !ISO. A and Y are both in the VDD domain. While ISO is high, Y is held low. The capacitances and supply voltages below are those of the Liberty at typ_1p20V_3p30V_25C.
@@ -60,7 +60,7 @@ With ISO high, clamp_pct is the distance of Y from its clamp level as a share of
 |---|---|---|
 | Specification rows | build/datasheet/extracted (spec/values.csv) | `signoff sim signoff/estuary.toml iso_and_x1 --out build/datasheet/extracted` |
 | Schematic column | build/datasheet/schematic (spec/values.csv) | `signoff sim signoff/estuary.toml iso_and_x1 --schematic --corner typ_1p20V_3p30V_25C --samples 0 --out build/datasheet/schematic` |
-| Pins, delay plot | lib/estuary_typ_1p20V_3p30V_25C.lib and lib/estuary_slow_1p08V_3p00V_125C.lib | `python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1` |
+| Pins, delay plot | lib/estuary_typ_1p20V_3p30V_25C.lib and lib/estuary_slow_1p08V_3p00V_125C.lib | `python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1` |
 | Sites and size | build/lef/ISO_AND_X1.lef | `python3 -m estuary.lef ISO_AND_X1` |
 | Layout picture | build/gds/ISO_AND_X1.gds | `python -m estuary layout ISO_AND_X1`, drawn with the kit's sg13g2.lyp |
 | Kit cells' size | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef | the kit |

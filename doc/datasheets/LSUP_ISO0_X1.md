@@ -1,4 +1,4 @@
-<!-- made by: python -m estuary datasheet LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 --runs build/datasheet/extracted --schematic-runs build/datasheet/schematic --kit build/datasheet/kit --to doc/datasheets -->
+<!-- made by: python -m estuary datasheet LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 --runs build/datasheet/extracted --schematic-runs build/datasheet/schematic --kit build/datasheet/kit --to doc/datasheets -->
 # LSUP_ISO0_X1
 
 LSUP_ISO0_X1 is a level shifter up and an isolation cell, with Y = A & !ISO. A is in the VDD domain and Y in the VDDH domain. While ISO is high, Y is held low. The capacitances and supply voltages below are those of the Liberty at typ_1p20V_3p30V_25C.
@@ -66,7 +66,7 @@ With ISO high, clamp_pct is the distance of Y from its clamp level as a share of
 |---|---|---|
 | Specification rows | build/datasheet/extracted (spec/values.csv) | `signoff sim signoff/estuary.toml lsup_iso0_x1 lsup_iso0_x1_power --out build/datasheet/extracted` |
 | Schematic column | build/datasheet/schematic (spec/values.csv) | `signoff sim signoff/estuary.toml lsup_iso0_x1 lsup_iso0_x1_power --schematic --corner typ_1p20V_3p30V_25C --samples 0 --out build/datasheet/schematic` |
-| Pins, delay plot | lib/estuary_typ_1p20V_3p30V_25C.lib and lib/estuary_slow_1p08V_3p00V_125C.lib | `python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1` |
+| Pins, delay plot | lib/estuary_typ_1p20V_3p30V_25C.lib and lib/estuary_slow_1p08V_3p00V_125C.lib | `python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1` |
 | Sites and size | build/lef/LSUP_ISO0_X1.lef | `python3 -m estuary.lef LSUP_ISO0_X1` |
 | Layout picture | build/gds/LSUP_ISO0_X1.gds | `python -m estuary layout LSUP_ISO0_X1`, drawn with the kit's sg13g2.lyp |
 | Kit cells' size | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds | the kit |

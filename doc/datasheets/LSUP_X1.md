@@ -1,4 +1,4 @@
-<!-- made by: python -m estuary datasheet LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 --runs build/datasheet/extracted --schematic-runs build/datasheet/schematic --kit build/datasheet/kit --to doc/datasheets -->
+<!-- made by: python -m estuary datasheet LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1 --runs build/datasheet/extracted --schematic-runs build/datasheet/schematic --kit build/datasheet/kit --to doc/datasheets -->
 # LSUP_X1
 
 LSUP_X1 is a level shifter up, with Y = A. A is in the VDD domain and Y in the VDDH domain. The capacitances and supply voltages below are those of the Liberty at typ_1p20V_3p30V_25C.
@@ -56,7 +56,7 @@ The plot gives the arc from A to Y in the Liberty at typ_1p20V_3p30V_25C and slo
 |---|---|---|
 | Specification rows | build/datasheet/extracted (spec/values.csv) | `signoff sim signoff/estuary.toml lsup_x1 lsup_x1_vs_kit --out build/datasheet/extracted` |
 | Schematic column | build/datasheet/schematic (spec/values.csv) | `signoff sim signoff/estuary.toml lsup_x1 lsup_x1_vs_kit --schematic --corner typ_1p20V_3p30V_25C --samples 0 --out build/datasheet/schematic` |
-| Pins, delay plot | lib/estuary_typ_1p20V_3p30V_25C.lib and lib/estuary_slow_1p08V_3p00V_125C.lib | `python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1` |
+| Pins, delay plot | lib/estuary_typ_1p20V_3p30V_25C.lib and lib/estuary_slow_1p08V_3p00V_125C.lib | `python -m estuary characterise LSUP_X1 LSDN_X1 LSUP_ISO0_X1 ISO_AND_X1 LSDN_CC_X1` |
 | Sites and size | build/lef/LSUP_X1.lef | `python3 -m estuary.lef LSUP_X1` |
 | Layout picture | build/gds/LSUP_X1.gds | `python -m estuary layout LSUP_X1`, drawn with the kit's sg13g2.lyp |
 | Kit cells' size | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds | the kit |
