@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from estuary import template
+from estuary import liberty, template
 from estuary.errors import EstuaryError
 from estuary.topology import topology_for
 from estuary.units import ROOT, read_text, shown_path
@@ -27,8 +27,6 @@ KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 LEVEL_UP = "sg13g2_LevelUp"
 LEVEL_DOWN = "sg13g2_LevelDown"
-# KLayout draws a LEF macro's SIZE on this layer
-OUTLINE = "OUTLINE (1000/0)"
 
 # the kit buffer's simulated delay may differ from its Liberty table by this share
 LIBERTY_TOLERANCE = 0.10
@@ -285,25 +283,8 @@ class Runs:
 # Areas
 
 def outline(path, cell, what):
-    """Width and height in um of a macro's SIZE, as KLayout's LEF reader draws its outline."""
-    if not Path(path).is_file():
-        raise ComparisonError(f"{shown_path(path)}: {what} is missing")
-    options = db.LoadLayoutOptions()
-    options.lefdef_config.produce_cell_outlines = True
-    options.lefdef_config.cell_outline_layer = OUTLINE
-    layout = db.Layout()
-    try:
-        layout.read(str(path), options)
-    except RuntimeError as failure:
-        raise ComparisonError(f"{shown_path(path)}: cannot be read as LEF ({str(failure).splitlines()[0]})") from None
-    macro = layout.cell(cell)
-    if macro is None:
-        raise ComparisonError(f"{shown_path(path)}: has no MACRO {cell}")
-    index = layout.find_layer(db.LayerInfo.from_string(OUTLINE))
-    boxes = [] if index is None else [shape.box for shape in macro.shapes(index).each()]
-    if len(boxes) != 1 or boxes[0].area() == 0:
-        raise ComparisonError(f"{shown_path(path)}: MACRO {cell} has no readable SIZE")
-    return boxes[0].width() * layout.dbu, boxes[0].height() * layout.dbu
+    """Width and height in um of a macro's SIZE."""
+    return liberty.macro_outline(path, cell, ComparisonError, what)
 
 
 def library_area(cell, lef_dir, site_width):

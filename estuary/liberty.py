@@ -27,11 +27,11 @@ def path_for(corner, folder=LIB_DIR):
     return Path(folder) / f"{library_name(corner)}.lib"
 
 
-def area(cell, folder=LEF_DIR):
-    """Width times height of the cell's LEF macro, in um2, as KLayout's LEF reader draws its outline."""
-    path = Path(folder) / f"{cell}.lef"
+def macro_outline(path, cell, error, what="LEF"):
+    """Width and height in um of a LEF macro's SIZE, as KLayout's LEF reader draws its outline."""
+    path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"{shown_path(path)}: LEF is missing")
+        raise error(f"{shown_path(path)}: {what} is missing")
     options = db.LoadLayoutOptions()
     options.lefdef_config.produce_cell_outlines = True
     options.lefdef_config.cell_outline_layer = OUTLINE
@@ -39,15 +39,22 @@ def area(cell, folder=LEF_DIR):
     try:
         layout.read(str(path), options)
     except RuntimeError as failure:
-        raise CharacteriseError(f"{shown_path(path)}: has no readable SIZE ({str(failure).splitlines()[0]})") from None
+        raise error(f"{shown_path(path)}: has no readable SIZE, because it cannot be read as LEF "
+                    f"({str(failure).splitlines()[0]})") from None
     macro = layout.cell(cell)
     if macro is None:
-        raise CharacteriseError(f"{shown_path(path)}: has no MACRO {cell}")
+        raise error(f"{shown_path(path)}: has no MACRO {cell}")
     outline = layout.find_layer(db.LayerInfo.from_string(OUTLINE))
     boxes = [shape.box for shape in macro.shapes(outline).each()] if outline is not None else []
     if len(boxes) != 1 or boxes[0].area() == 0:
-        raise CharacteriseError(f"{shown_path(path)}: MACRO {cell} has no readable SIZE")
-    return boxes[0].width() * boxes[0].height() * layout.dbu ** 2
+        raise error(f"{shown_path(path)}: MACRO {cell} has no readable SIZE")
+    return boxes[0].width() * layout.dbu, boxes[0].height() * layout.dbu
+
+
+def area(cell, folder=LEF_DIR):
+    """Width times height of the cell's LEF macro, in um2."""
+    width, height = macro_outline(Path(folder) / f"{cell}.lef", cell, CharacteriseError)
+    return width * height
 
 
 def number(value, digits=5):
