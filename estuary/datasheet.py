@@ -18,7 +18,7 @@ LIB_DIR = ROOT / "lib"
 LEF_DIR = comparison.LEF_DIR
 TO = ROOT / "doc" / "datasheets"
 
-# The plan's power sequence table, one row for each group of cells
+# Required power sequence, one row for each group of cells
 POWER_SEQUENCE = (
     (("LSUP_X1", "LSUP_X2", "LSUP_X4"),
      "VDD up before VDDH, VDDH down before VDD, and VDD never off while VDDH is on"),
