@@ -200,7 +200,7 @@ The floor of a session is what its points cost alone: one ngspice run per point,
 
 These come from `taskset -c 5 build/venv/bin/python benches/probes/session_floor.py`, which took 110 s.
 
-On the kit's loads and the same netlists, these tables agree with those of the earlier method, one transient that held a copy of the cell for every point, within 0.22% for delays and 0.36% for slews at every cell and corner. Input capacitance agrees within 0.24% and leakage within 0.08%. Energies agree within 0.15% of the energy drawn. Where the load's C x V^2 is nearly all of it, that is up to 7.4% of the table entry (ISO_AND_X1 at 300 fF). In `signoff run signoff/estuary.toml --only liberty,arcs,logic,rebuilt`, every liberty, arcs and logic item of the built cells passes at all four corners, the delays within 0.42% (5 ps) and the slews within 0.86% (14 ps) of signoff's own ngspice runs.
+On the kit's loads and the same netlists, these tables agree with those of the earlier method, one transient that held a copy of the cell for every point, within 0.22% for delays and 0.36% for slews at every cell and corner. Input capacitance agrees within 0.24% and leakage within 0.08%. Energies agree within 0.15% of the energy drawn. Where the load's C x V^2 is nearly all of it, that is up to 7.4% of the table entry (ISO_AND_X1 at 300 fF). In `signoff run signoff/estuary.toml --only liberty,arcs,logic,rebuilt` on the cells as drawn before the rail keep-out redraw, every liberty, arcs and logic item passed at all four corners, the delays within 0.42% (5 ps) and the slews within 0.86% (14 ps) of signoff's own ngspice runs. `make test` runs the same checks on every built cell as now drawn.
 
 ## Verilog models
 
