@@ -125,7 +125,7 @@ block: $(GDS)
 	$(PYTHON) -m estuary oxide-layout build/block/6_final.gds --cell afe_ctrl --high "$(HIGH_PORTS)"
 
 pytest: $(INSTALLED)
-	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests --deselect $(MAIN_JOB_TESTS)
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -134,6 +134,8 @@ pending:
 # one page for each built cell in doc/datasheets, from its benches after extraction and on the
 # schematic, the kit benches beside it, the committed Liberty and the LEF and GDS in build/
 DATASHEET_RUNS := build/datasheet
+# the check of the committed table against the runs that made it, which only make datasheets has
+MAIN_JOB_TESTS := tests/test_comparison.py::test_real_page_equals_its_sources
 DATASHEET_BENCHES := $(BENCHES) lsup_iso0_x1_power lsup_x1_vs_kit
 KIT_BENCHES := $(BENCHES:%=kit_buf_vs_%) lsup_x1_vs_kit kit_leveldown_vs_lsdn_x1 kit_leveldown_vs_lsdn_cc_x1 \
   kit_levelup_vs_lsup_iso0_x1
@@ -146,6 +148,7 @@ datasheets: build $(INSTALLED)
 	$(PYTHON) -m estuary datasheet $(CELLS) --runs $(DATASHEET_RUNS)/extracted \
 	  --schematic-runs $(DATASHEET_RUNS)/schematic --kit $(DATASHEET_RUNS)/kit --to doc/datasheets
 	$(PYTHON) -m estuary comparison $(DATASHEET_RUNS)/extracted $(DATASHEET_RUNS)/kit
+	$(PYTHON) -m pytest -q $(MAIN_JOB_TESTS)
 
 # schematic probes behind the figures in the documents
 probes:

@@ -263,16 +263,18 @@ def test_every_number_equals_its_source(tmp_path):
     assert checked == 4 * 10 + 4 * 6 + 3 * 9 + 4 * 7
 
 
+# make datasheets runs this after writing the page from its runs in build/, and make pytest leaves it to
+# that target, because CI does not make those runs
 def test_real_page_equals_its_sources():
     if not PAGE.is_file():
-        pytest.skip("doc/comparison.md has not been written")
+        pytest.fail("doc/comparison.md has not been written")
     first = PAGE.read_text(encoding="utf-8").splitlines()[0]
     match = re.match(r"<!-- made by: python -m estuary comparison (.+?)(?: --\w+ .*)?, from the signoff sim runs in .* "
                      r"and the LEF in (\S+) -->$", first)
     assert match, f"doc/comparison.md: first line {first!r} names no runs"
     folders = [ROOT / folder for folder in match[1].split()]
     if not all((folder / "spec" / "values.csv").is_file() for folder in folders):
-        pytest.skip(f"the runs behind doc/comparison.md are not in build/: {match[1]}")
+        pytest.fail(f"the runs behind doc/comparison.md are not in build/: {match[1]}")
     checked = check_page(PAGE.read_text(encoding="utf-8"), folders, ROOT / match[2], kit())
     print(f"  {checked} numbers of doc/comparison.md agree with {match[1]}")
 

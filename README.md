@@ -276,7 +276,7 @@ The energy counts only the two supplies, as energy_fj does. The kit cell's input
 
 Each built cell has a one-page datasheet, `doc/datasheets/CELL.md`, with a picture of its layout (`CELL_layout.png`, rendered by KLayout with the kit's layer properties) and a plot of delay and output transition against load from the typical and slow Liberty (`CELL_load.png`). `doc/comparison.md` is the library table: one row per built cell with its sites, area, delay, energy, leakage and input capacitance, beside the nearest kit buffer (sg13g2_buf_N for a cell of drive N) and, for a level shifter, the kit's own shifter of the same direction (sg13g2_LevelUp, sg13g2_LevelDown), at the cell's own load and input edge at the typical corner.
 
-`make datasheets`, the last step of `make all`, runs the cells' benches on the extracted and the schematic netlists and the kit benches into `build/datasheet/`, then writes both with `python -m estuary datasheet` and `python -m estuary comparison`. Every number on a page is read from those runs, the Liberty or the LEF, and the writers refuse a missing or garbled source, and a Liberty whose cell area disagrees with the LEF. The kit figures come from the command bench `benches/kit_vs.py`, which shares its deck writer (`benches/kit_deck.py`) with `lsup_x1_vs_kit`. The kit buffer's simulated delay is held within 10% of the kit's own Liberty table at the same slew and load. The kit's sg13g2_LevelDown stops ngspice 45 with a time step too small in its dantenna protection diode as its input falls, so the bench leaves that diode (XDN, reverse biased over the whole swing, about 2 fF) out of its copy of the kit netlist, and the page says so. The kit figures are printed, and only the rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy gate.
+`make datasheets`, the last step of `make all`, runs the cells' benches on the extracted and the schematic netlists and the kit benches into `build/datasheet/`, then writes both with `python -m estuary datasheet` and `python -m estuary comparison`. Every number on a page is read from those runs, the Liberty or the LEF, and the writers refuse a missing or garbled source, and a Liberty whose cell area disagrees with the LEF. The kit figures come from the command bench `benches/kit_vs.py`, which shares its deck writer (`benches/kit_deck.py`) with `lsup_x1_vs_kit`. The kit buffer's simulated delay is held within 10% of the kit's own Liberty table at the same slew and load. The kit's sg13g2_LevelDown stops ngspice 45 with a time step too small in its dantenna protection diode as its input falls, so the bench leaves that diode (XDN, reverse biased over the whole swing, about 2 fF) out of its copy of the kit netlist, and the page says so. The kit figures are printed, and only the rows lsup_x1_vs_kit_tpd and lsup_x1_vs_kit_energy gate. `make datasheets` ends by checking every number of the committed table against the runs it has just made (`tests/test_comparison.py::test_real_page_equals_its_sources`). `make test` leaves that one test out, because CI does not make those runs, and checks the writers on committed cases instead.
 
 ## Generators and size vectors
 
