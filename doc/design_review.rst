@@ -635,3 +635,10 @@ power-sequence figures. Its findings continue the numbering.
        (``tests/cases/characterise/lsup_x1_supplies.sp``), and the sums at
        every entry
      - in CI
+   * - 49
+     - The guide claimed LSUP_ISO0_X1's VDD-off hold for every cell, and set
+       no bound on ISO's high level.
+     - moderate
+     - The hold is qualified to nominal devices; ISO must be no lower than VDD.
+     - the user guide and datasheets
+     - done

@@ -22,9 +22,14 @@ TO = ROOT / "doc" / "datasheets"
 POWER_SEQUENCE = (
     (("LSUP_X1", "LSUP_X2", "LSUP_X4"),
      "VDD up before VDDH, VDDH down before VDD, and VDD never off while VDDH is on"),
-    (("LSUP_ISO0_X1", "LSUP_ISO1_X1"),
+    (("LSUP_ISO0_X1",),
      "as LSUP_X1, except that VDD may go off while VDDH stays on when ISO is asserted before VDD falls and held "
-     "by an always-on 1.2 V source until VDD is back (rows vdd_off)"),
+     "high by an always-on source until VDD is back (rows vdd_off, met for the nominal devices). Under local "
+     "mismatch a cell can lose its state while VDD is off and draw far more from VDDH than "
+     "lsup_iso0_x1_vdd_off_leak allows until VDD returns, although Y stays near 0 V"),
+    (("LSUP_ISO1_X1",),
+     "as LSUP_X1, except that VDD may go off while VDDH stays on when ISO is asserted before VDD falls and held "
+     "high by an always-on source until VDD is back (rows vdd_off)"),
     (("LSDN_X1", "LSDN_X2", "LSDN_CC_X1"),
      "none for safety. Y is undefined while either supply is off, and the down-direction study measures the "
      "current drawn then"),
@@ -704,7 +709,10 @@ def document(sheet, config, made_by, sources):
         about = []
         if figures & {"clamp_pct", "iso_leak_nw"}:
             about.append("With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's "
-                         "supply, and iso_leak_nw is the power drawn meanwhile.")
+                         "supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's "
+                         "high level must be no lower than VDD's and within VDD's range. From a source below "
+                         "VDD, the PMOS of the inverter that ISO drives conducts, and the cell can draw more than "
+                         "its iso_leak row allows, although Y stays clamped.")
         if figures & {"powerup_pct", "vdd_off_pct", "vdd_off_leak_nw"}:
             about.append("The power-down rows come from a bench of their own. It ramps VDDH with VDD at 0 V "
                          "(powerup_pct), and it removes VDD while VDDH stays on and an always-on source holds ISO "

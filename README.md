@@ -30,7 +30,7 @@ The other cells of the library (LSUP_X2, LSUP_X4, LSDN_X2, LSDN_ISO0_X1, LSUP_IS
 | Pin | Layer | Use |
 |---|---|---|
 | A | Metal1 | input |
-| ISO | Metal1 | isolation enable, asserted high, a VDD signal (isolation cells) |
+| ISO | Metal1 | isolation enable, asserted high, a VDD signal whose high level is no lower than VDD's and within the 1.2 V range (isolation cells) |
 | Y | Metal1, and on LSDN_X1 a Metal2 piece inside the cell | output |
 | VDD | Metal1 rail at y = 3.78 um | 1.2 V supply |
 | VDDH | Metal2 piece, 0.40 um tall and centred at y = 6.30 um, with two Via2 and a 1.0 by 0.4 um Metal3 landing over it | 3.3 V supply (not on ISO_AND_X1) |
@@ -73,7 +73,9 @@ An LSUP cell holds Y in a latch on VDDH, and only the VDD side pulls its latch n
 - Remove VDDH before VDD falls.
 - Never remove VDD while VDDH is on.
 
-LSUP_ISO0_X1 follows the same rules with one exception. You may remove VDD while VDDH stays on if ISO is asserted before VDD falls and is held high by an always-on 1.2 V source until VDD is back. ISO then sets X high and Y at 0 V before VDD goes, and the latch keeps that state on VDDH alone. Asserting ISO does not help at power-up, because the gate that ISO drives has no supply until VDD is up.
+LSUP_ISO0_X1 follows the same rules with one exception. You may remove VDD while VDDH stays on if ISO is asserted before VDD falls and is held high by an always-on source until VDD is back. ISO then sets X high and Y at 0 V before VDD goes, and for the nominal devices the latch keeps that state on VDDH alone. Under local mismatch it can lose that state. With VDD off, both input NMOS are off and nothing holds XB low, so XB floats up on leakage. In some cells it rises far enough to turn off the PMOS that holds X high, and X leaks part-way down until the output inverter conducts. Such a cell draws far more from VDDH than lsup_iso0_x1_vdd_off_leak allows until VDD returns, although Y stays near 0 V and follows A again once VDD is back and ISO is released. The power-sequence bench below runs the nominal devices only, so its figures do not show this. Asserting ISO does not help at power-up, because the gate that ISO drives has no supply until VDD is up.
+
+ISO's high level must be no lower than VDD's and must stay within the 1.2 V range, in this case and in every other use of an isolation cell. The rows lsup_iso0_x1_iso_leak and iso_and_x1_iso_leak are taken with ISO at VDD's level. From a source that sits below VDD, the PMOS of the inverter that ISO drives conducts, and the cell can draw more than those rows allow, although Y stays clamped.
 
 With VDD absent, both input NMOS are off, and the latch takes whatever state the VDDH ramp, leakage and the load give it. In `benches/probes/lsup_powerup.sp` (LSUP_X1 schematic, tt, 25 C, VDD at 0 V, VDDH ramped to 3.3 V in 10 us), Y is at 0% of VDDH at the end of the ramp as drawn and with 1 fF added on either latch node, but at 60 to 94% of VDDH with 2 to 5 fF added on X, while VDDH draws 41 to 85 uA.
 
@@ -115,7 +117,7 @@ These figures come from `signoff sim signoff/estuary.toml lsup_iso0_x1_power --s
 | sf | -40 C | 7.4e-9 | 6.8e-4 | 9.7e-7 | 6.8e-4 |
 | sf | 125 C | 3.52 | 123700 | 1.3e-5 | 0.81 |
 
-The rows lsup_iso0_x1_vdd_off (at most 10%) and lsup_iso0_x1_vdd_off_leak (at most 60 nW) run at -40 C and 125 C of every corner, and both are met, the worst being 2.0e-5% and 2.58 nW at fast and 125 C. The stretch row lsup_iso0_x1_powerup (at most 10%) runs at each corner's own temperature and is missed at slow and 125 C, where Y settles at 99.95% of VDDH. The cell as drawn before the rail keep-out band met it there with 2.9e-6%. At 125 C the typ and fast latches also flip after the ramp and settle with Y at VDDH, and at sf Y settles at 3.5% of VDDH while VDDH draws 124 uW for good, because X stays part-way and the output inverter conducts. With VDD absent at power-up, the state of Y is therefore not defined at 125 C, which is why the power sequence above asks for VDD first.
+The rows lsup_iso0_x1_vdd_off (at most 10%) and lsup_iso0_x1_vdd_off_leak (at most 60 nW) run at -40 C and 125 C of every corner, and both are met for the nominal devices, the worst being 2.0e-5% and 2.58 nW at fast and 125 C. The stretch row lsup_iso0_x1_powerup (at most 10%) runs at each corner's own temperature and is missed at slow and 125 C, where Y settles at 99.95% of VDDH. The cell as drawn before the rail keep-out band met it there with 2.9e-6%. At 125 C the typ and fast latches also flip after the ramp and settle with Y at VDDH, and at sf Y settles at 3.5% of VDDH while VDDH draws 124 uW for good, because X stays part-way and the output inverter conducts. With VDD absent at power-up, the state of Y is therefore not defined at 125 C, which is why the power sequence above asks for VDD first.
 
 Each run takes 6 to 7 s on one core. On a machine shared with other jobs, the 12 runs of that command (four corners at -40 C, 125 C and their own temperatures) took 45 to 49 s of wall time with `-j 2`, and the 8 runs at -40 C and 125 C alone (`--at temp=-40,125`) took 37 s.
 
@@ -224,7 +226,7 @@ Each cell has a testbench, `benches/CELL.sp`, which prints these figures. The li
 | energy_fj | energy drawn from all supplies over one rise and one fall of Y at the load, the load's CV2 included |
 | leak_nw | static power from all supplies in the worse of the two settled input states |
 | clamp_pct | isolation cells only: with ISO high, the distance of Y from its required clamp level as a percentage of Y's supply, the worst over the clamp states. The level is 0 V for ISO0 and AND cells and Y's supply for ISO1 and OR cells |
-| iso_leak_nw | isolation cells only: static power from all supplies in the clamp states |
+| iso_leak_nw | isolation cells only: static power from all supplies in the clamp states, with ISO at VDD's level |
 | powerup_pct | LSUP_ISO0_X1 only: Y after VDDH ramps from 0 V in 10 us with VDD at 0 V, settled at 100 s, as a percentage of VDDH (`benches/lsup_iso0_x1_power.sp`) |
 | vdd_off_pct, vdd_off_leak_nw | LSUP_ISO0_X1 only: with ISO asserted and held by an always-on source, VDD ramped to 0 V and back while VDDH stays on, Y's worst distance from 0 V as a percentage of VDDH, and the settled power drawn from VDDH while VDD is off (same bench) |
 

@@ -14,7 +14,7 @@ LSUP_ISO0_X1 is a level shifter up and an isolation cell, with Y = A & !ISO. A i
 
 ## Power sequence
 
-> as LSUP_X1, except that VDD may go off while VDDH stays on when ISO is asserted before VDD falls and held by an always-on 1.2 V source until VDD is back (rows vdd_off)
+> as LSUP_X1, except that VDD may go off while VDDH stays on when ISO is asserted before VDD falls and held high by an always-on source until VDD is back (rows vdd_off, met for the nominal devices). Under local mismatch a cell can lose its state while VDD is off and draw far more from VDDH than lsup_iso0_x1_vdd_off_leak allows until VDD returns, although Y stays near 0 V
 
 ## Layout
 
@@ -58,7 +58,7 @@ The plot gives the arc from A to Y in the Liberty at typ_1p20V_3p30V_25C and slo
 | lsup_iso0_x1_vdd_off_leak | at most 60 nW |  |  | 9.54e-5 | 0.593 | 4.29e-5 | 0.160 | 0.00324 | 2.58 | 6.77e-4 | 0.812 |
 | lsup_iso0_x1_powerup | at most 10 % (stretch) | 1.20e-8 | 2.05e-8 |  |  |  | 100 | 3.29e-8 |  | 7.37e-9 |  |
 
-With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's supply, and iso_leak_nw is the power drawn meanwhile. The power-down rows come from a bench of their own. It ramps VDDH with VDD at 0 V (powerup_pct), and it removes VDD while VDDH stays on and an always-on source holds ISO high (vdd_off_pct, vdd_off_leak_nw).
+With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's high level must be no lower than VDD's and within VDD's range. From a source below VDD, the PMOS of the inverter that ISO drives conducts, and the cell can draw more than its iso_leak row allows, although Y stays clamped. The power-down rows come from a bench of their own. It ramps VDDH with VDD at 0 V (powerup_pct), and it removes VDD while VDDH stays on and an always-on source holds ISO high (vdd_off_pct, vdd_off_leak_nw).
 
 ## Sources
 
