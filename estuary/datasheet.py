@@ -711,8 +711,8 @@ def document(sheet, config, made_by, sources):
             about.append("With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's "
                          "supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's "
                          "high level must be no lower than VDD's and within VDD's range. From a source below "
-                         "VDD, the PMOS of the inverter that ISO drives conducts, and the cell can draw more than "
-                         "its iso_leak row allows, although Y stays clamped.")
+                         "VDD, the PMOS that ISO drives does not turn fully off, and the cell can draw more than "
+                         "its iso_leak row allows.")
         if figures & {"powerup_pct", "vdd_off_pct", "vdd_off_leak_nw"}:
             about.append("The power-down rows come from a bench of their own. It ramps VDDH with VDD at 0 V "
                          "(powerup_pct), and it removes VDD while VDDH stays on and an always-on source holds ISO "

@@ -52,7 +52,7 @@ The plot gives the arc from A to Y in the Liberty at typ_1p20V_3p30V_25C and slo
 | iso_and_x1_clamp | at most 10 % | 4.78e-7 | 4.38e-4 | 7.86e-8 | 9.12e-5 | 3.95e-6 | 0.00209 | 1.01e-6 | 0.00131 |
 | iso_and_x1_iso_leak | at most 60 nW | 0.0157 | 4.63 | 0.00245 | 0.580 | 0.119 | 30.5 | 0.0180 | 8.42 |
 
-With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's high level must be no lower than VDD's and within VDD's range. From a source below VDD, the PMOS of the inverter that ISO drives conducts, and the cell can draw more than its iso_leak row allows, although Y stays clamped.
+With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's high level must be no lower than VDD's and within VDD's range. From a source below VDD, the PMOS that ISO drives does not turn fully off, and the cell can draw more than its iso_leak row allows.
 
 ## Sources
 

@@ -58,7 +58,7 @@ The plot gives the arc from A to Y in the Liberty at typ_1p20V_3p30V_25C and slo
 | lsup_iso0_x1_vdd_off_leak | at most 60 nW |  |  | 9.54e-5 | 0.593 | 4.29e-5 | 0.160 | 0.00324 | 2.58 | 6.77e-4 | 0.812 |
 | lsup_iso0_x1_powerup | at most 10 % (stretch) | 1.20e-8 | 2.05e-8 |  |  |  | 100 | 3.29e-8 |  | 7.37e-9 |  |
 
-With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's high level must be no lower than VDD's and within VDD's range. From a source below VDD, the PMOS of the inverter that ISO drives conducts, and the cell can draw more than its iso_leak row allows, although Y stays clamped. The power-down rows come from a bench of their own. It ramps VDDH with VDD at 0 V (powerup_pct), and it removes VDD while VDDH stays on and an always-on source holds ISO high (vdd_off_pct, vdd_off_leak_nw).
+With ISO high, clamp_pct is the distance of Y from its clamp level as a share of Y's supply, and iso_leak_nw is the power drawn meanwhile, with ISO at VDD's level. ISO's high level must be no lower than VDD's and within VDD's range. From a source below VDD, the PMOS that ISO drives does not turn fully off, and the cell can draw more than its iso_leak row allows. The power-down rows come from a bench of their own. It ramps VDDH with VDD at 0 V (powerup_pct), and it removes VDD while VDDH stays on and an always-on source holds ISO high (vdd_off_pct, vdd_off_leak_nw).
 
 ## Sources
 
